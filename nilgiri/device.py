@@ -1,0 +1,233 @@
+# ------------------------------------------------------------------------
+# device.py  lvt MOS wrappers drawn on raw layers
+# ------------------------------------------------------------------------
+"""nfet_01v8_lvt and pfet_01v8_lvt drawn from diff, poly, contacts and met1.
+
+Fingers run vertically. The source bus lies below the diffusion, the drain
+bus above it and the gate bus above a poly bar that joins every finger, all
+on met1. An optional body tap row below the source bus carries the pin B.
+"""
+
+import math
+import numbers
+
+from nilgiri import tech
+from nilgiri.cell import LayoutError, new_cell
+
+# ------------------------------------------------------------------------
+# Model bins of the kit (per finger, um)
+# ------------------------------------------------------------------------
+MODELS = {
+    "nfet": {"model": "sky130_fd_pr__nfet_01v8_lvt", "wmin": 0.42, "wmax": 1010.0,
+             "lmin": 0.15, "lmax": 20.2},
+    "pfet": {"model": "sky130_fd_pr__pfet_01v8_lvt", "wmin": 0.42, "wmax": 1010.0,
+             "lmin": 0.35, "lmax": 20.2},
+}
+
+LMIN_PROJECT = 0.35
+BUS_WIDTH = 0.26
+GATE_BUS_WIDTH = 0.29
+TAP_HEIGHT = tech.LICON_SIZE + 2 * tech.TAP_ENCLOSE_LICON
+LI_END = 0.085
+
+SD_END = tech.snap_up(tech.LICON_SPACE_GATE + tech.LICON_SIZE + tech.DIFF_ENCLOSE_LICON_END)
+SD_MID = tech.snap_up(2 * tech.LICON_SPACE_GATE + tech.LICON_SIZE)
+LICON_PITCH = tech.LICON_SIZE + tech.LICON_SPACE
+MCON_PITCH = tech.MCON_SIZE + tech.MCON_SPACE
+
+
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise LayoutError(f"{name} must be a number in um, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value) or value <= 0:
+        raise LayoutError(f"{name} must be a positive length in um, got {value!r}")
+    return value
+
+
+def check_size(kind, w, l, fingers):
+    """Refuse a size that the kit has no model bin for; returns the finger width."""
+    if kind not in MODELS:
+        raise LayoutError(f"unknown device kind {kind!r}; expected one of {sorted(MODELS)}")
+    w = _number("W", w)
+    l = _number("L", l)
+    if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral) or fingers < 1:
+        raise LayoutError(f"fingers must be a whole number of at least 1, got {fingers!r}")
+    bins = MODELS[kind]
+    for name, value in (("W", w), ("L", l)):
+        if not tech.on_grid(value):
+            raise LayoutError(f"{name} = {value} um is off the {tech.GRID} um grid")
+    finger = w / fingers
+    if not tech.on_grid(finger):
+        raise LayoutError(f"W = {w} um over {fingers} fingers gives {finger:.4f} um, off the grid")
+    finger = tech.snap(finger)
+    bin_text = (f"the kit's bins for {bins['model']} cover W {bins['wmin']} to "
+                f"{bins['wmax']} um a finger and L {bins['lmin']} to {bins['lmax']} um")
+    if not bins["wmin"] - 1e-9 <= finger <= bins["wmax"] + 1e-9:
+        raise LayoutError(f"no model bin for W = {finger} um a finger: {bin_text}")
+    if not bins["lmin"] - 1e-9 <= l <= bins["lmax"] + 1e-9:
+        raise LayoutError(f"no model bin for L = {l} um: {bin_text}")
+    if l < LMIN_PROJECT - 1e-9:
+        raise LayoutError(f"L = {l} um is below the {LMIN_PROJECT} um that this library draws")
+    return finger
+
+
+def spice_line(name, kind, d, g, s, b, w, l, fingers):
+    """The device line as the kit's xschem symbols write it (W over all fingers)."""
+    model = MODELS[kind]["model"]
+    return f"X{name} {d} {g} {s} {b} {model} L={l:g} W={w:g} nf={fingers}"
+
+
+def _column(cell, spec, size, pitch, x0, y0, y1):
+    """As many square cuts as fit between y0 and y1, centred; returns their span."""
+    count = int((y1 - y0 - size) // pitch + 1 + 1e-9)
+    if count < 1:
+        raise LayoutError(f"{cell.name}: no room for a {spec} cut")
+    span = count * pitch - (pitch - size)
+    start = tech.snap(y0 + (y1 - y0 - span) / 2)
+    for index in range(count):
+        y = start + index * pitch
+        cell.rect(spec, x0, y, x0 + size, y + size)
+    return start, tech.snap(start + span)
+
+
+def _row(cell, spec, size, pitch, x0, x1, y0):
+    """As many square cuts as fit between x0 and x1, centred."""
+    count = int((x1 - x0 - size) // pitch + 1 + 1e-9)
+    if count < 1:
+        raise LayoutError(f"{cell.name}: no room for a {spec} cut")
+    span = count * pitch - (pitch - size)
+    start = tech.snap(x0 + (x1 - x0 - span) / 2)
+    for index in range(count):
+        x = start + index * pitch
+        cell.rect(spec, x, y0, x + size, y0 + size)
+    return start, tech.snap(start + span)
+
+
+def contact_row(cell, x0, x1, yc, layer_below):
+    """A contacted strip from tap or poly up to met1, centred on yc."""
+    half = tech.LICON_SIZE / 2
+    y0 = tech.snap(yc - half)
+    _row(cell, tech.LICON, tech.LICON_SIZE, LICON_PITCH, x0, x1, y0)
+    cell.rect(tech.LI, x0 - tech.LI_ENCLOSE_LICON_END, y0 - tech.LI_ENCLOSE_LICON_END,
+              x1 + tech.LI_ENCLOSE_LICON_END, y0 + tech.LICON_SIZE + tech.LI_ENCLOSE_LICON_END)
+    _row(cell, tech.MCON, tech.MCON_SIZE, MCON_PITCH, x0, x1, y0)
+    return cell.rect(tech.MET1, x0 - tech.MET1_ENCLOSE_MCON_END, yc - GATE_BUS_WIDTH / 2,
+                     x1 + tech.MET1_ENCLOSE_MCON_END, yc + GATE_BUS_WIDTH / 2)
+
+
+def mos(kind, w, l=0.35, fingers=1, tap=False, name=None, layout=None):
+    """Draw one nfet or pfet (lvt) with pins D, G, S and, with a tap, B."""
+    finger = check_size(kind, w, l, fingers)
+    l = tech.snap(l)
+    from nilgiri.cell import new_layout
+    layout = layout or new_layout()
+    name = name or f"{kind}_lvt_w{tech.snap(w):g}_l{l:g}_nf{fingers}".replace(".", "p")
+    cell = new_cell(layout, name)
+
+    # diffusion and gates
+    pitch = l + SD_MID
+    right = tech.snap(2 * SD_END + fingers * l + (fingers - 1) * SD_MID)
+    cell.rect(tech.DIFF, 0, 0, right, finger)
+    gates = [tech.snap(SD_END + index * pitch) for index in range(fingers)]
+
+    # source and drain contacts
+    regions = []
+    for index in range(fingers + 1):
+        if index < fingers:
+            x = gates[index] - tech.LICON_SPACE_GATE - tech.LICON_SIZE
+        else:
+            x = gates[-1] + l + tech.LICON_SPACE_GATE
+        x = tech.snap(x)
+        c0, c1 = _column(cell, tech.LICON, tech.LICON_SIZE, LICON_PITCH, x,
+                         tech.DIFF_ENCLOSE_LICON_END, finger - tech.DIFF_ENCLOSE_LICON_END)
+        l0, l1 = tech.snap(c0 - LI_END), tech.snap(c1 + LI_END)
+        cell.rect(tech.LI, x, l0, x + tech.LICON_SIZE, l1)
+        m0, m1 = _column(cell, tech.MCON, tech.MCON_SIZE, MCON_PITCH, x, l0, l1)
+        regions.append((x + tech.LICON_SIZE / 2, m0, m1))
+
+    # buses
+    half = tech.snap(tech.LICON_SIZE / 2 + tech.MET1_ENCLOSE_MCON)
+    source_regions = regions[0::2]
+    drain_regions = regions[1::2]
+    drain_bottom = min(m0 for _, m0, _ in drain_regions) - tech.MET1_ENCLOSE_MCON_END
+    source_top = max(m1 for _, _, m1 in source_regions) + tech.MET1_ENCLOSE_MCON_END
+    source_bus_top = tech.snap(min(0.0, drain_bottom - tech.MET1_SPACE))
+    source_bus = (source_bus_top - BUS_WIDTH, source_bus_top)
+    drain_bus_bottom = tech.snap(max(finger, source_top + tech.MET1_SPACE))
+    drain_bus = (drain_bus_bottom, drain_bus_bottom + BUS_WIDTH)
+    for xc, m0, m1 in source_regions:
+        cell.rect(tech.MET1, xc - half, source_bus[0], xc + half, m1 + tech.MET1_ENCLOSE_MCON_END)
+    for xc, m0, m1 in drain_regions:
+        cell.rect(tech.MET1, xc - half, m0 - tech.MET1_ENCLOSE_MCON_END, xc + half, drain_bus[1])
+    source_box = cell.rect(tech.MET1, 0, source_bus[0], right, source_bus[1])
+    drain_box = cell.rect(tech.MET1, 0, drain_bus[0], right, drain_bus[1])
+
+    # poly bar and gate contacts
+    gate_y = tech.snap(drain_bus[1] + tech.MET1_SPACE + GATE_BUS_WIDTH / 2)
+    licon_y0 = tech.snap(gate_y - tech.LICON_SIZE / 2)
+    bar = (licon_y0 - tech.POLY_ENCLOSE_LICON, licon_y0 + tech.LICON_SIZE + tech.POLY_ENCLOSE_LICON)
+    for x in gates:
+        cell.rect(tech.POLY, x, -tech.POLY_EXTEND_DIFF, x + l, bar[1])
+    cell.rect(tech.POLY, gates[0], bar[0], gates[-1] + l, bar[1])
+    for x in gates:
+        xc = tech.snap(x + l / 2 - tech.LICON_SIZE / 2)
+        cell.rect(tech.LICON, xc, licon_y0, xc + tech.LICON_SIZE, licon_y0 + tech.LICON_SIZE)
+        cell.rect(tech.MCON, xc, licon_y0, xc + tech.MCON_SIZE, licon_y0 + tech.MCON_SIZE)
+    first = tech.snap(gates[0] + l / 2 - tech.LICON_SIZE / 2)
+    last = tech.snap(gates[-1] + l / 2 + tech.LICON_SIZE / 2)
+    cell.rect(tech.LI, first - tech.LI_ENCLOSE_LICON_END, licon_y0 - tech.LI_ENCLOSE_LICON_END,
+              last + tech.LI_ENCLOSE_LICON_END, licon_y0 + tech.LICON_SIZE + tech.LI_ENCLOSE_LICON_END)
+    cell.rect(tech.NPC, first - tech.NPC_ENCLOSE_LICON, licon_y0 - tech.NPC_ENCLOSE_LICON,
+              last + tech.NPC_ENCLOSE_LICON, licon_y0 + tech.LICON_SIZE + tech.NPC_ENCLOSE_LICON)
+    gate_box = cell.rect(tech.MET1, 0, gate_y - GATE_BUS_WIDTH / 2, right, gate_y + GATE_BUS_WIDTH / 2)
+
+    # implant, threshold and well
+    implant = tech.NSDM if kind == "nfet" else tech.PSDM
+    grow = tech.IMPLANT_ENCLOSE_DIFF
+    cell.rect(implant, -grow, -grow, right + grow, finger + grow)
+    grow = tech.LVTN_ENCLOSE_GATE
+    cell.rect(tech.LVTN, -grow, -grow, right + grow, finger + grow)
+
+    # body tap
+    bottom = -tech.POLY_EXTEND_DIFF
+    if tap:
+        tap_y = tech.snap(source_bus[0] - tech.MET1_SPACE - GATE_BUS_WIDTH / 2)
+        tap_box = (tap_y - TAP_HEIGHT / 2, tap_y + TAP_HEIGHT / 2)
+        cell.rect(tech.TAP, 0, tap_box[0], right, tap_box[1])
+        inset = tech.DIFF_ENCLOSE_LICON_END
+        body_box = contact_row(cell, inset, right - inset, tap_y, tech.TAP)
+        tap_implant = tech.PSDM if kind == "nfet" else tech.NSDM
+        grow = tech.IMPLANT_ENCLOSE_DIFF
+        cell.rect(tap_implant, -grow, tap_box[0] - grow, right + grow, tap_box[1] + grow)
+        bottom = tap_box[0]
+    if kind == "pfet":
+        grow = tech.NWELL_ENCLOSE_PDIFF
+        top = finger + grow
+        low = bottom - tech.NWELL_ENCLOSE_NTAP if tap else -grow
+        if top - low < tech.NWELL_WIDTH:
+            extra = tech.snap_up((tech.NWELL_WIDTH - (top - low)) / 2)
+            top, low = top + extra, low - extra
+        cell.rect(tech.NWELL, -grow, low, right + grow, top)
+
+    # pins and netlist
+    cell.pin("D", tech.MET1, drain_box)
+    cell.pin("G", tech.MET1, gate_box)
+    cell.pin("S", tech.MET1, source_box)
+    body = "B"
+    if tap:
+        cell.pin("B", tech.MET1, body_box)
+    else:
+        cell.ports.append("B")
+    cell.devices.append(spice_line("M1", kind, "D", "G", "S", body, tech.snap(w), l, fingers))
+    cell.params = {"kind": kind, "w": tech.snap(w), "l": l, "fingers": fingers,
+                   "finger": finger, "gates": gates, "tap": tap}
+    return cell
+
+
+def nfet(w, l=0.35, fingers=1, **options):
+    return mos("nfet", w, l, fingers, **options)
+
+
+def pfet(w, l=0.35, fingers=1, **options):
+    return mos("pfet", w, l, fingers, **options)
