@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------
+# Makefile  build and test of nilgiri-cells
+# ------------------------------------------------------------------------
+PYTHON  ?= python3
+XSCHEM  ?= xschem
+SIGNOFF ?= signoff
+BUILD   := build
+
+SHELL   := /bin/bash
+
+export PYTHONPATH := $(CURDIR)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+STAGES  := nand_stage tg_stage
+SAMPLES := nfet_min pfet_min nfet_4f pfet_4f guard_nfet
+
+.PHONY: all deps gds netlist test pytest signoff clean
+
+all: deps gds netlist
+
+# ------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------
+deps:
+	@$(PYTHON) -c "import numpy, scipy, klayout, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet numpy scipy klayout pytest
+
+# ------------------------------------------------------------------------
+# Layouts and netlists
+# ------------------------------------------------------------------------
+gds: $(STAGES:%=$(BUILD)/gds/%.gds) $(SAMPLES:%=$(BUILD)/gds/%.gds)
+
+netlist: $(STAGES:%=$(BUILD)/netlist/%.spice) $(SAMPLES:%=$(BUILD)/netlist/%.spice)
+
+LIBRARY := $(wildcard nilgiri/*.py)
+
+$(STAGES:%=$(BUILD)/gds/%.gds) &: blocks/dco/stages.py blocks/dco/stage_sizes.toml $(LIBRARY)
+	$(PYTHON) blocks/dco/stages.py --out $(BUILD)
+
+$(SAMPLES:%=$(BUILD)/gds/%.gds) $(SAMPLES:%=$(BUILD)/netlist/%.spice) &: blocks/primitives/samples.py $(LIBRARY)
+	$(PYTHON) blocks/primitives/samples.py --out $(BUILD)
+
+include blocks/dco/netlist.mk
+
+# ------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------
+test: pytest signoff
+
+pytest: all
+	$(PYTHON) -m pytest -q
+
+# CPU time is printed for each run, counting signoff's own children.
+signoff: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  TIMEFORMAT="cpu time of signoff run $$config: %U s user, %S s system, %R s wall"; \
+	  time $(SIGNOFF) run $$config || status=1; \
+	done 2>&1; exit $$status
+
+clean:
+	rm -rf $(BUILD)

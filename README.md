@@ -1,0 +1,52 @@
+# nilgiri-cells
+
+nilgiri is a Python library of klayout.db layout primitives for SKY130: lvt
+device wrappers drawn on raw layers, guard rings, and (to follow) a current
+mirror, an interdigitated pair, a common-centroid binary capacitor array with
+dummies and a met1/met2 router. It is proved by the blocks built from it. The
+first block is a trimmed five-stage ring oscillator for a charge-pump PLL,
+calibrated to 200 MHz at 1.2 V.
+
+## 1 Use
+
+Two commands set up and run everything on a fresh machine:
+
+    make        # installs missing Python packages, builds every layout and netlist into build/
+    make test   # runs pytest, then `signoff run` on every configuration in signoff/
+
+`make` installs numpy, scipy, klayout and pytest with pip where they are
+missing. Layouts are written to build/gds/ by the generators and netlists to
+build/netlist/, the stage schematics through xschem.
+
+## 2 Tools
+
+The project needs the tools below on PATH, with the SKY130 kit under
+$PDK_ROOT/sky130A.
+
+| tool | use |
+|---|---|
+| Python 3.11 with numpy, scipy, klayout, pytest | generators, scripts and tests |
+| xschem 3.4 | reference schematics and their netlists |
+| ngspice 45 | benches, with the kit's sky130.lib.spice |
+| Magic 8.3, netgen | extraction and LVS, run by `signoff` |
+| KLayout 0.30 | the kit's DRC deck, run by `signoff` and the tests |
+| `signoff` | the project's sign-off command |
+
+`signoff` judges what the project has built: the kit's DRC, LVS, parasitic
+extraction and the specification's rows at three corners. Each configuration
+signoff/NAME.toml includes the locked specification signoff/NAME.limits.toml.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that what
+failed is listed in signoff/pending, whose rows are still unmet. `make test`
+fails on SIGNOFF FAIL or SIGNOFF ERROR and prints the CPU time of each run.
+
+## 3 Layout
+
+| path | contents |
+|---|---|
+| nilgiri/ | the library: tech, cell, device, guard, route |
+| blocks/primitives/ | sample cells of the generators |
+| blocks/dco/ | the oscillator: stage schematics, stage sizes, layout script |
+| benches/ | signoff benches |
+| signoff/ | configurations, the locked specification and the pending list |
+| doc/ | design review and reports |
+| tests/ | pytest suite, with project-written inputs in tests/cases/ |
