@@ -1,0 +1,11 @@
+# ------------------------------------------------------------------------
+# conftest.py  import paths for the test suite
+# ------------------------------------------------------------------------
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+
+for folder in (HERE.parent, HERE):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))

@@ -1,0 +1,380 @@
+# ------------------------------------------------------------------------
+# test_device.py  tests of the lvt device wrappers
+# ------------------------------------------------------------------------
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+
+import klayout.db as kdb
+import pytest
+
+import drc
+from nilgiri import device, tech
+from nilgiri.cell import LayoutError, new_layout
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+WRAPPERS = {"nfet": device.nfet, "pfet": device.pfet}
+
+# ------------------------------------------------------------------------
+# Sizes under test (kind, W, L, fingers, tap)
+# ------------------------------------------------------------------------
+SIZES = {
+    "nfet_min":     ("nfet", 0.42, 0.35, 1, False),
+    "nfet_min_tap": ("nfet", 0.42, 0.35, 1, True),
+    "nfet_4f":      ("nfet", 4.0,  0.35, 4, False),
+    "nfet_4f_tap":  ("nfet", 4.0,  0.35, 4, True),
+    "pfet_min":     ("pfet", 0.42, 0.35, 1, False),
+    "pfet_min_tap": ("pfet", 0.42, 0.35, 1, True),
+    "pfet_4f":      ("pfet", 4.0,  0.35, 4, False),
+    "pfet_4f_tap":  ("pfet", 4.0,  0.35, 4, True),
+    "nfet_long":    ("nfet", 3.0,  0.5,  3, True),
+    "pfet_long":    ("pfet", 1.5,  1.0,  3, False),
+}
+
+
+def build(name, size=None):
+    kind, w, l, fingers, tap = size or SIZES[name]
+    return WRAPPERS[kind](w, l, fingers, tap=tap, name=name)
+
+
+# ------------------------------------------------------------------------
+# Connectivity
+# ------------------------------------------------------------------------
+LAYERS = {
+    "diff":  tech.DIFF,
+    "tap":   tech.TAP,
+    "poly":  tech.POLY,
+    "licon": tech.LICON,
+    "li":    tech.LI,
+    "mcon":  tech.MCON,
+    "met1":  tech.MET1,
+}
+STACK = (("met1", "mcon"), ("mcon", "li"), ("li", "licon"),
+         ("licon", "sd"), ("licon", "poly"), ("licon", "tap"))
+
+
+def extract(cell):
+    layout = cell.layout
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell.cell, []))
+    layers = {name: l2n.make_polygon_layer(layout.layer(*spec), name)
+              for name, spec in LAYERS.items()}
+
+    # source and drain regions are diffusion outside the gates
+    layers["sd"] = layers["diff"] - layers["poly"]
+    l2n.register(layers["sd"], "sd")
+
+    for name in ("met1", "mcon", "li", "licon", "sd", "poly", "tap"):
+        l2n.connect(layers[name])
+    for upper, lower in STACK:
+        l2n.connect(layers[upper], layers[lower])
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def share(part, whole):
+    if part.is_empty():
+        return "none"
+    return "all" if (whole - part).is_empty() else "part"
+
+
+def terminals(cell):
+    """Per pin, its net and what it reaches.
+
+    Source and drain regions are counted from the left, and poly and tap are
+    given as none, part or all of the drawn layer.
+    """
+    l2n, layers = extract(cell)
+    regions = sorted(layers["sd"].each(), key=lambda polygon: polygon.bbox().left)
+    index = {polygon.bbox().left: number for number, polygon in enumerate(regions)}
+    reach = {}
+    for pin in cell.pins:
+        net = l2n.probe_net(layers["met1"], pin.box.center())
+        assert net is not None, f"pin {pin.name} is not on met1"
+        sd = l2n.shapes_of_net(net, layers["sd"], True)
+        reach[pin.name] = {
+            "net":  net.cluster_id,
+            "sd":   sorted(index[polygon.bbox().left] for polygon in sd.each()),
+            "poly": share(l2n.shapes_of_net(net, layers["poly"], True).merged(),
+                          layers["poly"].merged()),
+            "tap":  share(l2n.shapes_of_net(net, layers["tap"], True).merged(),
+                          layers["tap"].merged()),
+        }
+    return reach, len(regions)
+
+
+def expected_terminals(regions, tap):
+    expected = {
+        "D": {"sd": list(range(1, regions, 2)), "poly": "none", "tap": "none"},
+        "G": {"sd": [],                         "poly": "all",  "tap": "none"},
+        "S": {"sd": list(range(0, regions, 2)), "poly": "none", "tap": "none"},
+    }
+    if tap:
+        expected["B"] = {"sd": [], "poly": "none", "tap": "all"}
+    return expected
+
+
+def region_of(cell, spec):
+    return kdb.Region(cell.cell.begin_shapes_rec(cell.layer(spec)))
+
+
+@pytest.mark.parametrize("name", SIZES)
+def test_pins_reach_their_terminals(name):
+    cell = build(name)
+    reach, regions = terminals(cell)
+    fingers, tap = SIZES[name][3], SIZES[name][4]
+
+    assert regions == fingers + 1
+    found = {pin: {key: value for key, value in found.items() if key != "net"}
+             for pin, found in reach.items()}
+    assert found == expected_terminals(regions, tap)
+
+
+@pytest.mark.parametrize("name", SIZES)
+def test_no_two_pins_share_a_net(name):
+    reach, _ = terminals(build(name))
+    nets = [found["net"] for found in reach.values()]
+    assert len(set(nets)) == len(nets), reach
+
+
+@pytest.mark.parametrize("name", SIZES)
+def test_pin_boxes_and_labels(name):
+    cell = build(name)
+    dbu = cell.layout.dbu
+    met1 = region_of(cell, tech.MET1)
+    labels = kdb.Texts(cell.cell.begin_shapes_rec(cell.layer(tech.MET1_LABEL)))
+    texts = [text.to_dtype(dbu) for text in labels.each()]
+
+    names = ["D", "G", "S", "B"] if SIZES[name][4] else ["D", "G", "S"]
+    assert sorted(pin.name for pin in cell.pins) == sorted(names)
+    for pin in cell.pins:
+        assert pin.layer == tech.MET1
+        assert (kdb.Region(pin.box.to_itype(dbu)) - met1).is_empty(), f"{pin.name} box is off met1"
+        inside = [text for text in texts
+                  if text.string == pin.name and pin.box.contains(text.position())]
+        assert len(inside) == 1, f"{pin.name} has {len(inside)} labels in its box"
+
+
+def test_bridge_between_source_and_drain_is_seen():
+    cell = build("nfet_4f")
+    source, drain = cell.find_pin("S").box, cell.find_pin("D").box
+    cell.rect(tech.MET1, source.left, source.bottom, source.left + 0.2, drain.top)
+
+    reach, _ = terminals(cell)
+    assert reach["S"]["net"] == reach["D"]["net"]
+    assert reach["S"]["sd"] == [0, 1, 2, 3, 4]
+
+
+# ------------------------------------------------------------------------
+# SPICE line against the drawn gates
+# ------------------------------------------------------------------------
+WIDE = "spice_line writes W with %g, so W = 1500.015 um is netlisted as 1500.02"
+LINE = re.compile(r"XM1 D G S B (sky130_fd_pr__[np]fet_01v8_lvt) L=(\S+) W=(\S+) nf=(\d+)")
+
+
+def gates(cell):
+    """Drawn gates from the left as (length, width) in um."""
+    dbu = cell.layout.dbu
+    region = (region_of(cell, tech.POLY) & region_of(cell, tech.DIFF)).merged()
+    found = []
+    for polygon in sorted(region.each(), key=lambda polygon: polygon.bbox().left):
+        assert polygon.is_box(), f"gate {polygon} is not a rectangle"
+        box = polygon.bbox()
+        found.append((box.width() * dbu, box.height() * dbu))
+    return found
+
+
+def gate_area(cell):
+    region = region_of(cell, tech.POLY) & region_of(cell, tech.DIFF)
+    return region.merged().area() * cell.layout.dbu ** 2
+
+
+@pytest.mark.parametrize("name,size", [
+    *(pytest.param(name, size, id=name) for name, size in SIZES.items()),
+    pytest.param("nfet_wide", ("nfet", 1500.015, 0.35, 3, False), id="nfet_wide",
+                 marks=pytest.mark.xfail(strict=True, reason=WIDE)),
+])
+def test_spice_line_matches_gates(name, size):
+    cell = build(name, size)
+    match = LINE.fullmatch(cell.devices[0])
+    assert match, cell.devices[0]
+    model, l, w, fingers = match[1], float(match[2]), float(match[3]), int(match[4])
+    drawn = gates(cell)
+
+    assert model == device.MODELS[size[0]]["model"]
+    assert len(drawn) == fingers
+    for length, width in drawn:
+        assert length == pytest.approx(l, abs=1e-6)
+        assert width == pytest.approx(w / fingers, abs=1e-6)
+    assert gate_area(cell) == pytest.approx(w * l, abs=1e-6)
+
+
+def test_extra_poly_stripe_is_an_extra_gate():
+    cell = build("nfet_min")
+    cell.rect(tech.POLY, 0.0, -0.13, 0.15, 0.55)
+    assert gates(cell) == [pytest.approx((0.15, 0.42)), pytest.approx((0.35, 0.42))]
+
+
+# ------------------------------------------------------------------------
+# Sizes without a model bin
+# ------------------------------------------------------------------------
+@pytest.mark.parametrize("kind,w,l,fingers,limits", [
+    ("nfet", 0.415,    0.35,   1, ("0.42", "1010")),
+    ("pfet", 0.415,    0.35,   1, ("0.42", "1010")),
+    ("nfet", 1.66,     0.35,   4, ("0.42", "1010")),
+    ("nfet", 1010.005, 0.35,   1, ("0.42", "1010")),
+    ("pfet", 0.42,     0.3,    1, ("0.35", "20.2")),
+    ("pfet", 0.42,     0.345,  1, ("0.35", "20.2")),
+    ("nfet", 0.42,     0.345,  1, ("0.35",)),
+    ("nfet", 0.42,     20.205, 1, ("0.15", "20.2")),
+    ("pfet", 0.42,     20.205, 1, ("0.35", "20.2")),
+])
+def test_size_past_a_limit_fails(kind, w, l, fingers, limits):
+    with pytest.raises(LayoutError) as error:
+        WRAPPERS[kind](w, l, fingers)
+    for limit in limits:
+        assert limit in str(error.value)
+
+
+@pytest.mark.parametrize("kind,w,l,fingers", [
+    ("nfet", 0.42, 0.35, 1),
+    ("pfet", 0.42, 0.35, 1),
+    ("nfet", 1.68, 0.35, 4),
+    ("nfet", 1010, 0.35, 1),
+    ("nfet", 0.42, 20.2, 1),
+    ("pfet", 0.42, 20.2, 1),
+])
+def test_size_at_a_limit_draws(kind, w, l, fingers):
+    cell = WRAPPERS[kind](w, l, fingers)
+    assert len(gates(cell)) == fingers
+
+
+# ------------------------------------------------------------------------
+# Garbled parameters
+# ------------------------------------------------------------------------
+@pytest.mark.parametrize("kind,w,l,fingers", [
+    ("nfet",   "4",          0.35,   1),
+    ("nfet",   None,         0.35,   1),
+    ("nfet",   math.nan,     0.35,   1),
+    ("nfet",   math.inf,     0.35,   1),
+    ("nfet",   -1.0,         0.35,   1),
+    ("nfet",   0,            0.35,   1),
+    ("nfet",   True,         0.35,   1),
+    ("pfet",   0.4213,       0.35,   1),
+    ("pfet",   0.845,        0.35,   2),
+    ("nfet",   0.42,         "0.35", 1),
+    ("nfet",   0.42,         None,   1),
+    ("nfet",   0.42,         math.nan, 1),
+    ("nfet",   0.42,         0.3513, 1),
+    ("nfet",   4.0,          0.35,   0),
+    ("nfet",   4.0,          0.35,   -2),
+    ("nfet",   4.0,          0.35,   1.5),
+    ("nfet",   4.0,          0.35,   "2"),
+    ("nfet",   4.0,          0.35,   True),
+    ("nfet",   4.0,          0.35,   None),
+    ("nokind", 0.42,         0.35,   1),
+    (None,     0.42,         0.35,   1),
+])
+def test_garbled_parameter_fails(kind, w, l, fingers):
+    with pytest.raises(LayoutError):
+        device.mos(kind, w, l, fingers)
+
+
+# ------------------------------------------------------------------------
+# Kit DRC deck
+# ------------------------------------------------------------------------
+DRC_SIZES = list(SIZES)
+
+
+@pytest.fixture(scope="module")
+def drc_runs(tmp_path_factory):
+    """DRC of every size, run side by side."""
+    workdir = tmp_path_factory.mktemp("drc")
+    paths = {}
+    for name in DRC_SIZES:
+        paths[name] = workdir / f"{name}.gds"
+        build(name).write_gds(paths[name])
+    workers = max(1, min(len(paths), os.cpu_count() or 1))
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        runs = {name: pool.submit(drc.run_drc, path, name, workdir / name)
+                for name, path in paths.items()}
+        concurrent.futures.wait(runs.values())
+    return runs
+
+
+@pytest.mark.parametrize("name", DRC_SIZES)
+def test_layout_passes_drc(drc_runs, name):
+    assert drc_runs[name].result() == []
+
+
+# ------------------------------------------------------------------------
+# DRC helper
+# ------------------------------------------------------------------------
+def planted_gds(path, gap):
+    """Two met1 pairs far apart, one at the given gap and one at the rule."""
+    layout = new_layout()
+    top = layout.create_cell("planted")
+    met1 = layout.layer(*tech.MET1)
+    for x, space in ((0.0, gap), (10.0, tech.MET1_SPACE)):
+        top.shapes(met1).insert(kdb.DBox(x, 0, x + 1, 1))
+        top.shapes(met1).insert(kdb.DBox(x + 1 + space, 0, x + 2 + space, 1))
+    layout.write(str(path))
+    return path
+
+
+def test_drc_reports_planted_spacing(tmp_path):
+    gds = planted_gds(tmp_path / "planted.gds", 0.10)
+    assert drc.run_drc(gds, "planted", tmp_path) == [("m1.2", 1)]
+
+
+def test_drc_wrong_top_cell_fails(tmp_path):
+    gds = planted_gds(tmp_path / "planted.gds", 0.10)
+    with pytest.raises(drc.DrcError, match="exited"):
+        drc.run_drc(gds, "nocell", tmp_path)
+
+
+def test_drc_time_out_fails(tmp_path):
+    gds = planted_gds(tmp_path / "planted.gds", 0.10)
+    with pytest.raises(drc.DrcError, match="timed out"):
+        drc.run_drc(gds, "planted", tmp_path, timeout=0.01)
+
+
+def test_drc_without_klayout_fails(tmp_path, monkeypatch):
+    gds = planted_gds(tmp_path / "planted.gds", 0.10)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(drc.DrcError, match="klayout"):
+        drc.run_drc(gds, "planted", tmp_path)
+
+
+@pytest.mark.parametrize("root", [None, "nokit"])
+def test_drc_without_deck_fails(tmp_path, monkeypatch, root):
+    gds = planted_gds(tmp_path / "planted.gds", 0.10)
+    if root is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / root))
+    with pytest.raises(drc.DrcError, match="PDK_ROOT|deck"):
+        drc.run_drc(gds, "planted", tmp_path)
+
+
+def test_drc_missing_layout_fails(tmp_path):
+    with pytest.raises(drc.DrcError, match="no layout"):
+        drc.run_drc(tmp_path / "none.gds", "planted", tmp_path)
+
+
+def test_report_counts_each_rule():
+    assert drc.read_report(CASES / "m1_space.lyrdb", "sample") == [("li.1", 1), ("m1.2", 2)]
+
+
+@pytest.mark.parametrize("report,top,message", [
+    ("missing.lyrdb",      "sample", "no DRC report"),
+    ("garbled.lyrdb",      "sample", "not readable"),
+    ("no_rules.lyrdb",     "sample", "did not run"),
+    ("no_items.lyrdb",     "sample", "no items"),
+    ("unknown_rule.lyrdb", "sample", "unknown rule"),
+    ("m1_space.lyrdb",     "other",  "not 'other'"),
+])
+def test_bad_report_fails(report, top, message):
+    with pytest.raises(drc.DrcError, match=message):
+        drc.read_report(CASES / report, top)

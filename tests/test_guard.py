@@ -1,0 +1,193 @@
+# ------------------------------------------------------------------------
+# test_guard.py  tests of the guard ring generator
+# ------------------------------------------------------------------------
+import concurrent.futures
+import math
+import os
+import types
+
+import klayout.db as kdb
+import pytest
+
+import drc
+from nilgiri import device, guard, tech
+from nilgiri.cell import LayoutError, new_cell, new_layout
+
+KINDS = ("ptap", "ntap")
+BOX = kdb.DBox(1.0, -0.5, 4.0, 1.5)
+
+
+def ring_cell(kind, box, name="ring"):
+    cell = new_cell(new_layout(), name)
+    outer = guard.draw(cell, kind, box)
+    return cell, outer
+
+
+def merged(cell, spec):
+    return kdb.Region(cell.cell.begin_shapes_rec(cell.layer(spec))).merged()
+
+
+def to_region(cell, box):
+    return kdb.Region(box.to_itype(cell.layout.dbu))
+
+
+# ------------------------------------------------------------------------
+# Ring shape
+# ------------------------------------------------------------------------
+@pytest.mark.parametrize("spec", [tech.TAP, tech.LI, tech.MET1], ids=["tap", "li", "met1"])
+@pytest.mark.parametrize("kind", KINDS)
+def test_layer_is_one_closed_ring(kind, spec):
+    cell, _ = ring_cell(kind, BOX)
+    region = merged(cell, spec)
+
+    assert region.count() == 1
+    ring = next(region.each())
+    assert ring.holes() == 1
+    hole = kdb.Region(kdb.Polygon(list(ring.each_point_hole(0))))
+    assert (to_region(cell, BOX) - hole).is_empty()
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_outer_box_is_the_tap_extent(kind):
+    cell, outer = ring_cell(kind, BOX)
+    drawn = merged(cell, tech.TAP).bbox().to_dtype(cell.layout.dbu)
+    assert tuple(outer) == pytest.approx((drawn.left, drawn.bottom, drawn.right, drawn.top))
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_closed_rings_finds_the_ring(kind):
+    cell, _ = ring_cell(kind, BOX)
+    assert len(guard.closed_rings(cell, tech.TAP)) == 1
+
+
+def test_closed_rings_ignores_an_open_ring():
+    cell = new_cell(new_layout(), "open")
+    cell.rect(tech.TAP, 0, 0, 3, 0.41)
+    cell.rect(tech.TAP, 0, 0, 0.41, 3)
+    cell.rect(tech.TAP, 2.59, 0, 3, 3)
+    assert guard.closed_rings(cell, tech.TAP) == []
+
+
+def test_ntap_well_covers_ring_and_inside():
+    cell, _ = ring_cell("ntap", BOX)
+    ring = next(merged(cell, tech.TAP).each())
+    filled = kdb.Region(kdb.Polygon(list(ring.each_point_hull())))
+    assert (filled - merged(cell, tech.NWELL)).is_empty()
+
+
+def test_ptap_ring_has_no_well():
+    cell, _ = ring_cell("ptap", BOX)
+    assert merged(cell, tech.NWELL).is_empty()
+
+
+def test_ring_around_the_largest_box():
+    cell, _ = ring_cell("ptap", kdb.DBox(0, 0, guard.MAX_SIDE, 1.0))
+    assert next(merged(cell, tech.TAP).each()).holes() == 1
+
+
+# ------------------------------------------------------------------------
+# Refused boxes and kinds
+# ------------------------------------------------------------------------
+STRING = "the box check converts each corner with float(), so a string corner such as '0' is taken"
+
+
+def corners(left, bottom, right, top):
+    return types.SimpleNamespace(left=left, bottom=bottom, right=right, top=top)
+
+
+@pytest.mark.parametrize("box", [
+    kdb.DBox(),
+    kdb.DBox(0, 0, 0, 1),
+    kdb.DBox(0, 0, 1, 0),
+    corners(1.0, 0.0, 0.0, 1.0),
+    corners(0.0, 1.0, 1.0, 0.0),
+    corners(math.nan, 0.0, 1.0, 1.0),
+    corners(0.0, 0.0, math.inf, 1.0),
+    pytest.param(corners("0", 0.0, 1.0, 1.0), marks=pytest.mark.xfail(strict=True, reason=STRING)),
+    (0.0, 0.0, 1.0, 1.0),
+    "box",
+    None,
+    kdb.DBox(0, 0, guard.MAX_SIDE + 0.005, 1.0),
+    kdb.DBox(0, 0, 1.0, guard.MAX_SIDE + 0.005),
+], ids=["default", "no_width", "no_height", "inverted_x", "inverted_y", "nan", "inf",
+        "string_corner", "tuple", "string", "none", "too_wide", "too_tall"])
+@pytest.mark.parametrize("kind", KINDS)
+def test_box_it_cannot_enclose_fails(kind, box):
+    with pytest.raises(LayoutError):
+        ring_cell(kind, box)
+
+
+@pytest.mark.parametrize("kind", ["nokind", "PTAP", "nwell", None, ""])
+def test_bad_kind_fails(kind):
+    with pytest.raises(LayoutError):
+        ring_cell(kind, BOX)
+
+
+# ------------------------------------------------------------------------
+# Kit DRC deck
+# ------------------------------------------------------------------------
+def ring_around_pfet():
+    layout = new_layout()
+    top = new_cell(layout, "guard_pfet")
+    fet = device.pfet(0.84, 0.35, 2, layout=layout, name="guard_pfet_fet")
+    top.place(fet)
+    guard.draw(top, "ntap", fet.bbox(), net="VDD")
+    return top
+
+
+def ring_around(kind, side):
+    name = f"{kind}_{side:g}".replace(".", "p")
+    cell, _ = ring_cell(kind, kdb.DBox(0, 0, side, side), name)
+    return cell
+
+
+SMALL = ("a box under 0.35 um leaves a hole in the implant band narrower than the 0.38 um "
+         "implant space (deck rules psdm.1 and nsdm.1)")
+
+DRC_CELLS = {
+    "guard_nfet":  lambda: guard.guarded_sample("guard_nfet"),
+    "guard_pfet":  ring_around_pfet,
+    "ptap_0p35":   lambda: ring_around("ptap", 0.35),
+    "ntap_0p35":   lambda: ring_around("ntap", 0.35),
+    "ptap_0p345":  lambda: ring_around("ptap", 0.345),
+    "ntap_0p345":  lambda: ring_around("ntap", 0.345),
+    "ptap_0p02":   lambda: ring_around("ptap", 0.02),
+}
+
+DRC_CASES = [
+    "guard_nfet",
+    "guard_pfet",
+    "ptap_0p35",
+    "ntap_0p35",
+    pytest.param("ptap_0p345", marks=pytest.mark.xfail(strict=True, reason=SMALL)),
+    pytest.param("ntap_0p345", marks=pytest.mark.xfail(strict=True, reason=SMALL)),
+    pytest.param("ptap_0p02", marks=pytest.mark.xfail(strict=True, raises=LayoutError, reason=(
+        "draw refuses a 0.02 um box with 'no room for a cut' although the box is neither "
+        "empty nor over the limit"))),
+]
+
+
+@pytest.fixture(scope="module")
+def drc_runs(tmp_path_factory):
+    """DRC of every ring, run side by side; a ring that cannot be drawn keeps its error."""
+    workdir = tmp_path_factory.mktemp("drc")
+    workers = max(1, min(len(DRC_CELLS), os.cpu_count() or 1))
+    runs = {}
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        for name, make in DRC_CELLS.items():
+            gds = workdir / f"{name}.gds"
+            try:
+                make().write_gds(gds)
+            except LayoutError as error:
+                runs[name] = error
+                continue
+            runs[name] = pool.submit(drc.run_drc, gds, name, workdir / name)
+    return runs
+
+
+@pytest.mark.parametrize("name", DRC_CASES)
+def test_ring_passes_drc(drc_runs, name):
+    run = drc_runs[name]
+    if isinstance(run, Exception):
+        raise run
+    assert run.result() == []
