@@ -75,7 +75,12 @@ def check_size(kind, w, l, fingers):
 def spice_line(name, kind, d, g, s, b, w, l, fingers):
     """The device line as the kit's xschem symbols write it (W over all fingers)."""
     model = MODELS[kind]["model"]
-    return f"X{name} {d} {g} {s} {b} {model} L={l:g} W={w:g} nf={fingers}"
+    return f"X{name} {d} {g} {s} {b} {model} L={_length(l)} W={_length(w)} nf={fingers}"
+
+
+def _length(value):
+    """A length on the grid, written exactly (never in %g's six digits)."""
+    return f"{tech.snap(value):.3f}".rstrip("0").rstrip(".")
 
 
 def _column(cell, spec, size, pitch, x0, y0, y1):

@@ -9,6 +9,7 @@ that also covers the whole inside, so PMOS devices can be placed there.
 """
 
 import math
+import numbers
 
 import klayout.db as kdb
 
@@ -23,9 +24,12 @@ MAX_SIDE = 2000.0
 
 def _box(box):
     try:
-        values = [float(v) for v in (box.left, box.bottom, box.right, box.top)]
-    except (AttributeError, TypeError, ValueError):
+        values = [box.left, box.bottom, box.right, box.top]
+    except AttributeError:
         raise LayoutError(f"guard ring needs a box in um, got {box!r}") from None
+    if any(isinstance(v, bool) or not isinstance(v, numbers.Real) for v in values):
+        raise LayoutError(f"guard ring box corners must be numbers in um, got {values!r}")
+    values = [float(v) for v in values]
     if not all(math.isfinite(v) for v in values):
         raise LayoutError(f"guard ring box is not finite: {values}")
     left, bottom, right, top = values
@@ -57,6 +61,16 @@ def draw(cell, kind, box, net=None, clearance=CLEARANCE):
         raise LayoutError(f"guard ring kind must be 'ptap' or 'ntap', got {kind!r}")
     net = net or ("VSS" if kind == "ptap" else "VDD")
     left, bottom, right, top = _box(box)
+
+    # The implant band's hole must be as wide as the implant spacing, so a
+    # small box is widened about its centre.
+    least = tech.IMPLANT_SPACE + 2 * tech.IMPLANT_ENCLOSE_DIFF - 2 * clearance
+    if right - left < least:
+        middle = (left + right) / 2
+        left, right = tech.snap(middle - least / 2), tech.snap(middle + least / 2)
+    if top - bottom < least:
+        middle = (bottom + top) / 2
+        bottom, top = tech.snap(middle - least / 2), tech.snap(middle + least / 2)
     inner = (tech.snap(left - clearance), tech.snap(bottom - clearance),
              tech.snap(right + clearance), tech.snap(top + clearance))
     outer = _grow(inner, TAP_WIDTH)

@@ -169,7 +169,6 @@ def test_bridge_between_source_and_drain_is_seen():
 # ------------------------------------------------------------------------
 # SPICE line against the drawn gates
 # ------------------------------------------------------------------------
-WIDE = "spice_line writes W with %g, so W = 1500.015 um is netlisted as 1500.02"
 LINE = re.compile(r"XM1 D G S B (sky130_fd_pr__[np]fet_01v8_lvt) L=(\S+) W=(\S+) nf=(\d+)")
 
 
@@ -192,8 +191,7 @@ def gate_area(cell):
 
 @pytest.mark.parametrize("name,size", [
     *(pytest.param(name, size, id=name) for name, size in SIZES.items()),
-    pytest.param("nfet_wide", ("nfet", 1500.015, 0.35, 3, False), id="nfet_wide",
-                 marks=pytest.mark.xfail(strict=True, reason=WIDE)),
+    pytest.param("nfet_wide", ("nfet", 1500.015, 0.35, 3, False), id="nfet_wide"),
 ])
 def test_spice_line_matches_gates(name, size):
     cell = build(name, size)

@@ -88,7 +88,6 @@ def test_ring_around_the_largest_box():
 # ------------------------------------------------------------------------
 # Refused boxes and kinds
 # ------------------------------------------------------------------------
-STRING = "the box check converts each corner with float(), so a string corner such as '0' is taken"
 
 
 def corners(left, bottom, right, top):
@@ -103,7 +102,7 @@ def corners(left, bottom, right, top):
     corners(0.0, 1.0, 1.0, 0.0),
     corners(math.nan, 0.0, 1.0, 1.0),
     corners(0.0, 0.0, math.inf, 1.0),
-    pytest.param(corners("0", 0.0, 1.0, 1.0), marks=pytest.mark.xfail(strict=True, reason=STRING)),
+    corners("0", 0.0, 1.0, 1.0),
     (0.0, 0.0, 1.0, 1.0),
     "box",
     None,
@@ -141,9 +140,6 @@ def ring_around(kind, side):
     return cell
 
 
-SMALL = ("a box under 0.35 um leaves a hole in the implant band narrower than the 0.38 um "
-         "implant space (deck rules psdm.1 and nsdm.1)")
-
 DRC_CELLS = {
     "guard_nfet":  lambda: guard.guarded_sample("guard_nfet"),
     "guard_pfet":  ring_around_pfet,
@@ -159,11 +155,9 @@ DRC_CASES = [
     "guard_pfet",
     "ptap_0p35",
     "ntap_0p35",
-    pytest.param("ptap_0p345", marks=pytest.mark.xfail(strict=True, reason=SMALL)),
-    pytest.param("ntap_0p345", marks=pytest.mark.xfail(strict=True, reason=SMALL)),
-    pytest.param("ptap_0p02", marks=pytest.mark.xfail(strict=True, raises=LayoutError, reason=(
-        "draw refuses a 0.02 um box with 'no room for a cut' although the box is neither "
-        "empty nor over the limit"))),
+    "ptap_0p345",
+    "ntap_0p345",
+    "ptap_0p02",
 ]
 
 
