@@ -6,6 +6,14 @@ stage delay bench for nand_stage and tg_stage
 * by the caller, with the parameter vdd.
 
 * ------------------------------------------------------------------------
+* Options
+* ------------------------------------------------------------------------
+* The kit's models are binned by finger width, while ngspice bins by total
+* width unless wnflag is set. Without it a multi-finger device falls into
+* the wrong bin or fails the model check.
+.options wnflag=1
+
+* ------------------------------------------------------------------------
 * Supply and stimulus
 * ------------------------------------------------------------------------
 VDD   VDD  0  {vdd}
@@ -15,8 +23,8 @@ VIN   IN   0  PULSE(0 {vdd} 1n 200p 200p 4.8n 10n)
 * ------------------------------------------------------------------------
 * NAND under test
 * ------------------------------------------------------------------------
-* Every node of the chain carries the ring's 60 fF so that the stage under
-* test sees the input slope and the load it sees in the ring.
+* Every node of the chain carries the ring's 60 fF, so the stage under
+* test sees the input slope and the load that it sees in the ring.
 XNDRV  IN      NA_IN   VDD  0  tg_stage
 XNDUT  NA_IN   EN      NA_OUT  VDD  0  nand_stage
 XNLD   NA_OUT  NA_LD   VDD  0  tg_stage
@@ -43,10 +51,11 @@ CTG3   TG_LD   0  60f
 set num_threads=1
 tran 5p 21n 0 10p
 
-meas tran nand_tplh trig v(na_in) val=$&vmid td=10n fall=1 targ v(na_out) val=$&vmid td=10n rise=1
-meas tran nand_tphl trig v(na_in) val=$&vmid td=10n rise=1 targ v(na_out) val=$&vmid td=10n fall=1
-meas tran tg_tplh   trig v(tg_in) val=$&vmid td=10n fall=1 targ v(tg_out) val=$&vmid td=10n rise=1
-meas tran tg_tphl   trig v(tg_in) val=$&vmid td=10n rise=1 targ v(tg_out) val=$&vmid td=10n fall=1
+* meas results go to /dev/null so that only the two figures are printed
+meas tran nand_tplh trig v(na_in) val=$&vmid td=10n fall=1 targ v(na_out) val=$&vmid td=10n rise=1 > /dev/null
+meas tran nand_tphl trig v(na_in) val=$&vmid td=10n rise=1 targ v(na_out) val=$&vmid td=10n fall=1 > /dev/null
+meas tran tg_tplh   trig v(tg_in) val=$&vmid td=10n fall=1 targ v(tg_out) val=$&vmid td=10n rise=1 > /dev/null
+meas tran tg_tphl   trig v(tg_in) val=$&vmid td=10n rise=1 targ v(tg_out) val=$&vmid td=10n fall=1 > /dev/null
 
 let td_nand_ps = (nand_tplh + nand_tphl) / 2 * 1e12
 let td_tg_ps   = (tg_tplh + tg_tphl) / 2 * 1e12
