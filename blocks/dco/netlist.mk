@@ -2,10 +2,11 @@
 # netlist.mk  xschem netlists of the ring stage cells
 # ------------------------------------------------------------------------
 XSCHEM       ?= xschem
+BUILD        ?= build
 PDK_ROOT     ?= $(error PDK_ROOT is not set)
 XSCHEMRC      = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 DCO_CELLS     = nand_stage tg_stage
-DCO_NETLISTS  = $(DCO_CELLS:%=build/netlist/%.spice)
+DCO_NETLISTS  = $(DCO_CELLS:%=$(BUILD)/netlist/%.spice)
 
 # lvs_netlist selects the kit symbols' lvs_format (W, L, nf and m only)
 # and top_is_subckt wraps the top in .subckt with the symbol's port order.
@@ -16,7 +17,7 @@ dco-netlists: $(DCO_NETLISTS)
 
 # xschem exits 0 even when a symbol is missing, so the netlist is checked
 # for its .subckt header and kit device lines before it is kept.
-build/netlist/%.spice: blocks/dco/%.sch blocks/dco/%.sym
+$(BUILD)/netlist/%.spice: blocks/dco/%.sch blocks/dco/%.sym
 	@mkdir -p $(@D) "$$HOME/.xschem"
 	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' \
 	    -o $(@D) -N $(@F).tmp $<
