@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------
 # stage_run.py  single-stage delay run for the ring stages
 # ------------------------------------------------------------------------
-import argparse
 import os
 import re
 import subprocess
@@ -16,7 +15,6 @@ BENCH = ROOT / "benches" / "stage.sp"
 # ------------------------------------------------------------------------
 # Ring and candidates
 # ------------------------------------------------------------------------
-STAGES      = 5
 NAND_STAGES = 3
 TG_STAGES   = 2
 LOAD        = "60f"
@@ -63,7 +61,6 @@ XMNT Y VDD X   VSS sky130_fd_pr__nfet_01v8_lvt {tg.nmos_pass}
 # EN low parks the ring with N1, N3 and N5 high. EN is asserted at 1 ns,
 # and the ring is measured over ten periods after five have passed.
 RING = """\
-five-stage ring at the chosen sizes
 .options wnflag=1
 VDD  VDD 0 {vdd}
 VEN  EN  0 PWL(0 0 1n 0 1.1n {vdd})
@@ -95,7 +92,6 @@ quit
 # IH is taken at VGS = VDD, VDS = VDD/2 and IL at VGS = VDD/2, VDS = VDD,
 # on the NAND's pull-up (A device alone) and pull-down (stack, B at VDD).
 DRIVE = """\
-nand drive currents
 .options wnflag=1
 VS  S  0 {vdd}
 VGP GP 0 0
@@ -201,13 +197,13 @@ def stage_delays(sizes, folder):
 
 
 def ring(sizes, folder):
-    deck = header("ring") + cells(sizes) + fill(RING.split("\n", 1)[1], sizes)
+    deck = header("five-stage ring at the chosen sizes") + cells(sizes) + fill(RING, sizes)
     values = run_deck(deck, ("ring_mhz", "idd_ua"), folder)
     return values["ring_mhz"], values["idd_ua"]
 
 
 def drive(sizes, folder):
-    deck = header("nand drive currents") + fill(DRIVE.split("\n", 1)[1], sizes)
+    deck = header("nand drive currents") + fill(DRIVE, sizes)
     return run_deck(deck, ("up_ih_ua", "up_il_ua", "down_ih_ua", "down_il_ua"), folder)
 
 
@@ -219,11 +215,8 @@ def predicted_mhz(td_nand_ps, td_tg_ps):
 # Main
 # ------------------------------------------------------------------------
 def main():
-    parser = argparse.ArgumentParser(description="size the ring stages for 200 MHz")
-    parser.parse_args()
-
     with tempfile.TemporaryDirectory(prefix="stage_run_") as folder:
-        print(f"{CORNER}, {TEMP} C, {VDD} V, L = {LENGTH} um, {LOAD}F on every node")
+        print(f"{CORNER}, {TEMP} C, {VDD} V, L = {LENGTH} um, {LOAD[:-1]} fF on every node")
         print(f"{'finger_um':>10} {'td_nand_ps':>11} {'td_tg_ps':>9} {'f_pred_mhz':>11}")
         results = []
         for finger_width in FINGER_WIDTHS:
