@@ -141,8 +141,7 @@ Part of the load at Y                              C
 =================================================  ==========
 Ring load                                          60 fF
 TG input gates, 8.3 fF/um2 x 5.25 um x 0.35 um     15 fF
-Drain junctions and Miller overlap of MPA, MPB,    about 5 fF
-MNA
+Drain junctions and Miller overlap at Y            about 5 fF
 Total                                              about 80 fF
 =================================================  ==========
 
