@@ -40,7 +40,7 @@ def load_sizes(path=SIZES):
         raise LayoutError(f"cannot read stage sizes from {path}: {error}") from None
     sizes = {}
     for stage, names in (("nand", ("pmos_a", "pmos_b", "nmos_a", "nmos_b")),
-                         ("tg", ("pmos_inv", "nmos_inv", "pmos_tg", "nmos_tg"))):
+                         ("tg", ("pmos_inv", "nmos_inv", "pmos_pass", "nmos_pass"))):
         table = data.get(stage)
         if not isinstance(table, dict):
             raise LayoutError(f"{path}: no table [{stage}]")
@@ -245,8 +245,8 @@ def nand_stage(sizes, layout=None, name="nand_stage"):
 def tg_stage(sizes, layout=None, name="tg_stage"):
     layout = layout or new_layout()
     size = sizes["tg"]
-    stage = Stage(name, [("nmos_inv", size["nmos_inv"]), ("nmos_tg", size["nmos_tg"])],
-                  [("pmos_inv", size["pmos_inv"]), ("pmos_tg", size["pmos_tg"])], layout,
+    stage = Stage(name, [("nmos_inv", size["nmos_inv"]), ("nmos_pass", size["nmos_pass"])],
+                  [("pmos_inv", size["pmos_inv"]), ("pmos_pass", size["pmos_pass"])], layout,
                   stubs=("VDD", "VSS"))
     top = stage.top
     mn_inv, mn_tg = stage.n
@@ -285,8 +285,8 @@ def tg_stage(sizes, layout=None, name="tg_stage"):
     top.devices = [
         device.spice_line("MPI", "pfet", "X", "A", "VDD", "VDD", *size["pmos_inv"]),
         device.spice_line("MNI", "nfet", "X", "A", "VSS", "VSS", *size["nmos_inv"]),
-        device.spice_line("MPT", "pfet", "Y", "VSS", "X", "VDD", *size["pmos_tg"]),
-        device.spice_line("MNT", "nfet", "Y", "VDD", "X", "VSS", *size["nmos_tg"]),
+        device.spice_line("MPT", "pfet", "Y", "VSS", "X", "VDD", *size["pmos_pass"]),
+        device.spice_line("MNT", "nfet", "Y", "VDD", "X", "VSS", *size["nmos_pass"]),
     ]
     return top
 
