@@ -68,7 +68,7 @@ def test_missing_crossing_fails(tmp_path):
     stage_run.BENCH = patched
     try:
         with pytest.raises(stage_run.RunError):
-            stage_run.stage_delays(stage_run.sizes_at(1.75), run_folder)
+            stage_run.stage_delays(stage_run.sizes_at(1.96), run_folder)
     finally:
         stage_run.BENCH = original
 
@@ -80,7 +80,7 @@ def test_missing_pdk_fails(monkeypatch):
 
 
 def test_unfilled_size_fails():
-    sizes = stage_run.sizes_at(1.75)
+    sizes = stage_run.sizes_at(1.96)
     del sizes["tg.nmos_pass"]
     with pytest.raises(stage_run.RunError):
         stage_run.cells(sizes)

@@ -142,8 +142,8 @@ def test_netlist_matches_sizes(cell):
 # ------------------------------------------------------------------------
 GARBLED_SIZES = {
     "missing":  lambda text: re.sub(r"^nand\.nmos_b .*\n", "", text, flags=re.M),
-    "string":   lambda text: text.replace("w = 1.75", 'w = "1.75"'),
-    "no_nf":    lambda text: text.replace("w = 1.75, l = 0.35, nf = 1", "w = 1.75, l = 0.35"),
+    "string":   lambda text: text.replace("w = 1.96", 'w = "1.96"'),
+    "no_nf":    lambda text: text.replace("w = 1.96, l = 0.35, nf = 1", "w = 1.96, l = 0.35"),
     "zero_nf":  lambda text: text.replace("nf = 3}", "nf = 0}", 1),
     "syntax":   lambda text: text.replace("tg.pmos_pass = {", "tg.pmos_pass = {{"),
     "extra":    lambda text: text + "tg.nmos_spare = {w = 0.42, l = 0.35, nf = 1}\n",
@@ -163,7 +163,7 @@ def test_garbled_sizes_fail(tmp_path, kind):
 
 def test_changed_size_fails(tmp_path):
     path = tmp_path / "stage_sizes.toml"
-    path.write_text(SIZES.read_text().replace("w = 5.25, l = 0.35, nf = 3", "w = 5.04, l = 0.35, nf = 3", 1))
+    path.write_text(SIZES.read_text().replace("w = 5.88, l = 0.35, nf = 3", "w = 5.04, l = 0.35, nf = 3", 1))
     devices = schematic_devices(DCO / "nand_stage.sch")
     assert mismatches("nand_stage", devices, read_sizes(path))
 
@@ -171,10 +171,10 @@ def test_changed_size_fails(tmp_path):
 def test_garbled_schematic_fails(tmp_path):
     text = (DCO / "tg_stage.sch").read_text()
     path = tmp_path / "tg_stage.sch"
-    path.write_text(text.replace("W=1.75", "W=1.75u"))
+    path.write_text(text.replace("W=1.96", "W=1.96u"))
     with pytest.raises(ValueError):
         schematic_devices(path)
-    path.write_text(re.sub(r"^W=1\.75\n", "", text, flags=re.M))
+    path.write_text(re.sub(r"^W=1\.96\n", "", text, flags=re.M))
     with pytest.raises(ValueError):
         schematic_devices(path)
 

@@ -8,9 +8,9 @@ XSCHEMRC      = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 DCO_CELLS     = nand_stage tg_stage
 DCO_NETLISTS  = $(DCO_CELLS:%=$(BUILD)/netlist/%.spice)
 
-# lvs_netlist selects the kit symbols' lvs_format (W, L, nf and m only)
-# and top_is_subckt wraps the top in .subckt with the symbol's port order.
-XSCHEM_TCL    = set undo_type memory; set top_is_subckt 1; set lvs_netlist 1
+# top_is_subckt wraps the top in .subckt with the symbol's port order. The
+# kit symbols' own format is kept, so schematic runs carry junction areas.
+XSCHEM_TCL    = set undo_type memory; set top_is_subckt 1
 
 .PHONY: dco-netlists
 dco-netlists: $(DCO_NETLISTS)

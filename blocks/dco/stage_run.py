@@ -23,8 +23,9 @@ CORNER      = "tt"
 TEMP        = 27
 VDD         = 1.2
 LENGTH      = 0.35
+JUNCTION    = 0.29
 
-FINGER_WIDTHS = (1.54, 1.61, 1.68, 1.75, 1.82)
+FINGER_WIDTHS = (1.61, 1.68, 1.75, 1.82, 1.89, 1.96, 2.03)
 
 # Fingers of each device at the common finger width, or a fixed width and
 # finger count. nand.pmos_b only parks the ring while EN is low, so it
@@ -139,9 +140,19 @@ def sizes_at(finger_width):
     return sizes
 
 
+def geometry(width, count):
+    """Device parameters with the junction areas and squares that the kit's symbols write."""
+    finger = width / count
+    drains, sources = (count + 1) // 2, (count + 2) // 2
+    return (f"L={LENGTH} W={width:.2f} nf={count} "
+            f"ad={drains * finger * JUNCTION:.5g} as={sources * finger * JUNCTION:.5g} "
+            f"pd={2 * drains * (finger + JUNCTION):.5g} ps={2 * sources * (finger + JUNCTION):.5g} "
+            f"nrd={JUNCTION / width:.5g} nrs={JUNCTION / width:.5g}")
+
+
 def fill(text, sizes):
     for name, (width, count) in sizes.items():
-        text = text.replace("{" + name + "}", f"L={LENGTH} W={width:.2f} nf={count}")
+        text = text.replace("{" + name + "}", geometry(width, count))
     text = text.replace("{load}", LOAD).replace("{mid}", f"{VDD / 2}").replace("{vdd}", f"{VDD}")
     if re.search(r"\{[a-z_.]+\}", text):
         raise RunError("a device or value of a deck is not filled in")
