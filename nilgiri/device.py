@@ -83,30 +83,31 @@ def _length(value):
     return f"{tech.snap(value):.3f}".rstrip("0").rstrip(".")
 
 
-def _column(cell, spec, size, pitch, x0, y0, y1):
-    """As many square cuts as fit between y0 and y1, centred; returns their span."""
-    count = int((y1 - y0 - size) // pitch + 1 + 1e-9)
+def _cuts(cell, spec, size, pitch, low, high, fixed, vertical):
+    """As many square cuts as fit between low and high, centred; returns their span.
+
+    The cuts run along y at x = fixed when vertical, else along x at y = fixed.
+    """
+    count = int((high - low - size) // pitch + 1 + 1e-9)
     if count < 1:
         raise LayoutError(f"{cell.name}: no room for a {spec} cut")
     span = count * pitch - (pitch - size)
-    start = tech.snap(y0 + (y1 - y0 - span) / 2)
+    start = tech.snap(low + (high - low - span) / 2)
     for index in range(count):
-        y = start + index * pitch
-        cell.rect(spec, x0, y, x0 + size, y + size)
+        along = start + index * pitch
+        if vertical:
+            cell.rect(spec, fixed, along, fixed + size, along + size)
+        else:
+            cell.rect(spec, along, fixed, along + size, fixed + size)
     return start, tech.snap(start + span)
+
+
+def _column(cell, spec, size, pitch, x0, y0, y1):
+    return _cuts(cell, spec, size, pitch, y0, y1, x0, vertical=True)
 
 
 def _row(cell, spec, size, pitch, x0, x1, y0):
-    """As many square cuts as fit between x0 and x1, centred."""
-    count = int((x1 - x0 - size) // pitch + 1 + 1e-9)
-    if count < 1:
-        raise LayoutError(f"{cell.name}: no room for a {spec} cut")
-    span = count * pitch - (pitch - size)
-    start = tech.snap(x0 + (x1 - x0 - span) / 2)
-    for index in range(count):
-        x = start + index * pitch
-        cell.rect(spec, x, y0, x + size, y0 + size)
-    return start, tech.snap(start + span)
+    return _cuts(cell, spec, size, pitch, x0, x1, y0, vertical=False)
 
 
 def contact_row(cell, x0, x1, yc, layer_below):

@@ -114,11 +114,12 @@ def bridge(top, left_box, right_box):
 class Stage:
     """Two rows of devices inside their guard rings."""
 
-    def __init__(self, name, nmos, pmos, layout, stubs=()):
+    def __init__(self, name, sizes, nmos, pmos, layout=None, stubs=()):
+        layout = layout or new_layout()
         self.layout = layout
         self.top = new_cell(layout, name)
-        cells_n = [device.nfet(*size, layout=layout, name=f"{name}_{key}") for key, size in nmos]
-        cells_p = [device.pfet(*size, layout=layout, name=f"{name}_{key}") for key, size in pmos]
+        cells_n = [device.nfet(*sizes[key], layout=layout, name=f"{name}_{key}") for key in nmos]
+        cells_p = [device.pfet(*sizes[key], layout=layout, name=f"{name}_{key}") for key in pmos]
         self.lefts = columns(list(zip(cells_n, cells_p)))
         self.n = [Placed(c, x, False) for c, x in zip(cells_n, self.lefts)]
         self.p = [Placed(c, x, True) for c, x in zip(cells_p, self.lefts)]
@@ -172,6 +173,14 @@ class Stage:
             via1(self.top, x, y)
         return met2_path(self.top, [(x, min(ys)), (x, max(ys))])[0]
 
+    def finish(self, ports, devices):
+        """Label the supply rings and write the stage's own netlist."""
+        self.top.pin("VDD", tech.MET1, _ring_pin(self.p_outer))
+        self.top.pin("VSS", tech.MET1, _ring_pin(self.n_outer))
+        self.top.ports = ports
+        self.top.devices = devices
+        return self.top
+
     def port_in_channel(self, name, x):
         """Label a met2 column as a port where it crosses the channel."""
         y0, y1 = self.channel
@@ -194,10 +203,8 @@ def _union(boxes):
 # NAND stage
 # ------------------------------------------------------------------------
 def nand_stage(sizes, layout=None, name="nand_stage"):
-    layout = layout or new_layout()
     size = sizes["nand"]
-    stage = Stage(name, [("nmos_a", size["nmos_a"]), ("nmos_b", size["nmos_b"])],
-                  [("pmos_a", size["pmos_a"]), ("pmos_b", size["pmos_b"])], layout)
+    stage = Stage(name, size, ("nmos_a", "nmos_b"), ("pmos_a", "pmos_b"), layout)
     top = stage.top
     mna, mnb = stage.n
     mpa, mpb = stage.p
@@ -227,26 +234,20 @@ def nand_stage(sizes, layout=None, name="nand_stage"):
     stage.port_in_channel("A", x_a)
     stage.port_in_channel("B", x_b)
     stage.port_in_channel("Y", x_y)
-    top.pin("VDD", tech.MET1, _ring_pin(stage.p_outer))
-    top.pin("VSS", tech.MET1, _ring_pin(stage.n_outer))
-    top.ports = ["A", "B", "Y", "VDD", "VSS"]
-    top.devices = [
+    return stage.finish(["A", "B", "Y", "VDD", "VSS"], [
         device.spice_line("MPA", "pfet", "Y", "A", "VDD", "VDD", *size["pmos_a"]),
         device.spice_line("MPB", "pfet", "Y", "B", "VDD", "VDD", *size["pmos_b"]),
         device.spice_line("MNA", "nfet", "Y", "A", "MID", "VSS", *size["nmos_a"]),
         device.spice_line("MNB", "nfet", "MID", "B", "VSS", "VSS", *size["nmos_b"]),
-    ]
-    return top
+    ])
 
 
 # ------------------------------------------------------------------------
 # Transmission-gate stage
 # ------------------------------------------------------------------------
 def tg_stage(sizes, layout=None, name="tg_stage"):
-    layout = layout or new_layout()
     size = sizes["tg"]
-    stage = Stage(name, [("nmos_inv", size["nmos_inv"]), ("nmos_pass", size["nmos_pass"])],
-                  [("pmos_inv", size["pmos_inv"]), ("pmos_pass", size["pmos_pass"])], layout,
+    stage = Stage(name, size, ("nmos_inv", "nmos_pass"), ("pmos_inv", "pmos_pass"), layout,
                   stubs=("VDD", "VSS"))
     top = stage.top
     mn_inv, mn_tg = stage.n
@@ -279,16 +280,12 @@ def tg_stage(sizes, layout=None, name="tg_stage"):
 
     stage.port_in_channel("A", x_a)
     stage.port_in_channel("Y", x_y)
-    top.pin("VDD", tech.MET1, _ring_pin(stage.p_outer))
-    top.pin("VSS", tech.MET1, _ring_pin(stage.n_outer))
-    top.ports = ["A", "Y", "VDD", "VSS"]
-    top.devices = [
+    return stage.finish(["A", "Y", "VDD", "VSS"], [
         device.spice_line("MPI", "pfet", "X", "A", "VDD", "VDD", *size["pmos_inv"]),
         device.spice_line("MNI", "nfet", "X", "A", "VSS", "VSS", *size["nmos_inv"]),
         device.spice_line("MPT", "pfet", "Y", "VSS", "X", "VDD", *size["pmos_pass"]),
         device.spice_line("MNT", "nfet", "Y", "VDD", "X", "VSS", *size["nmos_pass"]),
-    ]
-    return top
+    ])
 
 
 def _ring_pin(outer):
