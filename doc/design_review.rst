@@ -84,7 +84,7 @@ with the fix now in the plan.
 ===========================
 
 The two cases below were checked by reading the architecture (sections 2.3,
-2.6, 6.2 and 8) and the specification and by working the numbers by hand.
+2.6, 6.2 and 8) and the specification and by working the numbers.
 Nothing was simulated. Both cases hold for the plan as written.
 
 .. list-table::

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {nand_stage  NAND stage of the ring, drawn by hand} -260 -330 0 0 0.3 0.3 {}
+T {nand_stage  NAND stage of the ring} -260 -330 0 0 0.3 0.3 {}
 T {B is EN, sizes as in stage_sizes.toml} -260 -290 0 0 0.2 0.2 {}
 N 120 -190 120 -220 {lab=VDD}
 N 120 -130 120 -100 {lab=Y}

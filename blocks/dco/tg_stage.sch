@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tg_stage  inverter and always-on transmission gate, drawn by hand} -260 -290 0 0 0.3 0.3 {}
+T {tg_stage  inverter and always-on transmission gate} -260 -290 0 0 0.3 0.3 {}
 T {sizes as in stage_sizes.toml} -260 -250 0 0 0.2 0.2 {}
 N 120 -150 120 -180 {lab=VDD}
 N 120 -90 120 -60 {lab=X}
