@@ -99,3 +99,16 @@ def test_bench_at_recorded_sizes(tmp_path):
     assert 400 < td_nand < 600
     assert 450 < td_tg < 650
     assert 190 < frequency < 210
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(stage_run.RunError):
+        stage_run.cells(stage_run.sizes_at(1.96), tmp_path)
+
+
+def test_netlist_without_a_device_fails(tmp_path):
+    for cell in stage_run.INSTANCES:
+        text = (stage_run.NETLISTS / f"{cell}.spice").read_text()
+        (tmp_path / f"{cell}.spice").write_text(text.replace("XMNT ", "XMNQ "))
+    with pytest.raises(stage_run.RunError):
+        stage_run.cells(stage_run.sizes_at(1.96), tmp_path)

@@ -41,23 +41,15 @@ FINGERS = {
     "tg.nmos_pass": 2,
 }
 
-NAND_CELL = """\
-.subckt nand_stage A B Y VDD VSS
-XMPA Y   A VDD VDD sky130_fd_pr__pfet_01v8_lvt {nand.pmos_a}
-XMPB Y   B VDD VDD sky130_fd_pr__pfet_01v8_lvt {nand.pmos_b}
-XMNA Y   A mid VSS sky130_fd_pr__nfet_01v8_lvt {nand.nmos_a}
-XMNB mid B VSS VSS sky130_fd_pr__nfet_01v8_lvt {nand.nmos_b}
-.ends
-"""
-
-TG_CELL = """\
-.subckt tg_stage A Y VDD VSS
-XMPI X A   VDD VDD sky130_fd_pr__pfet_01v8_lvt {tg.pmos_inv}
-XMNI X A   VSS VSS sky130_fd_pr__nfet_01v8_lvt {tg.nmos_inv}
-XMPT Y VSS X   VDD sky130_fd_pr__pfet_01v8_lvt {tg.pmos_pass}
-XMNT Y VDD X   VSS sky130_fd_pr__nfet_01v8_lvt {tg.nmos_pass}
-.ends
-"""
+# The cells are taken from the xschem netlists, so the sizing run simulates
+# the schematics themselves. Only W and nf of each device are replaced.
+NETLISTS = ROOT / "build" / "netlist"
+INSTANCES = {
+    "nand_stage": {"XMPA": "nand.pmos_a", "XMPB": "nand.pmos_b",
+                   "XMNA": "nand.nmos_a", "XMNB": "nand.nmos_b"},
+    "tg_stage":   {"XMPI": "tg.pmos_inv", "XMNI": "tg.nmos_inv",
+                   "XMPT": "tg.pmos_pass", "XMNT": "tg.nmos_pass"},
+}
 
 # EN low parks the ring with N1, N3 and N5 high. EN is asserted at 1 ns,
 # and the ring is measured over ten periods after five have passed.
@@ -141,7 +133,10 @@ def sizes_at(finger_width):
 
 
 def geometry(width, count):
-    """Device parameters with the junction areas and squares that the kit's symbols write."""
+    """Device parameters with the junction areas and squares that the kit's symbols write.
+
+    Only the drive deck needs them, because it places single devices.
+    """
     finger = width / count
     drains, sources = (count + 1) // 2, (count + 2) // 2
     return (f"L={LENGTH} W={width:.2f} nf={count} "
@@ -159,8 +154,26 @@ def fill(text, sizes):
     return text
 
 
-def cells(sizes):
-    return fill(NAND_CELL + TG_CELL, sizes)
+def cells(sizes, netlists=None):
+    """Both stage subcircuits from their xschem netlists, at the given sizes."""
+    folder = Path(netlists or NETLISTS)
+    text = []
+    for cell, instances in INSTANCES.items():
+        path = folder / f"{cell}.spice"
+        if not path.is_file():
+            raise RunError(f"no netlist {path}; run make netlist first")
+        lines = path.read_text().splitlines()
+        for instance, name in instances.items():
+            if name not in sizes:
+                raise RunError(f"no size for {name}")
+            width, count = sizes[name]
+            found = [k for k, line in enumerate(lines) if line.split()[:1] == [instance]]
+            if len(found) != 1 or not re.search(r" W=\S+ nf=\S+", lines[found[0]]):
+                raise RunError(f"{path}: no single device line {instance} with W and nf")
+            lines[found[0]] = re.sub(r" W=\S+ nf=\S+", f" W={width:.2f} nf={count}",
+                                     lines[found[0]])
+        text += lines
+    return "\n".join(text) + "\n"
 
 
 def header(title):
