@@ -12,7 +12,6 @@ export PYTHONPATH := $(CURDIR)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAGES  := nand_stage tg_stage
-SAMPLES := nfet_min pfet_min nfet_4f pfet_4f guard_nfet
 
 .PHONY: all deps gds netlist test pytest signoff clean
 
@@ -28,17 +27,19 @@ deps:
 # ------------------------------------------------------------------------
 # Layouts and netlists
 # ------------------------------------------------------------------------
-gds: $(STAGES:%=$(BUILD)/gds/%.gds) $(SAMPLES:%=$(BUILD)/gds/%.gds)
+gds: $(STAGES:%=$(BUILD)/gds/%.gds) $(BUILD)/samples.done
 
-netlist: $(STAGES:%=$(BUILD)/netlist/%.spice) $(SAMPLES:%=$(BUILD)/netlist/%.spice)
+netlist: $(STAGES:%=$(BUILD)/netlist/%.spice) $(BUILD)/samples.done
 
 LIBRARY := $(wildcard nilgiri/*.py)
 
 $(STAGES:%=$(BUILD)/gds/%.gds) &: blocks/dco/stages.py blocks/dco/stage_sizes.toml $(LIBRARY)
 	$(PYTHON) blocks/dco/stages.py --out $(BUILD)
 
-$(SAMPLES:%=$(BUILD)/gds/%.gds) $(SAMPLES:%=$(BUILD)/netlist/%.spice) &: blocks/primitives/samples.py $(LIBRARY)
+# The sample list lives in samples.py alone, so one stamp stands for all of them.
+$(BUILD)/samples.done: blocks/primitives/samples.py $(LIBRARY)
 	$(PYTHON) blocks/primitives/samples.py --out $(BUILD)
+	@touch $@
 
 include blocks/dco/netlist.mk
 

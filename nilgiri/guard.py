@@ -121,15 +121,25 @@ def closed_rings(cell, spec=tech.TAP):
     return [p.to_dtype(scale) for p in region.each() if p.holes() > 0]
 
 
-def guarded_sample(name="guard_nfet", layout=None):
-    """An nfet inside a p-tap ring, with its body on the ring's VSS."""
-    layout = layout or new_layout()
-    top = new_cell(layout, name)
-    fet = device.nfet(0.84, 0.35, 2, layout=layout, name=f"{name}_fet")
+def enclose(fet, name, layout=None):
+    """An untapped device in a new top cell inside its ring, with its body on the ring.
+
+    An nfet goes in a p-tap ring (VSS), a pfet in an n-tap ring (VDD), and
+    the device's D, G and S pins are carried up. Magic's latch-up rules
+    refuse an untapped device standing alone, so this is how one is drawn.
+    """
+    params = getattr(fet, "params", None)
+    if not params or params.get("kind") not in ("nfet", "pfet"):
+        raise LayoutError(f"only a device wrapper's cell can be enclosed, got {fet!r}")
+    if params["tap"]:
+        raise LayoutError(f"{fet.name} has its own body tap; enclose an untapped device")
+    kind, net = ("ptap", "VSS") if params["kind"] == "nfet" else ("ntap", "VDD")
+    top = new_cell(layout or fet.layout, name)
     top.place(fet)
-    draw(top, "ptap", fet.bbox(), net="VSS")
+    draw(top, kind, fet.bbox(), net=net)
     for pin in ("D", "G", "S"):
         top.pin(pin, tech.MET1, fet.find_pin(pin).box)
-    top.ports = ["D", "G", "S", "VSS"]
-    top.devices.append(device.spice_line("M1", "nfet", "D", "G", "S", "VSS", 0.84, 0.35, 2))
+    top.ports = ["D", "G", "S", net]
+    top.devices.append(device.spice_line("M1", params["kind"], "D", "G", "S", net, params["w"],
+                                         params["l"], params["fingers"]))
     return top

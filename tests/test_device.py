@@ -1,20 +1,15 @@
 # ------------------------------------------------------------------------
 # test_device.py  tests of the lvt device wrappers
 # ------------------------------------------------------------------------
-import concurrent.futures
 import math
-import os
-import pathlib
 import re
 
 import klayout.db as kdb
 import pytest
 
-import drc
 from nilgiri import device, tech
 from nilgiri.cell import LayoutError, new_layout
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
 WRAPPERS = {"nfet": device.nfet, "pfet": device.pfet}
 
 # ------------------------------------------------------------------------
@@ -277,102 +272,3 @@ def test_size_at_a_limit_draws(kind, w, l, fingers):
 def test_garbled_parameter_fails(kind, w, l, fingers):
     with pytest.raises(LayoutError):
         device.mos(kind, w, l, fingers)
-
-
-# ------------------------------------------------------------------------
-# Kit DRC deck
-# ------------------------------------------------------------------------
-DRC_SIZES = list(SIZES)
-
-
-@pytest.fixture(scope="module")
-def drc_runs(tmp_path_factory):
-    """DRC of every size, run side by side."""
-    workdir = tmp_path_factory.mktemp("drc")
-    paths = {}
-    for name in DRC_SIZES:
-        paths[name] = workdir / f"{name}.gds"
-        build(name).write_gds(paths[name])
-    workers = max(1, min(len(paths), os.cpu_count() or 1))
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        runs = {name: pool.submit(drc.run_drc, path, name, workdir / name)
-                for name, path in paths.items()}
-        concurrent.futures.wait(runs.values())
-    return runs
-
-
-@pytest.mark.parametrize("name", DRC_SIZES)
-def test_layout_passes_drc(drc_runs, name):
-    assert drc_runs[name].result() == []
-
-
-# ------------------------------------------------------------------------
-# DRC helper
-# ------------------------------------------------------------------------
-def planted_gds(path, gap):
-    """Two met1 pairs far apart, one at the given gap and one at the rule."""
-    layout = new_layout()
-    top = layout.create_cell("planted")
-    met1 = layout.layer(*tech.MET1)
-    for x, space in ((0.0, gap), (10.0, tech.MET1_SPACE)):
-        top.shapes(met1).insert(kdb.DBox(x, 0, x + 1, 1))
-        top.shapes(met1).insert(kdb.DBox(x + 1 + space, 0, x + 2 + space, 1))
-    layout.write(str(path))
-    return path
-
-
-def test_drc_reports_planted_spacing(tmp_path):
-    gds = planted_gds(tmp_path / "planted.gds", 0.10)
-    assert drc.run_drc(gds, "planted", tmp_path) == [("m1.2", 1)]
-
-
-def test_drc_wrong_top_cell_fails(tmp_path):
-    gds = planted_gds(tmp_path / "planted.gds", 0.10)
-    with pytest.raises(drc.DrcError, match="exited"):
-        drc.run_drc(gds, "nocell", tmp_path)
-
-
-def test_drc_time_out_fails(tmp_path):
-    gds = planted_gds(tmp_path / "planted.gds", 0.10)
-    with pytest.raises(drc.DrcError, match="timed out"):
-        drc.run_drc(gds, "planted", tmp_path, timeout=0.01)
-
-
-def test_drc_without_klayout_fails(tmp_path, monkeypatch):
-    gds = planted_gds(tmp_path / "planted.gds", 0.10)
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(drc.DrcError, match="klayout"):
-        drc.run_drc(gds, "planted", tmp_path)
-
-
-@pytest.mark.parametrize("root", [None, "nokit"])
-def test_drc_without_deck_fails(tmp_path, monkeypatch, root):
-    gds = planted_gds(tmp_path / "planted.gds", 0.10)
-    if root is None:
-        monkeypatch.delenv("PDK_ROOT", raising=False)
-    else:
-        monkeypatch.setenv("PDK_ROOT", str(tmp_path / root))
-    with pytest.raises(drc.DrcError, match="PDK_ROOT|deck"):
-        drc.run_drc(gds, "planted", tmp_path)
-
-
-def test_drc_missing_layout_fails(tmp_path):
-    with pytest.raises(drc.DrcError, match="no layout"):
-        drc.run_drc(tmp_path / "none.gds", "planted", tmp_path)
-
-
-def test_report_counts_each_rule():
-    assert drc.read_report(CASES / "m1_space.lyrdb", "sample") == [("li.1", 1), ("m1.2", 2)]
-
-
-@pytest.mark.parametrize("report,top,message", [
-    ("missing.lyrdb",      "sample", "no DRC report"),
-    ("garbled.lyrdb",      "sample", "not readable"),
-    ("no_rules.lyrdb",     "sample", "did not run"),
-    ("no_items.lyrdb",     "sample", "no items"),
-    ("unknown_rule.lyrdb", "sample", "unknown rule"),
-    ("m1_space.lyrdb",     "other",  "not 'other'"),
-])
-def test_bad_report_fails(report, top, message):
-    with pytest.raises(drc.DrcError, match=message):
-        drc.read_report(CASES / report, top)

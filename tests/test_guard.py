@@ -1,15 +1,12 @@
 # ------------------------------------------------------------------------
 # test_guard.py  tests of the guard ring generator
 # ------------------------------------------------------------------------
-import concurrent.futures
 import math
-import os
 import types
 
 import klayout.db as kdb
 import pytest
 
-import drc
 from nilgiri import device, guard, tech
 from nilgiri.cell import LayoutError, new_cell, new_layout
 
@@ -120,68 +117,3 @@ def test_box_it_cannot_enclose_fails(kind, box):
 def test_bad_kind_fails(kind):
     with pytest.raises(LayoutError):
         ring_cell(kind, BOX)
-
-
-# ------------------------------------------------------------------------
-# Kit DRC deck
-# ------------------------------------------------------------------------
-def ring_around_pfet():
-    layout = new_layout()
-    top = new_cell(layout, "guard_pfet")
-    fet = device.pfet(0.84, 0.35, 2, layout=layout, name="guard_pfet_fet")
-    top.place(fet)
-    guard.draw(top, "ntap", fet.bbox(), net="VDD")
-    return top
-
-
-def ring_around(kind, side):
-    name = f"{kind}_{side:g}".replace(".", "p")
-    cell, _ = ring_cell(kind, kdb.DBox(0, 0, side, side), name)
-    return cell
-
-
-DRC_CELLS = {
-    "guard_nfet":  lambda: guard.guarded_sample("guard_nfet"),
-    "guard_pfet":  ring_around_pfet,
-    "ptap_0p35":   lambda: ring_around("ptap", 0.35),
-    "ntap_0p35":   lambda: ring_around("ntap", 0.35),
-    "ptap_0p345":  lambda: ring_around("ptap", 0.345),
-    "ntap_0p345":  lambda: ring_around("ntap", 0.345),
-    "ptap_0p02":   lambda: ring_around("ptap", 0.02),
-}
-
-DRC_CASES = [
-    "guard_nfet",
-    "guard_pfet",
-    "ptap_0p35",
-    "ntap_0p35",
-    "ptap_0p345",
-    "ntap_0p345",
-    "ptap_0p02",
-]
-
-
-@pytest.fixture(scope="module")
-def drc_runs(tmp_path_factory):
-    """DRC of every ring, run side by side; a ring that cannot be drawn keeps its error."""
-    workdir = tmp_path_factory.mktemp("drc")
-    workers = max(1, min(len(DRC_CELLS), os.cpu_count() or 1))
-    runs = {}
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        for name, make in DRC_CELLS.items():
-            gds = workdir / f"{name}.gds"
-            try:
-                make().write_gds(gds)
-            except LayoutError as error:
-                runs[name] = error
-                continue
-            runs[name] = pool.submit(drc.run_drc, gds, name, workdir / name)
-    return runs
-
-
-@pytest.mark.parametrize("name", DRC_CASES)
-def test_ring_passes_drc(drc_runs, name):
-    run = drc_runs[name]
-    if isinstance(run, Exception):
-        raise run
-    assert run.result() == []

@@ -8,7 +8,6 @@ import sys
 import klayout.db as kdb
 import pytest
 
-import drc
 from nilgiri import guard, tech
 from nilgiri.cell import LayoutError
 
@@ -122,13 +121,3 @@ def test_garbled_sizes_fail(tmp_path, kind):
 def test_missing_sizes_fail(tmp_path):
     with pytest.raises(LayoutError):
         stages.load_sizes(tmp_path / "none.toml")
-
-
-# ------------------------------------------------------------------------
-# Kit DRC deck
-# ------------------------------------------------------------------------
-@pytest.mark.parametrize("name", sorted(PORTS))
-def test_stage_passes_drc(built, name, tmp_path):
-    path = tmp_path / f"{name}.gds"
-    built[name].write_gds(path)
-    assert drc.run_drc(path, name, tmp_path) == []

@@ -29,7 +29,7 @@ $PDK_ROOT/sky130A.
 | xschem 3.4 | reference schematics and their netlists |
 | ngspice 45 | benches, with the kit's sky130.lib.spice |
 | Magic 8.3, netgen | extraction and LVS, run by `signoff` |
-| KLayout 0.30 | the kit's DRC deck, run by `signoff` and the tests |
+| KLayout 0.30 | the kit's DRC deck, run by `signoff` |
 | `signoff` | the project's sign-off command |
 
 `signoff` judges what the project has built: the kit's DRC, LVS, parasitic
@@ -38,6 +38,14 @@ signoff/NAME.toml includes the locked specification signoff/NAME.limits.toml.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that what
 failed is listed in signoff/pending, whose rows are still unmet. `make test`
 fails on SIGNOFF FAIL or SIGNOFF ERROR and prints the CPU time of each run.
+
+The tests hold no DRC or LVS of their own. Every variant of a generator that
+is worth judging (device sizes with and without a tap, guard rings around
+small boxes) is a cell of signoff/primitives.toml, written by
+blocks/primitives/samples.py. While a generator is changed, the command below
+judges its layouts in seconds.
+
+    signoff run signoff/primitives.toml --only drc
 
 ## 3 Layout
 
