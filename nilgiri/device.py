@@ -6,6 +6,8 @@
 Fingers run vertically. The source bus lies below the diffusion, the drain
 bus above it and the gate bus above a poly bar that joins every finger, all
 on met1. An optional body tap row below the source bus carries the pin B.
+A device drawn without it must lie within reach of a tap (latch-up rules
+LU.2 and LU.3), for instance inside a ring from guard.enclose.
 """
 
 import math
