@@ -121,7 +121,7 @@ def closed_rings(cell, spec=tech.TAP):
     return [p.to_dtype(scale) for p in region.each() if p.holes() > 0]
 
 
-def enclose(fet, name, layout=None):
+def enclose(fet, name):
     """An untapped device in a new top cell inside its ring, with its body on the ring.
 
     An nfet goes in a p-tap ring (VSS), a pfet in an n-tap ring (VDD), and
@@ -134,7 +134,7 @@ def enclose(fet, name, layout=None):
     if params["tap"]:
         raise LayoutError(f"{fet.name} has its own body tap; enclose an untapped device")
     kind, net = ("ptap", "VSS") if params["kind"] == "nfet" else ("ntap", "VDD")
-    top = new_cell(layout or fet.layout, name)
+    top = new_cell(fet.layout, name)
     top.place(fet)
     draw(top, kind, fet.bbox(), net=net)
     for pin in ("D", "G", "S"):
