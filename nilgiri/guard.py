@@ -14,7 +14,7 @@ import numbers
 import klayout.db as kdb
 
 from nilgiri import device, tech
-from nilgiri.cell import LayoutError, new_cell, new_layout
+from nilgiri.cell import LayoutError, new_cell
 
 TAP_WIDTH = tech.LICON_SIZE + 2 * tech.TAP_ENCLOSE_LICON
 CLEARANCE = 0.14
