@@ -125,8 +125,8 @@ def enclose(fet, name):
     """An untapped device in a new top cell inside its ring, with its body on the ring.
 
     An nfet goes in a p-tap ring (VSS), a pfet in an n-tap ring (VDD), and
-    the device's D, G and S pins are carried up. Magic's latch-up rules
-    refuse an untapped device standing alone, so this is how one is drawn.
+    the device's D, G and S pins are carried up. The ring gives an untapped
+    device the tap that the latch-up rules (LU.2, LU.3) ask for within reach.
     """
     params = getattr(fet, "params", None)
     if not params or params.get("kind") not in ("nfet", "pfet"):
