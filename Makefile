@@ -29,7 +29,7 @@ deps:
 # ------------------------------------------------------------------------
 gds: $(STAGES:%=$(BUILD)/gds/%.gds) $(BUILD)/samples.done
 
-netlist: $(STAGES:%=$(BUILD)/netlist/%.spice) $(BUILD)/samples.done
+netlist: dco-netlists $(BUILD)/samples.done
 
 LIBRARY := $(wildcard nilgiri/*.py)
 

@@ -16,7 +16,7 @@ Two commands set up and run everything on a fresh machine:
 
 `make` installs numpy, scipy, klayout and pytest with pip where they are
 missing. Layouts are written to build/gds/ by the generators and netlists to
-build/netlist/, the stage schematics through xschem.
+build/netlist/, the stage and bank schematics through xschem.
 
 ## 2 Tools
 
@@ -53,7 +53,7 @@ judges its layouts in seconds.
 |---|---|
 | nilgiri/ | the library: tech, cell, device, guard, route |
 | blocks/primitives/ | sample cells of the generators |
-| blocks/dco/ | the oscillator: stage schematics, stage sizes, layout script |
+| blocks/dco/ | the oscillator: stage and bank schematics, their sizes, layout script |
 | benches/ | signoff benches |
 | signoff/ | configurations, the locked specification and the pending list |
 | doc/ | design review and reports |
