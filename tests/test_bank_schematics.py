@@ -112,8 +112,8 @@ def test_coarse_pin_order(coarse):
 
 def test_coarse_device_counts(coarse):
     models = [model for model, _, _ in coarse[1].values()]
-    assert models.count(MIM) == 31 + 29
-    assert models.count(NFET) == 31 + 29
+    assert models.count(MIM) == 32 + 28
+    assert models.count(NFET) == 32 + 28
     assert len(models) == 120
 
 
@@ -138,9 +138,16 @@ def test_coarse_units_per_bit(coarse):
 
 def test_coarse_dummies(coarse):
     found = coarse[1]
-    for dummy in range(29):
+    for dummy in range(28):
         assert found[f"XCD{dummy}"][:2] == (MIM, ["VSS", "VSS"]), dummy
         assert found[f"XMD{dummy}"][:2] == (NFET, ["VSS"] * 4), dummy
+    assert "XCD28" not in found
+
+
+def test_coarse_spare(coarse):
+    found = coarse[1]
+    assert found["XC31"][:2] == (MIM, ["N", "plate31"])
+    assert found["XM31"][:2] == (NFET, ["plate31", "VSS", "VSS", "VSS"])
 
 
 def test_coarse_sizes(coarse):

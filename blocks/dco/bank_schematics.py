@@ -17,7 +17,7 @@ VERSION = "xschem version=3.4.7 file_version=1.2"
 KIT     = "sky130_fd_pr"
 
 BITS           = 5
-COARSE_DUMMIES = 29
+COARSE_DUMMIES = 28
 ROW_UNITS      = 8
 
 COARSE_PORTS = ["N"] + [f"C[{bit}]" for bit in reversed(range(BITS))] + ["VSS"]
@@ -254,11 +254,15 @@ def coarse_bank(sizes, folder, note):
     sheet.pins(-360, -440, COARSE_PORTS, COARSE_PORTS[1:-1])
 
     # rows of eight units, one bit after another, then the dummies
-    groups = [(bit, bit_units(bit)) for bit in range(BITS)] + [(None, list(range(COARSE_DUMMIES)))]
+    spare = 2**BITS - 1
+    groups = [(bit, bit_units(bit)) for bit in range(BITS)]
+    groups += [("spare", [spare]), (None, list(range(COARSE_DUMMIES)))]
     rows = []
     for bit, units in groups:
         if bit is None:
-            title = "dummies  ring round the 4 x 8 core and the spare, all on VSS"
+            title = "dummies  ring round the 4 x 8 core, all on VSS"
+        elif bit == "spare":
+            title = f"spare  unit {spare}, gate on VSS"
         elif len(units) == 1:
             title = f"bit {bit}  unit {units[0]}, gate C[{bit}]"
         else:
@@ -278,9 +282,10 @@ def coarse_bank(sizes, folder, note):
                              x - 40, y + 120, "VSS", "VSS", "VSS", "VSS")
             else:
                 plate = f"plate{unit}"
+                gate = "VSS" if bit == "spare" else f"C[{bit}]"
                 place_mim(sheet, f"C{unit}", mim, x, y, "N", plate)
                 place_mosfet(sheet, "nfet_01v8_lvt", f"M{unit}", switch,
-                             x - 40, y + 120, plate, f"C[{bit}]", "VSS", "VSS")
+                             x - 40, y + 120, plate, gate, "VSS", "VSS")
     sheet.write(folder)
 
     ports = [(port, "in") for port in COARSE_PORTS[1:-1]]
