@@ -1,20 +1,27 @@
 # ------------------------------------------------------------------------
-# device.py  lvt MOS wrappers drawn on raw layers
+# device.py  MOS, varactor and MIM wrappers on raw layers
 # ------------------------------------------------------------------------
-"""nfet_01v8_lvt and pfet_01v8_lvt drawn from diff, poly, contacts and met1.
+"""nfet_01v8_lvt, pfet_01v8_lvt, cap_var_lvt and cap_mim_m3_1 on raw layers.
 
-Fingers run vertically. The source bus lies below the diffusion, the drain
-bus above it and the gate bus above a poly bar that joins every finger, all
-on met1. An optional body tap row below the source bus carries the pin B.
-A device drawn without it must lie within reach of a tap (latch-up rules
-LU.2 and LU.3), for instance inside a ring from guard.enclose.
+MOS fingers run vertically. The source bus lies below the diffusion, the
+drain bus above it and the gate bus above a poly bar that joins every
+finger, all on met1. An optional body tap row below the source bus carries
+the pin B. A device drawn without it must lie within reach of a tap
+(latch-up rules LU.2 and LU.3), for instance inside a ring from
+guard.enclose.
+
+The varactor follows the same plan, with poly over n+ tap in an n-well in
+place of diffusion. The MIM unit is a capm plate between a met3 bottom
+plate and a met4 top plate.
 """
 
 import math
 import numbers
 
+import klayout.db as kdb
+
 from nilgiri import tech
-from nilgiri.cell import LayoutError, new_cell
+from nilgiri.cell import LayoutError, new_cell, new_layout
 
 # ------------------------------------------------------------------------
 # Model bins of the kit (per finger, um)
@@ -128,7 +135,6 @@ def mos(kind, w, l=0.35, fingers=1, tap=False, name=None, layout=None):
     """Draw one nfet or pfet (lvt) with pins D, G, S and, with a tap, B."""
     finger = check_size(kind, w, l, fingers)
     l = tech.snap(l)
-    from nilgiri.cell import new_layout
     layout = layout or new_layout()
     name = name or f"{kind}_lvt_w{tech.snap(w):g}_l{l:g}_nf{fingers}".replace(".", "p")
     cell = new_cell(layout, name)
@@ -239,3 +245,247 @@ def nfet(w, l=0.35, fingers=1, **options):
 
 def pfet(w, l=0.35, fingers=1, **options):
     return mos("pfet", w, l, fingers, **options)
+
+
+# ------------------------------------------------------------------------
+# MOS varactor
+# ------------------------------------------------------------------------
+VARACTOR_MODEL = "sky130_fd_pr__cap_var_lvt"
+VAR_END = tech.snap_up(tech.LICON_SPACE_VAR + tech.LICON_SIZE + tech.TAP_ENCLOSE_LICON)
+VAR_MID = tech.snap_up(2 * tech.LICON_SPACE_VAR + tech.LICON_SIZE)
+GATE_PAD = tech.snap(tech.LICON_SIZE + 2 * tech.POLY_ENCLOSE_LICON_END)
+
+
+def _whole(name, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        raise LayoutError(f"{name} must be a whole number of at least 1, got {value!r}")
+    return int(value)
+
+
+def _grid(name, value):
+    if not tech.on_grid(value):
+        raise LayoutError(f"{name} = {value} um is off the {tech.GRID} um grid")
+    return tech.snap(value)
+
+
+def check_varactor(w, l, fingers):
+    """Refuse a varactor that breaks var.1 or var.2; returns the finger width.
+
+    The kit's model has no size bins, so the rules set the only limits.
+    """
+    w = _grid("W", _number("W", w))
+    l = _grid("L", _number("L", l))
+    fingers = _whole("fingers", fingers)
+    finger = w / fingers
+    if not tech.on_grid(finger):
+        raise LayoutError(f"W = {w} um over {fingers} fingers gives {finger:.4f} um, off the grid")
+    finger = tech.snap(finger)
+    if finger < tech.VAR_WIDTH - 1e-9:
+        raise LayoutError(f"varactor finger width {finger} um is under the {tech.VAR_WIDTH} um "
+                          f"of rule var.2")
+    if l < tech.VAR_LENGTH - 1e-9:
+        raise LayoutError(f"varactor length {l} um is under the {tech.VAR_LENGTH} um of rule var.1")
+    return finger
+
+
+def varactor_line(name, c0, c1, b, w, l):
+    """The device line as the kit's xschem symbol writes it (W over all fingers)."""
+    return f"X{name} {c0} {c1} {b} {VARACTOR_MODEL} W={_length(w)} L={_length(l)} VM=1 m=1"
+
+
+def varactor(w, l, fingers=1, name=None, layout=None):
+    """Draw one cap_var_lvt with pins G (c0) and W (c1) on met1.
+
+    Gates of poly cross an n+ tap in an n-well. Every tap region between and
+    beside the gates is contacted to the W bus below the tap; the gate bus
+    lies above a poly bar that joins every finger. The substrate terminal is
+    the port B with no pin. w is the total width over all fingers.
+    """
+    finger = check_varactor(w, l, fingers)
+    w, l = tech.snap(w), tech.snap(l)
+    layout = layout or new_layout()
+    name = name or f"varactor_w{w:g}_l{l:g}_nf{fingers}".replace(".", "p")
+    cell = new_cell(layout, name)
+
+    # tap and gates
+    pitch = l + VAR_MID
+    right = tech.snap(2 * VAR_END + fingers * l + (fingers - 1) * VAR_MID)
+    cell.rect(tech.TAP, 0, 0, right, finger)
+    gates = [tech.snap(VAR_END + index * pitch) for index in range(fingers)]
+
+    # well contacts
+    half = tech.snap(tech.LICON_SIZE / 2 + tech.MET1_ENCLOSE_MCON)
+    columns = []
+    for index in range(fingers + 1):
+        if index < fingers:
+            x = gates[index] - tech.LICON_SPACE_VAR - tech.LICON_SIZE
+        else:
+            x = gates[-1] + l + tech.LICON_SPACE_VAR
+        x = tech.snap(x)
+        c0, c1 = _column(cell, tech.LICON, tech.LICON_SIZE, LICON_PITCH, x,
+                         tech.DIFF_ENCLOSE_LICON_END, finger - tech.DIFF_ENCLOSE_LICON_END)
+        l0, l1 = tech.snap(c0 - LI_END), tech.snap(c1 + LI_END)
+        cell.rect(tech.LI, x, l0, x + tech.LICON_SIZE, l1)
+        m0, m1 = _column(cell, tech.MCON, tech.MCON_SIZE, MCON_PITCH, x, l0, l1)
+        columns.append((x + tech.LICON_SIZE / 2, l1, m1))
+
+    # well bus and straps
+    bus = (-BUS_WIDTH, 0.0)
+    for xc, _, m1 in columns:
+        cell.rect(tech.MET1, xc - half, bus[0], xc + half, m1 + tech.MET1_ENCLOSE_MCON_END)
+    well_box = cell.rect(tech.MET1, 0, bus[0], right, bus[1])
+
+    # gate contacts, clear of the tap, its li and its straps
+    li_top = max(l1 for _, l1, _ in columns)
+    strap_top = max(m1 for _, _, m1 in columns) + tech.MET1_ENCLOSE_MCON_END
+    licon_y0 = tech.snap_up(max(
+        finger + tech.POLY_LICON_SPACE_DIFF,
+        li_top + tech.LI_SPACE + tech.LI_ENCLOSE_LICON_END,
+        strap_top + tech.MET1_SPACE + GATE_BUS_WIDTH / 2 - tech.LICON_SIZE / 2))
+    gate_y = licon_y0 + tech.LICON_SIZE / 2
+    bar = (licon_y0 - tech.POLY_ENCLOSE_LICON, licon_y0 + tech.LICON_SIZE + tech.POLY_ENCLOSE_LICON)
+    centres = [tech.snap(x + l / 2 - tech.LICON_SIZE / 2) for x in gates]
+    pad_left = tech.snap(centres[0] + tech.LICON_SIZE / 2 - GATE_PAD / 2)
+    pad_right = tech.snap(centres[-1] + tech.LICON_SIZE / 2 + GATE_PAD / 2)
+    for x in gates:
+        cell.rect(tech.POLY, x, -tech.POLY_EXTEND_DIFF, x + l, bar[1])
+    cell.rect(tech.POLY, min(pad_left, gates[0]), bar[0], max(pad_right, gates[-1] + l), bar[1])
+    for xc in centres:
+        cell.rect(tech.LICON, xc, licon_y0, xc + tech.LICON_SIZE, licon_y0 + tech.LICON_SIZE)
+        cell.rect(tech.MCON, xc, licon_y0, xc + tech.MCON_SIZE, licon_y0 + tech.MCON_SIZE)
+    first, last = centres[0], centres[-1] + tech.LICON_SIZE
+    cell.rect(tech.LI, first - tech.LI_ENCLOSE_LICON_END, licon_y0 - tech.LI_ENCLOSE_LICON_END,
+              last + tech.LI_ENCLOSE_LICON_END, licon_y0 + tech.LICON_SIZE + tech.LI_ENCLOSE_LICON_END)
+    cell.rect(tech.NPC, first - tech.NPC_ENCLOSE_LICON, licon_y0 - tech.NPC_ENCLOSE_LICON,
+              last + tech.NPC_ENCLOSE_LICON, licon_y0 + tech.LICON_SIZE + tech.NPC_ENCLOSE_LICON)
+    gate_box = cell.rect(tech.MET1, 0, gate_y - GATE_BUS_WIDTH / 2, right, gate_y + GATE_BUS_WIDTH / 2)
+
+    # implant and well
+    grow = tech.IMPLANT_ENCLOSE_DIFF
+    cell.rect(tech.NSDM, -grow, -grow, right + grow, finger + grow)
+    poly = kdb.DBox(min(pad_left, gates[0]), -tech.POLY_EXTEND_DIFF,
+                    max(pad_right, gates[-1] + l), bar[1])
+    tap_grow, poly_grow = tech.NWELL_ENCLOSE_NTAP, tech.NWELL_ENCLOSE_VAR_POLY
+    cell.rect(tech.NWELL,
+              min(-tap_grow, poly.left - poly_grow), min(-tap_grow, poly.bottom - poly_grow),
+              max(right + tap_grow, poly.right + poly_grow),
+              max(finger + tap_grow, poly.top + poly_grow))
+
+    # pins and netlist
+    cell.pin("G", tech.MET1, gate_box)
+    cell.pin("W", tech.MET1, well_box)
+    cell.ports.append("B")
+    cell.devices.append(varactor_line("C1", "G", "W", "B", w, l))
+    cell.params = {"kind": "varactor", "w": w, "l": l, "fingers": fingers,
+                   "finger": finger, "gates": gates}
+    return cell
+
+
+# ------------------------------------------------------------------------
+# MIM capacitor unit
+# ------------------------------------------------------------------------
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+# The rules set no upper size. This is the largest side that the kit's own
+# Magic generator for the device offers.
+MIM_MAX_SIDE = 30.0
+VIA2_PITCH = tech.VIA2_SIZE + tech.VIA2_SPACE
+VIA3_PITCH = tech.VIA3_SIZE + tech.VIA3_SPACE
+
+
+def check_mim(w, l, dummy):
+    """Refuse a capm side outside capm.1 and the largest side drawn."""
+    if not isinstance(dummy, bool):
+        raise LayoutError(f"dummy must be True or False, got {dummy!r}")
+    sides = []
+    for name, value in (("W", w), ("L", l)):
+        value = _grid(name, _number(name, value))
+        if value < tech.CAPM_WIDTH - 1e-9:
+            raise LayoutError(f"MIM {name} = {value} um is under the {tech.CAPM_WIDTH} um "
+                              f"of rule capm.1")
+        if value > MIM_MAX_SIDE + 1e-9:
+            raise LayoutError(f"MIM {name} = {value} um is over the {MIM_MAX_SIDE} um "
+                              f"that this library draws")
+        sides.append(value)
+    return sides
+
+
+def mim_line(name, top, bottom, w, l):
+    """The device line as the kit's xschem symbol writes it."""
+    return f"X{name} {top} {bottom} {MIM_MODEL} W={_length(w)} L={_length(l)} MF=1 m=1"
+
+
+def _cut_grid(cell, spec, size, pitch, box):
+    """Square cuts filling box at pitch, centred in both directions."""
+    x0, y0, x1, y1 = box
+    rows = int((y1 - y0 - size) // pitch + 1 + 1e-9)
+    if rows < 1:
+        raise LayoutError(f"{cell.name}: no room for a {spec} cut")
+    span = rows * pitch - (pitch - size)
+    start = tech.snap(y0 + (y1 - y0 - span) / 2)
+    for index in range(rows):
+        _row(cell, spec, size, pitch, x0, x1, start + index * pitch)
+
+
+def mim(w, l, name=None, layout=None, dummy=False):
+    """Draw one cap_mim_m3_1 unit: capm of w by l um, pins TOP (met4) and BOT (met2).
+
+    The capm's lower-left corner is at the origin, with w along x and l
+    along y. The met4 top plate covers the capm exactly and is the pin TOP.
+    The met3 bottom plate grows 0.14 um past the capm on every side and
+    further below it, where a row of via2 under the capm's width drops to
+    the met2 pad BOT. The pad lies below the capm, between y = -0.38 and
+    -0.10 um. The outline over all layers spans x from -0.14 to w + 0.14 um
+    and y from -0.405 to l + 0.14 um. cell.params holds the outline and the
+    pin boxes.
+
+    With dummy=True a via3 at the left end of the strip below the capm ties
+    the top plate to the bottom plate, so the unit has the one port BOT and
+    keeps the same outline.
+    """
+    w, l = check_mim(w, l, dummy)
+    layout = layout or new_layout()
+    name = name or (f"mim_w{w:g}_l{l:g}" + ("_dummy" if dummy else "")).replace(".", "p")
+    cell = new_cell(layout, name)
+
+    # plates
+    capm = cell.rect(tech.CAPM, 0, 0, w, l)
+    via2_top = -tech.CAPM_SPACE_VIA2
+    via2_bottom = tech.snap(via2_top - tech.VIA2_SIZE)
+    grow = tech.MET3_ENCLOSE_CAPM
+    plate = cell.rect(tech.MET3, -grow, via2_bottom - tech.MET3_ENCLOSE_VIA2, w + grow, l + grow)
+    top_box = cell.rect(tech.MET4, 0, 0, w, l)
+
+    # top plate contacts
+    inset = tech.CAPM_ENCLOSE_VIA3
+    _cut_grid(cell, tech.VIA3, tech.VIA3_SIZE, VIA3_PITCH, (inset, inset, w - inset, l - inset))
+
+    # tie of a dummy's plates
+    row_left = 0.0
+    if dummy:
+        tie_left = tech.snap(plate.left + tech.MET3_ENCLOSE_VIA3_END)
+        tie_top = -tech.CAPM_SPACE_VIA3
+        tie = (tie_left, tech.snap(tie_top - tech.VIA3_SIZE),
+               tech.snap(tie_left + tech.VIA3_SIZE), tie_top)
+        cell.rect(tech.VIA3, *tie)
+        # The tie's met4 runs a full width into the plate, so the inner
+        # corners where it joins lie at least m4.1 apart.
+        enclose = tech.MET4_ENCLOSE_VIA3
+        cell.rect(tech.MET4, tie[0] - enclose, tie[1] - enclose, tie[2] + enclose, tech.MET4_WIDTH)
+        row_left = tech.snap(tie[2] + tech.VIA2_SPACE)
+
+    # bottom plate contacts
+    first, last = _row(cell, tech.VIA2, tech.VIA2_SIZE, VIA2_PITCH, row_left, w, via2_bottom)
+    bottom_box = cell.rect(tech.MET2, first - tech.MET2_ENCLOSE_VIA2_END,
+                           via2_bottom - tech.MET2_ENCLOSE_VIA2,
+                           last + tech.MET2_ENCLOSE_VIA2_END, via2_top + tech.MET2_ENCLOSE_VIA2)
+
+    # pins and netlist
+    top_net = "BOT" if dummy else "TOP"
+    if not dummy:
+        cell.pin("TOP", tech.MET4, top_box)
+    cell.pin("BOT", tech.MET2, bottom_box)
+    cell.devices.append(mim_line("C1", top_net, "BOT", w, l))
+    cell.params = {"kind": "mim", "w": w, "l": l, "dummy": dummy,
+                   "capm": capm, "outline": cell.bbox(),
+                   "pins": {pin.name: pin.box for pin in cell.pins}}
+    return cell

@@ -121,25 +121,38 @@ def closed_rings(cell, spec=tech.TAP):
     return [p.to_dtype(scale) for p in region.each() if p.holes() > 0]
 
 
-def enclose(fet, name):
+# Ring kind, ring net and carried pins for each device kind
+ENCLOSED = {
+    "nfet":     ("ptap", "VSS", ("D", "G", "S")),
+    "pfet":     ("ntap", "VDD", ("D", "G", "S")),
+    "varactor": ("ptap", "VSS", ("G", "W")),
+}
+
+
+def enclose(inner, name):
     """An untapped device in a new top cell inside its ring, with its body on the ring.
 
-    An nfet goes in a p-tap ring (VSS), a pfet in an n-tap ring (VDD), and
-    the device's D, G and S pins are carried up. The ring gives an untapped
-    device the tap that the latch-up rules (LU.2, LU.3) ask for within reach.
+    An nfet or a varactor goes in a p-tap ring (VSS), a pfet in an n-tap
+    ring (VDD), and the device's own pins are carried up. The ring gives an
+    untapped device the tap that the latch-up rules (LU.2, LU.3) ask for
+    within reach.
     """
-    params = getattr(fet, "params", None)
-    if not params or params.get("kind") not in ("nfet", "pfet"):
-        raise LayoutError(f"only a device wrapper's cell can be enclosed, got {fet!r}")
-    if params["tap"]:
-        raise LayoutError(f"{fet.name} has its own body tap; enclose an untapped device")
-    kind, net = ("ptap", "VSS") if params["kind"] == "nfet" else ("ntap", "VDD")
-    top = new_cell(fet.layout, name)
-    top.place(fet)
-    draw(top, kind, fet.bbox(), net=net)
-    for pin in ("D", "G", "S"):
-        top.pin(pin, tech.MET1, fet.find_pin(pin).box)
-    top.ports = ["D", "G", "S", net]
-    top.devices.append(device.spice_line("M1", params["kind"], "D", "G", "S", net, params["w"],
-                                         params["l"], params["fingers"]))
+    params = getattr(inner, "params", None)
+    if not params or params.get("kind") not in ENCLOSED:
+        raise LayoutError(f"only a device wrapper's cell can be enclosed, got {inner!r}")
+    if params.get("tap"):
+        raise LayoutError(f"{inner.name} has its own body tap; enclose an untapped device")
+    kind, net, pins = ENCLOSED[params["kind"]]
+    top = new_cell(inner.layout, name)
+    top.place(inner)
+    draw(top, kind, inner.bbox(), net=net)
+    for pin in pins:
+        top.pin(pin, tech.MET1, inner.find_pin(pin).box)
+    top.ports = [*pins, net]
+    if params["kind"] == "varactor":
+        line = device.varactor_line("C1", "G", "W", net, params["w"], params["l"])
+    else:
+        line = device.spice_line("M1", params["kind"], "D", "G", "S", net, params["w"],
+                                 params["l"], params["fingers"])
+    top.devices.append(line)
     return top

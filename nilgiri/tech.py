@@ -118,6 +118,49 @@ MET2_SPACE = 0.14             # m2.2
 MET2_ENCLOSE_VIA1 = 0.055     # m2.4
 MET2_ENCLOSE_VIA1_END = 0.085  # m2.5
 MET2_AREA = 0.0676            # m2.6
+VIA2_SIZE = 0.2               # via2.1a
+VIA2_SPACE = 0.2              # via2.2
+MET2_ENCLOSE_VIA2 = 0.04      # via2.4
+MET2_ENCLOSE_VIA2_END = 0.085  # via2.5
+MET3_WIDTH = 0.3              # m3.1
+MET3_SPACE = 0.3              # m3.2
+MET3_SPACE_WIDE = 0.4         # m3.3cd
+MET3_ENCLOSE_VIA2 = 0.065     # m3.4
+MET3_AREA = 0.24              # m3.6
+VIA3_SIZE = 0.2               # via3.1
+VIA3_SPACE = 0.2              # via3.2
+MET3_ENCLOSE_VIA3 = 0.06      # via3.4
+MET3_ENCLOSE_VIA3_END = 0.09  # via3.5
+MET4_WIDTH = 0.3              # m4.1
+MET4_SPACE = 0.3              # m4.2
+MET4_ENCLOSE_VIA3 = 0.065     # m4.3
+MET4_AREA = 0.24              # m4.4a
+MET4_SPACE_WIDE = 0.4         # m4.5ab
+WIDE_METAL = 3.0              # m3.3cd, m4.5ab
+
+# ------------------------------------------------------------------------
+# MOS varactor
+# ------------------------------------------------------------------------
+VAR_LENGTH = 0.18             # var.1 (varac.1)
+VAR_WIDTH = 1.0               # var.2 (varac.2)
+TAP_EXTEND_VAR = 0.25         # var.4
+LICON_SPACE_VAR = 0.25        # varac.4, licon.10
+NWELL_ENCLOSE_VAR_POLY = 0.15  # varac.5
+VAR_TAP_SPACE_DIFFTAP = 0.27  # varac.6
+
+# ------------------------------------------------------------------------
+# MIM capacitor (capm on met3)
+# ------------------------------------------------------------------------
+CAPM_WIDTH = 1.0              # capm.1
+CAPM_SPACE = 0.84             # capm.2a
+CAPM_PLATE_SPACE = 1.2        # capm.2b
+MET3_ENCLOSE_CAPM = 0.14      # capm.3
+CAPM_ENCLOSE_VIA3 = 0.14      # capm.4
+CAPM_SPACE_VIA3 = 0.14        # capm.5
+CAPM_SPACE_VIA2 = 0.14        # capm.8
+# Magic's full rules ask 1.34 um for capm.11 where the KLayout deck asks
+# 0.5 um, so the larger value is kept.
+CAPM_SPACE_MET3 = 1.34        # capm.11
 
 
 def snap(value):

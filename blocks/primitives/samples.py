@@ -30,6 +30,20 @@ def ringed(kind, w, l, fingers):
     return build
 
 
+def ringed_varactor(w, l, fingers):
+    def build(name):
+        layout = new_layout()
+        inner = device.varactor(w, l, fingers, name=f"{name}_var", layout=layout)
+        return guard.enclose(inner, name)
+    return build
+
+
+def mim(w, l, dummy=False):
+    def build(name):
+        return device.mim(w, l, name=name, dummy=dummy)
+    return build
+
+
 def bare_ring(kind, side):
     def build(name):
         top = new_cell(new_layout(), name)
@@ -60,6 +74,11 @@ SAMPLES = {
     "ntap_ring_0p345":           bare_ring("ntap", 0.345),
     "ptap_ring_0p02":            bare_ring("ptap", 0.02),
     "ntap_ring_0p02":            bare_ring("ntap", 0.02),
+    "varactor_w1_l0p18_nf1_vss": ringed_varactor(1.0, 0.18, 1),
+    "varactor_w8_l0p5_nf4_vss":  ringed_varactor(8.0, 0.5,  4),
+    "mim_w1p6_l1p6":             mim(1.6, 1.6),
+    "mim_w4_l4":                 mim(4.0, 4.0),
+    "mim_w1p6_l1p6_dummy":       mim(1.6, 1.6, dummy=True),
 }
 
 
