@@ -28,7 +28,7 @@ def listed_cells():
 
 def labels(cell):
     found = {}
-    for spec in (tech.MET1_LABEL, tech.MET2_LABEL):
+    for spec in tech.LABELS.values():
         for shape in cell.cell.shapes(cell.layer(spec)).each():
             found[shape.text.string] = spec
     return found

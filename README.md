@@ -1,9 +1,9 @@
 # nilgiri-cells
 
 nilgiri is a Python library of klayout.db layout primitives for SKY130: lvt
-device wrappers drawn on raw layers, guard rings, and (to follow) a current
-mirror, an interdigitated pair, a common-centroid binary capacitor array with
-dummies and a met1/met2 router. It is proved by the blocks built from it. The
+device wrappers, a varactor and a MIM capacitor unit drawn on raw layers,
+guard rings, and (to follow) a current mirror, an interdigitated pair, a
+common-centroid binary capacitor array with dummies and a met1/met2 router. It is proved by the blocks built from it. The
 first block is a trimmed five-stage ring oscillator for a charge-pump PLL,
 calibrated to 200 MHz at 1.2 V.
 
