@@ -26,7 +26,7 @@ from nilgiri import device, guard, tech
 from nilgiri.cell import LayoutError, new_cell, new_layout
 from nilgiri.route import PAD_LENGTH, PAD_WIDTH, TRACK_PITCH, via1
 
-BITS_LEAST = 1
+BITS_LEAST = 2
 BITS_MOST = 6
 DUMMY = "dummy"
 SPARE = "spare"
@@ -54,30 +54,34 @@ def core_shape(bits):
 def placement(bits):
     """The whole array as rows of labels: a bit number, SPARE or DUMMY.
 
-    Core places are taken in pairs that are point-symmetric about the
-    centre, so every bit of two or more units has its centroid exactly at
-    the centre. The pair nearest the centre holds the LSB and the spare.
-    The other pairs go out from the centre, each to the bit that is
-    furthest behind its share, so every bit spreads over the whole core.
+    The MSB takes one colour of a checkerboard over the core, so no two MSB
+    units share an edge. Every other place is taken in pairs that are
+    point-symmetric about the centre, so every bit of two or more units has
+    its centroid exactly at the centre. The pair nearest the centre holds
+    the LSB and the spare. The other pairs go out from the centre, each to
+    the bit that is furthest behind its share, so every bit spreads over
+    the whole core.
     """
     rows, cols = core_shape(bits)
+    msb = bits - 1
     middle = ((rows - 1) / 2, (cols - 1) / 2)
+    core = [[msb if (row + col) % 2 == 0 else None for col in range(cols)]
+            for row in range(rows)]
     pairs = []
     for row in range(rows):
         for col in range(cols):
             mate = (rows - 1 - row, cols - 1 - col)
-            if (row, col) < mate:
+            if core[row][col] is None and (row, col) < mate:
                 distance = math.hypot(row - middle[0], col - middle[1])
                 angle = math.atan2(row - middle[0], col - middle[1])
                 pairs.append((round(distance, 9), round(angle, 9), (row, col), mate))
     pairs.sort()
 
-    core = [[None] * cols for _ in range(rows)]
     first = pairs[0]
     core[first[2][0]][first[2][1]] = 0
     core[first[3][0]][first[3][1]] = SPARE
 
-    wanted = {bit: 2 ** (bit - 1) for bit in range(1, bits)}
+    wanted = {bit: 2 ** (bit - 1) for bit in range(1, msb)}
     total = sum(wanted.values())
     given = {bit: 0 for bit in wanted}
     for count, (_, _, place, mate) in enumerate(pairs[1:], start=1):
@@ -147,9 +151,10 @@ class Unit:
         self.layout, self.prefix = layout, prefix
         self.mim_w, self.mim_l = mim_w, mim_l
         self.switch = switch
-        self.mim = device.mim(mim_w, mim_l, name=f"{prefix}_mim", layout=layout)
+        self.mim = device.mim(mim_w, mim_l, name=f"{prefix}_mim", layout=layout,
+                              bottom_cuts=1)
         self.mim_dummy = device.mim(mim_w, mim_l, name=f"{prefix}_mim_dummy", layout=layout,
-                                    dummy=True)
+                                    dummy=True, bottom_cuts=1)
         self.fet = device.mos("nfet", *switch, tap=True, name=f"{prefix}_switch", layout=layout)
 
         # pitch from the spacing of a capm to unrelated met3
@@ -171,14 +176,15 @@ class Unit:
         drain = self.fet.find_pin("D").box
         gate = self.fet.find_pin("G").box
         dx = tech.snap(bottom.center().x - drain.center().x)
-        dy = tech.snap(self.frame.top - EDGE - gate.top)
+        dy = tech.snap(self.frame.top - EDGE - (PAD_LENGTH - gate.height()) / 2 - gate.top)
         self.fet_offset = (dx, dy)
         self.drain = drain.moved(kdb.DVector(dx, dy))
         self.gate = gate.moved(kdb.DVector(dx, dy))
         self.source = self.fet.find_pin("S").box.moved(kdb.DVector(dx, dy))
         self.body = self.fet.find_pin("B").box.moved(kdb.DVector(dx, dy))
-        self.vss_line = kdb.DBox(self.frame.left, self.frame.bottom + EDGE,
-                                 self.frame.right, self.frame.bottom + EDGE + device.BUS_WIDTH)
+        line_y = tech.snap(self.frame.bottom + EDGE + PAD_LENGTH / 2)
+        self.vss_line = kdb.DBox(self.frame.left, line_y - device.BUS_WIDTH / 2,
+                                 self.frame.right, line_y + device.BUS_WIDTH / 2)
         if self.body.bottom - tech.MET1_SPACE < self.vss_line.top:
             raise LayoutError(f"{prefix}: the switch does not fit above the VSS line; "
                               f"the unit pitch {self.pitch_y} um is too small")
@@ -208,8 +214,10 @@ class Unit:
 
         # bottom-plate stub down to the drain bus
         via1(unit, self.stub_x, self.drain_y)
-        unit.rect(tech.MET2, self.stub_x - PAD_WIDTH / 2, self.drain_y - PAD_LENGTH / 2,
-                  self.stub_x + PAD_WIDTH / 2, max(bottom.top, self.drain_y + PAD_LENGTH / 2))
+        unit.rect(tech.MET2, self.stub_x - PAD_WIDTH / 2,
+                  min(bottom.center().y, self.drain_y - PAD_LENGTH / 2),
+                  self.stub_x + PAD_WIDTH / 2,
+                  max(bottom.center().y, self.drain_y + PAD_LENGTH / 2))
 
         # source and body to the VSS line
         left = tech.snap(self.source.left)
@@ -236,12 +244,15 @@ class Unit:
             unit.rect(tech.MET2, self.tie_x - PAD_WIDTH / 2, line_y,
                       self.tie_x + PAD_WIDTH / 2, top)
 
-        # top-plate strap across the frame
+        # top-plate strap across the frame, half a spine on each side
         if kind != DUMMY:
             plate = self.mim.find_pin("TOP").box
             middle = plate.center().y
             unit.rect(tech.MET4, self.frame.left, middle - STRAP_WIDTH / 2,
                       self.frame.right, middle + STRAP_WIDTH / 2)
+            half = SPINE_WIDTH / 2
+            for edge in (self.frame.left, self.frame.right - half):
+                unit.rect(tech.MET4, edge, self.frame.bottom, edge + half, self.frame.top)
         self.cells[kind] = unit
         return unit
 
@@ -316,7 +327,7 @@ def array(mim_w, mim_l, switch_w=0.42, switch_l=0.35, switch_fingers=1, bits=5,
     # top-plate spine at the centre column, down to met2 above the array
     spine_x = tech.snap((cols // 2) * pitch_x + frame.left)
     plate = unit.mim.find_pin("TOP").box
-    first_strap = tech.snap(pitch_y + plate.center().y)
+    first_strap = tech.snap((rows - 2) * pitch_y + plate.center().y)
     capm = _layer_box(unit.mim, tech.CAPM)
     landing = tech.snap((rows - 1) * pitch_y + capm.top + tech.CAPM_SPACE_MET3
                         + LANDING / 2)

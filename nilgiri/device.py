@@ -426,7 +426,7 @@ def _cut_grid(cell, spec, size, pitch, box):
         _row(cell, spec, size, pitch, x0, x1, start + index * pitch)
 
 
-def mim(w, l, name=None, layout=None, dummy=False):
+def mim(w, l, name=None, layout=None, dummy=False, bottom_cuts=None):
     """Draw one cap_mim_m3_1 unit: capm of w by l um, pins TOP (met4) and BOT (met2).
 
     The capm's lower-left corner is at the origin, with w along x and l
@@ -441,8 +441,16 @@ def mim(w, l, name=None, layout=None, dummy=False):
     With dummy=True a via3 at the left end of the strip below the capm ties
     the top plate to the bottom plate, so the unit has the one port BOT and
     keeps the same outline.
+
+    bottom_cuts sets the number of via2 cuts, centred under the capm, so
+    that met2 tracks can pass beside a narrow BOT pad; by default the row
+    fills the capm's width.
     """
     w, l = check_mim(w, l, dummy)
+    if bottom_cuts is not None and (isinstance(bottom_cuts, bool)
+                                    or not isinstance(bottom_cuts, numbers.Integral)
+                                    or bottom_cuts < 1):
+        raise LayoutError(f"bottom_cuts must be a whole number of at least 1, got {bottom_cuts!r}")
     layout = layout or new_layout()
     name = name or (f"mim_w{w:g}_l{l:g}" + ("_dummy" if dummy else "")).replace(".", "p")
     cell = new_cell(layout, name)
@@ -474,7 +482,15 @@ def mim(w, l, name=None, layout=None, dummy=False):
         row_left = tech.snap(tie[2] + tech.VIA2_SPACE)
 
     # bottom plate contacts
-    first, last = _row(cell, tech.VIA2, tech.VIA2_SIZE, VIA2_PITCH, row_left, w, via2_bottom)
+    row_right = w
+    if bottom_cuts is not None:
+        span = bottom_cuts * VIA2_PITCH - tech.VIA2_SPACE
+        start = tech.snap(max(row_left, (w - span) / 2))
+        row_left, row_right = start, tech.snap(start + span)
+        if row_right > w + 1e-9:
+            raise LayoutError(f"{bottom_cuts} via2 cuts do not fit under a {w} um capm")
+    first, last = _row(cell, tech.VIA2, tech.VIA2_SIZE, VIA2_PITCH, row_left, row_right,
+                       via2_bottom)
     bottom_box = cell.rect(tech.MET2, first - tech.MET2_ENCLOSE_VIA2_END,
                            via2_bottom - tech.MET2_ENCLOSE_VIA2,
                            last + tech.MET2_ENCLOSE_VIA2_END, via2_top + tech.MET2_ENCLOSE_VIA2)

@@ -9,7 +9,7 @@ import sys
 
 import klayout.db as kdb
 
-from nilgiri import device, guard
+from nilgiri import caparray, device, guard
 from nilgiri.cell import new_cell, new_layout
 
 
@@ -52,6 +52,12 @@ def bare_ring(kind, side):
     return build
 
 
+def array(bits, side):
+    def build(name):
+        return caparray.array(side, side, bits=bits, name=name)
+    return build
+
+
 # ------------------------------------------------------------------------
 # Sample list
 # ------------------------------------------------------------------------
@@ -79,6 +85,8 @@ SAMPLES = {
     "mim_w1p6_l1p6":             mim(1.6, 1.6),
     "mim_w4_l4":                 mim(4.0, 4.0),
     "mim_w1p6_l1p6_dummy":       mim(1.6, 1.6, dummy=True),
+    "caparray_5b_1p6":           array(5, 1.6),
+    "caparray_2b_1p6":           array(2, 1.6),
 }
 
 
