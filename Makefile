@@ -12,6 +12,7 @@ export PYTHONPATH := $(CURDIR)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAGES  := nand_stage tg_stage
+BANKS   := coarse_bank fine_bank
 
 .PHONY: all deps gds netlist test pytest signoff clean
 
@@ -27,7 +28,7 @@ deps:
 # ------------------------------------------------------------------------
 # Layouts and netlists
 # ------------------------------------------------------------------------
-gds: $(STAGES:%=$(BUILD)/gds/%.gds) $(BUILD)/samples.done
+gds: $(STAGES:%=$(BUILD)/gds/%.gds) $(BANKS:%=$(BUILD)/gds/%.gds) $(BUILD)/samples.done
 
 netlist: dco-netlists $(BUILD)/samples.done
 
@@ -35,6 +36,10 @@ LIBRARY := $(wildcard nilgiri/*.py)
 
 $(STAGES:%=$(BUILD)/gds/%.gds) &: blocks/dco/stages.py blocks/dco/stage_sizes.toml $(LIBRARY)
 	$(PYTHON) blocks/dco/stages.py --out $(BUILD)
+
+$(BANKS:%=$(BUILD)/gds/%.gds) &: blocks/dco/banks.py blocks/dco/bank_sizes.toml \
+                                 blocks/dco/bank_schematics.py $(LIBRARY)
+	$(PYTHON) blocks/dco/banks.py --out $(BUILD)
 
 # The sample list lives in samples.py alone, so one stamp stands for all of them.
 $(BUILD)/samples.done: blocks/primitives/samples.py $(LIBRARY)
