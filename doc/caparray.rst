@@ -78,7 +78,7 @@ ff_cold    3.791      60.99      54.69       +0.54       -2.33
 =========  =========  =========  ==========  ==========  ============
 
 The ratio column is the row caparray_ratio, MSB over 16 LSB less one, whose
-limit is 1 %. As a hand check, a unit with 6.16 fF of MIM (mim_unit.rst,
+limit is 1 %. As a hand check, a unit with 6.16 fF of MIM (MIM capacitor unit,
 section 2), 0.48 fF of extracted top-to-bottom wiring and about 2.4 fF from
 its bottom plate to ground switches Cm^2/(Cm + Cg) = 6.64^2/9.04 = 4.88 fF,
 within 1 % of the LSB figure at tt.
