@@ -106,18 +106,24 @@ MCON_SPACE = 0.19             # ct.2
 # ------------------------------------------------------------------------
 MET1_WIDTH = 0.14             # m1.1
 MET1_SPACE = 0.14             # m1.2
+MET1_WIDE = 3.0               # m1.3b, width above which the wide spacing holds
+MET1_SPACE_WIDE = 0.28        # m1.3b
 MET1_ENCLOSE_MCON = 0.03      # m1.4
 MET1_ENCLOSE_MCON_END = 0.06  # m1.5
 MET1_AREA = 0.083             # m1.6
+MET1_HOLE_AREA = 0.14         # m1.7
 VIA1_SIZE = 0.15              # via.1a
 VIA1_SPACE = 0.17             # via.2
 MET1_ENCLOSE_VIA1 = 0.055     # via.4a
 MET1_ENCLOSE_VIA1_END = 0.085  # via.5a
 MET2_WIDTH = 0.14             # m2.1
 MET2_SPACE = 0.14             # m2.2
+MET2_WIDE = 3.0               # m2.3b, width above which the wide spacing holds
+MET2_SPACE_WIDE = 0.28        # m2.3b
 MET2_ENCLOSE_VIA1 = 0.055     # m2.4
 MET2_ENCLOSE_VIA1_END = 0.085  # m2.5
 MET2_AREA = 0.0676            # m2.6
+MET2_HOLE_AREA = 0.14         # m2.7
 
 
 def snap(value):
