@@ -39,6 +39,7 @@ TRACK_PITCH = tech.snap(PAD_WIDTH + tech.MET2_SPACE)
 
 MARGIN_TRACKS = 3
 MAX_STUB = 8
+RETRIES = 2
 
 STEP_COST = 10
 VIA_COST = 40
@@ -378,9 +379,9 @@ class _Grid:
 # Router
 # ------------------------------------------------------------------------
 class _Unroutable(Exception):
-    def __init__(self, net, terminal):
+    def __init__(self, net, terminals, reason):
         super().__init__(net)
-        self.net, self.terminal = net, terminal
+        self.net, self.terminals, self.reason = net, terminals, reason
 
 
 class _State:
@@ -551,6 +552,8 @@ class _Router:
             if state.free_access(access):
                 for node in access.entries:
                     sources.setdefault(node, access)
+        if not sources:
+            raise _Unroutable(name, [0], "every access is taken by other nets")
         connected = [0]
         waiting = list(range(1, len(options)))
         first = True
@@ -560,7 +563,7 @@ class _Router:
             for index in waiting:
                 usable = [access for access in options[index] if state.free_access(access)]
                 if not usable:
-                    raise _Unroutable(name, index)
+                    raise _Unroutable(name, [index], "every access is taken by other nets")
                 columns = [access.track for access in usable]
                 rows = [row for access in usable for row in access.rows]
                 boxes.append((min(columns), max(columns), min(rows), max(rows)))
@@ -574,10 +577,9 @@ class _Router:
             reached = self.search(state, net, starts, targets, boxes, reserved,
                                   sources if first else None)
             if reached is None:
-                raise _Unroutable(name, waiting[0])
-            index = reached
-            waiting.remove(index)
-            connected.append(index)
+                raise _Unroutable(name, waiting, "no path joins it to the rest of the net")
+            waiting.remove(reached)
+            connected.append(reached)
             first = False
         return connected
 
@@ -718,7 +720,8 @@ def route(cell, nets, area=None):
     """Route nets (name to terminals, in order) in cell; returns {name: RoutedNet}.
 
     Nothing is drawn unless every net is routed. A net that fails is moved
-    to the front once and the whole pass is repeated.
+    to the front and the whole pass is repeated, until an order comes back
+    or RETRIES passes a net have been made.
     """
     if not isinstance(nets, Mapping) or not nets:
         raise RouteError(f"{cell.name}: nets must be a non-empty mapping of net name to terminals")
@@ -740,20 +743,20 @@ def route(cell, nets, area=None):
     router = _Router(cell, checked, area)
 
     order = list(checked)
-    moved = set()
+    tried = set()
     while True:
+        tried.add(tuple(order))
         try:
             state, joined = router.run(order)
             break
         except _Unroutable as failure:
-            if order[0] == failure.net or failure.net in moved:
-                terminal = checked[failure.net][failure.terminal]
-                raise RouteError(f"{cell.name}: net {failure.net!r} cannot be routed; no path "
-                                 f"reaches terminal {failure.terminal} ({_describe(terminal)})"
-                                 ) from None
-            moved.add(failure.net)
-            order.remove(failure.net)
-            order.insert(0, failure.net)
+            retry = [failure.net] + [name for name in order if name != failure.net]
+            if tuple(retry) in tried or len(tried) >= RETRIES * len(order):
+                terminals = ", ".join(f"{index} ({_describe(checked[failure.net][index])})"
+                                      for index in failure.terminals)
+                raise RouteError(f"{cell.name}: net {failure.net!r} cannot be routed at terminal "
+                                 f"{terminals}; {failure.reason}") from None
+            order = retry
 
     # draw
     results = {}

@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------
 # test_route.py  tests of the met1 and met2 router
 # ------------------------------------------------------------------------
+import pathlib
 import random
+import sys
 import time
 
 import klayout.db as kdb
@@ -9,6 +11,10 @@ import pytest
 
 from nilgiri import route, tech
 from nilgiri.cell import new_cell, new_layout
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "blocks" / "primitives"))
+import routed  # noqa: E402
 
 METAL = (tech.MET1, tech.MET2)
 AREA = kdb.DBox(0, 0, 12, 12)
@@ -149,7 +155,7 @@ def shape_count(cell):
     return sum(cell.cell.shapes(cell.layer(spec)).size() for spec in METAL + (tech.VIA1,))
 
 
-def routed(cell, nets, area=AREA):
+def route_clean(cell, nets, area=AREA):
     results = route.route(cell, nets, area)
     assert list(results) == list(nets)
     assert problems(cell, nets) == []
@@ -162,7 +168,7 @@ def routed(cell, nets, area=AREA):
 def test_straight_two_pin_net():
     cell = blank()
     nets = {"A": [pad(cell, 1, 5.9), pad(cell, 9, 5.9)]}
-    result = routed(cell, nets)["A"]
+    result = route_clean(cell, nets)["A"]
     assert result.joined == [0, 1]
     assert result.boxes[tech.MET1] and len(result.vias) == len(result.boxes[tech.VIA1])
 
@@ -170,7 +176,7 @@ def test_straight_two_pin_net():
 def test_l_shaped_net():
     cell = blank()
     nets = {"A": [pad(cell, 1, 1), pad(cell, 9, 9, 0.4, 1.0, tech.MET2)]}
-    result = routed(cell, nets)["A"]
+    result = route_clean(cell, nets)["A"]
     assert result.boxes[tech.MET1] and result.boxes[tech.MET2]
 
 
@@ -178,7 +184,7 @@ def test_two_nets_cross():
     cell = blank()
     nets = {"A": [pad(cell, 1, 1), pad(cell, 9, 9)],
             "B": [pad(cell, 1, 9), pad(cell, 9, 1)]}
-    results = routed(cell, nets)
+    results = route_clean(cell, nets)
     for name in nets:
         drawn = kdb.Region()
         for box in results[name].boxes[tech.MET1] + results[name].boxes[tech.MET2]:
@@ -190,7 +196,7 @@ def test_three_pin_net():
     cell = blank()
     nets = {"A": [pad(cell, 1, 1), pad(cell, 9, 2), pad(cell, 5, 10, 0.4, 1.0, tech.MET2)],
             "B": [pad(cell, 2, 6), pad(cell, 9, 6)]}
-    results = routed(cell, nets)
+    results = route_clean(cell, nets)
     assert sorted(results["A"].joined) == [0, 1, 2]
 
 
@@ -199,7 +205,7 @@ def test_nearest_terminal_is_joined_first(order):
     cell = blank()
     start, near, far = pad(cell, 1, 1), pad(cell, 3, 2), pad(cell, 9, 10)
     terminals = [start, near, far] if order == "near first" else [start, far, near]
-    result = routed(cell, {"A": terminals})["A"]
+    result = route_clean(cell, {"A": terminals})["A"]
     assert [terminals[index] for index in result.joined] == [start, near, far]
 
 
@@ -209,7 +215,7 @@ def test_pads_one_pitch_apart_are_kept_apart():
     upper = pad(cell, 4, 6.0, 1.6, 0.26)
     lower = pad(cell, 4, 5.6, 1.6, 0.26)
     nets = {"UP": [lower, pad(cell, 9, 9)], "DOWN": [upper, pad(cell, 1, 1)]}
-    routed(cell, nets)
+    route_clean(cell, nets)
 
 
 def test_routing_is_repeatable():
@@ -237,6 +243,27 @@ def test_pin_terminal_follows_placement():
         route.pin_terminal(top, child, "P")
 
 
+def test_failed_net_is_routed_first_on_the_retry(monkeypatch):
+    cell = blank()
+    # A one-track corridor through walls narrower than the 3 um of m1.3b, with
+    # a long way round on the right only.
+    wall(cell, 0, 2, 2.66, 10)
+    wall(cell, 2.8, 2, 5.73, 10, (tech.MET2,))
+    wall(cell, 2.8, 2, 5.70, 10, (tech.MET1,))
+    wall(cell, 6.27, 2, 9.17, 10, (tech.MET2,))
+    wall(cell, 6.30, 2, 9.17, 10, (tech.MET1,))
+    wall(cell, 9.31, 2, 11.5, 10)
+    nets = {"EARLY": [pad(cell, 5.6, 0.5), pad(cell, 5.6, 11.2)],
+            "LATE": [pad(cell, 5.84, 4.0, 0.32, 0.3), pad(cell, 5.84, 8.0, 0.32, 0.3)]}
+    orders = []
+    run = route._Router.run
+    monkeypatch.setattr(route._Router, "run", lambda self, order: orders.append(list(order))
+                        or run(self, order))
+    results = route_clean(cell, nets)
+    assert orders == [["EARLY", "LATE"], ["LATE", "EARLY"]]
+    assert max(box.right for box in results["EARLY"].boxes[tech.MET2]) > 11.5
+
+
 # ------------------------------------------------------------------------
 # Gap in a wall, at the limit and one grid step under it
 # ------------------------------------------------------------------------
@@ -256,7 +283,7 @@ def walled(left_edge, right_edge):
 
 def test_gap_at_the_limit_is_used():
     cell, nets = walled(5.73, 6.27)
-    routed(cell, nets)
+    route_clean(cell, nets)
 
 
 @pytest.mark.parametrize("edges", [(5.735, 6.27), (5.73, 6.265)], ids=["left", "right"])
@@ -339,6 +366,76 @@ def test_garbled_area_fails():
     for area in (kdb.DBox(), (0, 0, 12, 12), kdb.DBox(0, 0, 0.2, 12)):
         with pytest.raises(route.RouteError):
             route.route(cell, nets, area)
+
+
+# ------------------------------------------------------------------------
+# The layout check itself
+# ------------------------------------------------------------------------
+def two_bars(gap, spec=tech.MET1):
+    cell = blank()
+    first = pad(cell, 1, 1, 2, 0.3, spec)
+    second = pad(cell, 1, 1.3 + gap, 2, 0.3, spec)
+    return cell, {"A": [first], "B": [second]}
+
+
+@pytest.mark.parametrize("spec", METAL)
+def test_check_passes_nets_at_the_spacing(spec):
+    assert problems(*two_bars(0.14, spec)) == []
+
+
+@pytest.mark.parametrize("spec", METAL)
+def test_check_finds_nets_one_step_too_close(spec):
+    found = problems(*two_bars(0.135, spec))
+    assert "nets A and B closer than 0.14 um on " + str(spec) in found
+    assert any("space errors" in line for line in found)
+
+
+def test_check_finds_a_short_and_an_open():
+    cell = blank()
+    first, second = pad(cell, 1, 1), pad(cell, 1.5, 1)
+    apart = pad(cell, 5, 5)
+    found = problems(cell, {"A": [first, apart], "B": [second]})
+    assert "net A is in 2 pieces" in found
+    assert "nets A and B are shorted" in found
+
+
+def test_check_finds_a_poor_via_enclosure_and_small_metal():
+    cell = blank()
+    cell.rect(tech.VIA1, 1, 1, 1.15, 1.15)
+    cell.rect(tech.MET1, 0.945, 0.945, 1.205, 1.205)
+    cell.rect(tech.MET2, 0.945, 0.945, 1.205, 1.205)
+    found = problems(cell, {})
+    assert sum("poorly enclosed" in line for line in found) == 2
+    # 0.26 um squares: under m1.6, exactly m2.6
+    assert [line for line in found if "um2" in line] == [
+        "(68, 20) piece at (945,945;1205,1205) under 0.083 um2"]
+
+
+def test_check_finds_a_small_hole():
+    cell = blank()
+    for box in ((0, 0, 1, 0.3), (0, 0.6, 1, 0.9), (0, 0, 0.3, 0.9), (0.7, 0, 1, 0.9)):
+        cell.rect(tech.MET1, *box)
+    assert any("hole" in line for line in problems(cell, {}))
+
+
+# ------------------------------------------------------------------------
+# Routed device rows
+# ------------------------------------------------------------------------
+@pytest.mark.parametrize("name", list(routed.SAMPLES))
+def test_routed_sample_is_clean_and_labelled(name):
+    cell = routed.SAMPLES[name](name)
+    nets = {net: result.terminals for net, result in cell.routes.items()}
+    assert problems(cell, nets) == []
+    labels = {shape.text.string for shape in cell.cell.shapes(cell.layer(tech.MET1_LABEL)).each()}
+    assert labels == set(cell.ports) == set(nets)
+    assert cell.spice().splitlines()[0] == f".subckt {name} {' '.join(cell.ports)}"
+
+
+def test_routed_pair_crosses_its_nets():
+    cell = routed.routed_pair("pair")
+    assert cell.ports == ["A", "X", "VSS"]
+    assert [line.split()[1:5] for line in cell.devices] == [["A", "X", "VSS", "VSS"],
+                                                           ["X", "A", "VSS", "VSS"]]
 
 
 # ------------------------------------------------------------------------
