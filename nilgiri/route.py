@@ -23,7 +23,6 @@ in memory first and the cell is changed only when all nets have succeeded.
 
 import heapq
 import math
-import numbers
 from collections.abc import Mapping
 from dataclasses import dataclass, field
 from typing import NamedTuple
@@ -54,6 +53,8 @@ class RouteError(LayoutError):
 
 
 class Terminal(NamedTuple):
+    """A layer (met1 or met2) and a box in the routed cell, in um."""
+
     layer: tuple
     box: kdb.DBox
 
@@ -322,21 +323,25 @@ class _Grid:
         return found
 
     def _met2_accesses(self, index, box, own):
-        middle = (box.bottom + box.top) // 2
-        below = (middle - self.y0) // self.pitch
-        above = below if self.y(below) == middle else below + 1
+        # A stub runs out from the top or bottom row inside the box, or across
+        # the box from the row on its far side when it lies between two rows.
+        low = -(-(box.bottom - self.y0) // self.pitch)
+        high = (box.top - self.y0) // self.pitch
+        if low <= high:
+            plans = ((1, high, high), (-1, low, low))
+        else:
+            plans = ((1, low, high), (-1, high, low))
         foreign = self.grow(self.metal[1] - own, 1)
         found, seen = [], set()
         for i in self._tracks(box.left + self.half, box.right - self.half):
-            for direction in (1, -1):
-                j = above if direction > 0 else below
+            for direction, j, start in plans:
                 for _ in range(MAX_STUB):
                     if not 0 <= j < self.ny or not self.blocked[self.node(1, i, j)]:
                         break
                     j += direction
                 if not 0 <= j < self.ny or self.blocked[self.node(1, i, j)]:
                     continue
-                span = tuple(range(below, j + 1)) if direction > 0 else tuple(range(j, above + 1))
+                span = tuple(range(min(start, j), max(start, j) + 1))
                 if span[0] < 0 or span[-1] >= self.ny or (i, span) in seen:
                     continue
                 seen.add((i, span))
@@ -348,7 +353,6 @@ class _Grid:
 
     def _check(self, index, i, span, entries, foreign, own, via):
         """An access whose met2 keeps clear of foreign metal, or None."""
-        x = self.x(i)
         for row in entries:
             if self.blocked[self.node(1, i, row)]:
                 return None
@@ -545,7 +549,6 @@ class _Router:
         return state, joined
 
     def route_net(self, state, net, name, reserved):
-        grid = self.grid
         options = self.accesses[name]
         sources = {}
         for access in options[0]:

@@ -200,6 +200,15 @@ def test_three_pin_net():
     assert sorted(results["A"].joined) == [0, 1, 2]
 
 
+def test_long_and_short_met2_terminals():
+    cell = blank()
+    # 8 um of met2 along a track, and 0.3 um between two rows (5.2 and 5.6)
+    long = pad(cell, 1.8, 2, 0.54, 8, tech.MET2)
+    short = pad(cell, 7.8, 5.25, 0.6, 0.3, tech.MET2)
+    nets = {"A": [long, short, pad(cell, 9, 10)]}
+    assert sorted(route_clean(cell, nets)["A"].joined) == [0, 1, 2]
+
+
 @pytest.mark.parametrize("order", ["near first", "far first"])
 def test_nearest_terminal_is_joined_first(order):
     cell = blank()
@@ -436,6 +445,13 @@ def test_routed_pair_crosses_its_nets():
     assert cell.ports == ["A", "X", "VSS"]
     assert [line.split()[1:5] for line in cell.devices] == [["A", "X", "VSS", "VSS"],
                                                            ["X", "A", "VSS", "VSS"]]
+
+    def drawn(net, spec):
+        return kdb.Region([box.to_itype(tech.DBU) for box in cell.routes[net].boxes[spec]])
+
+    crossings = (drawn("A", tech.MET2) & drawn("X", tech.MET1)) + \
+        (drawn("X", tech.MET2) & drawn("A", tech.MET1))
+    assert not crossings.is_empty()
 
 
 # ------------------------------------------------------------------------

@@ -23,9 +23,10 @@ DEVICE_GAP = 1.0
 # ------------------------------------------------------------------------
 # Builders
 # ------------------------------------------------------------------------
-def device_row(name, drains, gates, margin=route.MARGIN_TRACKS):
+def device_row(name, drains, gates, flipped=(), margin=route.MARGIN_TRACKS):
     """Tapped nfets in a row; device k has its drain on drains[k] and its gate on gates[k].
 
+    Devices whose index is in flipped are mirrored about the row's axis.
     Returns the top Cell with its nets routed, pins on met1 and netlist.
     """
     layout = new_layout()
@@ -35,7 +36,7 @@ def device_row(name, drains, gates, margin=route.MARGIN_TRACKS):
     x = 0.0
     for index in range(len(drains)):
         fet = device.nfet(width, length, fingers, tap=True, layout=layout, name=f"{name}_m{index}")
-        top.place(fet, x, 0.0)
+        top.place(fet, x, 0.0, mirror_x=index in flipped)
         placed.append(fet)
         x = tech.snap(x + fet.bbox().width() + DEVICE_GAP)
 
@@ -59,15 +60,19 @@ def device_row(name, drains, gates, margin=route.MARGIN_TRACKS):
 
 
 def routed_pair(name):
-    """Cross-coupled pair: A joins M0's drain to M1's gate and X crosses it back."""
-    return device_row(name, ["A", "X"], ["X", "A"])
+    """Cross-coupled pair: A joins M0's drain to M1's gate and X crosses it back.
+
+    M1 is flipped, so its gate lies below its drain and the shortest ways of
+    A and X cross.
+    """
+    return device_row(name, ["A", "X"], ["X", "A"], flipped=(1,))
 
 
 def routed_row(name, count=6, shift=2, margin=8):
     """count devices, each gate on the drain net shift places to the left."""
     drains = [f"N{index}" for index in range(count)]
     gates = [f"N{(index - shift) % count}" for index in range(count)]
-    return device_row(name, drains, gates, margin)
+    return device_row(name, drains, gates, margin=margin)
 
 
 # ------------------------------------------------------------------------

@@ -1,9 +1,9 @@
 # nilgiri-cells
 
 nilgiri is a Python library of klayout.db layout primitives for SKY130: lvt
-device wrappers drawn on raw layers, guard rings, and (to follow) a current
-mirror, an interdigitated pair, a common-centroid binary capacitor array with
-dummies and a met1/met2 router. It is proved by the blocks built from it. The
+device wrappers drawn on raw layers, guard rings, a met1/met2 router and (to
+follow) a current mirror, an interdigitated pair and a common-centroid binary
+capacitor array with dummies. It is proved by the blocks built from it. The
 first block is a trimmed five-stage ring oscillator for a charge-pump PLL,
 calibrated to 200 MHz at 1.2 V.
 
@@ -46,6 +46,11 @@ blocks/primitives/samples.py. While a generator is changed, the command below
 judges its layouts in seconds.
 
     signoff run signoff/primitives.toml --only drc
+
+The routed device rows of blocks/primitives/routed.py are not cells of a
+committed configuration yet. They are written by `python3
+blocks/primitives/routed.py` and judged from a scratch configuration under
+build/ that includes signoff/primitives.limits.toml.
 
 ## 3 Layout
 
