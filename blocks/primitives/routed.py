@@ -11,8 +11,6 @@ import argparse
 import pathlib
 import sys
 
-import klayout.db as kdb
-
 from nilgiri import device, route, tech
 from nilgiri.cell import new_cell, new_layout
 
@@ -45,8 +43,7 @@ def device_row(name, drains, gates, flipped=(), margin=route.MARGIN_TRACKS):
     for index, net in enumerate(gates):
         nets[net].append(route.pin_terminal(top, placed[index], "G"))
     nets["VSS"] = [route.pin_terminal(top, fet, pin) for fet in placed for pin in ("S", "B")]
-    area = top.bbox().enlarged(margin * route.TRACK_PITCH, margin * route.TRACK_PITCH)
-    top.routes = route.route(top, nets, area)
+    top.routes = route.route(top, nets, route.default_area(top, margin))
 
     # pins and netlist
     for index, net in enumerate(drains):
