@@ -25,7 +25,9 @@ from nilgiri.cell import LayoutError, new_cell, new_layout  # noqa: E402
 BITS = 5
 FINGER_MOST = 4.0
 ROW_GAP = 2.4
-DEVICE_GAP = 1.6
+DEVICE_GAP = 2.0
+GATE_GAP = 0.4
+TRACK_INSET = 0.2
 
 
 # ------------------------------------------------------------------------
@@ -44,23 +46,46 @@ def _fingers(width):
     return max(1, math.ceil(round(width / FINGER_MOST, 6)))
 
 
-def _row(top, cells, y, gap):
-    """Place cells left to right with their bottoms at y; returns the transforms."""
-    x, placed = 0.0, []
-    for cell in cells:
-        box = cell.bbox()
-        trans = kdb.DCplxTrans(1.0, 0, False, tech.snap(x - box.left), tech.snap(y - box.bottom))
-        top.place(cell, trans.disp.x, trans.disp.y)
-        placed.append((cell, trans))
-        x = tech.snap(x + box.width() + gap)
-    return placed
+def inverter(name, nmos, pmos, layout):
+    """Tapped nfet with a mirrored tapped pfet above it, gates joined on met1.
 
+    Pins: A (joined gates), Y (the nfet drain, joined to the pfet drain on
+    met2), VSS (nfet source, strapped to its tap) and VDD (pfet source,
+    strapped to its tap).
+    """
+    top = new_cell(layout, name)
+    n = device.nfet(nmos["w"], nmos["l"], nmos["nf"], tap=True, layout=layout, name=f"{name}_n")
+    p = device.pfet(pmos["w"], pmos["l"], pmos["nf"], tap=True, layout=layout, name=f"{name}_p")
+    top.place(n)
+    n_gate = n.find_pin("G").box
+    p_gate = p.find_pin("G").box
+    dy = tech.snap(n_gate.top + GATE_GAP + p_gate.top)
+    flip = kdb.DCplxTrans(1.0, 0, True, 0, dy)
+    top.place(p, 0, dy, mirror_x=True)
 
-def _union(boxes):
-    total = kdb.DBox()
-    for box in boxes:
-        total += box
-    return total
+    def box(cell, trans, pin):
+        return cell.find_pin(pin).box.transformed(trans)
+
+    plain = kdb.DCplxTrans()
+    gates = box(p, flip, "G")
+    top.rect(tech.MET1, n_gate.left, n_gate.top - 0.01, n_gate.right, gates.bottom + 0.01)
+    for cell, trans in ((n, plain), (p, flip)):
+        source, body = box(cell, trans, "S"), box(cell, trans, "B")
+        top.rect(tech.MET1, source.left, min(source.bottom, body.bottom),
+                 source.left + device.BUS_WIDTH, max(source.top, body.top))
+    # drains joined on met2 at the right-hand end
+    n_drain, p_drain = box(n, plain, "D"), box(p, flip, "D")
+    x = tech.snap(n_drain.right - route.PAD_LENGTH / 2)
+    for drain in (n_drain, p_drain):
+        route.via1(top, x, drain.center().y, vertical=True)
+    top.rect(tech.MET2, x - route.PAD_WIDTH / 2, n_drain.center().y - route.PAD_WIDTH / 2,
+             x + route.PAD_WIDTH / 2, p_drain.center().y + route.PAD_WIDTH / 2)
+
+    top.pin("A", tech.MET1, kdb.DBox(n_gate.left, n_gate.bottom, n_gate.right, gates.top))
+    top.pin("Y", tech.MET1, n_drain)
+    top.pin("VSS", tech.MET1, box(n, plain, "S"))
+    top.pin("VDD", tech.MET1, box(p, flip, "S"))
+    return top
 
 
 def fine_bank(sizes, name="fine_bank"):
@@ -68,54 +93,70 @@ def fine_bank(sizes, name="fine_bank"):
     layout = new_layout()
     top = new_cell(layout, name)
 
-    # varactors, each in its own p-tap ring
-    rings = []
+    # bit slices: a varactor in its p-tap ring, its well driver above
+    slices = []
+    x = 0.0
     for bit in range(BITS):
         width = varactor["w"] * 2 ** bit
         inner = device.varactor(width, varactor["l"], _fingers(width), layout=layout,
                                 name=f"{name}_var{bit}")
-        rings.append(guard.enclose(inner, f"{name}_var{bit}_ring"))
-    varactors = _row(top, rings, 0.0, DEVICE_GAP)
-    var_top = max(cell.bbox().transformed(trans).top for cell, trans in varactors)
+        ring = guard.enclose(inner, f"{name}_var{bit}_ring")
+        driver = inverter(f"{name}_inv{bit}", nmos, pmos, layout)
+        ring_box, driver_box = ring.bbox(), driver.bbox()
+        ring_at = kdb.DCplxTrans(1.0, 0, False, tech.snap(x - ring_box.left), -ring_box.bottom)
+        driver_y = tech.snap(ring_box.height() + ROW_GAP - driver_box.bottom)
+        # a met2 track runs 0.2 um inside the driver's left edge, clear of its drain strap
+        driver_x = tech.snap(math.ceil(round((x - driver_box.left) / route.TRACK_PITCH, 6))
+                             * route.TRACK_PITCH + TRACK_INSET)
+        driver_at = kdb.DCplxTrans(1.0, 0, False, driver_x, driver_y)
+        top.place(ring, ring_at.disp.x, ring_at.disp.y)
+        top.place(driver, driver_at.disp.x, driver_at.disp.y)
 
-    # inverter nfets in a p-tap ring, pfets in an n-tap ring above
-    nfets = [device.nfet(nmos["w"], nmos["l"], nmos["nf"], tap=True, layout=layout,
-                         name=f"{name}_mn{bit}") for bit in range(BITS)]
-    pfets = [device.pfet(pmos["w"], pmos["l"], pmos["nf"], tap=True, layout=layout,
-                         name=f"{name}_mp{bit}") for bit in range(BITS)]
-    n_bottom = tech.snap(var_top + ROW_GAP + guard.CLEARANCE + guard.TAP_WIDTH)
-    n_placed = _row(top, nfets, n_bottom, DEVICE_GAP)
-    n_box = _union([c.bbox().transformed(t) for c, t in n_placed])
-    n_ring = guard.draw(top, "ptap", n_box, net="VSS")
-
-    well_gap = tech.NWELL_SPACE + tech.NWELL_ENCLOSE_NTAP
-    p_bottom = tech.snap(n_ring[3] + ROW_GAP + well_gap + guard.CLEARANCE + guard.TAP_WIDTH)
-    p_placed = _row(top, pfets, p_bottom, DEVICE_GAP)
-    p_box = _union([c.bbox().transformed(t) for c, t in p_placed])
-    p_ring = guard.draw(top, "ntap", p_box, net="VDD")
+        # the driver's source strap runs down onto the ring
+        source = driver.find_pin("VSS").box.transformed(driver_at)
+        band_top = tech.snap(ring_box.top + ring_at.disp.y - tech.IMPLANT_ENCLOSE_DIFF
+                             - (guard.TAP_WIDTH - guard.METAL_WIDTH) / 2)
+        top.rect(tech.MET1, source.left, band_top - guard.METAL_WIDTH,
+                 source.left + device.BUS_WIDTH, source.top)
+        slices.append(((ring, ring_at), (driver, driver_at)))
+        x = tech.snap(x + max(ring_box.width(), driver_box.width()) + DEVICE_GAP)
 
     # nets
-    def term(cell, trans, pin):
+    def term(placed, pin):
+        cell, trans = placed
         return route.Terminal(tech.MET1, cell.find_pin(pin).box.transformed(trans))
 
-    nets = {"N": [term(c, t, "G") for c, t in varactors]}
-    for bit in range(BITS):
-        nets[f"W{bit}"] = [term(*varactors[bit], "W"), term(*n_placed[bit], "D"),
-                           term(*p_placed[bit], "D")]
-        nets[f"F[{bit}]"] = [term(*n_placed[bit], "G"), term(*p_placed[bit], "G")]
-    nets["VSS"] = [term(c, t, pin) for c, t in n_placed for pin in ("S", "B")]
-    nets["VSS"] += [term(c, t, "VSS") for c, t in varactors]
-    nets["VSS"].append(route.Terminal(tech.MET1, top.find_pin("VSS").box))
-    nets["VDD"] = [term(c, t, pin) for c, t in p_placed for pin in ("S", "B")]
-    nets["VDD"].append(route.Terminal(tech.MET1, top.find_pin("VDD").box))
-    area = top.bbox().enlarged(6 * route.TRACK_PITCH, 6 * route.TRACK_PITCH)
-    route.route(top, nets, area)
+    nets = {"N": [term(ring, "G") for ring, _ in slices]}
+    for bit, (ring, driver) in enumerate(slices):
+        nets[f"W{bit}"] = [term(ring, "W"), term(driver, "Y")]
 
-    # ports (VSS and VDD are the rings' own pins)
-    for net in ["N"] + [f"F[{bit}]" for bit in range(BITS)]:
-        top.pin(net, tech.MET1, nets[net][0].box)
-    ports = ["N"] + [f"F[{bit}]" for bit in reversed(range(BITS))] + ["VDD", "VSS"]
-    top.ports = ports
+    # VSS bridges between the rings' bottom sides, VDD rail over the drivers
+    bands = [term(ring, "VSS").box for ring, _ in slices]
+    for left, right in zip(bands, bands[1:]):
+        top.rect(tech.MET1, left.right - 0.01, left.bottom, right.left + 0.01, left.top)
+    sources = [term(driver, "VDD").box for _, driver in slices]
+    rail_y = tech.snap(max(driver.find_pin("VDD").box.transformed(at).top
+                           for _, (driver, at) in slices))
+    rail_y = tech.snap(top.bbox().top + tech.MET1_SPACE + 0.05)
+    rail = top.rect(tech.MET1, sources[0].left, rail_y, sources[-1].right,
+                    rail_y + guard.METAL_WIDTH)
+    for source in sources:
+        top.rect(tech.MET1, source.left, source.bottom, source.left + device.BUS_WIDTH, rail.bottom + 0.01)
+
+    # the grid starts on a whole number of pitches, as the driver offsets assume
+    box = top.bbox()
+    margin = 4 * route.TRACK_PITCH
+    left = math.floor(round((box.left - margin) / route.TRACK_PITCH, 6)) * route.TRACK_PITCH
+    area = kdb.DBox(tech.snap(left), box.bottom - margin, box.right + margin, box.top + margin)
+    top.routes = route.route(top, nets, area)
+
+    # ports
+    top.pin("N", tech.MET1, nets["N"][0].box)
+    for bit, (_, driver) in enumerate(slices):
+        top.pin(f"F[{bit}]", tech.MET1, term(driver, "A").box)
+    top.pin("VDD", tech.MET1, rail)
+    top.pin("VSS", tech.MET1, bands[0])
+    top.ports = ["N"] + [f"F[{bit}]" for bit in reversed(range(BITS))] + ["VDD", "VSS"]
 
     # own netlist, as the schematic has it
     for bit in range(BITS):
@@ -126,7 +167,6 @@ def fine_bank(sizes, name="fine_bank"):
                                              pmos["w"], pmos["l"], pmos["nf"]))
         top.devices.append(device.spice_line(f"MN{bit}", "nfet", well, f"F[{bit}]", "VSS", "VSS",
                                              nmos["w"], nmos["l"], nmos["nf"]))
-    top.params = {"rings": (n_ring, p_ring)}
     return top
 
 

@@ -12,6 +12,8 @@ import klayout.db as kdb
 from nilgiri import caparray, device, guard
 from nilgiri.cell import new_cell, new_layout
 
+import routed
+
 
 # ------------------------------------------------------------------------
 # Builders
@@ -87,6 +89,8 @@ SAMPLES = {
     "mim_w1p6_l1p6_dummy":       mim(1.6, 1.6, dummy=True),
     "caparray_5b_1p6":           array(5, 1.6),
     "caparray_2b_1p6":           array(2, 1.6),
+    "routed_pair":               routed.routed_pair,
+    "routed_row6":               routed.routed_row,
 }
 
 
