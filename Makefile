@@ -42,7 +42,7 @@ $(BANKS:%=$(BUILD)/gds/%.gds) &: blocks/dco/banks.py blocks/dco/bank_sizes.toml 
 	$(PYTHON) blocks/dco/banks.py --out $(BUILD)
 
 # The sample list lives in samples.py alone, so one stamp stands for all of them.
-$(BUILD)/samples.done: blocks/primitives/samples.py $(LIBRARY)
+$(BUILD)/samples.done: blocks/primitives/samples.py blocks/primitives/routed.py $(LIBRARY)
 	$(PYTHON) blocks/primitives/samples.py --out $(BUILD)
 	@touch $@
 

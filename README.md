@@ -48,10 +48,8 @@ judges its layouts in seconds.
 
     signoff run signoff/primitives.toml --only drc
 
-The routed device rows of blocks/primitives/routed.py are not cells of a
-committed configuration yet. They are written by `python3
-blocks/primitives/routed.py` and judged from a scratch configuration under
-build/ that includes signoff/primitives.limits.toml.
+The routed device rows of blocks/primitives/routed.py (a crossed pair and a
+row of six) are cells of the same configuration.
 
 ## 3 Layout
 
