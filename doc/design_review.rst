@@ -13,11 +13,11 @@ transmission-gate stages, 5-bit coarse and fine banks and one analog control
 input (VCTRL). Each fault found in its plan is kept here with its failing case,
 its fix and the test or run that covers it.
 
-The project is at the first step of the order of work (the architecture,
-section 10). Only the flow, the lvt device wrappers, the guard ring and the NAND
-and transmission-gate stage cells with their stage-delay bench are being built.
-None of these covers a row below, so every row names the test that will cover
-it once its part is built. No such test exists or has run yet.
+The project is at the second step of the order of work (the architecture,
+section 10). The flow, the device wrappers, the guard ring, the router, the
+capacitor array, the stage cells and the coarse and fine banks are built; the
+oscillator itself is not. Rows R1 and R5 are covered in part by the banks, and
+every other row names the test that will cover it once its part is built.
 
 1 Findings on the architecture
 ==============================
@@ -38,7 +38,7 @@ with the fix now in the plan.
      - A varactor with its well at VDD stays at low capacitance, so a raised F bit raised the frequency and the search went to the wrong end (misses of 2 % and more at tt).
      - serious
      - Each fine bit drives its varactor well through an inverter. The routine reads the sense of both codes from their end values and stops with an error where one is wrong.
-     - Not built yet. A bench check that F=31 is slower than F=0 at three corners and routine tests with both senses will cover it.
+     - In part. fine_bank drives each well through an inverter, and tests/test_banks.py runs the finebank bench on the extracted bank at tt (signoff sim), which gave 58.5 fF at F=31 against 32.9 fF at F=0. A bench check that F=31 is slower than F=0 at three corners and routine tests with both senses will follow with the oscillator.
    * - R2 200 MHz out of reach at ff_cold
      - With a tuning ratio of 2.8 and 200 MHz at C=14, the slowest code at ff, -40 °C, 1.26 V and low capacitance reaches only 208 to 218 MHz (ring 1.47 times faster, MIM units 16 to 22 % smaller).
      - serious
@@ -58,7 +58,7 @@ with the fix now in the plan.
      - With one switch per bit the extracted steps run from 0.70 to 1.62 units, and at code 15 to 16 the overlap ratio falls to 0.93 at tt and about 0.53 at ss_hot.
      - serious
      - Every unit has its own switch and an identical stub of wire.
-     - Not built yet. The coarse_monotonic and fine_overlap rows on the extracted netlist will cover it.
+     - In part. Every unit of coarse_bank has its own switch, and tests/test_caparray.py checks that the five bit unit cells differ only in their gate via. The caparray bench puts the extracted MSB within 0.54 % of 16 LSB at three corners with the other bits closed. With them open, floating bottom plates make it about 2 % low (*Common-centroid capacitor array*, section 4). The coarse_monotonic and fine_overlap rows on the extracted oscillator will cover the rest.
    * - R6 Planted layout fault crashed the monotonicity bench
      - With bits 3 and 4 crossed the bench timed the inner net N5, which signoff does not probe on a faulted layout. The bench stopped with an error, which is not a catch.
      - serious
