@@ -49,15 +49,26 @@ judges its layouts in seconds.
     signoff run signoff/primitives.toml --only drc
 
 The routed device rows of blocks/primitives/routed.py (a crossed pair and a
-row of six) are cells of the same configuration.
+row of six) and the 2-bit and 5-bit capacitor arrays are cells of the same
+configuration. Its caparray bench gives the row caparray_ratio.
+
+The coarse and fine banks are cells of signoff/dco.toml, laid out by
+blocks/dco/banks.py from blocks/dco/bank_sizes.toml, the same file that
+blocks/dco/bank_schematics.py types the reference schematics from. The
+finebank bench belongs to no row; pytest runs it at tt through `signoff sim`
+and requires more capacitance at F=31 than at F=0.
+
+Two kinds of item stay open as faults of the tools, each with its own check
+in pytest: Magic's licon.16 marks every varactor gate as an uncontacted tap,
+and signoff refuses LVS of a bare guard ring, which holds no device.
 
 ## 3 Layout
 
 | path | contents |
 |---|---|
-| nilgiri/ | the library: tech, cell, device, guard, route |
+| nilgiri/ | the library: tech, cell, device, guard, route, caparray |
 | blocks/primitives/ | sample cells of the generators |
-| blocks/dco/ | the oscillator: stage and bank schematics, their sizes, layout script |
+| blocks/dco/ | the oscillator: stage and bank schematics, their sizes, layout scripts |
 | benches/ | signoff benches |
 | signoff/ | configurations, the locked specification and the pending list |
 | doc/ | design review and reports |
