@@ -8,7 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from nilgiri import device, tech
-from nilgiri.cell import LayoutError, new_layout
+from nilgiri.cell import LayoutError
 
 WRAPPERS = {"nfet": device.nfet, "pfet": device.pfet}
 

@@ -7,7 +7,7 @@ import types
 import klayout.db as kdb
 import pytest
 
-from nilgiri import device, guard, tech
+from nilgiri import guard, tech
 from nilgiri.cell import LayoutError, new_cell, new_layout
 
 KINDS = ("ptap", "ntap")

@@ -20,7 +20,7 @@ sys.path.insert(0, str(HERE))
 from bank_schematics import SIZES, SizeError, load_sizes  # noqa: E402
 
 from nilgiri import caparray, device, guard, route, tech  # noqa: E402
-from nilgiri.cell import LayoutError, new_cell, new_layout  # noqa: E402
+from nilgiri.cell import new_cell, new_layout  # noqa: E402
 
 BITS = 5
 FINGER_MOST = 4.0
