@@ -101,8 +101,8 @@ computes 2.00 fF/um2 times (w + 0.15)(l + 0.15), so 6.125 fF for this unit,
 The sign-off corners pair the resistor and capacitor corners, so the low
 corner reads ``rescap/res_low__cap_low`` and the high corner
 ``rescap/res_high__cap_high`` (with their ``__lin`` files). The hand values
-of the model file at those corners are given below. They were computed by
-hand and not simulated.
+of the model file at those corners are given below. They come from the
+model's formula alone and were not simulated.
 
 ==========  ================  ===============  ============  ========  ========
 Corner      camimc (fF/um2)   cpmimc (fF/um)   tol_m3 (um)   wc (um)   C (fF)
