@@ -119,6 +119,27 @@ def _row(cell, spec, size, pitch, x0, x1, y0):
     return _cuts(cell, spec, size, pitch, x0, x1, y0, vertical=False)
 
 
+def contact_columns(cell, gates, l, finger, space):
+    """Contacts up to li and mcon beside every gate, space from its poly.
+
+    Returns a column's x centre, li top and mcon span, for each column.
+    """
+    columns = []
+    for index in range(len(gates) + 1):
+        if index < len(gates):
+            x = gates[index] - space - tech.LICON_SIZE
+        else:
+            x = gates[-1] + l + space
+        x = tech.snap(x)
+        c0, c1 = _column(cell, tech.LICON, tech.LICON_SIZE, LICON_PITCH, x,
+                         tech.DIFF_ENCLOSE_LICON_END, finger - tech.DIFF_ENCLOSE_LICON_END)
+        l0, l1 = tech.snap(c0 - LI_END), tech.snap(c1 + LI_END)
+        cell.rect(tech.LI, x, l0, x + tech.LICON_SIZE, l1)
+        m0, m1 = _column(cell, tech.MCON, tech.MCON_SIZE, MCON_PITCH, x, l0, l1)
+        columns.append((x + tech.LICON_SIZE / 2, l1, m0, m1))
+    return columns
+
+
 def contact_row(cell, x0, x1, yc, layer_below):
     """A contacted strip from tap or poly up to met1, centred on yc."""
     half = tech.LICON_SIZE / 2
@@ -146,19 +167,8 @@ def mos(kind, w, l=0.35, fingers=1, tap=False, name=None, layout=None):
     gates = [tech.snap(SD_END + index * pitch) for index in range(fingers)]
 
     # source and drain contacts
-    regions = []
-    for index in range(fingers + 1):
-        if index < fingers:
-            x = gates[index] - tech.LICON_SPACE_GATE - tech.LICON_SIZE
-        else:
-            x = gates[-1] + l + tech.LICON_SPACE_GATE
-        x = tech.snap(x)
-        c0, c1 = _column(cell, tech.LICON, tech.LICON_SIZE, LICON_PITCH, x,
-                         tech.DIFF_ENCLOSE_LICON_END, finger - tech.DIFF_ENCLOSE_LICON_END)
-        l0, l1 = tech.snap(c0 - LI_END), tech.snap(c1 + LI_END)
-        cell.rect(tech.LI, x, l0, x + tech.LICON_SIZE, l1)
-        m0, m1 = _column(cell, tech.MCON, tech.MCON_SIZE, MCON_PITCH, x, l0, l1)
-        regions.append((x + tech.LICON_SIZE / 2, m0, m1))
+    regions = [(xc, m0, m1) for xc, _, m0, m1
+               in contact_columns(cell, gates, l, finger, tech.LICON_SPACE_GATE)]
 
     # buses
     half = tech.snap(tech.LICON_SIZE / 2 + tech.MET1_ENCLOSE_MCON)
@@ -315,19 +325,8 @@ def varactor(w, l, fingers=1, name=None, layout=None):
 
     # well contacts
     half = tech.snap(tech.LICON_SIZE / 2 + tech.MET1_ENCLOSE_MCON)
-    columns = []
-    for index in range(fingers + 1):
-        if index < fingers:
-            x = gates[index] - tech.LICON_SPACE_VAR - tech.LICON_SIZE
-        else:
-            x = gates[-1] + l + tech.LICON_SPACE_VAR
-        x = tech.snap(x)
-        c0, c1 = _column(cell, tech.LICON, tech.LICON_SIZE, LICON_PITCH, x,
-                         tech.DIFF_ENCLOSE_LICON_END, finger - tech.DIFF_ENCLOSE_LICON_END)
-        l0, l1 = tech.snap(c0 - LI_END), tech.snap(c1 + LI_END)
-        cell.rect(tech.LI, x, l0, x + tech.LICON_SIZE, l1)
-        m0, m1 = _column(cell, tech.MCON, tech.MCON_SIZE, MCON_PITCH, x, l0, l1)
-        columns.append((x + tech.LICON_SIZE / 2, l1, m1))
+    columns = [(xc, l1, m1) for xc, l1, _, m1
+               in contact_columns(cell, gates, l, finger, tech.LICON_SPACE_VAR)]
 
     # well bus and straps
     bus = (-BUS_WIDTH, 0.0)
