@@ -724,7 +724,7 @@ def route(cell, nets, area=None):
 
     Nothing is drawn unless every net is routed. A net that fails is moved
     to the front and the whole pass is repeated, until an order comes back
-    or RETRIES passes a net have been made.
+    or RETRIES passes for each net have been made.
     """
     if not isinstance(nets, Mapping) or not nets:
         raise RouteError(f"{cell.name}: nets must be a non-empty mapping of net name to terminals")
