@@ -149,7 +149,6 @@ class Unit:
 
     def __init__(self, layout, prefix, mim_w, mim_l, switch):
         self.layout, self.prefix = layout, prefix
-        self.mim_w, self.mim_l = mim_w, mim_l
         self.switch = switch
         self.mim = device.mim(mim_w, mim_l, name=f"{prefix}_mim", layout=layout,
                               bottom_cuts=1)
@@ -162,10 +161,8 @@ class Unit:
         met3 = _layer_box(self.mim, tech.MET3)
         met3 = met3 + _layer_box(self.mim_dummy, tech.MET3)
         space = tech.CAPM_SPACE_MET3
-        self.pitch_x = tech.snap_up(max(capm.right - met3.left, met3.right - capm.left) + space)
-        self.pitch_y = tech.snap_up(max(capm.top - met3.bottom, met3.top - capm.bottom) + space)
-        self.pitch_x = _even(self.pitch_x)
-        self.pitch_y = _even(self.pitch_y)
+        self.pitch_x = _even(max(capm.right - met3.left, met3.right - capm.left) + space)
+        self.pitch_y = _even(max(capm.top - met3.bottom, met3.top - capm.bottom) + space)
         centre_x = tech.snap(capm.center().x)
         centre_y = tech.snap((met3.bottom + met3.top) / 2)
         self.frame = kdb.DBox(centre_x - self.pitch_x / 2, centre_y - self.pitch_y / 2,
@@ -233,7 +230,6 @@ class Unit:
             via1(unit, self.tracks[kind], self.gate_y, vertical=True)
         else:
             # gate, and for a dummy the drain, tied down the last track
-            top = self.gate_y
             via1(unit, self.tie_x, self.gate_y, vertical=True)
             if kind == DUMMY:
                 unit.rect(tech.MET1, self.drain.right - device.BUS_WIDTH, self.drain.bottom,
@@ -242,7 +238,7 @@ class Unit:
             line_y = tech.snap(self.vss_line.center().y)
             via1(unit, self.tie_x, line_y, vertical=True)
             unit.rect(tech.MET2, self.tie_x - PAD_WIDTH / 2, line_y,
-                      self.tie_x + PAD_WIDTH / 2, top)
+                      self.tie_x + PAD_WIDTH / 2, self.gate_y)
 
         # top-plate strap across the frame, half a spine on each side
         if kind != DUMMY:
@@ -302,10 +298,8 @@ def array(mim_w, mim_l, switch_w=0.42, switch_l=0.35, switch_fingers=1, bits=5,
             cell.place(unit.cell(label), *origin(row, col))
 
     # bit lines in every core column, from the top core row to the bit buses
-    left = frame.left
-    bottom = frame.bottom
     top_core = tech.snap((rows - 1) * pitch_y + frame.bottom)
-    bus_y = [tech.snap(bottom - JOIN_OFFSET - PAD_WIDTH / 2 - TRACK_PITCH * bit)
+    bus_y = [tech.snap(frame.bottom - JOIN_OFFSET - PAD_WIDTH / 2 - TRACK_PITCH * bit)
              for bit in range(bits)]
     for col in range(1, cols - 1):
         x0 = col * pitch_x

@@ -135,8 +135,6 @@ def fine_bank(sizes, name="fine_bank"):
     for left, right in zip(bands, bands[1:]):
         top.rect(tech.MET1, left.right - 0.01, left.bottom, right.left + 0.01, left.top)
     sources = [term(driver, "VDD").box for _, driver in slices]
-    rail_y = tech.snap(max(driver.find_pin("VDD").box.transformed(at).top
-                           for _, (driver, at) in slices))
     rail_y = tech.snap(top.bbox().top + tech.MET1_SPACE + 0.05)
     rail = top.rect(tech.MET1, sources[0].left, rail_y, sources[-1].right,
                     rail_y + guard.METAL_WIDTH)
