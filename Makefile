@@ -37,7 +37,7 @@ LIBRARY := $(wildcard nilgiri/*.py)
 $(STAGES:%=$(BUILD)/gds/%.gds) &: blocks/dco/stages.py blocks/dco/stage_sizes.toml $(LIBRARY)
 	$(PYTHON) blocks/dco/stages.py --out $(BUILD)
 
-$(BANKS:%=$(BUILD)/gds/%.gds) &: blocks/dco/banks.py blocks/dco/bank_sizes.toml \
+$(BANKS:%=$(BUILD)/gds/%.gds) &: blocks/dco/banks.py blocks/dco/sizes.toml \
                                  blocks/dco/bank_schematics.py $(LIBRARY)
 	$(PYTHON) blocks/dco/banks.py --out $(BUILD)
 

@@ -97,7 +97,8 @@ def _cuts(cell, spec, size, pitch, low, high, fixed, vertical):
 
     The cuts run along y at x = fixed when vertical, else along x at y = fixed.
     """
-    count = int((high - low - size) // pitch + 1 + 1e-9)
+    # a span of exactly one cut can come out a hair short in floating point
+    count = int((high - low - size + 1e-9) // pitch + 1)
     if count < 1:
         raise LayoutError(f"{cell.name}: no room for a {spec} cut")
     span = count * pitch - (pitch - size)

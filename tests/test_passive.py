@@ -417,3 +417,10 @@ def test_mim_at_a_limit_draws(w, l):
 def test_garbled_mim_parameter_fails(w, l, dummy):
     with pytest.raises(LayoutError):
         device.mim(w, l, dummy=dummy)
+
+
+@pytest.mark.parametrize("w", [1.6, 1.9, 2.1, 2.3, 3.05])
+def test_mim_with_one_bottom_cut_draws_at_any_width(w):
+    # One centred cut once failed at w = 2.1 on a floating-point remainder.
+    cell = device.mim(w, w, bottom_cuts=1)
+    assert region_of(cell, tech.VIA2).count() == 1

@@ -4,7 +4,7 @@
 """coarse_bank is one node's switched MIM array; fine_bank holds the five
 varactors with the inverters that drive their wells.
 
-Sizes come from bank_sizes.toml, as in the reference schematics.
+Sizes come from sizes.toml, as in the reference schematics.
 """
 
 import argparse

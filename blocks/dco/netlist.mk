@@ -1,23 +1,30 @@
 # ------------------------------------------------------------------------
-# netlist.mk  xschem netlists of the ring stages and banks
+# netlist.mk  xschem netlists of the oscillator and its cells
 # ------------------------------------------------------------------------
 XSCHEM       ?= xschem
 BUILD        ?= build
 PDK_ROOT     ?= $(error PDK_ROOT is not set)
 XSCHEMRC      = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-DCO_CELLS     = nand_stage tg_stage coarse_bank fine_bank
+DCO_CELLS     = nand_stage tg_stage coarse_bank fine_bank dco
 DCO_NETLISTS  = $(DCO_CELLS:%=$(BUILD)/netlist/%.spice)
 
 # top_is_subckt wraps the top in .subckt with the symbol's port order. The
 # kit symbols' own format is kept, so schematic runs carry junction areas.
-XSCHEM_TCL    = set undo_type memory; set top_is_subckt 1
+# The own symbols are found through the library path, from any folder.
+XSCHEM_TCL    = set undo_type memory; set top_is_subckt 1; \
+                append XSCHEM_LIBRARY_PATH :$(CURDIR)/blocks/dco
 
 # Kit capacitor that a bank netlist must hold besides its MOSFETs
 CAPACITOR_coarse_bank = cap_mim_m3_1
 CAPACITOR_fine_bank   = cap_var_lvt
+CAPACITOR_dco         = cap_mim_m3_1
 
 .PHONY: dco-netlists
 dco-netlists: $(DCO_NETLISTS)
+
+# The oscillator's netlist holds every cell below it.
+$(BUILD)/netlist/dco.spice: $(foreach cell,nand_stage tg_stage coarse_bank fine_bank,\
+                              blocks/dco/$(cell).sch blocks/dco/$(cell).sym)
 
 # xschem exits 0 even when a symbol is missing, so the netlist is checked
 # for its .subckt header and kit device lines before it is kept.

@@ -1,0 +1,141 @@
+# ------------------------------------------------------------------------
+# dco_schematic.py  xschem schematic of the ring oscillator
+# ------------------------------------------------------------------------
+"""Writes dco.sch and dco.sym from sizes.toml."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+from bank_schematics import (BITS, SIZES, Sheet, SizeError, load_sizes,  # noqa: E402
+                             number, place_mim, place_mosfet, place_varactor, symbol)
+
+SCRIPT = "blocks/dco/dco_schematic.py"
+
+COARSE = [f"C[{bit}]" for bit in reversed(range(BITS))]
+FINE   = [f"F[{bit}]" for bit in reversed(range(BITS))]
+INPUTS = ["EN"] + COARSE + FINE + ["VCTRL"]
+PORTS  = ["OUT"] + INPUTS + ["VDD", "VSS"]
+
+# Ring order: stage k drives node Nk, stage 1 closes the loop from N5.
+STAGES = [
+    ("X1", "nand_stage", {"A": "N5", "B": "EN", "Y": "N1"}),
+    ("X2", "tg_stage",   {"A": "N1", "Y": "N2"}),
+    ("X3", "nand_stage", {"A": "N2", "B": "EN", "Y": "N3"}),
+    ("X4", "tg_stage",   {"A": "N3", "Y": "N4"}),
+    ("X5", "nand_stage", {"A": "N4", "B": "EN", "Y": "N5"}),
+]
+BASE_NODES = ("N1", "N3", "N5")
+
+PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=\S+\}")
+
+
+# ------------------------------------------------------------------------
+# Own symbols
+# ------------------------------------------------------------------------
+def pin_places(path):
+    """{pin: (x, y)} of a symbol, read from its pin boxes."""
+    places = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = PIN_BOX.match(line)
+        if match:
+            x1, y1, x2, y2 = (float(value) for value in match.groups()[:4])
+            places[match[5]] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    if not places:
+        raise SizeError(f"{path}: no pins")
+    return places
+
+
+def place_cell(sheet, folder, cell, name, x, y, nets):
+    """Own subcircuit symbol at (x, y) with a labelled stub on every pin."""
+    places = pin_places(folder / f"{cell}.sym")
+    if set(places) != set(nets):
+        raise SizeError(f"{cell}.sym has pins {sorted(places)}, not {sorted(nets)}")
+    sheet.part(f"{cell}.sym", x, y, f"name={name}")
+    for pin, (dx, dy) in places.items():
+        if dx < 0:
+            direction = "left"
+        elif dx > 0:
+            direction = "right"
+        else:
+            direction = "up" if dy < 0 else "down"
+        px, py = round(x + dx), round(y + dy)
+        sheet.stub(px, py, direction, nets[pin], "right" if direction in ("up", "down") else None)
+
+
+# ------------------------------------------------------------------------
+# Oscillator
+# ------------------------------------------------------------------------
+def dco(sizes, folder, note):
+    sheet = Sheet("dco", note)
+    base, control = sizes["base.mim"], sizes["control.varactor"]
+    sheet.text(-400, -760, "dco  five-stage ring oscillator with coarse and fine banks", 0.3)
+    sheet.text(-400, -720, f"{note}, do not edit")
+    sheet.text(-400, -690, f"base MIM {number(base['w'])} x {number(base['l'])} um on "
+                           f"{', '.join(BASE_NODES)}, VCTRL varactor W {number(control['w'])} "
+                           f"L {number(control['l'])} on N3")
+    sheet.pins(-360, -640, PORTS, INPUTS, ["OUT"])
+
+    # ring
+    for index, (name, cell, nets) in enumerate(STAGES):
+        place_cell(sheet, folder, cell, name, 300 * index, 0,
+                   dict(nets, VDD="VDD", VSS="VSS"))
+
+    # banks and control varactor
+    coarse = {"N": None, "VSS": "VSS", **{port: port for port in COARSE}}
+    place_cell(sheet, folder, "coarse_bank", "XC2", 300, 400, dict(coarse, N="N2"))
+    place_cell(sheet, folder, "coarse_bank", "XC4", 900, 400, dict(coarse, N="N4"))
+    fine = {"N": "N1", "VDD": "VDD", "VSS": "VSS", **{port: port for port in FINE}}
+    place_cell(sheet, folder, "fine_bank", "XF1", 0, 400, fine)
+    place_varactor(sheet, "CV3", control["w"], control["l"], 600, 400, "N3", "VCTRL", "VSS")
+
+    # base capacitance
+    for index, node in enumerate(BASE_NODES):
+        place_mim(sheet, f"CB{node[1:]}", base, 1500 + 200 * index, 400, node, "VSS")
+
+    # output buffer
+    place_mosfet(sheet, "pfet_01v8_lvt", "MBP1", sizes["buffer.pmos_in"], 1500, -60,
+                 "B1", "N5", "VDD", "VDD")
+    place_mosfet(sheet, "nfet_01v8_lvt", "MBN1", sizes["buffer.nmos_in"], 1500, 60,
+                 "B1", "N5", "VSS", "VSS")
+    place_mosfet(sheet, "pfet_01v8_lvt", "MBP2", sizes["buffer.pmos_out"], 1700, -60,
+                 "OUT", "B1", "VDD", "VDD")
+    place_mosfet(sheet, "nfet_01v8_lvt", "MBN2", sizes["buffer.nmos_out"], 1700, 60,
+                 "OUT", "B1", "VSS", "VSS")
+    sheet.write(folder)
+
+    left = [(port, "in") for port in INPUTS]
+    text = symbol("dco", note, left, [("OUT", "out")], [("VDD", "inout")], [("VSS", "inout")])
+    (folder / "dco.sym").write_text(text)
+
+
+# ------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------
+def write(sizes_path, folder, symbols=HERE):
+    """Write dco.sch and dco.sym; the stage and bank symbols are read from symbols."""
+    sizes = load_sizes(sizes_path)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    dco(sizes, pathlib.Path(symbols) if symbols else folder, f"generated by {SCRIPT} from sizes.toml")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--sizes", default=SIZES, type=pathlib.Path)
+    parser.add_argument("--out", default=HERE, type=pathlib.Path)
+    args = parser.parse_args(argv)
+    try:
+        write(args.sizes, args.out)
+    except SizeError as error:
+        print(f"dco_schematic.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
