@@ -116,9 +116,9 @@ def check_range(probe, target_mhz):
 
 def fine_search(probe, coarse, target_mhz):
     fine = sar(lambda trial: probe(coarse, trial), target_mhz)
-    probe(coarse, fine)
-    if fine < TOP:
-        probe(coarse, fine + 1)
+    for neighbour in (fine - 1, fine, fine + 1):
+        if 0 <= neighbour <= TOP:
+            probe(coarse, neighbour)
 
 
 def calibrate(measure, target_mhz=200.0):
@@ -191,8 +191,8 @@ def read_table(path):
 
     missing = [(c, f) for c in range(CODES) for f in range(CODES) if (c, f) not in table]
     if missing:
-        raise CalibrationError(f"{path} ends at line {len(lines)} without {len(missing)} "
-                               f"codes, first {missing[0]}")
+        raise CalibrationError(f"{path} ends at line {len(lines)} with {len(missing)} "
+                               f"codes missing, first {missing[0]}")
     return table
 
 
