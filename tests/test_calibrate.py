@@ -152,10 +152,10 @@ def test_best_at_fine_top_on_the_low_edge_of_the_bracket():
 @pytest.mark.parametrize("coarse_at", [
     16,
     pytest.param(15, marks=pytest.mark.xfail(strict=True, reason=(
-        "a rise from C=14 to C=15 misses at 1 of the 200 targets, 201.107 MHz, with "
-        "(13,13) for the best "
-        "(15,1). The F=0 search ends at C=13 because f(14,0) is below the target, "
-        "so the widened bracket stops at C=14 and C=15 is never searched"))),
+        "a rise from C=14 to C=15 misses at 1 of the 200 targets, 201.107 MHz, "
+        "with (13,13) for the best (15,1). The F=0 search ends at C=13 because "
+        "f(14,0) is below the target, so the widened bracket stops at C=14 and "
+        "C=15 is never searched"))),
 ])
 def test_one_rising_coarse_step(coarse_at):
     table = period_table(2.3, rise=0.1, coarse_at=coarse_at)
@@ -212,6 +212,12 @@ def test_target_just_past_each_end():
         run(table, math.nextafter(top, math.inf))
     with pytest.raises(OutOfRange, match=rf"\(31, 31\) at {bottom}"):
         run(table, math.nextafter(bottom, 0.0))
+
+
+@pytest.mark.parametrize("target", [math.nan, math.inf, 0.0, -200.0])
+def test_target_that_is_not_a_frequency(target):
+    with pytest.raises(CalibrationError, match="cannot calibrate"):
+        run(period_table(2.3), target)
 
 
 # ------------------------------------------------------------------------
@@ -341,3 +347,11 @@ def test_command_line(tmp_path, capsys):
     assert out[0].startswith("found  C=13 F=16") and out[1].startswith("best   C=13 F=16")
     with pytest.raises(SystemExit, match="line 3: cannot read"):
         cal.main([str(CASES / "cal_garbled.csv")])
+
+
+def test_command_line_fails_where_the_codes_differ(tmp_path, capsys):
+    path = tmp_path / "sweep.csv"
+    cal.write_table(path, period_table(2.3, rise=0.1, fine_at=15))
+    assert cal.main([str(path), "--target", "200.854"]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].startswith("found  C=13 F=14") and out[1].startswith("best   C=13 F=15")

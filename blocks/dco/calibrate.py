@@ -116,6 +116,10 @@ def check_range(probe, target_mhz):
 
 def fine_search(probe, coarse, target_mhz):
     fine = sar(lambda trial: probe(coarse, trial), target_mhz)
+
+    # With a falling frequency only F+1 can be closer than the search's end.
+    # F-1 is measured as well because it catches a rising step at the MSB
+    # carry of the fine bank for one more code.
     for neighbour in (fine - 1, fine, fine + 1):
         if 0 <= neighbour <= TOP:
             probe(coarse, neighbour)
@@ -125,7 +129,7 @@ def calibrate(measure, target_mhz=200.0):
     """Closest code to target_mhz found by the bracketed search."""
     target_mhz = float(target_mhz)
     if not math.isfinite(target_mhz) or target_mhz <= 0:
-        raise CalibrationError(f"target of {target_mhz} MHz")
+        raise CalibrationError(f"cannot calibrate to {target_mhz} MHz")
     probe = Probe(measure)
 
     check_sense(probe)
