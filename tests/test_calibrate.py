@@ -43,7 +43,9 @@ def period_table(ratio, start=3.0, span=4.7, rise=0.0, coarse_at=None, fine_at=N
 
 
 def row_table(tops, steps):
-    """f(C, F) = top(C) - F * step(C), with the given rows replaced."""
+    """f(C, F) = top(C) - F * step(C). Rows not given follow a period model
+    through 207.9 MHz at C=10 and 199.98 MHz at C=11, with fine steps of
+    0.5 MHz at 207.9 MHz."""
     coarse = 1000 / 199.98 - 1000 / 207.9
     start = 1000 / 207.9 - 10 * coarse
     table = {}
