@@ -82,8 +82,8 @@ class _Library:
         self.dll.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.dll.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
 
-        # Callbacks must not raise, since ctypes drops their exceptions, so
-        # they only record. The objects are kept so that they stay alive.
+        # ctypes drops an exception raised in a callback, so the callbacks
+        # only record. They are kept here while the library holds them.
         self.callbacks = (_SEND_CHAR(self._print), _SEND_STAT(self._status), _EXIT(self._exit))
         self.dll.ngSpice_Init(self.callbacks[0], self.callbacks[1], self.callbacks[2],
                               None, None, None, None)
@@ -212,6 +212,10 @@ class Session:
             lines = [line.encode() for line in text.splitlines()]
             circuit = (ctypes.c_char_p * (len(lines) + 1))(*lines, None)
             self.ngspice.call("deck load", self.ngspice.dll.ngSpice_Circ, circuit)
+
+            # The operating point table of every transient names all nodes,
+            # and a node name could read as an error.
+            self.command("option noinit")
         except SpiceError:
             self.close()
             raise
