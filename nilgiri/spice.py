@@ -14,7 +14,6 @@ import ctypes.util
 import math
 import os
 import re
-from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,14 +22,14 @@ import numpy
 STEP     = 5e-12
 MAX_STEP = 20e-12
 WINDOW   = 2.5        # expected periods simulated after the enable
-TAIL     = 40         # lines of output kept for messages
+TAIL     = 8          # lines of output quoted in an error
 SEED     = 1          # when neither the deck nor SIGNOFF_SEED gives one
 
 ERROR = re.compile(r"\berror\b|\bfatal\b|could not find|can't find|no such|not (?:or not yet )?available|"
                    r"singular matrix|timestep too small|aborted|cannot recover|not parsed", re.I)
 
-# quit and exit do not return in shared mode, and reset parses the deck
-# again. Background runs would return before their data exists.
+# quit and exit leave the library unusable, and reset parses the deck
+# again. A background run would return before its data exists.
 REFUSED = re.compile(r"\s*(quit|exit|reset|bg_\w*)\b", re.I)
 
 
@@ -127,7 +126,7 @@ _library = None
 
 
 def _excerpt(lines):
-    return "\n last lines:\n  " + "\n  ".join(lines[-8:]) if lines else ""
+    return "\n last lines:\n  " + "\n  ".join(lines[-TAIL:]) if lines else ""
 
 
 def locate(library=None):
@@ -161,8 +160,9 @@ def prepare(deck):
     if re.search(r"(?im)^\s*\.control\b", deck):
         raise SpiceError("a session's deck holds no .control section; commands are sent by the session")
 
-    # Without a seed ngspice draws one from the clock.
-    if not re.search(r"(?im)^\s*\.options?\b.*\bseed\s*=", deck):
+    # Without a seed ngspice draws one from the clock. With two, the first
+    # is taken, so a seed of an included header must not be preceded.
+    if not holds_seed(deck):
         seed = os.environ.get("SIGNOFF_SEED", "").strip() or str(SEED)
         if not re.fullmatch(r"[1-9]\d*", seed):
             raise SpiceError(f"SIGNOFF_SEED = {seed!r} is not a positive integer")
@@ -171,6 +171,17 @@ def prepare(deck):
     if lines[-1].strip().lower() != ".end":
         lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def holds_seed(text, depth=0):
+    """Whether the deck or a file that it includes sets the seed."""
+    if re.search(r"(?im)^\s*\.options?\b.*\bseed\s*=", text):
+        return True
+    for name in re.findall(r"(?im)^\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)", text):
+        path = Path(name)
+        if depth < 10 and path.is_file() and holds_seed(path.read_text(errors="replace"), depth + 1):
+            return True
+    return False
 
 
 def _number(value, what, least=0.0):
@@ -195,14 +206,13 @@ class Session:
 
     def __init__(self, deck, folder, library=None):
         self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
+        self.closed = False
         text = prepare(deck)
+        self.ngspice = _load(library)
+
+        self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "session.sp").write_text(text)
         self.log = open(self.folder / "session.log", "w")
-        self.tail = deque(maxlen=TAIL)
-        self.closed = False
-
-        self.ngspice = _load(library)
         if self.ngspice.session is not None:
             self.ngspice.session.close()
         self.ngspice.session = self
@@ -223,7 +233,6 @@ class Session:
     def record(self, what, lines):
         self.log.write(f"* {what}\n" + "".join(line + "\n" for line in lines))
         self.log.flush()
-        self.tail.extend(lines)
 
     def _check_open(self):
         if self.closed:
@@ -292,8 +301,8 @@ class Session:
         if self.closed:
             return
         self.closed = True
-        library = self.ngspice if hasattr(self, "ngspice") else None
-        if library and library.session is self:
+        library = self.ngspice
+        if library.session is self:
             if not library.exited:
                 try:
                     library.call("close", library.dll.ngSpice_Command, b"destroy all")

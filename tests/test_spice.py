@@ -44,8 +44,8 @@ def expected_s(coarse, fine):
     return (2.8 + 0.12 * coarse) * (1 + 0.0015 * fine) * 1e-9
 
 
-def resistance(folder):
-    with spice.Session(DRAWN, folder) as session:
+def resistance(folder, deck=DRAWN):
+    with spice.Session(deck, folder) as session:
         session.command("op")
         return -1 / session.vector("i(v1)")[0]
 
@@ -149,6 +149,14 @@ def test_deck_seed_is_not_doubled(monkeypatch):
     assert text.count(".end") == 1
 
 
+def test_seed_of_an_included_header_is_kept(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.option seed=3\n")
+    text = spice.prepare(DIVIDER + f".include '{header}'\n")
+    assert ".option seed" not in text
+
+
 def test_seed_defaults_to_a_fixed_one(monkeypatch):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     assert f".option seed={spice.SEED}" in spice.prepare(DIVIDER)
@@ -180,6 +188,14 @@ def test_seed_reaches_ngspice(monkeypatch, tmp_path):
     assert other != first
     assert ".option seed=7" in (tmp_path / "first" / "session.sp").read_text()
 
+    # ngspice takes the first of two seeds, so the header's must stand alone.
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.option seed=3\n")
+    monkeypatch.delenv("SIGNOFF_SEED")
+    included = resistance(tmp_path / "included", DRAWN + f".include {header}\n")
+    assert included == resistance(tmp_path / "three", DRAWN + ".option seed=3\n")
+    assert included != resistance(tmp_path / "default", DRAWN)
+
 
 # ------------------------------------------------------------------------
 # Library and small decks
@@ -192,6 +208,13 @@ def test_missing_library_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(spice.ctypes.util, "find_library", lambda name: None)
     with pytest.raises(spice.SpiceError, match="NGSPICE_LIBRARY"):
         spice.locate()
+
+
+def test_other_library_fails(tmp_path):
+    other = tmp_path / "libother.so"
+    other.write_bytes(b"")
+    with pytest.raises(spice.SpiceError):
+        spice.Session(DIVIDER, tmp_path / "run", library=str(other))
 
 
 @pytest.mark.parametrize("line", ["M1 OUT OUT 0 0 no_such_model", "X1 OUT 0 no_such_cell"])
