@@ -55,7 +55,7 @@ def resistance(folder, deck=DRAWN):
 # ------------------------------------------------------------------------
 def test_crossing_is_interpolated_linearly():
     assert spice.rising_crossings([0, 1, 2], [0.0, 0.5, 1.0], 0.75, -1) == [1.5]
-    assert spice.rising_crossings([0, 1e-9], [0.2, 1.0], 0.6, 0) == [pytest.approx(0.5e-9, rel=1e-15)]
+    assert spice.rising_crossings([0, 1e-9], [0.2, 1.0], 0.6, 0) == [pytest.approx(0.5e-9, rel=1e-15, abs=0)]
 
 
 def test_no_crossing_gives_none():
@@ -107,7 +107,7 @@ def test_measure_times_the_first_full_period():
     result = spice.measure(time, wave, current, 0.6, 1.0)
     assert result.start_s == pytest.approx(2.75)
     assert result.period_s == pytest.approx(2.0)
-    assert result.mhz == pytest.approx(0.5e-6)
+    assert result.mhz == pytest.approx(0.5e-6, abs=0)
     assert result.idd_ua == pytest.approx(100.0)
 
 
@@ -401,7 +401,7 @@ def test_window_just_past_the_second_crossing(ring):
     with pytest.raises(spice.SpiceError, match="too short"):
         ring.period(expected, ENABLE, periods=(second - 30e-12 - ENABLE) / expected)
     again = ring.period(expected, ENABLE, periods=(second + 30e-12 - ENABLE) / expected)
-    assert again.period_s == pytest.approx(result.period_s, rel=1e-4)
+    assert again.period_s == pytest.approx(result.period_s, rel=1e-4, abs=0)
 
 
 def test_missing_vector_fails(ring):
@@ -424,7 +424,7 @@ def test_short_measurement_matches_a_long_run(ring, capsys):
         print(f"\ncode C={MIDDLE[0]} F={MIDDLE[1]}: first period {short.period_s * 1e9:.6f} ns, "
               f"tenth period of a long run {tenth * 1e9:.6f} ns, "
               f"difference {(short.period_s / tenth - 1) * 100:+.4f} %")
-    assert short.period_s == pytest.approx(tenth, rel=2e-4)
+    assert short.period_s == pytest.approx(tenth, rel=2e-4, abs=0)
 
 
 def test_cpu_time_of_one_measurement(ring, capsys):
@@ -438,3 +438,18 @@ def test_cpu_time_of_one_measurement(ring, capsys):
         print(f"\ncode C={MIDDLE[0]} F={MIDDLE[1]}: {result.mhz:.2f} MHz, {result.idd_ua:.1f} uA, "
               f"{simulated * 1e9:.2f} ns simulated in {spent:.2f} s of CPU time")
     assert spent > 0
+
+
+# At a 20 ps maximum step the period of the test ring reads longer than at
+# a 2 ps step, by 0.036 % at C=0 F=0, 0.012 % at C=16 F=16 and 0.007 % at
+# C=31 F=31 (seed 5). Against the 5 ps step of this case it is 0.034 % at
+# C=0 F=0 (2.683390 against 2.682482 ns).
+@pytest.mark.xfail(strict=True, reason="the 20 ps maximum step reads the fastest code's period "
+                                       "0.034 % longer than a 5 ps step does")
+def test_step_bias_at_the_fastest_code(ring):
+    set_code(ring, 0, 0)
+    expected = expected_s(0, 0)
+    coarse = ring.period(expected, ENABLE)
+    time = ring.transient(ENABLE + spice.WINDOW * expected, 1e-12, 5e-12)
+    crossings = spice.rising_crossings(time, ring.vector("v(out)"), VDD / 2, ENABLE + expected / 2)
+    assert coarse.period_s == pytest.approx(crossings[1] - crossings[0], rel=2e-4, abs=0)
