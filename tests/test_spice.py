@@ -5,8 +5,8 @@ import math
 import os
 import subprocess
 import sys
-import time
 from pathlib import Path
+from time import process_time
 
 import numpy
 import pytest
@@ -40,7 +40,7 @@ R1 IN 0 {r}
 
 
 def expected_s(coarse, fine):
-    """A first guess of the test ring's period, a few per cent long."""
+    """A first guess of the test ring's period, within a few per cent."""
     return (2.8 + 0.12 * coarse) * (1 + 0.0015 * fine) * 1e-9
 
 
@@ -430,9 +430,9 @@ def test_short_measurement_matches_a_long_run(ring, capsys):
 def test_cpu_time_of_one_measurement(ring, capsys):
     set_code(ring, *MIDDLE)
     expected = expected_s(*MIDDLE)
-    start = time.process_time()
+    start = process_time()
     result = ring.period(expected, ENABLE)
-    spent = time.process_time() - start
+    spent = process_time() - start
     simulated = ENABLE + spice.WINDOW * expected
     with capsys.disabled():
         print(f"\ncode C={MIDDLE[0]} F={MIDDLE[1]}: {result.mhz:.2f} MHz, {result.idd_ua:.1f} uA, "
@@ -444,8 +444,9 @@ def test_cpu_time_of_one_measurement(ring, capsys):
 # a 2 ps step, by 0.036 % at C=0 F=0, 0.012 % at C=16 F=16 and 0.007 % at
 # C=31 F=31 (seed 5). Against the 5 ps step of this case it is 0.034 % at
 # C=0 F=0 (2.683390 against 2.682482 ns).
-@pytest.mark.xfail(strict=True, reason="the 20 ps maximum step reads the fastest code's period "
-                                       "0.034 % longer than a 5 ps step does")
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the 20 ps maximum step reads the fastest code's period "
+                           "0.034 % longer than a 5 ps step does")
 def test_step_bias_at_the_fastest_code(ring):
     set_code(ring, 0, 0)
     expected = expected_s(0, 0)

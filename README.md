@@ -28,7 +28,7 @@ $PDK_ROOT/sky130A.
 |---|---|
 | Python 3.11 with numpy, scipy, klayout, pytest | generators, scripts and tests |
 | xschem 3.4 | reference schematics and their netlists |
-| ngspice 45 | benches, with the kit's sky130.lib.spice |
+| ngspice 45, with libngspice | benches, with the kit's sky130.lib.spice |
 | Magic 8.3, netgen | extraction and LVS, run by `signoff` |
 | KLayout 0.30 | the kit's DRC deck, run by `signoff` |
 | `signoff` | the project's sign-off command |
@@ -62,11 +62,17 @@ Two kinds of item stay open as faults of the tools, each with its own check
 in pytest: Magic's licon.16 marks every varactor gate as an uncontacted tap,
 and signoff refuses LVS of a bare guard ring, which holds no device.
 
+Searches over the oscillator's codes run ngspice inside the Python process
+through nilgiri/spice.py, which loads libngspice as the system finds it or
+from NGSPICE_LIBRARY. A session parses its deck once, so one mismatch sample
+serves every code, and a code is set by altering its sources before the next
+transient.
+
 ## 3 Layout
 
 | path | contents |
 |---|---|
-| nilgiri/ | the library: tech, cell, device, guard, route, caparray |
+| nilgiri/ | the library: tech, cell, device, guard, route, caparray, spice |
 | blocks/primitives/ | sample cells of the generators |
 | blocks/dco/ | the oscillator: stage and bank schematics, their sizes, layout scripts |
 | benches/ | signoff benches |
