@@ -369,8 +369,10 @@ def measure(time, wave, current, level, after):
     """
     crossings = rising_crossings(time, wave, level, after)
     if len(crossings) < 2:
+        low, high = float(numpy.min(wave)), float(numpy.max(wave))
         raise SpiceError(f"{len(crossings)} rising crossing(s) of {level:.4g} V after {after:.4g} s, "
-                         "where two are needed; the window is too short")
+                         f"where two are needed; the window is too short or the node, which spans "
+                         f"{low:.4g} V to {high:.4g} V, does not swing")
     start, stop = crossings[:2]
     period = stop - start
     idd_ua = -mean_between(time, current, start, stop) * 1e6
