@@ -13,7 +13,7 @@ import pytest
 ROOT    = Path(__file__).resolve().parents[1]
 DCO     = ROOT / "blocks" / "dco"
 SCRIPT  = DCO / "bank_schematics.py"
-SIZES   = DCO / "bank_sizes.toml"
+SIZES   = DCO / "sizes.toml"
 FILES   = ["coarse_bank.sch", "coarse_bank.sym", "fine_bank.sch", "fine_bank.sym"]
 
 PORTS = {
@@ -205,19 +205,29 @@ def test_fine_sizes(fine):
 # ------------------------------------------------------------------------
 # Missing and garbled sizes
 # ------------------------------------------------------------------------
+MIM_LINE = 1 + [line.split()[:1] for line in SIZES.read_text().splitlines()].index(["coarse.mim"])
+
+# The garbles find their entries by name, so they hold for any sizes that
+# size.py writes.
 GARBLED = {
     "missing_entry": (lambda text: re.sub(r"^fine\.nmos .*\n", "", text, flags=re.M), "fine.nmos"),
-    "missing_value": (lambda text: text.replace("{w = 1.6,  l = 1.6}", "{w = 1.6}"), "coarse.mim.l"),
-    "string":        (lambda text: text.replace("w = 1.0,", 'w = "1.0",'), "fine.varactor.w"),
-    "zero_width":    (lambda text: text.replace("{w = 0.42, l = 0.35, nf = 1}", "{w = 0, l = 0.35, nf = 1}", 1),
-                      "coarse.switch.w"),
-    "negative":      (lambda text: text.replace("l = 0.18", "l = -0.18"), "fine.varactor.l"),
-    "zero_nf":       (lambda text: text.replace("nf = 1}", "nf = 0}", 1), "coarse.switch.nf"),
-    "float_nf":      (lambda text: re.sub(r"(fine\.pmos .*)nf = 1", r"\1nf = 1.0", text), "fine.pmos.nf"),
-    "unknown_key":   (lambda text: re.sub(r"(fine\.pmos .*)\}", r"\1, m = 2}", text), "fine.pmos.m"),
+    "missing_value": (lambda text: re.sub(r"^(coarse\.mim .*w = [\d.]+),\s*l = [\d.]+", r"\1", text,
+                                          flags=re.M), "coarse.mim.l"),
+    "string":        (lambda text: re.sub(r"^(fine\.varactor .*w = )([\d.]+)", r'\1"\2"', text,
+                                          flags=re.M), "fine.varactor.w"),
+    "zero_width":    (lambda text: re.sub(r"^(coarse\.switch .*w = )[\d.]+", r"\g<1>0", text,
+                                          flags=re.M), "coarse.switch.w"),
+    "negative":      (lambda text: re.sub(r"^(fine\.varactor .*l = )([\d.]+)", r"\1-\2", text,
+                                          flags=re.M), "fine.varactor.l"),
+    "zero_nf":       (lambda text: re.sub(r"^(coarse\.switch .*nf = )\d+", r"\g<1>0", text,
+                                          flags=re.M), "coarse.switch.nf"),
+    "float_nf":      (lambda text: re.sub(r"^(fine\.pmos .*nf = )(\d+)", r"\1\2.0", text,
+                                          flags=re.M), "fine.pmos.nf"),
+    "unknown_key":   (lambda text: re.sub(r"^(fine\.pmos .*)\}", r"\1, m = 2}", text, flags=re.M),
+                      "fine.pmos.m"),
     "unknown_entry": (lambda text: text + "coarse.spare = {w = 1.6, l = 1.6}\n", "coarse.spare"),
-    "syntax":        (lambda text: text.replace("coarse.mim      = {", "coarse.mim      = {{"),
-                      "line 8"),
+    "syntax":        (lambda text: re.sub(r"^(coarse\.mim\s*=\s*)\{", r"\1{{", text, flags=re.M),
+                      f"line {MIM_LINE}"),
 }
 
 
@@ -225,7 +235,7 @@ GARBLED = {
 def test_garbled_sizes_fail_with_the_name(tmp_path, kind):
     garble, name = GARBLED[kind]
     text = SIZES.read_text()
-    path = tmp_path / "bank_sizes.toml"
+    path = tmp_path / "sizes.toml"
     path.write_text(garble(text))
     assert path.read_text() != text
     out = tmp_path / "out"
@@ -237,7 +247,7 @@ def test_garbled_sizes_fail_with_the_name(tmp_path, kind):
 
 
 def test_missing_sizes_file_fails(tmp_path):
-    path = tmp_path / "bank_sizes.toml"
+    path = tmp_path / "sizes.toml"
     run = subprocess.run([sys.executable, str(SCRIPT), "--sizes", str(path), "--out", str(tmp_path)],
                          capture_output=True, text=True)
     assert run.returncode != 0
@@ -245,7 +255,7 @@ def test_missing_sizes_file_fails(tmp_path):
 
 
 def test_copied_sizes_pass(tmp_path):
-    path = tmp_path / "bank_sizes.toml"
+    path = tmp_path / "sizes.toml"
     shutil.copy(SIZES, path)
     run = subprocess.run([sys.executable, str(SCRIPT), "--sizes", str(path), "--out", str(tmp_path)],
                          capture_output=True, text=True)

@@ -2,6 +2,7 @@
 # test_banks.py  coarse and fine bank layouts and the fine bank's sense
 # ------------------------------------------------------------------------
 import pathlib
+import re
 import sys
 
 import pytest
@@ -46,8 +47,9 @@ def test_fine_bank_ports_and_devices(sizes):
     cell = banks.fine_bank(sizes)
     assert cell.ports == ["N", "F[4]", "F[3]", "F[2]", "F[1]", "F[0]", "VDD", "VSS"]
     assert labels(cell) == set(cell.ports)
-    widths = [line.split()[5] for line in cell.devices if "cap_var_lvt" in line]
-    assert widths == ["W=1", "W=2", "W=4", "W=8", "W=16"]
+    unit = sizes["fine.varactor"]["w"]
+    widths = [float(line.split()[5][2:]) for line in cell.devices if "cap_var_lvt" in line]
+    assert widths == pytest.approx([unit * 2**bit for bit in range(5)], abs=1e-9)
     for bit in range(5):
         assert set(cell.routes[f"W{bit}"].joined) == {0, 1}
 
@@ -62,9 +64,9 @@ def test_fine_bank_wells_follow_their_bits(sizes):
 
 
 def test_bank_script_refuses_a_garbled_size_file(tmp_path):
-    bad = tmp_path / "bank_sizes.toml"
-    bad.write_text((ROOT / "blocks" / "dco" / "bank_sizes.toml").read_text()
-                   .replace("w = 1.6,", "w = -1.6,"))
+    bad = tmp_path / "sizes.toml"
+    text = (ROOT / "blocks" / "dco" / "sizes.toml").read_text()
+    bad.write_text(re.sub(r"^(coarse\.mim .*w = )", r"\1-", text, flags=re.M))
     with pytest.raises(SystemExit, match="coarse.mim.w"):
         banks.main(["--out", str(tmp_path), "--sizes", str(bad)])
 
