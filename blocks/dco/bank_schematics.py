@@ -302,6 +302,20 @@ def coarse_bank(sizes, folder, note):
 # ------------------------------------------------------------------------
 # Fine bank
 # ------------------------------------------------------------------------
+DRIVER_FINGER_MOST = 4.0
+
+
+def driver_size(size, bit):
+    """Well driver of a fine bit: the LSB's size times the bit weight.
+
+    Each driver must hold its well against the charge that the varactor
+    couples in from N1 on every edge, so it grows with the varactor.
+    """
+    width = size["w"] * 2**bit
+    fingers = max(size["nf"], math.ceil(round(width / DRIVER_FINGER_MOST, 6)))
+    return {"w": round(width, 6), "l": size["l"], "nf": fingers}
+
+
 def fine_bank(sizes, folder, note):
     sheet = Sheet("fine_bank", note)
     varactor = sizes["fine.varactor"]
@@ -309,7 +323,7 @@ def fine_bank(sizes, folder, note):
     sheet.text(-400, -560, "fine_bank  binary varactor bank of the ring node", 0.3)
     sheet.text(-400, -520, f"{note}, do not edit")
     sheet.text(-400, -490, f"varactor W {number(varactor['w'])} x 2^k L {number(varactor['l'])} um, "
-                           f"inverter W {number(pmos['w'])} / {number(nmos['w'])}")
+                           f"inverter W {number(pmos['w'])} / {number(nmos['w'])} x 2^k")
     sheet.pins(-360, -440, FINE_PORTS, FINE_PORTS[1:-2])
 
     for bit in range(BITS):
@@ -318,9 +332,9 @@ def fine_bank(sizes, folder, note):
         sheet.text(x - 60, -100, f"bit {bit}", 0.25)
         place_varactor(sheet, f"CV{bit}", varactor["w"] * 2**bit, varactor["l"],
                        x, 0, "N", well, "VSS")
-        place_mosfet(sheet, "pfet_01v8_lvt", f"MP{bit}", pmos, x - 40, 180,
+        place_mosfet(sheet, "pfet_01v8_lvt", f"MP{bit}", driver_size(pmos, bit), x - 40, 180,
                      well, f"F[{bit}]", "VDD", "VDD")
-        place_mosfet(sheet, "nfet_01v8_lvt", f"MN{bit}", nmos, x - 40, 300,
+        place_mosfet(sheet, "nfet_01v8_lvt", f"MN{bit}", driver_size(nmos, bit), x - 40, 300,
                      well, f"F[{bit}]", "VSS", "VSS")
     sheet.write(folder)
 

@@ -17,7 +17,7 @@ import klayout.db as kdb
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from bank_schematics import SIZES, SizeError, load_sizes  # noqa: E402
+from bank_schematics import SIZES, SizeError, driver_size, load_sizes  # noqa: E402
 
 from nilgiri import caparray, device, guard, route, tech  # noqa: E402
 from nilgiri.cell import new_cell, new_layout  # noqa: E402
@@ -101,7 +101,7 @@ def fine_bank(sizes, name="fine_bank"):
         inner = device.varactor(width, varactor["l"], _fingers(width), layout=layout,
                                 name=f"{name}_var{bit}")
         ring = guard.enclose(inner, f"{name}_var{bit}_ring")
-        driver = inverter(f"{name}_inv{bit}", nmos, pmos, layout)
+        driver = inverter(f"{name}_inv{bit}", driver_size(nmos, bit), driver_size(pmos, bit), layout)
         ring_box, driver_box = ring.bbox(), driver.bbox()
         ring_at = kdb.DCplxTrans(1.0, 0, False, tech.snap(x - ring_box.left), -ring_box.bottom)
         driver_y = tech.snap(ring_box.height() + ROW_GAP - driver_box.bottom)
@@ -161,10 +161,11 @@ def fine_bank(sizes, name="fine_bank"):
         well = f"W{bit}"
         top.devices.append(device.varactor_line(f"CV{bit}", "N", well, "VSS",
                                                 varactor["w"] * 2 ** bit, varactor["l"]))
+        p, n = driver_size(pmos, bit), driver_size(nmos, bit)
         top.devices.append(device.spice_line(f"MP{bit}", "pfet", well, f"F[{bit}]", "VDD", "VDD",
-                                             pmos["w"], pmos["l"], pmos["nf"]))
+                                             p["w"], p["l"], p["nf"]))
         top.devices.append(device.spice_line(f"MN{bit}", "nfet", well, f"F[{bit}]", "VSS", "VSS",
-                                             nmos["w"], nmos["l"], nmos["nf"]))
+                                             n["w"], n["l"], n["nf"]))
     return top
 
 

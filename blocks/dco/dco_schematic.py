@@ -31,6 +31,12 @@ STAGES = [
 ]
 BASE_NODES = ("N1", "N3", "N5")
 
+# The fine bank shares N2 with a coarse bank. On N1 its range grew from 2.0
+# to 4.5 coarse steps over the coarse codes, because the slow edges of the
+# coarse nodes raise the delay per fF of their neighbours, and the fine step
+# at the 200 MHz code came within 4 % of its limit.
+FINE_NODE = "N2"
+
 PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=\S+\}")
 
 
@@ -89,7 +95,7 @@ def dco(sizes, folder, note):
     coarse = {"N": None, "VSS": "VSS", **{port: port for port in COARSE}}
     place_cell(sheet, folder, "coarse_bank", "XC2", 300, 400, dict(coarse, N="N2"))
     place_cell(sheet, folder, "coarse_bank", "XC4", 900, 400, dict(coarse, N="N4"))
-    fine = {"N": "N1", "VDD": "VDD", "VSS": "VSS", **{port: port for port in FINE}}
+    fine = {"N": FINE_NODE, "VDD": "VDD", "VSS": "VSS", **{port: port for port in FINE}}
     place_cell(sheet, folder, "fine_bank", "XF1", 0, 400, fine)
     place_varactor(sheet, "CV3", control["w"], control["l"], 600, 400, "N3", "VCTRL", "VSS")
 

@@ -1,0 +1,133 @@
+# ------------------------------------------------------------------------
+# oscillator.py  deck and code measurement of the dco cell
+# ------------------------------------------------------------------------
+"""The dco cell in a testbench deck, measured code by code in one session."""
+
+import math
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from nilgiri import spice  # noqa: E402
+
+BITS      = 5
+CODES     = 2**BITS
+ENABLE_S  = 0.2e-9
+VCTRL     = 0.6
+LOAD      = "20f"
+TARGET    = 200.0
+
+# The first code is timed in a window long enough for the slowest corner.
+FIRST_GUESS_S = 8e-9
+
+# Period grows a little faster than linear between the end codes at the
+# low codes, so the window is stretched past the bilinear estimate.
+GUESS_MARGIN = 1.15
+
+DECK = """\
+{title}
+* ------------------------------------------------------------------------
+* dco testbench written by blocks/dco/oscillator.py
+* ------------------------------------------------------------------------
+.include {header}
+.include {netlist}
+
+* The kit's models are binned by finger width, so wnflag must be set for
+* the multi-finger devices of the stages.
+.options wnflag=1
+
+* ------------------------------------------------------------------------
+* Supply, enable, control and codes
+* ------------------------------------------------------------------------
+VDD    VDD    0  {vdd}
+VEN    EN     0  PWL(0 0 {enable} 0 {rise} {vdd})
+VCTRL  VCTRL  0  {vctrl}
+{codes}
+
+* ------------------------------------------------------------------------
+* Oscillator and its load
+* ------------------------------------------------------------------------
+XDCO OUT EN {coarse_nets} {fine_nets} VCTRL VDD 0 dco
+COUT OUT 0 {load}
+{extra}
+"""
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def coarse_source(bit):
+    return f"vc{bit}"
+
+
+def fine_source(bit):
+    return f"vf{bit}"
+
+
+def deck(header, netlist, vdd, title="dco testbench", vctrl=VCTRL, extra=""):
+    """Testbench deck around the dco subcircuit of netlist, every code at 0."""
+    bits = list(reversed(range(BITS)))
+    codes = [f"VC{bit}  c{bit}  0  0" for bit in bits] + [f"VF{bit}  f{bit}  0  0" for bit in bits]
+    return DECK.format(title=title, header=header, netlist=netlist, vdd=vdd,
+                       enable=f"{ENABLE_S:g}", rise=f"{ENABLE_S + 50e-12:g}", vctrl=vctrl,
+                       codes="\n".join(codes), load=LOAD, extra=extra,
+                       coarse_nets=" ".join(f"c{bit}" for bit in bits),
+                       fine_nets=" ".join(f"f{bit}" for bit in bits))
+
+
+# ------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------
+class Oscillator:
+    """measure(C, F) in MHz over one session, with each code's period kept."""
+
+    def __init__(self, session, vdd):
+        self.session = session
+        self.vdd = float(vdd)
+        self.levels = {}
+        self.periods = {}
+
+    def _set(self, source, level):
+        if self.levels.get(source) != level:
+            self.session.alter(source, self.vdd if level else 0.0)
+            self.levels[source] = level
+
+    def expected(self, coarse, fine):
+        """A period guess from the end codes measured so far."""
+        top = CODES - 1
+        ends = {code: self.periods[code].period_s
+                for code in ((0, 0), (top, 0), (0, top), (top, top)) if code in self.periods}
+        if not ends:
+            return FIRST_GUESS_S
+        if len(ends) < 4:
+            # Raised codes are slower. The whole coarse range is taken as at
+            # most 4 times and the fine range as at most 1.6 times.
+            (c, f), known = min(ends.items(), key=lambda item: abs(item[0][0] - coarse)
+                                + abs(item[0][1] - fine))
+            return known * (1 + 3.0 * abs(coarse - c) / top + 0.6 * abs(fine - f) / top)
+        x, y = coarse / top, fine / top
+        low = ends[(0, 0)] * (1 - y) + ends[(0, top)] * y
+        high = ends[(top, 0)] * (1 - y) + ends[(top, top)] * y
+        return (low * (1 - x) + high * x) * GUESS_MARGIN
+
+    def period(self, coarse, fine, again=False):
+        for value in (coarse, fine):
+            if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < CODES:
+                raise MeasureError(f"code ({coarse}, {fine}) is not two {BITS}-bit codes")
+        if (coarse, fine) in self.periods and not again:
+            return self.periods[(coarse, fine)]
+        for bit in range(BITS):
+            self._set(coarse_source(bit), (coarse >> bit) & 1)
+            self._set(fine_source(bit), (fine >> bit) & 1)
+        result = self.session.period(self.expected(coarse, fine), ENABLE_S)
+        if not (math.isfinite(result.mhz) and result.mhz > 0):
+            raise MeasureError(f"code ({coarse}, {fine}) gave {result.mhz} MHz")
+        self.periods.setdefault((coarse, fine), result)
+        return result
+
+    def measure(self, coarse, fine):
+        return self.period(coarse, fine).mhz
