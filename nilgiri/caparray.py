@@ -190,7 +190,11 @@ class Unit:
         stub = (bottom.center().x - PAD_WIDTH / 2, bottom.center().x + PAD_WIDTH / 2)
         keep_out = (min(bottom.left, stub[0]), max(bottom.right, stub[1]))
         self.stub_x = tech.snap(bottom.center().x)
-        self.tracks = _tracks(self.frame.left + EDGE, self.frame.right - EDGE, keep_out)
+        # The gate bus ends half a via1 pad's length past the outer tracks,
+        # so it keeps EDGE from the frame and clear of the next unit's bus.
+        overhang = tech.snap((PAD_LENGTH - PAD_WIDTH) / 2)
+        self.tracks = _tracks(self.frame.left + EDGE + overhang,
+                              self.frame.right - EDGE - overhang, keep_out)
         if len(self.tracks) < 6:
             raise LayoutError(f"{prefix}: room for {len(self.tracks)} met2 tracks in a unit, "
                               "five bit lines and a tie-off need six")

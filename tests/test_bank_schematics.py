@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------
 # test_bank_schematics.py  bank schematics, their script and netlists
 # ------------------------------------------------------------------------
+import math
 import re
 import shutil
 import subprocess
@@ -194,11 +195,13 @@ def test_fine_sizes(fine):
         assert same(parameters["W"], table["varactor"]["w"] * 2**bit), bit
         assert same(parameters["L"], table["varactor"]["l"]), bit
         assert parameters["VM"] == "1" and parameters["m"] == "1", bit
+        # drivers grow with the bit weight, in fingers of at most 4 um
         for name, device in ((f"XMP{bit}", "pmos"), (f"XMN{bit}", "nmos")):
             parameters = found[name][2]
-            assert same(parameters["W"], table[device]["w"]), name
+            width = table[device]["w"] * 2**bit
+            assert same(parameters["W"], width), name
             assert same(parameters["L"], table[device]["l"]), name
-            assert parameters["nf"] == str(table[device]["nf"]), name
+            assert int(parameters["nf"]) == max(table[device]["nf"], math.ceil(width / 4 - 1e-9)), name
             assert parameters["ad"] == DRAIN_AREA, name
 
 

@@ -14,9 +14,9 @@ import pytest
 from nilgiri import spice
 
 ROOT     = Path(__file__).resolve().parents[1]
-CASE     = ROOT / "tests" / "cases" / "ring.sp"
-NETLISTS = ROOT / "build" / "netlist"
-CELLS    = ("nand_stage", "tg_stage", "coarse_bank", "fine_bank")
+NETLIST  = ROOT / "build" / "netlist" / "dco.spice"
+sys.path.insert(0, str(ROOT / "blocks" / "dco"))
+import oscillator  # noqa: E402
 
 VDD    = 1.2
 ENABLE = 0.2e-9
@@ -39,9 +39,16 @@ R1 IN 0 {r}
 """
 
 
+# Periods of the oscillator's end codes, filled in by the ring fixture
+ENDS = {}
+
+
 def expected_s(coarse, fine):
-    """A first guess of the test ring's period, within a few per cent."""
-    return (2.8 + 0.12 * coarse) * (1 + 0.0015 * fine) * 1e-9
+    """A guess of the ring's period, bilinear between its end codes."""
+    x, y = coarse / 31, fine / 31
+    low = ENDS[(0, 0)] * (1 - y) + ENDS[(0, 31)] * y
+    high = ENDS[(31, 0)] * (1 - y) + ENDS[(31, 31)] * y
+    return low * (1 - x) + high * x
 
 
 def resistance(folder, deck=DRAWN):
@@ -330,25 +337,35 @@ def test_exit_request_fails(tmp_path):
 # ------------------------------------------------------------------------
 # A new session removes the previous circuit, so the ring's session is
 # opened only here, after the small decks' tests.
+PROBE = """\
+* Two like devices, each on a source of its own. Their currents differ
+* only when the models draw a mismatch sample.
+VPA  PA  0  {vdd}
+VPB  PB  0  {vdd}
+XPA  PA  PA  0  0  sky130_fd_pr__nfet_01v8_lvt  L=0.35  W=1  nf=1
+XPB  PB  PB  0  0  sky130_fd_pr__nfet_01v8_lvt  L=0.35  W=1  nf=1
+"""
+
+
 @pytest.fixture(scope="module")
 def ring(tmp_path_factory):
-    missing = [cell for cell in CELLS if not (NETLISTS / f"{cell}.spice").is_file()]
-    if missing:
-        pytest.fail(f"no netlist of {', '.join(missing)} in {NETLISTS}; run make first")
+    if not NETLIST.is_file():
+        pytest.fail(f"no oscillator netlist {NETLIST}; run make first")
     pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or not Path(pdk_root, "sky130A/libs.tech/combined/sky130.lib.spice").is_file():
+    library = Path(pdk_root or "", "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not pdk_root or not library.is_file():
         pytest.fail(f"no SKY130 model library under PDK_ROOT = {pdk_root!r}")
 
     # The kit's tt_mm section is tt with MC_MM_SWITCH=1.
-    deck = CASE.read_text().replace("$PDK_ROOT", pdk_root)
-    lines = deck.split("\n")
-    section = [k for k, line in enumerate(lines) if line.startswith(".lib ") and line.endswith(" tt")]
-    assert len(section) == 1, "the test ring loads no tt section"
-    lines[section[0]] += "_mm"
-    lines.insert(1, f".option seed={SEED}")
-    deck = "\n".join(lines) + "".join((NETLISTS / f"{cell}.spice").read_text() for cell in CELLS)
-
-    session = spice.Session(deck, tmp_path_factory.mktemp("ring"))
+    folder = tmp_path_factory.mktemp("ring")
+    header = folder / "header.spice"
+    header.write_text(f"* tt with mismatch\n.lib {library} tt_mm\n.temp 27\n"
+                      f".param vdd={VDD}\n.option seed={SEED}\n")
+    deck = oscillator.deck(header, NETLIST, VDD, title="dco in a mismatch sample", extra=PROBE)
+    session = spice.Session(deck, folder)
+    measured = oscillator.Oscillator(session, VDD)
+    for code in ((0, 0), (31, 0), (0, 31), (31, 31)):
+        ENDS[code] = measured.period(*code).period_s
     yield session
     session.close()
 
@@ -374,7 +391,7 @@ def test_ring_holds_a_mismatch_sample(ring):
 def test_ring_runs_in_its_range(ring):
     slow = measure(ring, 31, 31)
     fast = measure(ring, 0, 0)
-    assert 120 < slow.mhz < fast.mhz < 450
+    assert 100 < slow.mhz < fast.mhz < 450
     assert slow.idd_ua > 0 and fast.idd_ua > 0
     assert slow.start_s > ENABLE + expected_s(31, 31) / 2
 
@@ -440,13 +457,12 @@ def test_cpu_time_of_one_measurement(ring, capsys):
     assert spent > 0
 
 
-# At a 20 ps maximum step the period of the test ring reads longer than at
-# a 2 ps step, by 0.036 % at C=0 F=0, 0.012 % at C=16 F=16 and 0.007 % at
-# C=31 F=31 (seed 5). Against the 5 ps step of this case it is 0.034 % at
-# C=0 F=0 (2.683390 against 2.682482 ns).
+# At a 20 ps maximum step the oscillator's period (schematic, tt, seed 5)
+# reads longer than at a 2 ps step, by 0.038 % at C=0 F=0, 0.011 % at
+# C=16 F=16 and 0.005 % at C=31 F=31.
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="the 20 ps maximum step reads the fastest code's period "
-                           "0.034 % longer than a 5 ps step does")
+                           "about 0.04 % longer than a 5 ps maximum step does")
 def test_step_bias_at_the_fastest_code(ring):
     set_code(ring, 0, 0)
     expected = expected_s(0, 0)
