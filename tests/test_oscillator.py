@@ -1,0 +1,134 @@
+# ------------------------------------------------------------------------
+# test_oscillator.py  testbench deck and code handling of the dco
+# ------------------------------------------------------------------------
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "blocks" / "dco"))
+import oscillator  # noqa: E402
+from nilgiri.spice import Period  # noqa: E402
+
+NETLIST = ROOT / "build" / "netlist" / "dco.spice"
+
+
+class FakeSession:
+    """Records alters and answers period() from a table of periods."""
+
+    def __init__(self, periods):
+        self.periods = periods
+        self.levels = {}
+        self.alters = []
+        self.windows = []
+
+    def alter(self, source, value):
+        self.alters.append((source, value))
+        self.levels[source] = value
+
+    def code(self):
+        coarse = sum(1 << bit for bit in range(5) if self.levels.get(f"vc{bit}", 0) > 0)
+        fine = sum(1 << bit for bit in range(5) if self.levels.get(f"vf{bit}", 0) > 0)
+        return coarse, fine
+
+    def period(self, expected_s, enable_s):
+        self.windows.append(expected_s)
+        period = self.periods(*self.code())
+        return Period(period, 1e-6 / period, 100.0, enable_s + expected_s / 2)
+
+
+def linear(coarse, fine):
+    return (2.6 + 0.2 * coarse) * (1 + 0.004 * fine) * 1e-9
+
+
+# ------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------
+def test_deck_instance_follows_the_subcircuit_ports():
+    if not NETLIST.is_file():
+        pytest.fail(f"no {NETLIST}; run make first")
+    ports = re.search(r"(?m)^\.subckt dco (.*)$", NETLIST.read_text())[1].split()
+    deck = oscillator.deck("header.spice", NETLIST, 1.2)
+    instance = re.search(r"(?m)^XDCO (.*) dco$", deck)[1].split()
+    expected = {"OUT": "OUT", "EN": "EN", "VCTRL": "VCTRL", "VDD": "VDD", "VSS": "0"}
+    expected.update({f"C[{bit}]": f"c{bit}" for bit in range(5)})
+    expected.update({f"F[{bit}]": f"f{bit}" for bit in range(5)})
+    assert instance == [expected[port] for port in ports]
+
+
+def test_deck_sources_start_at_code_zero():
+    deck = oscillator.deck("header.spice", "dco.spice", 1.14)
+    for bit in range(5):
+        assert re.search(rf"(?m)^VC{bit}\s+c{bit}\s+0\s+0$", deck)
+        assert re.search(rf"(?m)^VF{bit}\s+f{bit}\s+0\s+0$", deck)
+    assert re.search(r"(?m)^VDD\s+VDD\s+0\s+1.14$", deck)
+    assert re.search(r"(?m)^VCTRL\s+VCTRL\s+0\s+0.6$", deck)
+    assert deck.splitlines()[0] == "dco testbench"
+
+
+# ------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------
+def test_code_sets_each_bit():
+    session = FakeSession(linear)
+    ring = oscillator.Oscillator(session, 1.2)
+    ring.measure(0b10110, 0b00101)
+    assert session.code() == (0b10110, 0b00101)
+    assert all(value in (0.0, 1.2) for _, value in session.alters)
+
+
+def test_only_changed_bits_are_altered():
+    session = FakeSession(linear)
+    ring = oscillator.Oscillator(session, 1.2)
+    ring.measure(0, 0)
+    count = len(session.alters)
+    ring.measure(1, 0)
+    assert len(session.alters) == count + 1
+
+
+def test_a_code_is_measured_once_unless_asked_again():
+    session = FakeSession(linear)
+    ring = oscillator.Oscillator(session, 1.2)
+    first = ring.measure(5, 7)
+    ring.measure(5, 7)
+    assert len(session.windows) == 1
+    again = ring.period(5, 7, again=True)
+    assert len(session.windows) == 2 and again.mhz == first
+
+
+@pytest.mark.parametrize("code", [(-1, 0), (32, 0), (0, 32), (1.0, 0), (True, 0), ("3", 0)])
+def test_code_out_of_range_fails(code):
+    ring = oscillator.Oscillator(FakeSession(linear), 1.2)
+    with pytest.raises(oscillator.MeasureError):
+        ring.measure(*code)
+
+
+def test_bad_frequency_fails():
+    ring = oscillator.Oscillator(FakeSession(lambda coarse, fine: -1e-9), 1.2)
+    with pytest.raises(oscillator.MeasureError):
+        ring.measure(0, 0)
+
+
+# ------------------------------------------------------------------------
+# Windows
+# ------------------------------------------------------------------------
+def test_window_covers_each_end_code_in_turn():
+    session = FakeSession(linear)
+    ring = oscillator.Oscillator(session, 1.2)
+    for code in ((0, 0), (31, 0), (0, 31), (31, 31)):
+        ring.measure(*code)
+    # two periods after the half skipped must fit the window of 2.5 guesses
+    for (code, guess) in zip(((0, 0), (31, 0), (0, 31), (31, 31)), session.windows):
+        assert 2.5 * guess > 2.0 * linear(*code)
+
+
+def test_window_inside_the_range_covers_a_bowed_period():
+    session = FakeSession(lambda coarse, fine: (2.6 + 0.3 * coarse - 0.003 * coarse**2) * 1e-9)
+    ring = oscillator.Oscillator(session, 1.2)
+    for code in ((0, 0), (31, 0), (0, 31), (31, 31)):
+        ring.measure(*code)
+    for coarse in range(32):
+        guess = ring.expected(coarse, 0)
+        assert 2.5 * guess > 2.0 * session.periods(coarse, 0), coarse
