@@ -43,7 +43,7 @@ def test_first_cut_with_no_room_for_a_base_fails():
 # ------------------------------------------------------------------------
 def table(step=0.2):
     return {(coarse, fine): (1e3 / (2.6 + step * coarse + 0.01 * fine), 120.0)
-            for coarse in (0, 8, 9, 10, 11, 31) for fine in (0, 16, 31)}
+            for coarse in (0, 8, 9, 10, 11, 12, 31) for fine in (0, 16, 31)}
 
 
 def test_code_at_interpolates_between_measured_codes():
@@ -51,7 +51,7 @@ def test_code_at_interpolates_between_measured_codes():
     code = size.code_at(figures, 16)
     expected = (5.0 - 2.6 - 0.16) / 0.2
     assert 11 < code < 12
-    assert code == pytest.approx(expected, abs=0.05)
+    assert code == pytest.approx(expected, abs=0.01)
 
 
 def test_code_at_outside_the_codes_fails():
