@@ -37,6 +37,10 @@ class SpiceError(RuntimeError):
     pass
 
 
+class WindowError(SpiceError):
+    """Fewer than two rising crossings after the skip."""
+
+
 @dataclass(frozen=True)
 class Period:
     period_s: float
@@ -370,7 +374,7 @@ def measure(time, wave, current, level, after):
     crossings = rising_crossings(time, wave, level, after)
     if len(crossings) < 2:
         low, high = float(numpy.min(wave)), float(numpy.max(wave))
-        raise SpiceError(f"{len(crossings)} rising crossing(s) of {level:.4g} V after {after:.4g} s, "
+        raise WindowError(f"{len(crossings)} rising crossing(s) of {level:.4g} V after {after:.4g} s, "
                          f"where two are needed; the window is too short or the node, which spans "
                          f"{low:.4g} V to {high:.4g} V, does not swing")
     start, stop = crossings[:2]

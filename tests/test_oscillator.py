@@ -10,7 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "blocks" / "dco"))
 import oscillator  # noqa: E402
-from nilgiri.spice import Period  # noqa: E402
+from nilgiri.spice import Period, WindowError  # noqa: E402
 
 NETLIST = ROOT / "build" / "netlist" / "dco.spice"
 
@@ -132,3 +132,31 @@ def test_window_inside_the_range_covers_a_bowed_period():
     for coarse in range(32):
         guess = ring.expected(coarse, 0)
         assert 2.5 * guess > 2.0 * session.periods(coarse, 0), coarse
+
+
+class ShortSession(FakeSession):
+    """Raises WindowError until the window holds two periods of the code."""
+
+    def period(self, expected_s, enable_s):
+        if 2.5 * expected_s < 2.0 * self.periods(*self.code()):
+            self.windows.append(expected_s)
+            raise WindowError("too few crossings")
+        return super().period(expected_s, enable_s)
+
+
+def test_a_code_slower_than_its_guess_gets_a_longer_window():
+    # code 8 jumps as if bits 3 and 4 were crossed
+    session = ShortSession(lambda coarse, fine: (2.6 + (3.2 if coarse == 8 else 0.2 * coarse)) * 1e-9)
+    ring = oscillator.Oscillator(session, 1.2)
+    for coarse in range(9):
+        ring.measure(coarse, 0)
+    assert ring.period(8, 0).period_s == pytest.approx(5.8e-9)
+    assert session.windows[-1] == 2 * session.windows[-2]
+
+
+def test_a_ring_that_never_runs_fails_after_three_windows():
+    session = ShortSession(lambda coarse, fine: 1.0)
+    ring = oscillator.Oscillator(session, 1.2)
+    with pytest.raises(WindowError):
+        ring.measure(0, 0)
+    assert len(session.windows) == 3

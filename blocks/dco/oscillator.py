@@ -24,8 +24,10 @@ TARGET    = 200.0
 FIRST_GUESS_S = 8e-9
 
 # Period grows a little faster than linear between the end codes at the
-# low codes, so the window is stretched past the bilinear estimate.
+# low codes, and one coarse step adds up to 9 %, so the window is stretched
+# past the bilinear estimate or the next code's period.
 GUESS_MARGIN = 1.15
+WINDOW_TRIES = 3
 
 DECK = """\
 {title}
@@ -97,10 +99,20 @@ class Oscillator:
             self.levels[source] = level
 
     def expected(self, coarse, fine):
-        """A period guess from the end codes measured so far."""
+        """A period guess from the codes measured so far."""
         top = CODES - 1
+        guesses = [self.periods[(coarse + dc, fine + df)].period_s * GUESS_MARGIN
+                   for dc, df in ((-1, 0), (1, 0), (0, -1), (0, 1))
+                   if (coarse + dc, fine + df) in self.periods]
         ends = {code: self.periods[code].period_s
                 for code in ((0, 0), (top, 0), (0, top), (top, top)) if code in self.periods}
+        if len(ends) == 4:
+            x, y = coarse / top, fine / top
+            low = ends[(0, 0)] * (1 - y) + ends[(0, top)] * y
+            high = ends[(top, 0)] * (1 - y) + ends[(top, top)] * y
+            guesses.append((low * (1 - x) + high * x) * GUESS_MARGIN)
+        if guesses:
+            return min(guesses)
         if not ends:
             return FIRST_GUESS_S
         if len(ends) < 4:
@@ -109,10 +121,6 @@ class Oscillator:
             (c, f), known = min(ends.items(), key=lambda item: abs(item[0][0] - coarse)
                                 + abs(item[0][1] - fine))
             return known * (1 + 3.0 * abs(coarse - c) / top + 0.6 * abs(fine - f) / top)
-        x, y = coarse / top, fine / top
-        low = ends[(0, 0)] * (1 - y) + ends[(0, top)] * y
-        high = ends[(top, 0)] * (1 - y) + ends[(top, top)] * y
-        return (low * (1 - x) + high * x) * GUESS_MARGIN
 
     def period(self, coarse, fine, again=False):
         for value in (coarse, fine):
@@ -123,7 +131,16 @@ class Oscillator:
         for bit in range(BITS):
             self._set(coarse_source(bit), (coarse >> bit) & 1)
             self._set(fine_source(bit), (fine >> bit) & 1)
-        result = self.session.period(self.expected(coarse, fine), ENABLE_S)
+        # A code far slower than its guess, as under a layout fault, gets a
+        # longer window. A node that never swings fails all of them.
+        expected = self.expected(coarse, fine)
+        for attempt in range(WINDOW_TRIES):
+            try:
+                result = self.session.period(expected * 2**attempt, ENABLE_S)
+                break
+            except spice.WindowError:
+                if attempt == WINDOW_TRIES - 1:
+                    raise
         if not (math.isfinite(result.mhz) and result.mhz > 0):
             raise MeasureError(f"code ({coarse}, {fine}) gave {result.mhz} MHz")
         self.periods.setdefault((coarse, fine), result)

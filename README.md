@@ -53,10 +53,28 @@ row of six) and the 2-bit and 5-bit capacitor arrays are cells of the same
 configuration. Its caparray bench gives the row caparray_ratio.
 
 The coarse and fine banks are cells of signoff/dco.toml, laid out by
-blocks/dco/banks.py from blocks/dco/bank_sizes.toml, the same file that
-blocks/dco/bank_schematics.py types the reference schematics from. The
-finebank bench belongs to no row; pytest runs it at tt through `signoff sim`
-and requires more capacitance at F=31 than at F=0.
+blocks/dco/banks.py from blocks/dco/sizes.toml, the same file that
+blocks/dco/bank_schematics.py and blocks/dco/dco_schematic.py type the
+reference schematics from. The finebank bench belongs to no row; pytest runs
+it at tt through `signoff sim` and requires more capacitance at F=31 than at
+F=0.
+
+blocks/dco/sizes.toml is written by the sizing script, which takes about
+five minutes on four cores and reads the stage netlists that make builds:
+
+    python3 blocks/dco/size.py            # size and write sizes.toml
+    python3 blocks/dco/size.py --check    # check the committed sizes at the corners
+
+After a new sizes.toml, run blocks/dco/bank_schematics.py and
+blocks/dco/dco_schematic.py and commit their schematics with it
+(doc/dco_sizing.rst gives the method and the figures).
+
+The oscillator (cell dco) has no layout yet, so signoff holds its schematic
+to the rows cal_error, coarse_monotonic, coarse_monotonic_mc, fine_step,
+fine_overlap and supply_current. Their benches are the command benches of
+benches/dco_bench.py (cal, fine, coarse, overlap). Each runs the calibration
+routine of blocks/dco/calibrate.py or a code sweep on one ngspice session,
+measures at OUT and prints its CPU time a code.
 
 Two kinds of item stay open as faults of the tools, each with its own check
 in pytest: Magic's licon.16 marks every varactor gate as an uncontacted tap,
@@ -74,7 +92,7 @@ transient.
 |---|---|
 | nilgiri/ | the library: tech, cell, device, guard, route, caparray, spice |
 | blocks/primitives/ | sample cells of the generators |
-| blocks/dco/ | the oscillator: stage and bank schematics, their sizes, layout scripts |
+| blocks/dco/ | the oscillator: schematics, sizes and the sizing script, calibration, layout scripts |
 | benches/ | signoff benches |
 | signoff/ | configurations, the locked specification and the pending list |
 | doc/ | design review and reports |
