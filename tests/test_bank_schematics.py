@@ -179,10 +179,14 @@ def test_fine_pin_order(fine):
 
 def test_fine_devices_per_bit(fine):
     found = fine[1]
-    assert sorted(model for model, _, _ in found.values()) == sorted([VARACTOR, PFET, NFET] * 5)
+    unit = sizes()["fine"]["varactor"]["w"]
+    counts = [math.ceil(unit * 2**bit / 4 - 1e-9) for bit in range(5)]
+    assert sorted(model for model, _, _ in found.values()) == sorted([PFET, NFET] * 5
+                                                                     + [VARACTOR] * sum(counts))
     for bit in range(5):
         well = f"W{bit}"
-        assert found[f"XCV{bit}"][:2] == (VARACTOR, ["N", well, "VSS"]), bit
+        for finger in range(counts[bit]):
+            assert found[f"XCV{bit}_{finger}"][:2] == (VARACTOR, ["N", well, "VSS"]), bit
         assert found[f"XMP{bit}"][:2] == (PFET, [well, f"F[{bit}]", "VDD", "VDD"]), bit
         assert found[f"XMN{bit}"][:2] == (NFET, [well, f"F[{bit}]", "VSS", "VSS"]), bit
 
@@ -191,10 +195,15 @@ def test_fine_sizes(fine):
     table = sizes()["fine"]
     found = fine[1]
     for bit in range(5):
-        parameters = found[f"XCV{bit}"][2]
-        assert same(parameters["W"], table["varactor"]["w"] * 2**bit), bit
-        assert same(parameters["L"], table["varactor"]["l"]), bit
-        assert parameters["VM"] == "1" and parameters["m"] == "1", bit
+        # one varactor a drawn finger of at most 4 um, the fingers adding up to the bit
+        width = table["varactor"]["w"] * 2**bit
+        count = math.ceil(width / 4 - 1e-9)
+        for finger in range(count):
+            parameters = found[f"XCV{bit}_{finger}"][2]
+            assert same(parameters["W"], width / count), bit
+            assert same(parameters["L"], table["varactor"]["l"]), bit
+            assert parameters["VM"] == "1" and parameters["m"] == "1", bit
+        assert f"XCV{bit}_{count}" not in found
         # drivers grow with the bit weight, in fingers of at most 4 um
         for name, device in ((f"XMP{bit}", "pmos"), (f"XMN{bit}", "nmos")):
             parameters = found[name][2]

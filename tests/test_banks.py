@@ -48,8 +48,12 @@ def test_fine_bank_ports_and_devices(sizes):
     assert cell.ports == ["N", "F[4]", "F[3]", "F[2]", "F[1]", "F[0]", "VDD", "VSS"]
     assert labels(cell) == set(cell.ports)
     unit = sizes["fine.varactor"]["w"]
-    widths = [float(line.split()[5][2:]) for line in cell.devices if "cap_var_lvt" in line]
-    assert widths == pytest.approx([unit * 2**bit for bit in range(5)], abs=1e-9)
+    for bit in range(5):
+        lines = [line.split() for line in cell.devices
+                 if "cap_var_lvt" in line and line.split()[2] == f"W{bit}"]
+        total = sum(float(line[5][2:]) for line in lines)
+        assert total == pytest.approx(unit * 2**bit, abs=1e-9), bit
+        assert all(float(line[5][2:]) <= 4.0 + 1e-9 for line in lines), bit
     for bit in range(5):
         assert set(cell.routes[f"W{bit}"].joined) == {0, 1}
 
@@ -59,7 +63,7 @@ def test_fine_bank_wells_follow_their_bits(sizes):
     for bit in range(5):
         lines = [line.split() for line in cell.devices if f"W{bit}" in line.split()]
         fets = [line for line in lines if "fet_01v8_lvt" in " ".join(line)]
-        assert len(lines) == 3 and len(fets) == 2
+        assert len(fets) == 2 and len(lines) > 2
         assert all(line[1:3] == [f"W{bit}", f"F[{bit}]"] for line in fets)
 
 

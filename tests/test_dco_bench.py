@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------
 # test_dco_bench.py  figures of the oscillator's command benches
 # ------------------------------------------------------------------------
+import os
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -132,12 +134,15 @@ def test_unknown_bench_fails():
     assert dco_bench.main(["sweep"]) == 2
 
 
-def test_missing_netlist_fails(monkeypatch, tmp_path, capsys):
+def test_missing_netlist_fails(tmp_path):
+    # A failed deck load leaves libngspice unusable in its process, so the
+    # bench runs in a process of its own, as signoff runs it.
     header = tmp_path / "header.spice"
     header.write_text("* empty header\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert dco_bench.main(["coarse"]) == 1
-    assert "dco_bench.py coarse" in capsys.readouterr().err
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_VDD="1.2",
+                       SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SIGNOFF_DIR=str(tmp_path))
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "dco_bench.py"), "coarse"],
+                         capture_output=True, text=True, env=environment, timeout=120)
+    assert run.returncode == 1
+    assert "dco_bench.py coarse" in run.stderr
+    assert "min_step_pct" not in run.stdout

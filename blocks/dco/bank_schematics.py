@@ -302,7 +302,12 @@ def coarse_bank(sizes, folder, note):
 # ------------------------------------------------------------------------
 # Fine bank
 # ------------------------------------------------------------------------
-DRIVER_FINGER_MOST = 4.0
+FINGER_MOST = 4.0
+
+
+def fingers(width):
+    """Fingers of at most FINGER_MOST um that a width is drawn in."""
+    return max(1, math.ceil(round(width / FINGER_MOST, 6)))
 
 
 def driver_size(size, bit):
@@ -312,8 +317,7 @@ def driver_size(size, bit):
     couples in from N1 on every edge, so it grows with the varactor.
     """
     width = size["w"] * 2**bit
-    fingers = max(size["nf"], math.ceil(round(width / DRIVER_FINGER_MOST, 6)))
-    return {"w": round(width, 6), "l": size["l"], "nf": fingers}
+    return {"w": round(width, 6), "l": size["l"], "nf": max(size["nf"], fingers(width))}
 
 
 def fine_bank(sizes, folder, note):
@@ -329,9 +333,15 @@ def fine_bank(sizes, folder, note):
     for bit in range(BITS):
         x = 300 * bit
         well = f"W{bit}"
-        sheet.text(x - 60, -100, f"bit {bit}", 0.25)
-        place_varactor(sheet, f"CV{bit}", varactor["w"] * 2**bit, varactor["l"],
-                       x, 0, "N", well, "VSS")
+        sheet.text(x - 60, 100, f"bit {bit}", 0.25)
+        # One varactor a drawn finger, because the model's gate resistance
+        # grows with W: a single wide device made the MSB carry run the
+        # wrong way.
+        width = varactor["w"] * 2**bit
+        count = fingers(width)
+        for finger in range(count):
+            place_varactor(sheet, f"CV{bit}_{finger}", width / count, varactor["l"],
+                           x, -140 * finger, "N", well, "VSS")
         place_mosfet(sheet, "pfet_01v8_lvt", f"MP{bit}", driver_size(pmos, bit), x - 40, 180,
                      well, f"F[{bit}]", "VDD", "VDD")
         place_mosfet(sheet, "nfet_01v8_lvt", f"MN{bit}", driver_size(nmos, bit), x - 40, 300,

@@ -17,13 +17,12 @@ import klayout.db as kdb
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from bank_schematics import SIZES, SizeError, driver_size, load_sizes  # noqa: E402
+from bank_schematics import SIZES, SizeError, driver_size, fingers, load_sizes  # noqa: E402
 
 from nilgiri import caparray, device, guard, route, tech  # noqa: E402
 from nilgiri.cell import new_cell, new_layout  # noqa: E402
 
 BITS = 5
-FINGER_MOST = 4.0
 ROW_GAP = 2.4
 DEVICE_GAP = 2.0
 GATE_GAP = 0.4
@@ -42,10 +41,6 @@ def coarse_bank(sizes, name="coarse_bank"):
 # ------------------------------------------------------------------------
 # Fine bank
 # ------------------------------------------------------------------------
-def _fingers(width):
-    return max(1, math.ceil(round(width / FINGER_MOST, 6)))
-
-
 def inverter(name, nmos, pmos, layout):
     """Tapped nfet with a mirrored tapped pfet above it, gates joined on met1.
 
@@ -98,7 +93,7 @@ def fine_bank(sizes, name="fine_bank"):
     x = 0.0
     for bit in range(BITS):
         width = varactor["w"] * 2 ** bit
-        inner = device.varactor(width, varactor["l"], _fingers(width), layout=layout,
+        inner = device.varactor(width, varactor["l"], fingers(width), layout=layout,
                                 name=f"{name}_var{bit}")
         ring = guard.enclose(inner, f"{name}_var{bit}_ring")
         driver = inverter(f"{name}_inv{bit}", driver_size(nmos, bit), driver_size(pmos, bit), layout)
@@ -159,8 +154,10 @@ def fine_bank(sizes, name="fine_bank"):
     # own netlist, as the schematic has it
     for bit in range(BITS):
         well = f"W{bit}"
-        top.devices.append(device.varactor_line(f"CV{bit}", "N", well, "VSS",
-                                                varactor["w"] * 2 ** bit, varactor["l"]))
+        width = varactor["w"] * 2 ** bit
+        for finger in range(fingers(width)):
+            top.devices.append(device.varactor_line(f"CV{bit}_{finger}", "N", well, "VSS",
+                                                    width / fingers(width), varactor["l"]))
         p, n = driver_size(pmos, bit), driver_size(nmos, bit)
         top.devices.append(device.spice_line(f"MP{bit}", "pfet", well, f"F[{bit}]", "VDD", "VDD",
                                              p["w"], p["l"], p["nf"]))

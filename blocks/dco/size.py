@@ -45,10 +45,13 @@ STAGES        = 5
 TARGET_CODE   = 9.5       # coarse code of 200 MHz at tt, fine code mid-range
 MID_FINE      = 16
 TUNING_RATIO  = 3.3       # f(0, 0) / f(31, 31) at tt, 3.2 at least
-OVERLAP_LEAST = 1.35      # fine range over the coarse step, at ss_hot, 1.2 at least
+OVERLAP_LEAST = 1.40      # fine range over the coarse step, at ss_hot, 1.2 at least
+KVCO_MHZ_V    = 10.0      # VCTRL gain at tt, 5 to 40 MHz/V at every corner
 MARGIN        = 0.05      # end codes beyond 200 MHz at the extreme corners
 ITERATIONS    = 8
-TOLERANCE     = {"code": 0.3, "ratio": 0.05, "overlap": 0.04}
+TOLERANCE     = {"code": 0.3, "ratio": 0.05, "overlap": 0.04, "kvco": 1.0}
+VCTRL_ENDS    = (0.4, 0.8)
+KVCO_CODES    = [(10, 16)]
 
 # Allowance for extracted wiring on each ring node, counted where it
 # narrows the range (the fast end at ss_hot).
@@ -71,7 +74,6 @@ FIXED = {
     "coarse.switch":    {"w": 0.42, "l": 0.35, "nf": 1},
     "fine.pmos":        {"w": 0.84, "l": 0.35, "nf": 1},
     "fine.nmos":        {"w": 0.42, "l": 0.35, "nf": 1},
-    "control.varactor": {"w": 4.0,  "l": 0.18},
     "buffer.pmos_in":   {"w": 0.84, "l": 0.35, "nf": 1},
     "buffer.nmos_in":   {"w": 0.42, "l": 0.35, "nf": 1},
     "buffer.pmos_out":  {"w": 2.0,  "l": 0.35, "nf": 1},
@@ -89,6 +91,7 @@ VARACTOR_FF_PER_UM = 0.83
 OFF_UNIT_FF       = 1.0     # switch drain and bottom plate, in series with the MIM
 
 GRID = {"mim": 0.02, "varactor": 0.05}
+CONTROL_FIRST = 4.0
 LOADS_FF = (30.0, 90.0)
 
 
@@ -188,7 +191,12 @@ def wiring_lines(allowance_ff):
 
 
 def ring_job(job):
-    """Frequencies and currents of codes at one corner, in one session."""
+    """Frequencies and currents of codes at one corner, in one session.
+
+    A job is (netlist, corner, codes, wiring allowance, folder, calibrate).
+    With calibrate set the routine runs first, its code is timed at both
+    ends of the VCTRL range, and at tt every fine code of it is measured.
+    """
     netlist_path, corner, codes, allowance_ff, folder, calibrated = job
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -197,13 +205,21 @@ def ring_job(job):
                            title=f"dco sizing run at {corner}", extra=wiring_lines(allowance_ff))
     with spice.Session(deck, folder) as session:
         ring = oscillator.Oscillator(session, vdd)
-        found = None
+        found, kvco = None, None
         if calibrated:
             result = calibrate(ring.measure, TARGET_MHZ)
             found = (result.coarse, result.fine)
-            codes = [(found[0], fine) for fine in range(oscillator.CODES)]
+            if corner == "tt":
+                codes = [(found[0], fine) for fine in range(oscillator.CODES)]
         figures = {code: (ring.period(*code).mhz, ring.period(*code).idd_ua) for code in codes}
-    return corner, figures, found
+        for code in ([found] if found else []) + [code for code in KVCO_CODES if code in codes]:
+            ends = []
+            for vctrl in VCTRL_ENDS:
+                session.alter("vctrl", vctrl)
+                ends.append(ring.period(*code, again=True).mhz)
+            session.alter("vctrl", oscillator.VCTRL)
+            kvco = (ends[1] - ends[0]) / (VCTRL_ENDS[1] - VCTRL_ENDS[0])
+    return corner, figures, found, kvco
 
 
 def run_jobs(jobs, workers):
@@ -291,8 +307,9 @@ def first_cut(model):
             "fixed_ps": fixed_ps, "off_ps": off_ps}
 
 
-def sizes_from(base_side, unit_side, varactor_w):
+def sizes_from(base_side, unit_side, varactor_w, control_w=4.0):
     sizes = {entry: dict(value) for entry, value in FIXED.items()}
+    sizes["control.varactor"] = {"w": control_w, "l": VARACTOR_L}
     sizes["base.mim"] = {"w": base_side, "l": base_side}
     sizes["coarse.mim"] = {"w": unit_side, "l": unit_side}
     sizes["fine.varactor"] = {"w": varactor_w, "l": VARACTOR_L}
@@ -330,34 +347,41 @@ SS_CODES = [(0, 0), (1, 0), (0, 31)]
 
 def evaluate(sizes, folder, workers):
     path = netlist(sizes, pathlib.Path(folder) / "netlist")
-    jobs = [(str(path), "tt", TT_CODES, 0, str(pathlib.Path(folder) / "tt"), False),
+    jobs = [(str(path), "tt", TT_CODES + KVCO_CODES, 0, str(pathlib.Path(folder) / "tt"), False),
             (str(path), "ss_hot", SS_CODES, WIRING_FF, str(pathlib.Path(folder) / "ss_hot"), False)]
-    results = {corner: figures for corner, figures, _ in run_jobs(jobs, workers)}
-    tt, ss = results["tt"], results["ss_hot"]
+    results = {corner: (figures, kvco) for corner, figures, _, kvco in run_jobs(jobs, workers)}
+    (tt, kvco), (ss, _) = results["tt"], results["ss_hot"]
     return {"code": code_at(tt, MID_FINE), "ratio": tt[(0, 0)][0] / tt[(31, 31)][0],
-            "overlap": overlap(ss, 0), "tt": tt, "ss_hot": ss}
+            "overlap": overlap(ss, 0), "kvco": kvco, "tt": tt, "ss_hot": ss}
 
 
 def refine(model, first, folder, workers, log):
     base_ff, unit_ff, swing_ff = first["base_ff"], first["unit_ff"], first["swing_ff"]
+    control_w = CONTROL_FIRST
     k_nand = model["nand"][1]
     for iteration in range(1, ITERATIONS + 1):
-        sizes = sizes_from(snap(mim_side(base_ff), GRID["mim"]), snap(mim_side(unit_ff + OFF_UNIT_FF),
-                           GRID["mim"]), snap(swing_ff / 31 / VARACTOR_FF_PER_UM, GRID["varactor"]))
+        sizes = sizes_from(snap(mim_side(base_ff), GRID["mim"]),
+                           snap(mim_side(unit_ff + OFF_UNIT_FF), GRID["mim"]),
+                           snap(swing_ff / 31 / VARACTOR_FF_PER_UM, GRID["varactor"]),
+                           snap(control_w, GRID["varactor"]))
         figures = evaluate(sizes, pathlib.Path(folder) / f"pass{iteration}", workers)
         log(f"pass {iteration}: base {sizes['base.mim']['w']} um, unit {sizes['coarse.mim']['w']} um, "
-            f"varactor {sizes['fine.varactor']['w']} um -> 200 MHz at C = {figures['code']:.2f}, "
-            f"ratio {figures['ratio']:.3f}, ss_hot overlap at C = 0 {figures['overlap']:.3f}")
+            f"varactor {sizes['fine.varactor']['w']} um, control {sizes['control.varactor']['w']} um "
+            f"-> 200 MHz at C = {figures['code']:.2f}, ratio {figures['ratio']:.3f}, "
+            f"ss_hot overlap at C = 0 {figures['overlap']:.3f}, tt KVCO {figures['kvco']:.2f} MHz/V")
         errors = {"code": figures["code"] - TARGET_CODE, "ratio": figures["ratio"] - TUNING_RATIO,
-                  "overlap": figures["overlap"] - OVERLAP_LEAST}
+                  "overlap": figures["overlap"] - OVERLAP_LEAST, "kvco": figures["kvco"] - KVCO_MHZ_V}
         if all(abs(errors[name]) <= TOLERANCE[name] for name in errors):
             return sizes, figures
 
-        # The coarse unit follows the ratio, the varactor the overlap, and
-        # the base load moves 200 MHz to its code: one code is one unit on
-        # each of N2 and N4, at the tg stage's delay per fF.
+        # The coarse unit follows the ratio, the varactors the overlap and
+        # the gain, and the base load moves 200 MHz to its code: one code is
+        # one unit on each of N2 and N4, at the tg stage's delay per fF.
         unit_ff *= (TUNING_RATIO - 1) / (figures["ratio"] - 1)
         swing_ff *= OVERLAP_LEAST / figures["overlap"]
+        if figures["kvco"] <= 0:
+            raise SizingError(f"VCTRL gain of {figures['kvco']:.2f} MHz/V has the wrong sense")
+        control_w *= KVCO_MHZ_V / figures["kvco"]
         shift_ps = errors["code"] * 4 * model["tg"][1] * unit_ff
         base_ff = max(base_ff + shift_ps / (6 * k_nand), 0.5 * mim_ff(1.0))
     raise SizingError(f"no sizes within the tolerances after {ITERATIONS} passes")
@@ -372,15 +396,20 @@ def check(sizes, folder, workers):
     every = [(c, f) for c in range(32) for f in (0, 31)]
     jobs = [(str(path), "tt", every, 0, str(pathlib.Path(folder) / "tt"), False),
             (str(path), "ss_hot", every, WIRING_FF, str(pathlib.Path(folder) / "ss_hot"), False),
-            (str(path), "ff_cold", every, 0, str(pathlib.Path(folder) / "ff_cold"), False),
-            (str(path), "tt", [], 0, str(pathlib.Path(folder) / "tt_fine"), True)]
+            (str(path), "ff_cold", every, 0, str(pathlib.Path(folder) / "ff_cold"), False)]
+    jobs += [(str(path), corner, [], 0, str(pathlib.Path(folder) / f"{corner}_cal"), True)
+             for corner in CORNERS]
     results = run_jobs(jobs, workers)
-    report = {}
-    for corner, figures, found in results:
+    report = {"kvco": {}}
+    for corner, figures, found, kvco in results:
         if found is not None:
-            steps = [abs(figures[(found[0], f)][0] - figures[(found[0], f + 1)][0])
+            report["kvco"][corner] = (found, kvco)
+            if corner != "tt":
+                continue
+            steps = [(figures[(found[0], f)][0] - figures[(found[0], f + 1)][0])
                      / figures[(found[0], f)][0] * 100 for f in range(31)]
-            report["fine_step"] = (found, max(steps), figures[found][0], figures[found][1])
+            report["fine_step"] = (found, max(abs(step) for step in steps), figures[found][0],
+                                   figures[found][1], min(steps))
             continue
         overlaps = [overlap(figures, c) for c in range(31)]
         steps = [(figures[(c, 0)][0] - figures[(c + 1, 0)][0]) / figures[(c, 0)][0] * 100
@@ -395,7 +424,9 @@ def check(sizes, folder, workers):
 def summary(model, first, figures, report):
     hand = hand_slope_ps_per_ff(model["currents"])
     ss, ff, tt = report["ss_hot"], report["ff_cold"], report["tt"]
-    found, fine_step, mhz, idd = report["fine_step"]
+    found, fine_step, mhz, idd, least_fine = report["fine_step"]
+    kvco = ", ".join(f"{corner} {value:.2f} at {code}" for corner, (code, value)
+                     in report["kvco"].items())
     margin_ss = (ss["fast"] / TARGET_MHZ - 1) * 100
     margin_ff = (1 - ff["slow"] / TARGET_MHZ) * 100
     return [
@@ -417,7 +448,8 @@ def summary(model, first, figures, report):
         f"Least coarse step: tt {tt['least_step_pct']:.2f} %, ss_hot {ss['least_step_pct']:.2f} %, "
         f"ff_cold {ff['least_step_pct']:.2f} %.",
         f"Calibrated at tt to {found}, {mhz:.2f} MHz and {idd:.1f} uA; largest fine step "
-        f"{fine_step:.3f} %.",
+        f"{fine_step:.3f} %, least {least_fine:.3f} %.",
+        f"VCTRL gain from 0.4 V to 0.8 V at the calibrated codes, MHz/V: {kvco}.",
     ], margin_ss, margin_ff
 
 
@@ -454,6 +486,10 @@ def main(argv=None):
         failed.append("fine range under 1.2 coarse steps")
     if report["fine_step"][1] > 0.5:
         failed.append("fine step over 0.5 %")
+    if report["fine_step"][4] <= 0:
+        failed.append("a fine step at the calibrated code does not lower the frequency")
+    if any(not 5 <= value <= 40 for _, value in report["kvco"].values()):
+        failed.append("VCTRL gain outside 5 to 40 MHz/V")
     for line in failed:
         print(f"size.py: {line}", file=sys.stderr)
     if not args.check:
