@@ -75,10 +75,11 @@ def cal(ring):
 def fine(ring):
     result = calibrate(ring.measure, oscillator.TARGET)
     frequencies = [ring.measure(result.coarse, code) for code in range(oscillator.CODES)]
-    steps = [abs(low - high) / low * 100 for low, high in zip(frequencies, frequencies[1:])]
-    return {"max_step_pct": max_fine_step_pct(frequencies), "worst_step_from": steps.index(max(steps)),
-            "mean_step_pct": sum(steps) / len(steps), "coarse": result.coarse,
-            "fine": result.fine, "mhz": result.mhz}
+    steps = [(low - high) / low * 100 for low, high in zip(frequencies, frequencies[1:])]
+    largest = max(steps, key=abs)
+    return {"max_step_pct": max_fine_step_pct(frequencies), "worst_step_from": steps.index(largest),
+            "least_step_pct": min(steps), "mean_step_pct": sum(steps) / len(steps),
+            "coarse": result.coarse, "fine": result.fine, "mhz": result.mhz}
 
 
 def coarse(ring):

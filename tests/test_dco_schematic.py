@@ -54,7 +54,10 @@ def test_banks_and_varactor_on_their_nodes(top):
     assert " ".join(devices["XC2"][1:]) == f"N2 {CODE} VSS coarse_bank"
     assert " ".join(devices["XC4"][1:]) == f"N4 {CODE} VSS coarse_bank"
     assert " ".join(devices["XF1"][1:]) == f"N2 {FINE} VDD VSS fine_bank"
-    assert devices["XCV3"][1:5] == ["N3", "VCTRL", "VSS", "sky130_fd_pr__cap_var_lvt"]
+    control = [name for name in devices if name.startswith("XCV3_")]
+    assert control
+    for name in control:
+        assert devices[name][1:5] == ["N3", "VCTRL", "VSS", "sky130_fd_pr__cap_var_lvt"]
 
 
 def test_base_load_and_buffer(top):
@@ -70,7 +73,11 @@ def test_base_load_and_buffer(top):
 def test_sizes_follow_the_sizes_file(top):
     sizes = bank_schematics.load_sizes()
     devices = top[1]
-    checks = [("XCB1", "base.mim"), ("XCB5", "base.mim"), ("XCV3", "control.varactor"),
+    control = [parameters(line) for name, line in devices.items() if name.startswith("XCV3_")]
+    assert sum(float(found["W"]) for found in control) == pytest.approx(sizes["control.varactor"]["w"])
+    assert all(float(found["W"]) <= 4.0 + 1e-9 for found in control)
+    assert all(float(found["L"]) == pytest.approx(sizes["control.varactor"]["l"]) for found in control)
+    checks = [("XCB1", "base.mim"), ("XCB5", "base.mim"),
               ("XMBP1", "buffer.pmos_in"), ("XMBN1", "buffer.nmos_in"),
               ("XMBP2", "buffer.pmos_out"), ("XMBN2", "buffer.nmos_out")]
     for name, entry in checks:

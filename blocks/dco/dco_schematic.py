@@ -11,7 +11,7 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from bank_schematics import (BITS, SIZES, Sheet, SizeError, load_sizes,  # noqa: E402
+from bank_schematics import (BITS, SIZES, Sheet, SizeError, fingers, load_sizes,  # noqa: E402
                              number, place_mim, place_mosfet, place_varactor, symbol)
 
 SCRIPT = "blocks/dco/dco_schematic.py"
@@ -97,7 +97,11 @@ def dco(sizes, folder, symbols, note):
     place_cell(sheet, symbols, "coarse_bank", "XC4", 900, 400, dict(coarse, N="N4"))
     fine = {"N": FINE_NODE, "VDD": "VDD", "VSS": "VSS", **{port: port for port in FINE}}
     place_cell(sheet, symbols, "fine_bank", "XF1", 0, 400, fine)
-    place_varactor(sheet, "CV3", control["w"], control["l"], 600, 400, "N3", "VCTRL", "VSS")
+    # one varactor a drawn finger, as in the fine bank
+    count = fingers(control["w"])
+    for finger in range(count):
+        place_varactor(sheet, f"CV3_{finger}", control["w"] / count, control["l"],
+                       600, 400 + 140 * finger, "N3", "VCTRL", "VSS")
 
     # base capacitance
     for index, node in enumerate(BASE_NODES):
