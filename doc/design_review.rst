@@ -113,8 +113,9 @@ Nothing was simulated. Both cases hold for the plan as written.
 The sizing moved the fine bank from N1 to N2, scaled its well drivers with
 the bit weight and added base MIM capacitors on N1, N3 and N5
 (*Oscillator sizing*, sections 5 and 6). These changes to the plan were
-reviewed once, by a reviewer given only the requirements, the plan and the
-change, who worked the cases below on the schematic with the sizes of the
+reviewed once, by a reviewer who had no part in them and was given the
+requirements, the plan, the change and read access to the project's files.
+The reviewer worked the cases below on the schematic with the sizes of the
 first sizing on N2 (base 2.22 um, unit 2.26 um, varactor LSB 2.0 um, one
 varactor a bit). The review's findings and their fixes are listed below.
 

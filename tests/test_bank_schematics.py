@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------
 # test_bank_schematics.py  bank schematics, their script and netlists
 # ------------------------------------------------------------------------
-import math
 import re
 import shutil
 import subprocess
@@ -177,10 +176,18 @@ def test_fine_pin_order(fine):
     assert fine[0] == ("fine_bank", PORTS["fine_bank"])
 
 
+def finger_count(width):
+    """The fewest of 1, 2, 4, ... fingers of at most 4 um."""
+    count = 1
+    while width / count > 4 + 1e-9:
+        count *= 2
+    return count
+
+
 def test_fine_devices_per_bit(fine):
     found = fine[1]
     unit = sizes()["fine"]["varactor"]["w"]
-    counts = [math.ceil(unit * 2**bit / 4 - 1e-9) for bit in range(5)]
+    counts = [finger_count(unit * 2**bit) for bit in range(5)]
     assert sorted(model for model, _, _ in found.values()) == sorted([PFET, NFET] * 5
                                                                      + [VARACTOR] * sum(counts))
     for bit in range(5):
@@ -197,7 +204,7 @@ def test_fine_sizes(fine):
     for bit in range(5):
         # one varactor a drawn finger of at most 4 um, the fingers adding up to the bit
         width = table["varactor"]["w"] * 2**bit
-        count = math.ceil(width / 4 - 1e-9)
+        count = finger_count(width)
         for finger in range(count):
             parameters = found[f"XCV{bit}_{finger}"][2]
             assert same(parameters["W"], width / count), bit
@@ -210,7 +217,7 @@ def test_fine_sizes(fine):
             width = table[device]["w"] * 2**bit
             assert same(parameters["W"], width), name
             assert same(parameters["L"], table[device]["l"]), name
-            assert int(parameters["nf"]) == max(table[device]["nf"], math.ceil(width / 4 - 1e-9)), name
+            assert int(parameters["nf"]) == max(table[device]["nf"], finger_count(width)), name
             assert parameters["ad"] == DRAIN_AREA, name
 
 

@@ -306,8 +306,15 @@ FINGER_MOST = 4.0
 
 
 def fingers(width):
-    """Fingers of at most FINGER_MOST um that a width is drawn in."""
-    return max(1, math.ceil(round(width / FINGER_MOST, 6)))
+    """Fingers of at most FINGER_MOST um that a width is drawn in.
+
+    The count is a power of two, so a binary bit's fingers keep the LSB's
+    grid.
+    """
+    count = 1
+    while width / count > FINGER_MOST + 1e-9:
+        count *= 2
+    return count
 
 
 def driver_size(size, bit):
@@ -365,17 +372,22 @@ def write_all(sizes_path, folder):
     fine_bank(sizes, folder, note)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def run(write, description, script, argv=None):
+    """Command line of a schematic script: --sizes and --out, errors on stderr."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--sizes", default=SIZES, type=pathlib.Path)
     parser.add_argument("--out", default=HERE, type=pathlib.Path)
     args = parser.parse_args(argv)
     try:
-        write_all(args.sizes, args.out)
+        write(args.sizes, args.out)
     except SizeError as error:
-        print(f"bank_schematics.py: {error}", file=sys.stderr)
+        print(f"{script}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return run(write_all, __doc__.splitlines()[0], "bank_schematics.py", argv)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------
 """Writes dco.sch and dco.sym from sizes.toml."""
 
-import argparse
 import pathlib
 import re
 import sys
@@ -11,8 +10,8 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from bank_schematics import (BITS, SIZES, Sheet, SizeError, fingers, load_sizes,  # noqa: E402
-                             number, place_mim, place_mosfet, place_varactor, symbol)
+from bank_schematics import (BITS, Sheet, SizeError, fingers, load_sizes, number,  # noqa: E402
+                             place_mim, place_mosfet, place_varactor, run, symbol)
 
 SCRIPT = "blocks/dco/dco_schematic.py"
 
@@ -135,16 +134,7 @@ def write(sizes_path, folder, symbols=HERE):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--sizes", default=SIZES, type=pathlib.Path)
-    parser.add_argument("--out", default=HERE, type=pathlib.Path)
-    args = parser.parse_args(argv)
-    try:
-        write(args.sizes, args.out)
-    except SizeError as error:
-        print(f"dco_schematic.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run(write, __doc__.splitlines()[0], "dco_schematic.py", argv)
 
 
 if __name__ == "__main__":

@@ -90,7 +90,8 @@ MIM_GROW          = 0.15
 VARACTOR_FF_PER_UM = 0.83
 OFF_UNIT_FF       = 1.0     # switch drain and bottom plate, in series with the MIM
 
-GRID = {"mim": 0.02, "varactor": 0.05}
+# The VCTRL varactor's width is split into up to 8 fingers on the 5 nm grid.
+GRID = {"mim": 0.02, "varactor": 0.05, "control": 0.04}
 CONTROL_FIRST = 4.0
 LOADS_FF = (30.0, 90.0)
 
@@ -363,7 +364,7 @@ def refine(model, first, folder, workers, log):
         sizes = sizes_from(snap(mim_side(base_ff), GRID["mim"]),
                            snap(mim_side(unit_ff + OFF_UNIT_FF), GRID["mim"]),
                            snap(swing_ff / 31 / VARACTOR_FF_PER_UM, GRID["varactor"]),
-                           snap(control_w, GRID["varactor"]))
+                           snap(control_w, GRID["control"]))
         figures = evaluate(sizes, pathlib.Path(folder) / f"pass{iteration}", workers)
         log(f"pass {iteration}: base {sizes['base.mim']['w']} um, unit {sizes['coarse.mim']['w']} um, "
             f"varactor {sizes['fine.varactor']['w']} um, control {sizes['control.varactor']['w']} um "
