@@ -125,6 +125,7 @@ def main(argv=None):
             ring = oscillator.Oscillator(session, vdd)
             figures = BENCHES[name](ring)
             count = len(ring.periods)
+            retries = ring.retries
         end = time.process_time()
     except (BenchError, CalibrationError, oscillator.MeasureError, spice.SpiceError,
             OSError, ValueError) as error:
@@ -134,6 +135,7 @@ def main(argv=None):
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
     print(f"measured_codes = {count}")
+    print(f"window_retries = {retries}")
     print(f"load_cpu_s = {loaded - start:.3f}")
     print(f"cpu_s_per_code = {(end - loaded) / count:.4f}")
     return 0

@@ -33,7 +33,7 @@ class FakeSession:
         fine = sum(1 << bit for bit in range(5) if self.levels.get(f"vf{bit}", 0) > 0)
         return coarse, fine
 
-    def period(self, expected_s, enable_s):
+    def period(self, expected_s, enable_s, periods=2.5):
         self.windows.append(expected_s)
         period = self.periods(*self.code())
         return Period(period, 1e-6 / period, 100.0, enable_s + expected_s / 2)
@@ -119,9 +119,9 @@ def test_window_covers_each_end_code_in_turn():
     ring = oscillator.Oscillator(session, 1.2)
     for code in ((0, 0), (31, 0), (0, 31), (31, 31)):
         ring.measure(*code)
-    # two periods after the half skipped must fit the window of 2.5 guesses
+    # two periods after the enable must fit the window
     for (code, guess) in zip(((0, 0), (31, 0), (0, 31), (31, 31)), session.windows):
-        assert 2.5 * guess > 2.0 * linear(*code)
+        assert oscillator.WINDOW * guess > 2.0 * linear(*code)
 
 
 def test_window_inside_the_range_covers_a_bowed_period():
@@ -131,17 +131,17 @@ def test_window_inside_the_range_covers_a_bowed_period():
         ring.measure(*code)
     for coarse in range(32):
         guess = ring.expected(coarse, 0)
-        assert 2.5 * guess > 2.0 * session.periods(coarse, 0), coarse
+        assert oscillator.WINDOW * guess > 2.0 * session.periods(coarse, 0), coarse
 
 
 class ShortSession(FakeSession):
     """Raises WindowError until the window holds two periods of the code."""
 
-    def period(self, expected_s, enable_s):
-        if 2.5 * expected_s < 2.0 * self.periods(*self.code()):
+    def period(self, expected_s, enable_s, periods=2.5):
+        if periods * expected_s < 2.0 * self.periods(*self.code()):
             self.windows.append(expected_s)
             raise WindowError("too few crossings")
-        return super().period(expected_s, enable_s)
+        return super().period(expected_s, enable_s, periods)
 
 
 def test_a_code_slower_than_its_guess_gets_a_longer_window():

@@ -29,6 +29,11 @@ FIRST_GUESS_S = 8e-9
 GUESS_MARGIN = 1.15
 WINDOW_TRIES = 3
 
+# OUT is high while the ring is parked, so its first rising edge comes one
+# period after the enable and the timed period ends after two. A window of
+# 2.2 guesses holds that with the guess's margin.
+WINDOW = 2.2
+
 DECK = """\
 {title}
 * ------------------------------------------------------------------------
@@ -92,6 +97,7 @@ class Oscillator:
         self.vdd = float(vdd)
         self.levels = {}
         self.periods = {}
+        self.retries = 0
 
     def _set(self, source, level):
         if self.levels.get(source) != level:
@@ -136,11 +142,12 @@ class Oscillator:
         expected = self.expected(coarse, fine)
         for attempt in range(WINDOW_TRIES):
             try:
-                result = self.session.period(expected * 2**attempt, ENABLE_S)
+                result = self.session.period(expected * 2**attempt, ENABLE_S, periods=WINDOW)
                 break
             except spice.WindowError:
                 if attempt == WINDOW_TRIES - 1:
                     raise
+                self.retries += 1
         if not (math.isfinite(result.mhz) and result.mhz > 0):
             raise MeasureError(f"code ({coarse}, {fine}) gave {result.mhz} MHz")
         self.periods.setdefault((coarse, fine), result)
