@@ -109,8 +109,8 @@ def test_header_takes_the_corner_files(tmp_path, corner, files):
     text = size.header(corner, tmp_path).read_text()
     for name in files:
         assert name in text, name
-    assert f".temp {size.CORNERS[corner]['temp']}" in text
-    assert f".param vdd={size.CORNERS[corner]['vdd']}" in text
+    assert f".temp {size.CORNERS[corner]['temp']:g}" in text
+    assert f".param vdd={size.CORNERS[corner]['vdd']:g}" in text
 
 
 def test_header_without_the_kit_fails(tmp_path, monkeypatch):
@@ -131,3 +131,23 @@ def test_nand_delay_per_ff_agrees_with_vdd_over_two_ieff(tmp_path, capsys):
     # close enough to catch a factor of 2 or a current read from the wrong edge
     assert 0.7 < simulated / hand < 1.45
     assert not math.isclose(simulated, 0.0)
+
+
+def test_corners_are_the_specification_s():
+    assert size.CORNERS["ss_hot"] == {"process": "ss", "vdd": 1.14, "temp": 125.0,
+                                      "res": "high", "cap": "high"}
+    assert size.CORNERS["tt"]["res"] == "nom" and size.CORNERS["ff_cold"]["cap"] == "low"
+
+
+def test_corners_missing_one_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    with pytest.raises(size.SizingError, match="not tt, ss_hot and ff_cold"):
+        size.corners(path)
+
+
+def test_garbled_corner_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nvdd = 1.2\n')
+    with pytest.raises(size.SizingError, match="lacks"):
+        size.corners(path)

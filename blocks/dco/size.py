@@ -58,13 +58,31 @@ KVCO_CODES    = [(10, 16)]
 WIRING_FF = 5.0
 
 # ------------------------------------------------------------------------
-# Corners, as signoff/dco.limits.toml gives them
+# Corners of the specification
 # ------------------------------------------------------------------------
-CORNERS = {
-    "tt":      {"process": "tt", "vdd": 1.2,  "temp": 27,  "res": "nom",  "cap": "nom"},
-    "ss_hot":  {"process": "ss", "vdd": 1.14, "temp": 125, "res": "high", "cap": "high"},
-    "ff_cold": {"process": "ff", "vdd": 1.26, "temp": -40, "res": "low",  "cap": "low"},
-}
+LIMITS = ROOT / "signoff" / "dco.limits.toml"
+
+
+def corners(path=LIMITS):
+    """{name: process, vdd, temp, res, cap} of the locked corners."""
+    try:
+        data = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the corners from {path}: {error}") from None
+    found = {}
+    for corner in data.get("corner", []):
+        try:
+            found[corner["name"]] = {"process": corner["process"], "vdd": float(corner["vdd"]),
+                                     "temp": float(corner["temp"]),
+                                     "res": corner.get("res", "nom"), "cap": corner.get("cap", "nom")}
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"{path}: a corner lacks {error}") from None
+    if set(found) != {"tt", "ss_hot", "ff_cold"}:
+        raise SizingError(f"{path}: corners {sorted(found)}, not tt, ss_hot and ff_cold")
+    return found
+
+
+CORNERS = corners()
 RESCAP = {("nom", "nom"): "res_typical__cap_typical", ("high", "high"): "res_high__cap_high",
           ("low", "low"): "res_low__cap_low"}
 
@@ -129,7 +147,7 @@ def header(corner, folder):
         if not path.is_file():
             raise SizingError(f"no model file {path}")
         lines.append(f".include {path}")
-    lines += [f".temp {setting['temp']}", f".param vdd={setting['vdd']}"]
+    lines += [f".temp {setting['temp']:g}", f".param vdd={setting['vdd']:g}"]
     path = pathlib.Path(folder) / f"header_{corner}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
