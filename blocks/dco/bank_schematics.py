@@ -112,6 +112,11 @@ class Sheet:
     def text(self, x, y, words, size=0.2):
         self.texts.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
 
+    def heading(self, y, title, detail):
+        self.text(-400, y, title, 0.3)
+        self.text(-400, y + 40, f"{self.note}, do not edit")
+        self.text(-400, y + 70, detail)
+
     def wire(self, x1, y1, x2, y2, net):
         self.wires.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
 
@@ -252,11 +257,9 @@ def bit_units(bit):
 def coarse_bank(sizes, folder, note):
     sheet = Sheet("coarse_bank", note)
     mim, switch = sizes["coarse.mim"], sizes["coarse.switch"]
-    sheet.text(-400, -560, "coarse_bank  binary MIM bank of the ring node", 0.3)
-    sheet.text(-400, -520, f"{note}, do not edit")
-    sheet.text(-400, -490, f"MIM {number(mim['w'])} x {number(mim['l'])} um, "
-                           f"switch W {number(switch['w'])} L {number(switch['l'])} "
-                           f"nf {switch['nf']}")
+    sheet.heading(-560, "coarse_bank  binary MIM bank of the ring node",
+                  f"MIM {number(mim['w'])} x {number(mim['l'])} um, "
+                  f"switch W {number(switch['w'])} L {number(switch['l'])} nf {switch['nf']}")
     sheet.pins(-360, -440, COARSE_PORTS, COARSE_PORTS[1:-1])
 
     # rows of eight units, one bit after another, then the dummies
@@ -331,10 +334,9 @@ def fine_bank(sizes, folder, note):
     sheet = Sheet("fine_bank", note)
     varactor = sizes["fine.varactor"]
     pmos, nmos = sizes["fine.pmos"], sizes["fine.nmos"]
-    sheet.text(-400, -560, "fine_bank  binary varactor bank of the ring node", 0.3)
-    sheet.text(-400, -520, f"{note}, do not edit")
-    sheet.text(-400, -490, f"varactor W {number(varactor['w'])} x 2^k L {number(varactor['l'])} um, "
-                           f"inverter W {number(pmos['w'])} / {number(nmos['w'])} x 2^k")
+    sheet.heading(-560, "fine_bank  binary varactor bank of the ring node",
+                  f"varactor W {number(varactor['w'])} x 2^k L {number(varactor['l'])} um, "
+                  f"inverter W {number(pmos['w'])} / {number(nmos['w'])} x 2^k")
     sheet.pins(-360, -440, FINE_PORTS, FINE_PORTS[1:-2])
 
     for bit in range(BITS):

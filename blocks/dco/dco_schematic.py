@@ -78,11 +78,10 @@ def place_cell(sheet, folder, cell, name, x, y, nets):
 def dco(sizes, folder, symbols, note):
     sheet = Sheet("dco", note)
     base, control = sizes["base.mim"], sizes["control.varactor"]
-    sheet.text(-400, -760, "dco  five-stage ring oscillator with coarse and fine banks", 0.3)
-    sheet.text(-400, -720, f"{note}, do not edit")
-    sheet.text(-400, -690, f"base MIM {number(base['w'])} x {number(base['l'])} um on "
-                           f"{', '.join(BASE_NODES)}, VCTRL varactor W {number(control['w'])} "
-                           f"L {number(control['l'])} on N3")
+    sheet.heading(-760, "dco  five-stage ring oscillator with coarse and fine banks",
+                  f"base MIM {number(base['w'])} x {number(base['l'])} um on "
+                  f"{', '.join(BASE_NODES)}, VCTRL varactor W {number(control['w'])} "
+                  f"L {number(control['l'])} on N3")
     sheet.pins(-360, -640, PORTS, INPUTS, ["OUT"])
 
     # ring
