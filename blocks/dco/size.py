@@ -31,6 +31,7 @@ import bank_schematics  # noqa: E402
 import dco_schematic  # noqa: E402
 import oscillator  # noqa: E402
 import stage_run  # noqa: E402
+import stages  # noqa: E402
 from calibrate import CalibrationError, calibrate  # noqa: E402
 from nilgiri import spice  # noqa: E402
 
@@ -251,10 +252,9 @@ def run_jobs(jobs, workers):
 # ------------------------------------------------------------------------
 def stage_delays(folder):
     """td of each stage type against its added load, from the stage bench at tt."""
-    sizes = {}
-    for stage, table in tomllib.loads((HERE / "stage_sizes.toml").read_text()).items():
-        for device, entry in table.items():
-            sizes[f"{stage}.{device}"] = (entry["w"], entry["nf"])
+    sizes = {f"{stage}.{device}": (width, fingers)
+             for stage, table in stages.load_sizes().items()
+             for device, (width, _, fingers) in table.items()}
     body = stage_run.BENCH.read_text().split("\n", 1)[1]
     if body.count(" 60f") != 6:
         raise SizingError("the stage bench no longer loads each node with 60f")
@@ -272,7 +272,7 @@ def stage_delays(folder):
             "points": points, "currents": currents}
 
 
-def hand_slope_ps_per_ff(currents, vdd=1.2):
+def hand_slope_ps_per_ff(currents, vdd=stage_run.VDD):
     """VDD / (2 I) of the NAND, I the mean of its pull-up and pull-down Ieff."""
     up = (currents["up_ih_ua"] + currents["up_il_ua"]) / 2
     down = (currents["down_ih_ua"] + currents["down_il_ua"]) / 2
@@ -521,6 +521,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (SizingError, stage_run.RunError, spice.SpiceError, CalibrationError,
-            bank_schematics.SizeError, OSError) as error:
+            bank_schematics.SizeError, stages.LayoutError, OSError) as error:
         print(f"size.py: {error}", file=sys.stderr)
         sys.exit(1)
