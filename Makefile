@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------
 # Makefile  build and test of nilgiri-cells
 # ------------------------------------------------------------------------
-PYTHON  ?= python3
-XSCHEM  ?= xschem
-SIGNOFF ?= signoff
-BUILD   := build
+HOST_PYTHON ?= python3
+VENV        := .venv
+XSCHEM      ?= xschem
+SIGNOFF     ?= signoff
+BUILD       := build
 
-SHELL   := /bin/bash
+SHELL       := /bin/bash
 
 export PYTHONPATH := $(CURDIR)
 
@@ -19,11 +20,30 @@ BANKS   := coarse_bank fine_bank
 all: deps gds netlist
 
 # ------------------------------------------------------------------------
-# Python packages
+# Python
 # ------------------------------------------------------------------------
+# The Python on PATH is kept where it has the packages or pip can add them.
+# Where pip refuses (PEP 668), python_env.sh makes $(VENV) and installs them
+# there. make clean alone sets nothing up.
+ifeq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+  PYTHON ?= $(HOST_PYTHON)
+else ifndef PYTHON
+  PYTHON := $(shell sh tools/python_env.sh $(HOST_PYTHON) $(VENV))
+  ifeq ($(PYTHON),)
+    $(error no Python with numpy, scipy, klayout and pytest; see the lines above)
+  endif
+endif
+
+# The bench commands that signoff starts call python3, so the environment
+# goes first on PATH.
+ifeq ($(PYTHON),$(CURDIR)/$(VENV)/bin/python3)
+  export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+endif
+
 deps:
-	@$(PYTHON) -c "import numpy, scipy, klayout, pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet numpy scipy klayout pytest
+	@$(PYTHON) -c "import numpy, scipy, klayout, pytest" || \
+	  { echo "make: $(PYTHON) lacks numpy, scipy, klayout or pytest" >&2; exit 1; }
+	@echo "make: Python is $(PYTHON)"
 
 # ------------------------------------------------------------------------
 # Layouts and netlists
