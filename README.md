@@ -12,12 +12,19 @@ calibrated to 200 MHz at 1.2 V.
 
 Two commands set up and run everything on a fresh machine:
 
-    make        # installs missing Python packages, builds every layout and netlist into build/
+    make        # sets up Python, builds every layout and netlist into build/
     make test   # runs pytest, then `signoff run` on every configuration in signoff/
 
-`make` installs numpy, scipy, klayout and pytest with pip where they are
-missing. Layouts are written to build/gds/ by the generators and netlists to
+`make` uses the python3 on PATH where it has numpy, scipy, klayout and pytest
+or where pip can install them, and otherwise, as on a distribution Python
+that refuses pip installs (PEP 668), makes a virtual environment in .venv
+with those packages and puts it first on PATH for everything it runs.
+Layouts are written to build/gds/ by the generators and netlists to
 build/netlist/, the stage and bank schematics through xschem.
+
+Where make has made .venv, run the scripts below and `signoff run` by hand
+after `. .venv/bin/activate`, since the benches that signoff starts call
+python3 from PATH.
 
 ## 2 Tools
 
@@ -26,7 +33,7 @@ $PDK_ROOT/sky130A.
 
 | tool | use |
 |---|---|
-| Python 3.11 with numpy, scipy, klayout, pytest | generators, scripts and tests |
+| Python 3.11 or newer with numpy, scipy, klayout, pytest | generators, scripts and tests |
 | xschem 3.4 | reference schematics and their netlists |
 | ngspice 45, with libngspice | benches, with the kit's sky130.lib.spice |
 | Magic 8.3, netgen | extraction and LVS, run by `signoff` |
@@ -96,4 +103,5 @@ transient.
 | benches/ | signoff benches |
 | signoff/ | configurations, the locked specification and the pending list |
 | doc/ | design review and reports |
+| tools/ | set-up of make's Python |
 | tests/ | pytest suite, with project-written inputs in tests/cases/ |
