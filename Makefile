@@ -28,7 +28,7 @@ all: deps gds netlist
 ifeq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
   PYTHON ?= $(HOST_PYTHON)
 else ifndef PYTHON
-  PYTHON := $(shell sh tools/python_env.sh $(HOST_PYTHON) $(VENV))
+  PYTHON := $(shell sh tools/python_env.sh $(HOST_PYTHON) $(CURDIR)/$(VENV))
   ifeq ($(PYTHON),)
     $(error no Python with numpy, scipy, klayout and pytest; see the lines above)
   endif

@@ -5,7 +5,8 @@
 # usage: sh tools/python_env.sh HOST_PYTHON VENV
 #
 # Prints the interpreter to use on stdout and exits 0, or says why there
-# is none on stderr and exits 1. Installer output goes to stderr.
+# is none on stderr and exits 1. Installer output goes to stderr. VENV is
+# printed as given, so make passes it absolute and can match it.
 set -u
 
 if [ $# -ne 2 ]; then
@@ -27,7 +28,7 @@ if usable "$host"; then
   exit 0
 fi
 if usable "$venv/bin/python3"; then
-  echo "$(cd "$venv" && pwd)/bin/python3"
+  echo "$venv/bin/python3"
   exit 0
 fi
 
@@ -64,4 +65,4 @@ if ! usable "$venv/bin/python3"; then
   echo "python_env: $venv/bin/python3 still cannot import $packages" >&2
   exit 1
 fi
-echo "$(cd "$venv" && pwd)/bin/python3"
+echo "$venv/bin/python3"
