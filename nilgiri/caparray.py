@@ -13,8 +13,11 @@ on VSS. The spare is wired as a unit whose switch gate is tied to VSS.
 Top plates join on met4 straps along each row and a met4 spine at the
 centre column, which comes down to the top port on met2 above the array.
 Switch gates run down met2 bit lines in every column to met1 bit buses
-below the array, where the gate ports lie. A p-tap ring on VSS encloses
-the whole array.
+below the array, where the gate ports lie. The bit lines of a column run in
+a channel beside the bottom plates, never under them: a bottom plate is
+the unit's node, and every capacitance from it to a bit line or to VSS
+stays on the top plate's net when the switch is off. A p-tap ring on VSS
+encloses the whole array.
 """
 
 import math
@@ -36,6 +39,8 @@ STRAP_WIDTH = 0.6
 SPINE_WIDTH = 0.6
 JOIN_OFFSET = 0.3
 LANDING = 0.5
+# Lateral distance from a bottom plate's met3 edge to the nearest bit line.
+CHANNEL_CLEARANCE = 0.4
 
 
 # ------------------------------------------------------------------------
@@ -147,7 +152,7 @@ def _tracks(low, high, keep_out):
 class Unit:
     """Geometry shared by every unit of one array."""
 
-    def __init__(self, layout, prefix, mim_w, mim_l, switch):
+    def __init__(self, layout, prefix, mim_w, mim_l, switch, bits=5):
         self.layout, self.prefix = layout, prefix
         self.switch = switch
         self.mim = device.mim(mim_w, mim_l, name=f"{prefix}_mim", layout=layout,
@@ -161,12 +166,20 @@ class Unit:
         met3 = _layer_box(self.mim, tech.MET3)
         met3 = met3 + _layer_box(self.mim_dummy, tech.MET3)
         space = tech.CAPM_SPACE_MET3
-        self.pitch_x = _even(max(capm.right - met3.left, met3.right - capm.left) + space)
+        plate_pitch_x = _even(max(capm.right - met3.left, met3.right - capm.left) + space)
         self.pitch_y = _even(max(capm.top - met3.bottom, met3.top - capm.bottom) + space)
         centre_x = tech.snap(capm.center().x)
         centre_y = tech.snap((met3.bottom + met3.top) / 2)
-        self.frame = kdb.DBox(centre_x - self.pitch_x / 2, centre_y - self.pitch_y / 2,
-                              centre_x + self.pitch_x / 2, centre_y + self.pitch_y / 2)
+        left = tech.snap(centre_x - plate_pitch_x / 2)
+
+        # the bit-line channel to the right of the bottom plate
+        overhang = tech.snap((PAD_LENGTH - PAD_WIDTH) / 2)
+        first = tech.snap(met3.right + CHANNEL_CLEARANCE + PAD_WIDTH / 2)
+        self.tracks = [tech.snap(first + bit * TRACK_PITCH) for bit in range(bits)]
+        right = self.tracks[-1] + PAD_LENGTH / 2 + EDGE
+        self.pitch_x = _even(max(plate_pitch_x, right - left))
+        self.frame = kdb.DBox(left, centre_y - self.pitch_y / 2,
+                              left + self.pitch_x, centre_y + self.pitch_y / 2)
 
         # switch below the bottom-plate pad, gate bus at the top of the frame
         bottom = self.mim.find_pin("BOT").box
@@ -186,19 +199,16 @@ class Unit:
             raise LayoutError(f"{prefix}: the switch does not fit above the VSS line; "
                               f"the unit pitch {self.pitch_y} um is too small")
 
-        # met2 band of the bottom-plate stub, and the tracks beside it
+        # met2 band of the bottom-plate stub; the tie-off of a spare or a
+        # dummy runs down the last track left of it, under its own plate.
         stub = (bottom.center().x - PAD_WIDTH / 2, bottom.center().x + PAD_WIDTH / 2)
         keep_out = (min(bottom.left, stub[0]), max(bottom.right, stub[1]))
         self.stub_x = tech.snap(bottom.center().x)
-        # The gate bus ends half a via1 pad's length past the outer tracks,
-        # so it keeps EDGE from the frame and clear of the next unit's bus.
-        overhang = tech.snap((PAD_LENGTH - PAD_WIDTH) / 2)
-        self.tracks = _tracks(self.frame.left + EDGE + overhang,
-                              self.frame.right - EDGE - overhang, keep_out)
-        if len(self.tracks) < 6:
-            raise LayoutError(f"{prefix}: room for {len(self.tracks)} met2 tracks in a unit, "
-                              "five bit lines and a tie-off need six")
-        self.tie_x = self.tracks[-1]
+        ties = [x for x in _tracks(self.frame.left + EDGE + overhang, keep_out[0], keep_out)
+                if x + PAD_LENGTH / 2 + tech.MET1_SPACE <= self.drain.left + 1e-9]
+        if not ties:
+            raise LayoutError(f"{prefix}: no room for the tie-off track left of the switch")
+        self.tie_x = ties[-1]
         self.gate_y = tech.snap(self.gate.center().y)
         self.drain_y = tech.snap(self.drain.center().y)
         self.cells = {}
@@ -226,18 +236,20 @@ class Unit:
                   self.source.top)
         unit.rect(tech.MET1, *_corners(self.vss_line))
 
-        # gate bus across every track
+        # gate bus from the gate across the channel, or to the tie-off
         half = PAD_LENGTH / 2
-        unit.rect(tech.MET1, self.tracks[0] - half, self.gate.bottom,
-                  self.tracks[-1] + half, self.gate.top)
         if isinstance(kind, int):
+            unit.rect(tech.MET1, self.gate.left, self.gate.bottom,
+                      self.tracks[-1] + half, self.gate.top)
             via1(unit, self.tracks[kind], self.gate_y, vertical=True)
         else:
-            # gate, and for a dummy the drain, tied down the last track
+            # gate, and for a dummy the drain, tied down the tie-off track
+            unit.rect(tech.MET1, self.tie_x - half, self.gate.bottom,
+                      self.gate.right, self.gate.top)
             via1(unit, self.tie_x, self.gate_y, vertical=True)
             if kind == DUMMY:
-                unit.rect(tech.MET1, self.drain.right - device.BUS_WIDTH, self.drain.bottom,
-                          self.tie_x + half, self.drain.top)
+                unit.rect(tech.MET1, self.tie_x - half, self.drain.bottom,
+                          self.drain.left + device.BUS_WIDTH, self.drain.top)
                 via1(unit, self.tie_x, self.drain_y, vertical=True)
             line_y = tech.snap(self.vss_line.center().y)
             via1(unit, self.tie_x, line_y, vertical=True)
@@ -288,7 +300,7 @@ def array(mim_w, mim_l, switch_w=0.42, switch_l=0.35, switch_fingers=1, bits=5,
     grid = placement(bits)
     layout = layout or new_layout()
     cell = new_cell(layout, name)
-    unit = Unit(layout, name, mim_w, mim_l, (switch_w, switch_l, switch_fingers))
+    unit = Unit(layout, name, mim_w, mim_l, (switch_w, switch_l, switch_fingers), bits)
     rows, cols = len(grid), len(grid[0])
     pitch_x, pitch_y = unit.pitch_x, unit.pitch_y
     frame = unit.frame
