@@ -1,0 +1,1327 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# wiring.py  top-level wiring allowance of the ring nodes
+# ------------------------------------------------------------------------
+"""Top-level wiring allowance of the oscillator's ring nodes, and its corner factors.
+
+The oscillator has no layout yet, so its cells are placed here from their
+outlines: the stages in ring order in a row, and the loads of each node in a
+row above or below, next to the stage that drives the node. A node's route is
+the rectilinear Steiner tree over the pins that it joins, and its allowance
+is that length times the capacitance per um of the project's routed samples,
+which `--measure` extracts once into wiring.toml.
+
+The corner factor scales nominal extracted wiring capacitance. It is the
+largest (ss_hot) or least (ff_cold) ratio of corner to nominal over the area
+and perimeter capacitances of locali and metal1 to metal4 in the kit's Magic
+technology file. The file's other statements range from about 0.5 to 2.3
+times nominal, and sidewall coupling falls at the high corner, so the factor
+is a bound on wire-to-substrate capacitance and not an extraction at the
+corner.
+"""
+
+import argparse
+import itertools
+import math
+import os
+import pathlib
+import re
+import shlex
+import subprocess
+import sys
+import tempfile
+import tomllib
+import warnings
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+for folder in (ROOT, ROOT / "blocks" / "primitives"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+import routed  # noqa: E402
+from nilgiri import device, guard, route, tech  # noqa: E402
+from nilgiri.cell import LayoutError, new_layout  # noqa: E402
+
+SCRIPT  = "blocks/dco/wiring.py"
+FIGURE  = HERE / "wiring.toml"
+NETLIST = ROOT / "build" / "netlist" / "dco.spice"
+GDS     = ROOT / "build" / "gds"
+CONFIG  = "signoff/primitives.toml"
+SAMPLES = ("routed_pair", "routed_row6")
+SIGNOFF = os.environ.get("SIGNOFF", "signoff")
+TECH    = "sky130A/libs.tech/magic/sky130A.tech"
+
+RING           = ("N1", "N2", "N3", "N4", "N5")
+SUPPLIES       = ("VDD", "VSS")
+AREA_LIMIT_UM2 = 8000.0
+
+# ------------------------------------------------------------------------
+# Floorplan spacing
+# ------------------------------------------------------------------------
+# Cells in a row keep nwell.2a between wells on different nets (the VCTRL
+# varactor's well is not VDD), rounded up to whole router tracks.
+PITCH   = route.TRACK_PITCH
+SPACE   = math.ceil(tech.NWELL_SPACE / PITCH - 1e-9) * PITCH
+MARGIN  = route.MARGIN_TRACKS * PITCH
+
+# ------------------------------------------------------------------------
+# Kit devices, drawn by the library's own generators
+# ------------------------------------------------------------------------
+KIT_DEVICES = {
+    "sky130_fd_pr__nfet_01v8_lvt": ("nfet",     ("D", "G", "S", "B")),
+    "sky130_fd_pr__pfet_01v8_lvt": ("pfet",     ("D", "G", "S", "B")),
+    "sky130_fd_pr__cap_var_lvt":   ("varactor", ("G", "W", "B")),
+    "sky130_fd_pr__cap_mim_m3_1":  ("mim",      ("TOP", "BOT")),
+}
+MULTIPLIERS = ("m", "mult", "MF")
+
+# ------------------------------------------------------------------------
+# Corner factors
+# ------------------------------------------------------------------------
+CAPACITANCE = ("defaultareacap", "defaultperimeter", "defaultoverlap",
+               "defaultsideoverlap", "defaultsidewall")
+SUBSTRATE   = ("defaultareacap", "defaultperimeter")
+PLANES      = ("locali", "metal1", "metal2", "metal3", "metal4")
+VARIANTS    = {"nominal": "(),(orig),(si)", "low": "(hrlc),(lrlc)", "high": "(hrhc),(lrhc)"}
+
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumakgt])?[a-z]*$",
+                    re.IGNORECASE)
+SCALE  = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18,
+          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+class WiringError(RuntimeError):
+    pass
+
+
+def spice_number(text):
+    """A SPICE value with an optional scale suffix, or None."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        return None
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALE[suffix]
+
+
+# ------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    nets: list
+    params: dict
+    ports: dict = field(default_factory=dict)
+
+
+@dataclass
+class Netlist:
+    ports: list
+    instances: list
+    subckts: dict
+    outputs: dict
+
+
+def instance(line, where):
+    try:
+        tokens = shlex.split(line)
+    except ValueError as error:
+        raise WiringError(f"{where}: unreadable instance line ({error})") from None
+    positional = []
+    for token in tokens:
+        if "=" in token:
+            break
+        positional.append(token)
+    params = {}
+    for token in tokens[len(positional):]:
+        key, equals, value = token.partition("=")
+        if not equals or not key:
+            raise WiringError(f"{where}: unreadable parameter {token!r}")
+        params[key] = value
+    if len(positional) < 3:
+        raise WiringError(f"{where}: instance line with no nets or no cell")
+    return Instance(positional[0], positional[-1], positional[1:-1], params)
+
+
+def read_netlist(path):
+    """The subckt dco of an xschem netlist, with the ports of every subckt."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise WiringError(f"cannot read the netlist {path}: {error}") from None
+
+    # join continuation lines
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+"):
+            if not lines:
+                raise WiringError(f"{path}:{number}: continuation with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
+        else:
+            lines.append((number, raw))
+
+    subckts, outputs, top, current, found = {}, {}, None, None, False
+    for number, line in lines:
+        stripped = line.strip()
+        where = f"{path}:{number}"
+        if stripped.upper().startswith("*.PININFO") and current:
+            outputs[current] = [item.rsplit(":", 1)[0] for item in stripped.split()[1:]
+                                if item.endswith(":O")]
+            continue
+        if not stripped or stripped.startswith("*"):
+            continue
+        words = stripped.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise WiringError(f"{where}: .subckt with no name")
+            current = words[1]
+            subckts[current] = words[2:]
+            if current == "dco":
+                found, top = True, []
+        elif keyword == ".ends":
+            current = None
+        elif current == "dco":
+            if stripped[0] not in "Xx":
+                raise WiringError(f"{where}: unread line in subckt dco: {stripped[:60]}")
+            top.append(instance(stripped, where))
+    if not found:
+        raise WiringError(f"{path} has no .subckt dco")
+    return Netlist(subckts["dco"], top, subckts, outputs)
+
+
+def connect(netlist, path):
+    """Give every instance its {port: net} from the kit's order or its subckt."""
+    for item in netlist.instances:
+        if item.cell in KIT_DEVICES:
+            ports = KIT_DEVICES[item.cell][1]
+        elif item.cell.startswith("sky130_"):
+            raise WiringError(f"{item.name}: {item.cell} is no device that {SCRIPT} can draw")
+        elif item.cell in netlist.subckts:
+            ports = netlist.subckts[item.cell]
+        else:
+            raise WiringError(f"{path} has no .subckt {item.cell} for {item.name}")
+        if len(ports) != len(item.nets):
+            raise WiringError(f"{item.name}: {len(item.nets)} nets for the {len(ports)} "
+                              f"ports of {item.cell}")
+        item.ports = dict(zip(ports, item.nets))
+
+
+# ------------------------------------------------------------------------
+# Blocks
+# ------------------------------------------------------------------------
+@dataclass
+class Block:
+    """A cell to place, with its outline and pins in its own coordinates."""
+
+    name: str
+    cell: str
+    box: kdb.DBox
+    pins: list
+    nets: set
+    trans: kdb.DTrans = field(default_factory=kdb.DTrans)
+    node: str = None
+    row: str = None
+
+    @property
+    def area(self):
+        return self.box.width() * self.box.height()
+
+    def placed(self):
+        return self.box.transformed(self.trans)
+
+    def pins_on(self, net):
+        return [box.transformed(self.trans) for name, box in self.pins if name == net]
+
+
+def gds_pins(path, cell):
+    """{pin name: [DBox]} from the labelled pin shapes of a GDS top cell."""
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except (RuntimeError, OSError) as error:
+        raise WiringError(f"cannot read {path}: {error}") from None
+    if not layout.has_cell(cell):
+        raise WiringError(f"{path} has no cell {cell}")
+    top = layout.cell(cell)
+    pins = {}
+    for metal, pin_layer in tech.PINS.items():
+        boxes = [shape.dbbox() for shape in top.shapes(layout.layer(*pin_layer)).each()]
+        labels = [shape.dtext for shape in top.shapes(layout.layer(*tech.LABELS[metal])).each()
+                  if shape.is_text()]
+        for box in boxes:
+            names = {text.string for text in labels
+                     if box.contains(kdb.DPoint(text.x, text.y))}
+            for name in names:
+                pins.setdefault(name, []).append(box)
+    return top.dbbox(), pins
+
+
+def cell_block(item, folder, cache):
+    if item.cell not in cache:
+        path = pathlib.Path(folder) / f"{item.cell}.gds"
+        if not path.is_file():
+            raise WiringError(f"no layout {path} for {item.name}; run make")
+        cache[item.cell] = gds_pins(path, item.cell)
+    outline, pins = cache[item.cell]
+    placed = []
+    for port, net in item.ports.items():
+        if net in RING and port not in pins:
+            raise WiringError(f"{item.cell}.gds has no pin {port} for {item.name}'s {net}")
+        placed += [(net, box) for box in pins.get(port, [])]
+    return Block(item.name, item.cell, outline, placed, set(item.ports.values()))
+
+
+def _multiplier(item):
+    for key in MULTIPLIERS:
+        value = spice_number(item.params.get(key, "1"))
+        if value != 1:
+            raise WiringError(f"{item.name}: {key}={item.params.get(key)}; only single "
+                              f"devices are drawn")
+
+
+def _size(item, key):
+    value = spice_number(item.params.get(key, ""))
+    if value is None or value <= 0:
+        raise WiringError(f"{item.name} has no size {key}")
+    return value
+
+
+def kit_blocks(items):
+    """Kit devices drawn by nilgiri; a varactor's fingers on the same nets are one device."""
+    groups = {}
+    for item in items:
+        _multiplier(item)
+        kind = KIT_DEVICES[item.cell][0]
+        key = (kind, tuple(item.nets), _size(item, "W"), _size(item, "L"))
+        if kind != "varactor":
+            key += (item.name,)
+        groups.setdefault(key, []).append(item)
+
+    blocks = []
+    for (kind, nets, width, length, *_), members in groups.items():
+        layout = new_layout()
+        name = members[0].name if len(members) == 1 else \
+            f"{members[0].name}..{members[-1].name.rsplit('_', 1)[-1]}"
+        ports = members[0].ports
+        try:
+            if kind == "varactor":
+                inner = device.varactor(width * len(members), length, len(members),
+                                        layout=layout, name="inner")
+                cell = guard.enclose(inner, "ringed")
+            elif kind == "mim":
+                cell = device.mim(width, length, layout=layout, name="mim")
+            else:
+                fingers = int(spice_number(members[0].params.get("nf", "1")))
+                cell = device.mos(kind, width, length, fingers, tap=True, layout=layout,
+                                  name="mos")
+        except LayoutError as error:
+            raise WiringError(f"{name}: {error}") from None
+        pins = [(ports[pin.name], pin.box) for pin in cell.pins if pin.name in ports]
+        title = KIT_DEVICES[members[0].cell][0]
+        blocks.append(Block(name, title, cell.bbox(), pins, set(nets)))
+    return blocks
+
+
+# ------------------------------------------------------------------------
+# Ring and loads
+# ------------------------------------------------------------------------
+def ring_stages(netlist, blocks):
+    """Driver of each ring node, in ring order."""
+    used = {net for item in netlist.instances for net in item.nets}
+    missing = [node for node in RING if node not in used]
+    if missing:
+        raise WiringError(f"the dco netlist has no node {', '.join(missing)}")
+    by_name = {block.name: block for block in blocks}
+    stages = []
+    for node in RING:
+        drivers = [item for item in netlist.instances
+                   if any(item.ports.get(port) == node
+                          for port in netlist.outputs.get(item.cell, []))]
+        if len(drivers) != 1:
+            raise WiringError(f"node {node} has {len(drivers)} drivers, not one")
+        stage = by_name[drivers[0].name]
+        stage.node, stage.row = node, "stage"
+        stages.append(stage)
+    return stages
+
+
+def merge(members):
+    """Loads joined by an internal net, side by side as one block."""
+    members = sorted(members, key=lambda block: block.name)
+    pins, nets, box, x = [], set(), kdb.DBox(), 0.0
+    for member in members:
+        trans = kdb.DTrans(x - member.box.left, -member.box.bottom)
+        box += member.box.transformed(trans)
+        pins += [(net, pin.transformed(trans)) for net, pin in member.pins]
+        nets |= member.nets
+        x += member.box.width() + SPACE
+    cells = ", ".join(sorted({member.cell for member in members}))
+    return Block("+".join(member.name for member in members), cells, box, pins, nets)
+
+
+def group(loads, netlist):
+    """Loads joined by nets inside the oscillator become one block each, on their ring node.
+
+    Such a group (the output buffer's two inverters, joined by B1) is placed
+    as one piece so that its internal wiring stays inside it.
+    """
+    inside = {net for item in netlist.instances for net in item.nets} \
+        - set(netlist.ports) - set(RING) - set(SUPPLIES)
+    groups = []
+    for load in loads:
+        joined = [found for found in groups
+                  if any(load.nets & member.nets & inside for member in found)]
+        merged = [load] + [member for found in joined for member in found]
+        groups = [found for found in groups if found not in joined] + [merged]
+    blocks = []
+    for members in groups:
+        block = members[0] if len(members) == 1 else merge(members)
+        nodes = [node for node in RING if node in block.nets]
+        block.node = nodes[0] if nodes else None
+        blocks.append(block)
+    return blocks
+
+
+# ------------------------------------------------------------------------
+# Floorplan spacing
+# ------------------------------------------------------------------------
+# Cells in a row keep nwell.2a between wells on different nets (the VCTRL
+# varactor's well is not VDD), rounded up to whole router tracks.
+PITCH   = route.TRACK_PITCH
+SPACE   = math.ceil(tech.NWELL_SPACE / PITCH - 1e-9) * PITCH
+MARGIN  = route.MARGIN_TRACKS * PITCH
+
+# ------------------------------------------------------------------------
+# Kit devices, drawn by the library's own generators
+# ------------------------------------------------------------------------
+KIT_DEVICES = {
+    "sky130_fd_pr__nfet_01v8_lvt": ("nfet",     ("D", "G", "S", "B")),
+    "sky130_fd_pr__pfet_01v8_lvt": ("pfet",     ("D", "G", "S", "B")),
+    "sky130_fd_pr__cap_var_lvt":   ("varactor", ("G", "W", "B")),
+    "sky130_fd_pr__cap_mim_m3_1":  ("mim",      ("TOP", "BOT")),
+}
+MULTIPLIERS = ("m", "mult", "MF")
+
+# ------------------------------------------------------------------------
+# Corner factors
+# ------------------------------------------------------------------------
+CAPACITANCE = ("defaultareacap", "defaultperimeter", "defaultoverlap",
+               "defaultsideoverlap", "defaultsidewall")
+SUBSTRATE   = ("defaultareacap", "defaultperimeter")
+PLANES      = ("locali", "metal1", "metal2", "metal3", "metal4")
+VARIANTS    = {"nominal": "(),(orig),(si)", "low": "(hrlc),(lrlc)", "high": "(hrhc),(lrhc)"}
+
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumakgt])?[a-z]*$",
+                    re.IGNORECASE)
+SCALE  = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18,
+          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+class WiringError(RuntimeError):
+    pass
+
+
+def spice_number(text):
+    """A SPICE value with an optional scale suffix, or None."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        return None
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALE[suffix]
+
+
+# ------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    nets: list
+    params: dict
+    ports: dict = field(default_factory=dict)
+
+
+@dataclass
+class Netlist:
+    ports: list
+    instances: list
+    subckts: dict
+    outputs: dict
+
+
+def instance(line, where):
+    try:
+        tokens = shlex.split(line)
+    except ValueError as error:
+        raise WiringError(f"{where}: unreadable instance line ({error})") from None
+    positional = []
+    for token in tokens:
+        if "=" in token:
+            break
+        positional.append(token)
+    params = {}
+    for token in tokens[len(positional):]:
+        key, equals, value = token.partition("=")
+        if not equals or not key:
+            raise WiringError(f"{where}: unreadable parameter {token!r}")
+        params[key] = value
+    if len(positional) < 3:
+        raise WiringError(f"{where}: instance line with no nets or no cell")
+    return Instance(positional[0], positional[-1], positional[1:-1], params)
+
+
+def read_netlist(path):
+    """The subckt dco of an xschem netlist, with the ports of every subckt."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise WiringError(f"cannot read the netlist {path}: {error}") from None
+
+    # join continuation lines
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+"):
+            if not lines:
+                raise WiringError(f"{path}:{number}: continuation with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
+        else:
+            lines.append((number, raw))
+
+    subckts, outputs, top, current, found = {}, {}, None, None, False
+    for number, line in lines:
+        stripped = line.strip()
+        where = f"{path}:{number}"
+        if stripped.upper().startswith("*.PININFO") and current:
+            outputs[current] = [item.rsplit(":", 1)[0] for item in stripped.split()[1:]
+                                if item.endswith(":O")]
+            continue
+        if not stripped or stripped.startswith("*"):
+            continue
+        words = stripped.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise WiringError(f"{where}: .subckt with no name")
+            current = words[1]
+            subckts[current] = words[2:]
+            if current == "dco":
+                found, top = True, []
+        elif keyword == ".ends":
+            current = None
+        elif current == "dco":
+            if stripped[0] not in "Xx":
+                raise WiringError(f"{where}: unread line in subckt dco: {stripped[:60]}")
+            top.append(instance(stripped, where))
+    if not found:
+        raise WiringError(f"{path} has no .subckt dco")
+    return Netlist(subckts["dco"], top, subckts, outputs)
+
+
+def connect(netlist, path):
+    """Give every instance its {port: net} from the kit's order or its subckt."""
+    for item in netlist.instances:
+        if item.cell in KIT_DEVICES:
+            ports = KIT_DEVICES[item.cell][1]
+        elif item.cell.startswith("sky130_"):
+            raise WiringError(f"{item.name}: {item.cell} is no device that {SCRIPT} can draw")
+        elif item.cell in netlist.subckts:
+            ports = netlist.subckts[item.cell]
+        else:
+            raise WiringError(f"{path} has no .subckt {item.cell} for {item.name}")
+        if len(ports) != len(item.nets):
+            raise WiringError(f"{item.name}: {len(item.nets)} nets for the {len(ports)} "
+                              f"ports of {item.cell}")
+        item.ports = dict(zip(ports, item.nets))
+
+
+# ------------------------------------------------------------------------
+# Blocks
+# ------------------------------------------------------------------------
+@dataclass
+class Block:
+    """A cell to place, with its outline and pins in its own coordinates."""
+
+    name: str
+    cell: str
+    box: kdb.DBox
+    pins: list
+    nets: set
+    trans: kdb.DTrans = field(default_factory=kdb.DTrans)
+    node: str = None
+    row: str = None
+
+    @property
+    def area(self):
+        return self.box.width() * self.box.height()
+
+    def placed(self):
+        return self.box.transformed(self.trans)
+
+    def pins_on(self, net):
+        return [box.transformed(self.trans) for name, box in self.pins if name == net]
+
+
+def gds_pins(path, cell):
+    """{pin name: [DBox]} from the labelled pin shapes of a GDS top cell."""
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except (RuntimeError, OSError) as error:
+        raise WiringError(f"cannot read {path}: {error}") from None
+    if not layout.has_cell(cell):
+        raise WiringError(f"{path} has no cell {cell}")
+    top = layout.cell(cell)
+    pins = {}
+    for metal, pin_layer in tech.PINS.items():
+        boxes = [shape.dbbox() for shape in top.shapes(layout.layer(*pin_layer)).each()]
+        labels = [shape.dtext for shape in top.shapes(layout.layer(*tech.LABELS[metal])).each()
+                  if shape.is_text()]
+        for box in boxes:
+            names = {text.string for text in labels
+                     if box.contains(kdb.DPoint(text.x, text.y))}
+            for name in names:
+                pins.setdefault(name, []).append(box)
+    return top.dbbox(), pins
+
+
+def cell_block(item, folder, cache):
+    if item.cell not in cache:
+        path = pathlib.Path(folder) / f"{item.cell}.gds"
+        if not path.is_file():
+            raise WiringError(f"no layout {path} for {item.name}; run make")
+        cache[item.cell] = gds_pins(path, item.cell)
+    outline, pins = cache[item.cell]
+    placed = []
+    for port, net in item.ports.items():
+        if net in RING and port not in pins:
+            raise WiringError(f"{item.cell}.gds has no pin {port} for {item.name}'s {net}")
+        placed += [(net, box) for box in pins.get(port, [])]
+    return Block(item.name, item.cell, outline, placed, set(item.ports.values()))
+
+
+def _multiplier(item):
+    for key in MULTIPLIERS:
+        value = spice_number(item.params.get(key, "1"))
+        if value != 1:
+            raise WiringError(f"{item.name}: {key}={item.params.get(key)}; only single "
+                              f"devices are drawn")
+
+
+def _size(item, key):
+    value = spice_number(item.params.get(key, ""))
+    if value is None or value <= 0:
+        raise WiringError(f"{item.name} has no size {key}")
+    return value
+
+
+def kit_blocks(items):
+    """Kit devices drawn by nilgiri; a varactor's fingers on the same nets are one device."""
+    groups = {}
+    for item in items:
+        _multiplier(item)
+        kind = KIT_DEVICES[item.cell][0]
+        key = (kind, tuple(item.nets), _size(item, "W"), _size(item, "L"))
+        if kind != "varactor":
+            key += (item.name,)
+        groups.setdefault(key, []).append(item)
+
+    blocks = []
+    for (kind, nets, width, length, *_), members in groups.items():
+        layout = new_layout()
+        name = members[0].name if len(members) == 1 else \
+            f"{members[0].name}..{members[-1].name.rsplit('_', 1)[-1]}"
+        ports = members[0].ports
+        try:
+            if kind == "varactor":
+                inner = device.varactor(width * len(members), length, len(members),
+                                        layout=layout, name="inner")
+                cell = guard.enclose(inner, "ringed")
+            elif kind == "mim":
+                cell = device.mim(width, length, layout=layout, name="mim")
+            else:
+                fingers = int(spice_number(members[0].params.get("nf", "1")))
+                cell = device.mos(kind, width, length, fingers, tap=True, layout=layout,
+                                  name="mos")
+        except LayoutError as error:
+            raise WiringError(f"{name}: {error}") from None
+        pins = [(ports[pin.name], pin.box) for pin in cell.pins if pin.name in ports]
+        title = KIT_DEVICES[members[0].cell][0]
+        blocks.append(Block(name, title, cell.bbox(), pins, set(nets)))
+    return blocks
+
+
+# ------------------------------------------------------------------------
+# Ring and loads
+# ------------------------------------------------------------------------
+def ring_stages(netlist, blocks):
+    """Driver of each ring node, in ring order."""
+    used = {net for item in netlist.instances for net in item.nets}
+    missing = [node for node in RING if node not in used]
+    if missing:
+        raise WiringError(f"the dco netlist has no node {', '.join(missing)}")
+    by_name = {block.name: block for block in blocks}
+    stages = []
+    for node in RING:
+        drivers = [item for item in netlist.instances
+                   if any(item.ports.get(port) == node
+                          for port in netlist.outputs.get(item.cell, []))]
+        if len(drivers) != 1:
+            raise WiringError(f"node {node} has {len(drivers)} drivers, not one")
+        stage = by_name[drivers[0].name]
+        stage.node, stage.row = node, "stage"
+        stages.append(stage)
+    return stages
+
+
+def attach(loads, netlist):
+    """Give each load the ring node it hangs on, through internal nets if needed."""
+    inside = {net for item in netlist.instances for net in item.nets} \
+        - set(netlist.ports) - set(RING) - set(SUPPLIES)
+    for load in loads:
+        nodes = [node for node in RING if node in load.nets]
+        load.node = nodes[0] if nodes else None
+    changed = True
+    while changed:
+        changed = False
+        for load in loads:
+            if load.node:
+                continue
+            for other in loads:
+                if other.node and load.nets & other.nets & inside:
+                    load.node, changed = other.node, True
+                    break
+
+
+# ------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------
+@dataclass
+class Placement:
+    blocks: list
+    box: kdb.DBox
+    channel: float
+
+    @property
+    def area(self):
+        return self.box.width() * self.box.height()
+
+
+SLOTS = ("top", "bottom", "left", "right")
+SEARCHED = 4
+
+
+def legalize(wanted, widths):
+    """Left edges in the given order, at least SPACE apart, nearest the wanted ones.
+
+    Neighbours that would overlap are merged into one cluster at the mean of
+    their wanted positions, which minimises the squared displacement.
+    """
+    clusters = []
+    for index, (left, width) in enumerate(zip(wanted, widths)):
+        clusters.append({"first": index, "total": left, "count": 1, "width": width})
+        while len(clusters) > 1:
+            last, before = clusters[-1], clusters[-2]
+            start = before["total"] / before["count"]
+            if start + before["width"] + SPACE <= last["total"] / last["count"] + 1e-9:
+                break
+            offset = before["width"] + SPACE
+            before["total"] += last["total"] - offset * last["count"]
+            before["count"] += last["count"]
+            before["width"] += SPACE + last["width"]
+            clusters.pop()
+    lefts = []
+    for cluster in clusters:
+        x = cluster["total"] / cluster["count"]
+        for index in range(cluster["first"], cluster["first"] + cluster["count"]):
+            lefts.append(x)
+            x += widths[index] + SPACE
+    return lefts
+
+
+def _mirrors(block):
+    """The four mirrors of a block, each moved so its outline starts at the origin."""
+    for mirror_x in (False, True):
+        for mirror_y in (False, True):
+            trans = kdb.DTrans(kdb.DTrans.M0 if mirror_x else kdb.DTrans.R0)
+            if mirror_y:
+                trans = kdb.DTrans(kdb.DTrans.M90) * trans
+            box = block.box.transformed(trans)
+            yield kdb.DTrans(-box.left, -box.bottom) * trans
+
+
+def _node_pin(block, trans, edge):
+    """Centre of the block's pin on its node that lies nearest the given edge."""
+    boxes = [box.transformed(trans) for name, box in block.pins if name == block.node]
+    if not boxes:
+        return block.box.transformed(trans).center()
+    key = {"bottom": lambda box: box.bottom, "top": lambda box: -box.top,
+           "left": lambda box: box.left, "right": lambda box: -box.right}[edge]
+    return min(boxes, key=key).center()
+
+
+def _orient(block, edge, target):
+    """The mirror that brings a load's node pin to the edge facing the stages.
+
+    Among equals, the pin nearest the target coordinate along that edge wins.
+    """
+    choices = []
+    for trans in _mirrors(block):
+        box = block.box.transformed(trans)
+        pin = _node_pin(block, trans, edge)
+        if edge in ("bottom", "top"):
+            across = pin.y - box.bottom if edge == "bottom" else box.top - pin.y
+            along = abs(pin.x - target)
+        else:
+            across = pin.x - box.left if edge == "left" else box.right - pin.x
+            along = abs(pin.y - target)
+        choices.append((round(across, 6), round(along, 6), trans))
+    return min(choices, key=lambda choice: choice[:2])[2]
+
+
+class Floor:
+    """Stages in a row in ring order; every load goes to a slot around them.
+
+    A load in the top or bottom row sits in order of the x that it wants
+    (the output pin of the stage that drives its node). A load at the left
+    or right end of the stage row is centred on the row's axis.
+    """
+
+    def __init__(self, stages, loads):
+        self.stages, self.loads = stages, loads
+        x = 0.0
+        for stage in stages:
+            stage.trans = kdb.DTrans(x - stage.box.left, -stage.box.bottom)
+            x += stage.box.width() + SPACE
+        self.left = stages[0].placed().left
+        self.right = stages[-1].placed().right
+        self.axis = sum(stage.placed().center().y for stage in stages) / len(stages)
+        driver = {stage.node: stage for stage in stages}
+        self.wanted = {}
+        for load in loads:
+            source = driver[load.node].pins_on(load.node)[0].center() if load.node else \
+                kdb.DPoint((self.left + self.right) / 2, self.axis)
+            self.wanted[load.name] = source
+
+        # A channel holds a track for every signal net of the stages, and the
+        # router's margin.
+        nets = set().union(*(stage.nets for stage in stages)) - set(SUPPLIES)
+        self.channel = (len(nets) + route.MARGIN_TRACKS) * PITCH
+
+    def arrange(self, slots):
+        """Place every load in slots {name: slot}; returns the blocks placed."""
+        rows = {slot: [load for load in self.loads if slots.get(load.name) == slot]
+                for slot in SLOTS}
+
+        # ends of the stage row
+        band = kdb.DBox()
+        for stage in self.stages:
+            band += stage.placed()
+        for slot, sign in (("left", -1), ("right", 1)):
+            row = sorted(rows[slot], key=lambda load: sign * self.wanted[load.name].x,
+                         reverse=True)
+            edge = self.left - SPACE if slot == "left" else self.right + SPACE
+            for load in row:
+                trans = _orient(load, "right" if slot == "left" else "left", self.axis)
+                box = load.box.transformed(trans)
+                x = edge - box.width() if slot == "left" else edge
+                load.trans = kdb.DTrans(x, self.axis - box.height() / 2) * trans
+                edge += sign * (box.width() + SPACE)
+                band += load.placed()
+
+        # rows above and below
+        for slot in ("top", "bottom"):
+            row = rows[slot]
+            if not row:
+                continue
+            edge = "bottom" if slot == "top" else "top"
+            for load in row:
+                load.trans = _orient(load, edge, self.wanted[load.name].x)
+            row.sort(key=lambda load: (self.wanted[load.name].x, -load.area, load.name))
+            offsets = [_node_pin(load, load.trans, edge).x for load in row]
+            lefts = legalize([self.wanted[load.name].x - offset
+                              for load, offset in zip(row, offsets)],
+                             [load.box.width() for load in row])
+            for load, left in zip(row, lefts):
+                box = load.box.transformed(load.trans)
+                y = band.top + self.channel if slot == "top" else \
+                    band.bottom - self.channel - box.height()
+                load.trans = kdb.DTrans(left, y) * load.trans
+        return self.stages + [load for slot in SLOTS for load in rows[slot]]
+
+    def score(self, slots):
+        """(over the area limit, ring wiring as spanning trees, area) of an assignment."""
+        blocks = self.arrange(slots)
+        box = outline(blocks)
+        length = sum(mst_length(node_points(blocks, node)) for node in RING)
+        area = box.width() * box.height()
+        return (area > AREA_LIMIT_UM2, round(length, 6), round(area, 6))
+
+
+def outline(blocks):
+    box = kdb.DBox()
+    for block in blocks:
+        box += block.placed()
+    return box.enlarged(MARGIN, MARGIN)
+
+
+def floorplan(stages, loads):
+    """The assignment of loads to slots with the least ring wiring inside the area limit.
+
+    Every assignment of the largest loads is tried, then the smaller ones go
+    one at a time, largest first, to their best slot.
+    """
+    floor = Floor(stages, loads)
+    order = sorted(loads, key=lambda load: (-load.area, load.name))
+    searched, rest = order[:SEARCHED], order[SEARCHED:]
+    best = None
+    for choice in itertools.product(SLOTS, repeat=len(searched)):
+        slots = {load.name: slot for load, slot in zip(searched, choice)}
+        score = floor.score(slots)
+        if best is None or score < best[0]:
+            best = (score, slots)
+    slots = best[1]
+    for load in rest:
+        trials = [(floor.score({**slots, load.name: slot}), slot) for slot in SLOTS]
+        slots[load.name] = min(trials)[1]
+    blocks = floor.arrange(slots)
+    for block in blocks[len(stages):]:
+        block.row = slots[block.name]
+    return Placement(blocks, outline(blocks), floor.channel)
+
+
+# ------------------------------------------------------------------------
+# Route lengths
+# ------------------------------------------------------------------------
+def mst_length(points):
+    """Rectilinear minimum spanning tree length (Prim)."""
+    if len(points) < 2:
+        return 0.0
+    far = {point: math.inf for point in points[1:]}
+    last, total = points[0], 0.0
+    while far:
+        for point in far:
+            far[point] = min(far[point], abs(point[0] - last[0]) + abs(point[1] - last[1]))
+        last = min(far, key=far.get)
+        total += far.pop(last)
+    return total
+
+
+def steiner_length(points):
+    """Rectilinear Steiner tree length by iterated 1-Steiner on the Hanan grid."""
+    points = list(dict.fromkeys((round(x, 6), round(y, 6)) for x, y in points))
+    best = mst_length(points)
+    added = []
+    while True:
+        xs = sorted({x for x, _ in points + added})
+        ys = sorted({y for _, y in points + added})
+        taken = set(points + added)
+        gain, pick = 0.0, None
+        for x in xs:
+            for y in ys:
+                if (x, y) in taken:
+                    continue
+                length = mst_length(points + added + [(x, y)])
+                if best - length > gain + 1e-9:
+                    gain, pick = best - length, (x, y)
+        if pick is None:
+            return best
+        added.append(pick)
+        best -= gain
+
+
+def node_points(blocks, node):
+    """One point for each block on the node: its pin's point nearest the others."""
+    boxes = {}
+    for block in blocks:
+        found = block.pins_on(node)
+        if found:
+            boxes[block.name] = found
+    centre = kdb.DBox()
+    for found in boxes.values():
+        for box in found:
+            centre += box
+    centre = centre.center()
+    points = []
+    for found in boxes.values():
+        box = min(found, key=lambda box: box.center().distance(centre))
+        points.append((min(max(centre.x, box.left), box.right),
+                       min(max(centre.y, box.bottom), box.top)))
+    return points
+
+
+def route_lengths(placement):
+    lengths = {}
+    for node in RING:
+        points = node_points(placement.blocks, node)
+        if len(points) < 2:
+            raise WiringError(f"node {node} joins {len(points)} placed pins")
+        lengths[node] = steiner_length(points)
+    return lengths
+
+
+# ------------------------------------------------------------------------
+# Oscillator placement
+# ------------------------------------------------------------------------
+def place(dco_netlist=NETLIST, gds_folder=GDS):
+    """Placement of the oscillator's cells from the netlist and the built GDS."""
+    netlist = read_netlist(dco_netlist)
+    connect(netlist, dco_netlist)
+    cache = {}
+    blocks = [cell_block(item, gds_folder, cache) for item in netlist.instances
+              if item.cell not in KIT_DEVICES]
+    blocks += kit_blocks([item for item in netlist.instances if item.cell in KIT_DEVICES])
+    stages = ring_stages(netlist, blocks)
+    loads = group([block for block in blocks if block not in stages], netlist)
+    return floorplan(stages, loads)
+
+
+def read_figure(path=FIGURE):
+    """The committed capacitance per um of routed wiring, in fF/um."""
+    try:
+        data = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise WiringError(f"cannot read the wiring figure from {path}: {error}") from None
+    figure = data.get("figure")
+    if not isinstance(figure, dict):
+        raise WiringError(f"{path}: no table [figure]")
+    value = figure.get("ff_per_um")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value) or value <= 0:
+        raise WiringError(f"{path}: ff_per_um must be a positive number, got {value!r}")
+    for key in ("method", "run"):
+        if not isinstance(figure.get(key), str) or not figure[key].strip():
+            raise WiringError(f"{path}: no {key} for the figure")
+    return float(value)
+
+
+def allowance(dco_netlist=NETLIST, gds_folder=GDS, figure=FIGURE):
+    """{node: fF} of top-level wiring for N1..N5."""
+    per_um = read_figure(figure)
+    placement = place(dco_netlist, gds_folder)
+    if placement.area > AREA_LIMIT_UM2:
+        warnings.warn(f"the oscillator's placement takes {placement.area:.0f} um2, over "
+                      f"{AREA_LIMIT_UM2:.0f} um2", stacklevel=2)
+    return {node: length * per_um for node, length in route_lengths(placement).items()}
+
+
+# ------------------------------------------------------------------------
+# Capacitance per um of the routed samples
+# ------------------------------------------------------------------------
+def wiring_caps(path, cell):
+    """{net: fF} of the Cw lines that touch each net of an extracted cell."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise WiringError(f"cannot read the extracted netlist {path}: {error}") from None
+    if not re.search(rf"(?m)^\.subckt {re.escape(cell)}\b", text):
+        raise WiringError(f"{path} has no .subckt {cell}")
+    caps = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not re.match(r"^Cw", line):
+            continue
+        words = line.split()
+        value = spice_number(words[3]) if len(words) >= 4 else None
+        if value is None or value < 0 or not math.isfinite(value):
+            raise WiringError(f"{path}:{number}: unreadable wiring capacitor: {line}")
+        for net in words[1:3]:
+            caps[net] = caps.get(net, 0.0) + value * 1e15
+    return caps
+
+
+def route_length(routed_net):
+    """Centre-line length of a routed net's met1 and met2, in um."""
+    total = 0.0
+    for spec in (tech.MET1, tech.MET2):
+        region = kdb.Region([box.to_itype(tech.DBU) for box in routed_net.boxes[spec]])
+        total += region.merged().area() * tech.DBU ** 2 / route.PAD_WIDTH
+    return total
+
+
+def _same_metal(cell, path):
+    """Whether a rebuilt sample has the metal of the GDS that signoff extracts."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    if not layout.has_cell(cell.name):
+        return False
+    other = layout.cell(cell.name)
+    for spec in (tech.MET1, tech.VIA1, tech.MET2):
+        mine = kdb.Region(cell.cell.begin_shapes_rec(cell.layer(spec)))
+        theirs = kdb.Region(other.begin_shapes_rec(layout.layer(*spec)))
+        if not (mine ^ theirs).is_empty():
+            return False
+    return True
+
+
+def sample_nets(cell, extracted, gds_folder=GDS):
+    """(cell, net, length um, wiring fF) of every routed signal net of a sample."""
+    path = pathlib.Path(gds_folder) / f"{cell}.gds"
+    sample = routed.SAMPLES[cell](cell)
+    if not path.is_file() or not _same_metal(sample, path):
+        raise WiringError(f"{path} is missing or differs from {cell} as routed.py draws it; "
+                          f"run make")
+    caps = wiring_caps(extracted, cell)
+    rows = []
+    for net, routed_net in sample.routes.items():
+        if net in SUPPLIES:
+            continue
+        if net not in caps:
+            raise WiringError(f"{extracted}: no wiring capacitor on routed net {net}")
+        rows.append((cell, net, route_length(routed_net), caps[net]))
+    if not rows:
+        raise WiringError(f"{cell} has no routed signal net")
+    return rows
+
+
+def extract(folder, cells=SAMPLES):
+    folder = pathlib.Path(folder)
+    command = [SIGNOFF, "extract", CONFIG, *cells,
+               "--out", str(folder / "signoff"), "--to", str(folder / "extracted")]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise WiringError(f"{' '.join(command[:2])} did not run: {error}") from None
+    paths = {cell: folder / "extracted" / f"{cell}.spice" for cell in cells}
+    missing = [cell for cell, path in paths.items() if not path.is_file()]
+    if result.returncode != 0 or missing:
+        raise WiringError(f"signoff extract failed for {', '.join(missing) or 'the samples'}: "
+                          f"{(result.stdout + result.stderr)[-600:]}")
+    return paths
+
+
+def measure(folder, cells=SAMPLES, gds_folder=GDS):
+    """Total wiring capacitance over total drawn length of the samples' routed nets."""
+    paths = extract(folder, cells)
+    rows = [row for cell in cells for row in sample_nets(cell, paths[cell], gds_folder)]
+    length = sum(row[2] for row in rows)
+    return {"ff_per_um": sum(row[3] for row in rows) / length, "nets": rows,
+            "fit": line_fit([row[2] for row in rows], [row[3] for row in rows])}
+
+
+def line_fit(lengths, caps):
+    """Least-squares (fF per um, fF per net) of wiring against length."""
+    count = len(lengths)
+    mean_length, mean_caps = sum(lengths) / count, sum(caps) / count
+    spread = sum((length - mean_length) ** 2 for length in lengths)
+    if count < 2 or spread <= 0:
+        raise WiringError("the routed nets need at least two different lengths for a line")
+    slope = sum((length - mean_length) * (cap - mean_caps)
+                for length, cap in zip(lengths, caps)) / spread
+    return slope, mean_caps - slope * mean_length
+
+
+def _run_facts():
+    def output(command):
+        try:
+            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                    timeout=60)
+        except (OSError, subprocess.TimeoutExpired):
+            return "unknown"
+        return result.stdout.strip() or "unknown"
+    commit = output(["git", "rev-parse", "--short=12", "HEAD"])
+    if output(["git", "status", "--porcelain", "--", "nilgiri", "blocks/primitives"]) \
+            not in ("", "unknown"):
+        commit += " with local changes to the library or the samples"
+    return commit, output([SIGNOFF, "--version"])
+
+
+def write_figure(result, path=FIGURE):
+    commit, version = _run_facts()
+    run = f"signoff extract {CONFIG} {' '.join(SAMPLES)}"
+    method = ("Cw lines touching each routed signal net, summed over the nets, over the "
+              "centre-line length of their met1 and met2 (drawn area over the wire width)")
+    lines = [
+        "# ------------------------------------------------------------------------",
+        "# wiring.toml  capacitance per um of routed met1 and met2",
+        "# ------------------------------------------------------------------------",
+        f"# Generated by `python3 {SCRIPT} --measure`; do not edit.",
+        "",
+        "[figure]",
+        f"ff_per_um = {result['ff_per_um']:.5f}",
+        f"method    = \"{method}\"",
+        f"run       = \"{run}\"",
+        f"signoff   = \"{version}\"",
+        f"commit    = \"{commit}\"",
+        "",
+        "# A line through the same nets. Its intercept is the metal of the two",
+        "# device terminals that every sample net joins, which the figure above",
+        "# spreads over the route.",
+        "[fit]",
+        f"ff_per_um  = {result['fit'][0]:.5f}",
+        f"ff_per_net = {result['fit'][1]:.4f}",
+        "",
+    ]
+    for cell, net, length, caps in result["nets"]:
+        lines += ["[[net]]",
+                  f"cell      = \"{cell}\"",
+                  f"net       = \"{net}\"",
+                  f"length_um = {length:.3f}",
+                  f"wiring_ff = {caps:.4f}",
+                  f"ff_per_um = {caps / length:.5f}",
+                  ""]
+    pathlib.Path(path).write_text("\n".join(lines))
+
+
+# ------------------------------------------------------------------------
+# Corner factors
+# ------------------------------------------------------------------------
+def kit_tech():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise WiringError("PDK_ROOT is not set, so the kit's Magic technology file is unknown")
+    return pathlib.Path(root) / TECH
+
+
+def capacitances(path):
+    """{variant set: {(keyword, names...): aF}} from the extract section of a tech file."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise WiringError(f"cannot read the technology file {path}: {error}") from None
+    found, inside, styles, variant = {}, False, 0, None
+    for number, raw in enumerate(lines, 1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        if not inside:
+            inside = words == ["extract"]
+            continue
+        if words == ["end"]:
+            break
+        if words[0] == "style":
+            styles += 1
+            variant = None
+        if styles > 1:
+            continue
+        if words[0] == "variants":
+            variant = "".join(words[1:])
+        elif words[0] in CAPACITANCE:
+            values = [spice_number(word) for word in words[1:]]
+            first = next((index for index, value in enumerate(values) if value is not None),
+                         None)
+            if first is None or first == 0:
+                raise WiringError(f"{path}:{number}: {words[0]} without a layer or a number")
+            if variant is None:
+                raise WiringError(f"{path}:{number}: {words[0]} outside a variants section")
+            key = (words[0], *words[1:first + 1])
+            found.setdefault(variant, {})[key] = values[first]
+    if not inside:
+        raise WiringError(f"{path} has no extract section")
+    for name, variant in VARIANTS.items():
+        if variant not in found:
+            raise WiringError(f"{path}: no capacitances under variants {variant} ({name})")
+    return {name: found[variant] for name, variant in VARIANTS.items()}
+
+
+def ratios(path):
+    """[(key, low/nominal, high/nominal)] of every statement in all three variant sets."""
+    caps = capacitances(path)
+    rows = []
+    for key, nominal in caps["nominal"].items():
+        if key in caps["low"] and key in caps["high"]:
+            if nominal == 0:
+                raise WiringError(f"{path}: nominal {' '.join(key)} is zero")
+            rows.append((key, caps["low"][key] / nominal, caps["high"][key] / nominal))
+    return rows
+
+
+def _used(key):
+    return key[0] in SUBSTRATE and len(key) == 3 and key[2] in PLANES
+
+
+def corner_factors(tech_path=None):
+    """{"tt": 1.0, "ss_hot": high, "ff_cold": low} for nominal extracted wiring."""
+    path = tech_path or kit_tech()
+    caps = capacitances(path)
+    used = [key for key in caps["nominal"] if _used(key)]
+    missing = [plane for plane in PLANES for keyword in SUBSTRATE
+               if (keyword, plane) not in {(key[0], key[2]) for key in used}]
+    if missing:
+        raise WiringError(f"{path}: no nominal area or perimeter capacitance for "
+                          f"{', '.join(sorted(set(missing)))}")
+    high, low = [], []
+    for key in used:
+        for name, found in (("high", high), ("low", low)):
+            if key not in caps[name]:
+                raise WiringError(f"{path}: {' '.join(key)} has no {name} corner value")
+            if caps["nominal"][key] <= 0:
+                raise WiringError(f"{path}: nominal {' '.join(key)} is not positive")
+            found.append(caps[name][key] / caps["nominal"][key])
+    return {"tt": 1.0, "ss_hot": max(high), "ff_cold": min(low)}
+
+
+# ------------------------------------------------------------------------
+# Reports
+# ------------------------------------------------------------------------
+def print_factors(path):
+    rows = ratios(path)
+    print(f"{'statement':<58} {'low':>6} {'high':>6}  used")
+    for key, low, high in rows:
+        mark = "yes" if _used(key) else ""
+        print(f"{' '.join(key):<58} {low:6.3f} {high:6.3f}  {mark}")
+    others = [row for row in rows if not _used(row[0])]
+    if others:
+        least = min(min(low, high) for _, low, high in others)
+        most = max(max(low, high) for _, low, high in others)
+        print(f"other statements span {least:.3f} to {most:.3f} of nominal")
+    factors = corner_factors(path)
+    print(f"factors: ss_hot {factors['ss_hot']:.4f}, ff_cold {factors['ff_cold']:.4f}")
+
+
+def print_placement(dco_netlist, gds_folder, figure):
+    placement = place(dco_netlist, gds_folder)
+    per_um = read_figure(figure)
+    box = placement.box
+    print(f"{'block':<14} {'cell':<12} {'node':<5} {'row':<7} {'x':>8} {'y':>8} "
+          f"{'width':>7} {'height':>7}")
+    for block in placement.blocks:
+        placed = block.placed()
+        print(f"{block.name:<14} {block.cell:<12} {block.node or '-':<5} {block.row or '-':<7} "
+              f"{placed.left - box.left:8.2f} {placed.bottom - box.bottom:8.2f} "
+              f"{placed.width():7.2f} {placed.height():7.2f}")
+    print(f"outline {box.width():.2f} x {box.height():.2f} um = {placement.area:.0f} um2 "
+          f"(limit {AREA_LIMIT_UM2:.0f}); channels {placement.channel:.2f} um")
+    for node, length in route_lengths(placement).items():
+        print(f"{node}  {length:7.2f} um  {length * per_um:6.2f} fF")
+    print(f"at {per_um:.5f} fF/um from {figure}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--measure", action="store_true",
+                        help=f"extract the routed samples and write {FIGURE.name}")
+    parser.add_argument("--factors", action="store_true",
+                        help="print the corner ratios of the kit's Magic technology file")
+    parser.add_argument("--tech", help="Magic technology file (default: the kit's)")
+    parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--gds", default=str(GDS))
+    parser.add_argument("--figure", default=str(FIGURE))
+    args = parser.parse_args(argv)
+    try:
+        if args.measure:
+            with tempfile.TemporaryDirectory() as folder:
+                result = measure(folder, gds_folder=args.gds)
+            write_figure(result, args.figure)
+            print(f"{result['ff_per_um']:.5f} fF/um over {len(result['nets'])} nets, "
+                  f"written to {args.figure}")
+        elif args.factors:
+            print_factors(args.tech or kit_tech())
+        else:
+            print_placement(args.netlist, args.gds, args.figure)
+    except WiringError as error:
+        print(f"wiring.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
