@@ -691,13 +691,19 @@ def read_figure(path=FIGURE):
     return float(value)
 
 
+def check_area(placement):
+    if placement.area > AREA_LIMIT_UM2:
+        warnings.warn(f"the oscillator's placement takes {placement.area:.0f} um2, over "
+                      f"{AREA_LIMIT_UM2:.0f} um2", stacklevel=3)
+        return False
+    return True
+
+
 def allowance(dco_netlist=NETLIST, gds_folder=GDS, figure=FIGURE):
     """{node: fF} of top-level wiring for N1..N5."""
     per_um = read_figure(figure)
     placement = place(dco_netlist, gds_folder)
-    if placement.area > AREA_LIMIT_UM2:
-        warnings.warn(f"the oscillator's placement takes {placement.area:.0f} um2, over "
-                      f"{AREA_LIMIT_UM2:.0f} um2", stacklevel=2)
+    check_area(placement)
     return {node: length * per_um for node, length in route_lengths(placement).items()}
 
 
@@ -969,15 +975,16 @@ def print_placement(dco_netlist, gds_folder, figure):
     placement = place(dco_netlist, gds_folder)
     per_um = read_figure(figure)
     box = placement.box
-    print(f"{'block':<14} {'cell':<12} {'node':<5} {'row':<7} {'x':>8} {'y':>8} "
+    print(f"{'block':<24} {'cell':<12} {'node':<5} {'row':<7} {'x':>8} {'y':>8} "
           f"{'width':>7} {'height':>7}")
     for block in placement.blocks:
         placed = block.placed()
-        print(f"{block.name:<14} {block.cell:<12} {block.node or '-':<5} {block.row or '-':<7} "
+        print(f"{block.name:<24} {block.cell:<12} {block.node or '-':<5} {block.row or '-':<7} "
               f"{placed.left - box.left:8.2f} {placed.bottom - box.bottom:8.2f} "
               f"{placed.width():7.2f} {placed.height():7.2f}")
-    print(f"outline {box.width():.2f} x {box.height():.2f} um = {placement.area:.0f} um2 "
-          f"(limit {AREA_LIMIT_UM2:.0f}); channels {placement.channel:.2f} um")
+    fits = "inside" if placement.area <= AREA_LIMIT_UM2 else "over"
+    print(f"outline {box.width():.2f} x {box.height():.2f} um = {placement.area:.0f} um2, "
+          f"{fits} the {AREA_LIMIT_UM2:.0f} um2 limit; channels {placement.channel:.2f} um")
     for node, length in route_lengths(placement).items():
         print(f"{node}  {length:7.2f} um  {length * per_um:6.2f} fF")
     print(f"at {per_um:.5f} fF/um from {figure}")

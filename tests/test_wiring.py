@@ -1,0 +1,297 @@
+# ------------------------------------------------------------------------
+# test_wiring.py  wiring allowance, per-um figure and corner factors
+# ------------------------------------------------------------------------
+import pathlib
+import re
+import shutil
+import sys
+import warnings
+
+import pytest
+
+ROOT  = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "blocks" / "dco"))
+import wiring  # noqa: E402
+from wiring import WiringError  # noqa: E402
+
+TECH_LI_M4 = CASES / "wiring_tech_li_m4.tech"
+TECH_M4_LI = CASES / "wiring_tech_m4_li.tech"
+EXTRACTED  = CASES / "wiring_extracted.spice"
+TOLERANCE  = 0.03
+
+
+def built(path):
+    if not path.exists():
+        pytest.fail(f"no {path}; run make first")
+    return path
+
+
+def edited(tmp_path, source, name, change):
+    text = pathlib.Path(source).read_text()
+    changed = change(text)
+    assert changed != text
+    path = tmp_path / name
+    path.write_text(changed)
+    return path
+
+
+# ------------------------------------------------------------------------
+# Corner factors
+# ------------------------------------------------------------------------
+@pytest.mark.parametrize("path, high, low", [(TECH_LI_M4, 1.5, 0.6), (TECH_M4_LI, 1.6, 0.7)])
+def test_factors_take_the_extremes_of_area_and_perimeter(path, high, low):
+    factors = wiring.corner_factors(path)
+    assert factors == {"tt": 1.0, "ss_hot": pytest.approx(high), "ff_cold": pytest.approx(low)}
+
+
+def test_ratios_list_every_statement_with_its_number():
+    rows = {key: (low, high) for key, low, high in wiring.ratios(TECH_LI_M4)}
+    assert rows[("defaultsidewall", "allm1", "metal1")] == pytest.approx((0.5, 2.5))
+    assert rows[("defaultoverlap", "allm2", "metal2", "allm1", "metal1")] == \
+        pytest.approx((0.1, 4.0))
+
+
+def test_factors_of_the_kit_bound_nominal(capsys):
+    path = wiring.kit_tech()
+    if not path.is_file():
+        pytest.fail(f"no {path}")
+    factors = wiring.corner_factors(path)
+    assert 1.0 < factors["ss_hot"] < 1.6
+    assert 0.6 < factors["ff_cold"] < 1.0
+    assert wiring.main(["--factors"]) == 0
+    assert f"ss_hot {factors['ss_hot']:.4f}" in capsys.readouterr().out
+
+
+def test_missing_technology_file_fails(tmp_path):
+    with pytest.raises(WiringError, match="cannot read"):
+        wiring.corner_factors(tmp_path / "none.tech")
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(WiringError, match="PDK_ROOT"):
+        wiring.corner_factors()
+
+
+@pytest.mark.parametrize("variant", ["(hrhc),(lrhc)", "(hrlc),(lrlc)"])
+def test_missing_variant_section_fails(tmp_path, variant):
+    def drop(text):
+        return text.replace(f"variants {variant}\n", "variants (none)\n")
+    path = edited(tmp_path, TECH_LI_M4, "no_variant.tech", drop)
+    with pytest.raises(WiringError, match=re.escape(variant)):
+        wiring.corner_factors(path)
+
+
+def test_missing_extract_section_fails(tmp_path):
+    path = edited(tmp_path, TECH_LI_M4, "no_extract.tech",
+                  lambda text: text.replace("\nextract\n", "\nextraction\n"))
+    with pytest.raises(WiringError, match="no extract section"):
+        wiring.corner_factors(path)
+
+
+def test_statement_without_a_number_fails(tmp_path):
+    path = edited(tmp_path, TECH_LI_M4, "no_number.tech",
+                  lambda text: text.replace("allm2 metal2 26\n", "allm2 metal2 high\n"))
+    with pytest.raises(WiringError, match=r"no_number.tech:\d+"):
+        wiring.corner_factors(path)
+
+
+def test_statement_missing_at_a_corner_fails(tmp_path):
+    path = edited(tmp_path, TECH_LI_M4, "no_corner.tech",
+                  lambda text: text.replace(" defaultperimeter   allm3 metal3 48\n", ""))
+    with pytest.raises(WiringError, match="allm3 metal3 has no high"):
+        wiring.corner_factors(path)
+
+
+def test_layer_missing_from_nominal_fails(tmp_path):
+    path = edited(tmp_path, TECH_LI_M4, "no_layer.tech",
+                  lambda text: text.replace(" defaultareacap     allm3 metal3 10\n", ""))
+    with pytest.raises(WiringError, match="metal3"):
+        wiring.corner_factors(path)
+
+
+# ------------------------------------------------------------------------
+# Per-um figure
+# ------------------------------------------------------------------------
+def test_wiring_caps_sum_every_line_touching_a_net():
+    caps = wiring.wiring_caps(EXTRACTED, "routed_pair")
+    assert caps == {"A": pytest.approx(2.0), "X": pytest.approx(2.5), "VSS": pytest.approx(3.5)}
+
+
+def test_garbled_wiring_capacitor_fails(tmp_path):
+    path = edited(tmp_path, EXTRACTED, "garbled.spice",
+                  lambda text: text.replace("0.5f", "half"))
+    with pytest.raises(WiringError, match="unreadable wiring capacitor"):
+        wiring.wiring_caps(path, "routed_pair")
+
+
+def test_extracted_netlist_of_another_cell_fails():
+    with pytest.raises(WiringError, match="no .subckt routed_row6"):
+        wiring.wiring_caps(EXTRACTED, "routed_row6")
+
+
+def test_routed_net_without_wiring_fails(tmp_path):
+    built(wiring.GDS / "routed_pair.gds")
+    path = edited(tmp_path, EXTRACTED, "no_x.spice",
+                  lambda text: re.sub(r"(?m)^Cw[12] .*\n", "", text))
+    with pytest.raises(WiringError, match="no wiring capacitor on routed net X"):
+        wiring.sample_nets("routed_pair", path)
+
+
+def test_line_fit_needs_two_lengths():
+    assert wiring.line_fit([1.0, 3.0], [2.0, 3.0]) == pytest.approx((0.5, 1.5))
+    with pytest.raises(WiringError):
+        wiring.line_fit([2.0, 2.0], [1.0, 3.0])
+
+
+def test_figure_file_missing_fails(tmp_path):
+    with pytest.raises(WiringError, match="cannot read"):
+        wiring.read_figure(tmp_path / "wiring.toml")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[figure\nff_per_um = 0.3\n", "cannot read"),
+    ("[other]\nff_per_um = 0.3\n", "no table"),
+    ('[figure]\nff_per_um = "0.3"\nmethod = "m"\nrun = "r"\n', "positive number"),
+    ('[figure]\nff_per_um = 0.0\nmethod = "m"\nrun = "r"\n', "positive number"),
+    ('[figure]\nff_per_um = -0.3\nmethod = "m"\nrun = "r"\n', "positive number"),
+    ('[figure]\nff_per_um = true\nmethod = "m"\nrun = "r"\n', "positive number"),
+    ('[figure]\nff_per_um = nan\nmethod = "m"\nrun = "r"\n', "positive number"),
+    ('[figure]\nff_per_um = 0.3\nrun = "r"\n', "no method"),
+    ('[figure]\nff_per_um = 0.3\nmethod = "m"\n', "no run"),
+])
+def test_garbled_figure_file_fails(tmp_path, text, message):
+    path = tmp_path / "wiring.toml"
+    path.write_text(text)
+    with pytest.raises(WiringError, match=message):
+        wiring.read_figure(path)
+
+
+def test_committed_figure_matches_a_new_extraction(tmp_path):
+    for cell in wiring.SAMPLES:
+        built(wiring.GDS / f"{cell}.gds")
+    committed = wiring.read_figure()
+    result = wiring.measure(tmp_path)
+    assert result["ff_per_um"] == pytest.approx(committed, rel=TOLERANCE)
+    assert len(result["nets"]) == 8
+
+
+# ------------------------------------------------------------------------
+# Routes
+# ------------------------------------------------------------------------
+def test_steiner_tree_of_a_cross_is_shorter_than_its_spanning_tree():
+    cross = [(0, 1), (2, 1), (1, 0), (1, 2)]
+    assert wiring.mst_length(cross) == pytest.approx(6.0)
+    assert wiring.steiner_length(cross) == pytest.approx(4.0)
+
+
+def test_steiner_tree_of_three_pins_is_their_half_perimeter():
+    assert wiring.steiner_length([(0, 0), (5, 1), (2, 7)]) == pytest.approx(12.0)
+    assert wiring.steiner_length([(3, 4), (3, 4)]) == 0.0
+
+
+@pytest.mark.parametrize("wanted", [[0.0, 0.0], [0.0, 4.0]])
+def test_legalize_spreads_overlapping_cells_about_their_mean(wanted):
+    lefts = wiring.legalize(wanted, [10.0, 10.0])
+    assert lefts[1] - lefts[0] == pytest.approx(10.0 + wiring.SPACE)
+    assert sum(lefts) == pytest.approx(sum(wanted))
+
+
+def test_legalize_leaves_cells_that_fit():
+    assert wiring.legalize([0.0, 10.0 + wiring.SPACE], [10.0, 5.0]) == \
+        pytest.approx([0.0, 10.0 + wiring.SPACE])
+
+
+# ------------------------------------------------------------------------
+# Netlist and layouts
+# ------------------------------------------------------------------------
+def test_netlist_lacking_a_node_fails(tmp_path):
+    path = edited(tmp_path, built(wiring.NETLIST), "dco.spice",
+                  lambda text: re.sub(r"\bN4\b", "N9", text))
+    with pytest.raises(WiringError, match="no node N4"):
+        wiring.place(path, built(wiring.GDS))
+
+
+def test_netlist_lacking_a_cell_fails(tmp_path):
+    path = edited(tmp_path, built(wiring.NETLIST), "dco.spice",
+                  lambda text: re.sub(r"(?ms)^\.subckt coarse_bank .*?^\.ends\n", "", text))
+    with pytest.raises(WiringError, match="no .subckt coarse_bank"):
+        wiring.place(path, built(wiring.GDS))
+
+
+def test_netlist_without_dco_fails(tmp_path):
+    path = edited(tmp_path, built(wiring.NETLIST), "dco.spice",
+                  lambda text: text.replace(".subckt dco ", ".subckt other "))
+    with pytest.raises(WiringError, match="no .subckt dco"):
+        wiring.place(path, built(wiring.GDS))
+
+
+def test_unread_line_in_dco_fails(tmp_path):
+    path = edited(tmp_path, built(wiring.NETLIST), "dco.spice",
+                  lambda text: text.replace("\nX1 ", "\nR1 N1 N2 1k\nX1 ", 1))
+    with pytest.raises(WiringError, match="unread line"):
+        wiring.place(path, built(wiring.GDS))
+
+
+def test_missing_layout_fails(tmp_path):
+    for path in built(wiring.GDS).glob("*.gds"):
+        if path.name != "fine_bank.gds":
+            shutil.copy(path, tmp_path)
+    with pytest.raises(WiringError, match="fine_bank.gds"):
+        wiring.place(built(wiring.NETLIST), tmp_path)
+
+
+def test_layout_without_the_node_pin_fails(tmp_path):
+    for path in built(wiring.GDS).glob("*.gds"):
+        shutil.copy(path, tmp_path)
+    shutil.copy(tmp_path / "tg_stage.gds", tmp_path / "coarse_bank.gds")
+    with pytest.raises(WiringError, match="coarse_bank"):
+        wiring.place(built(wiring.NETLIST), tmp_path)
+
+
+# ------------------------------------------------------------------------
+# Allowance on the current build
+# ------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def placement():
+    return wiring.place(built(wiring.NETLIST), built(wiring.GDS))
+
+
+def test_placement_has_every_cell_once_without_overlap(placement):
+    names = [name for block in placement.blocks for name in block.name.split("+")]
+    assert len(names) == len(set(names))
+    boxes = [block.placed() for block in placement.blocks]
+    for index, box in enumerate(boxes):
+        for other in boxes[index + 1:]:
+            assert not box.overlaps(other)
+    assert placement.area <= wiring.AREA_LIMIT_UM2
+
+
+def test_allowance_is_positive_and_within_the_outline(placement):
+    figure = wiring.read_figure()
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        found = wiring.allowance()
+    lengths = wiring.route_lengths(placement)
+    assert set(found) == set(wiring.RING)
+    for node, value in found.items():
+        assert value > 0
+        assert value == pytest.approx(lengths[node] * figure)
+        assert lengths[node] <= placement.box.width() + placement.box.height()
+
+
+@pytest.mark.parametrize("over, fits", [(-1.0, False), (1.0, True)])
+def test_area_check_just_past_the_limit(monkeypatch, placement, over, fits):
+    monkeypatch.setattr(wiring, "AREA_LIMIT_UM2", placement.area + over)
+    with warnings.catch_warnings(record=True) as caught:
+        warnings.simplefilter("always")
+        assert wiring.check_area(placement) == fits
+    assert any("um2" in str(item.message) for item in caught) != fits
+
+
+def test_allowance_warns_when_no_placement_fits(monkeypatch):
+    monkeypatch.setattr(wiring, "AREA_LIMIT_UM2", 100.0)
+    with pytest.warns(UserWarning, match="over 100 um2"):
+        found = wiring.allowance()
+    assert all(value > 0 for value in found.values())
