@@ -218,7 +218,11 @@ def connect(netlist, path):
 # ------------------------------------------------------------------------
 @dataclass
 class Block:
-    """A cell to place, with its outline and pins in its own coordinates."""
+    """A cell to place, with its outline and pins in its own coordinates.
+
+    A pin is (net, box, part). Pins of one part on the same net are joined
+    inside it; a block merged from several devices has a part for each.
+    """
 
     name: str
     cell: str
@@ -237,7 +241,15 @@ class Block:
         return self.box.transformed(self.trans)
 
     def pins_on(self, net):
-        return [box.transformed(self.trans) for name, box in self.pins if name == net]
+        return [box.transformed(self.trans) for name, box, _ in self.pins if name == net]
+
+    def terminals(self, net):
+        """Placed pin boxes on a net, one list for each part joined only from outside."""
+        found = {}
+        for name, box, part in self.pins:
+            if name == net:
+                found.setdefault(part, []).append(box.transformed(self.trans))
+        return list(found.values())
 
 
 def gds_pins(path, cell):
@@ -274,7 +286,7 @@ def cell_block(item, folder, cache):
     for port, net in item.ports.items():
         if net in RING and port not in pins:
             raise WiringError(f"{item.cell}.gds has no pin {port} for {item.name}'s {net}")
-        placed += [(net, box) for box in pins.get(port, [])]
+        placed += [(net, box, 0) for box in pins.get(port, [])]
     return Block(item.name, item.cell, outline, placed, set(item.ports.values()))
 
 
@@ -323,7 +335,7 @@ def kit_blocks(items):
                                   name="mos")
         except LayoutError as error:
             raise WiringError(f"{name}: {error}") from None
-        pins = [(ports[pin.name], pin.box) for pin in cell.pins if pin.name in ports]
+        pins = [(ports[pin.name], pin.box, 0) for pin in cell.pins if pin.name in ports]
         title = KIT_DEVICES[members[0].cell][0]
         blocks.append(Block(name, title, cell.bbox(), pins, set(nets)))
     return blocks
@@ -356,10 +368,10 @@ def merge(members):
     """Loads joined by an internal net, side by side as one block."""
     members = sorted(members, key=lambda block: block.name)
     pins, nets, box, x = [], set(), kdb.DBox(), 0.0
-    for member in members:
+    for index, member in enumerate(members):
         trans = kdb.DTrans(x - member.box.left, -member.box.bottom)
         box += member.box.transformed(trans)
-        pins += [(net, pin.transformed(trans)) for net, pin in member.pins]
+        pins += [(net, pin.transformed(trans), index) for net, pin, _ in member.pins]
         nets |= member.nets
         x += member.box.width() + SPACE
     cells = ", ".join(sorted({member.cell for member in members}))
@@ -448,7 +460,7 @@ def _mirrors(block):
 
 def _node_pin(block, trans, edge):
     """Centre of the block's pin on its node that lies nearest the given edge."""
-    boxes = [box.transformed(trans) for name, box in block.pins if name == block.node]
+    boxes = [box.transformed(trans) for name, box, _ in block.pins if name == block.node]
     if not boxes:
         return block.box.transformed(trans).center()
     key = {"bottom": lambda box: box.bottom, "top": lambda box: -box.top,
@@ -627,19 +639,15 @@ def steiner_length(points):
 
 
 def node_points(blocks, node):
-    """One point for each block on the node: its pin's point nearest the others."""
-    boxes = {}
-    for block in blocks:
-        found = block.pins_on(node)
-        if found:
-            boxes[block.name] = found
+    """One point for each terminal on the node: its pin's point nearest the others."""
+    terminals = [found for block in blocks for found in block.terminals(node)]
     centre = kdb.DBox()
-    for found in boxes.values():
+    for found in terminals:
         for box in found:
             centre += box
     centre = centre.center()
     points = []
-    for found in boxes.values():
+    for found in terminals:
         box = min(found, key=lambda box: box.center().distance(centre))
         points.append((min(max(centre.x, box.left), box.right),
                        min(max(centre.y, box.bottom), box.top)))
