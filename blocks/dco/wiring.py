@@ -5,11 +5,12 @@
 """Top-level wiring allowance of the oscillator's ring nodes, and its corner factors.
 
 The oscillator has no layout yet, so its cells are placed here from their
-outlines: the stages in ring order in a row, and the loads of each node in a
-row above or below, next to the stage that drives the node. A node's route is
-the rectilinear Steiner tree over the pins that it joins, and its allowance
-is that length times the capacitance per um of the project's routed samples,
-which `--measure` extracts once into wiring.toml.
+outlines. The stages form a row in ring order, and each load goes to the row
+above or below them, or to an end of their row, as near as it can get to the
+stage that drives its node. A node's route is the rectilinear Steiner tree
+over the pins that it joins, and its allowance is that length times the
+capacitance per um of the project's routed samples, which `--measure`
+extracts once into wiring.toml.
 
 The corner factor scales nominal extracted wiring capacitance. It is the
 largest (ss_hot) or least (ff_cold) ratio of corner to nominal over the area
@@ -330,7 +331,10 @@ def kit_blocks(items):
             elif kind == "mim":
                 cell = device.mim(width, length, layout=layout, name="mim")
             else:
-                fingers = int(spice_number(members[0].params.get("nf", "1")))
+                fingers = spice_number(members[0].params.get("nf", "1"))
+                if fingers is None or fingers < 1 or fingers != int(fingers):
+                    raise WiringError(f"{name}: nf={members[0].params.get('nf')}")
+                fingers = int(fingers)
                 cell = device.mos(kind, width, length, fingers, tap=True, layout=layout,
                                   name="mos")
         except LayoutError as error:
@@ -558,12 +562,14 @@ class Floor:
         return self.stages + [load for slot in SLOTS for load in rows[slot]]
 
     def score(self, slots):
-        """(over the area limit, ring wiring as spanning trees, area) of an assignment."""
+        """Sort key of an assignment: inside the limit by ring wiring, else by area."""
         blocks = self.arrange(slots)
         box = outline(blocks)
-        length = sum(mst_length(node_points(blocks, node)) for node in RING)
-        area = box.width() * box.height()
-        return (area > AREA_LIMIT_UM2, round(length, 6), round(area, 6))
+        length = round(sum(mst_length(node_points(blocks, node)) for node in RING), 6)
+        area = round(box.width() * box.height(), 6)
+        if area > AREA_LIMIT_UM2:
+            return (True, area, length)
+        return (False, length, area)
 
 
 def outline(blocks):
@@ -728,7 +734,7 @@ def wiring_caps(path, cell):
         raise WiringError(f"{path} has no .subckt {cell}")
     caps = {}
     for number, line in enumerate(text.splitlines(), 1):
-        if not re.match(r"^Cw", line):
+        if not re.match(r"^Cw\S*\s", line):
             continue
         words = line.split()
         value = spice_number(words[3]) if len(words) >= 4 else None
@@ -799,10 +805,10 @@ def extract(folder, cells=SAMPLES):
     return paths
 
 
-def measure(folder, cells=SAMPLES, gds_folder=GDS):
+def measure(folder, cells=SAMPLES):
     """Total wiring capacitance over total drawn length of the samples' routed nets."""
     paths = extract(folder, cells)
-    rows = [row for cell in cells for row in sample_nets(cell, paths[cell], gds_folder)]
+    rows = [row for cell in cells for row in sample_nets(cell, paths[cell])]
     length = sum(row[2] for row in rows)
     return {"ff_per_um": sum(row[3] for row in rows) / length, "nets": rows,
             "fit": line_fit([row[2] for row in rows], [row[3] for row in rows])}
@@ -1012,7 +1018,7 @@ def main(argv=None):
     try:
         if args.measure:
             with tempfile.TemporaryDirectory() as folder:
-                result = measure(folder, gds_folder=args.gds)
+                result = measure(folder)
             write_figure(result, args.figure)
             print(f"{result['ff_per_um']:.5f} fF/um over {len(result['nets'])} nets, "
                   f"written to {args.figure}")
