@@ -30,7 +30,7 @@ transistors, which share the internal net B1, are placed side by side as one
 block.
 
 The figures below were made from the netlist and layouts that ``make all``
-built at commit 7bba0da, by ``python3 blocks/dco/wiring.py``. They follow
+built at commit c5fa951, by ``python3 blocks/dco/wiring.py``. They follow
 every new sizing, so this run must be repeated after ``sizes.toml`` or
 ``stage_sizes.toml`` changes.
 
