@@ -810,8 +810,9 @@ def measure(folder, cells=SAMPLES):
     paths = extract(folder, cells)
     rows = [row for cell in cells for row in sample_nets(cell, paths[cell])]
     length = sum(row[2] for row in rows)
-    return {"ff_per_um": sum(row[3] for row in rows) / length, "nets": rows,
-            "fit": line_fit([row[2] for row in rows], [row[3] for row in rows])}
+    fit = line_fit([row[2] for row in rows], [row[3] for row in rows])
+    return {"ff_per_um": fit[0], "mean_ff_per_um": sum(row[3] for row in rows) / length,
+            "nets": rows, "fit": fit}
 
 
 def line_fit(lengths, caps):
@@ -844,8 +845,8 @@ def _run_facts():
 def write_figure(result, path=FIGURE):
     commit, version = _run_facts()
     run = f"signoff extract {CONFIG} {' '.join(SAMPLES)}"
-    method = ("Cw lines touching each routed signal net, summed over the nets, over the "
-              "centre-line length of their met1 and met2 (drawn area over the wire width)")
+    method = ("slope of a least-squares line through each routed signal net's wiring "
+              "(the Cw lines touching it) against the centre-line length of its met1 and met2")
     lines = [
         "# ------------------------------------------------------------------------",
         "# wiring.toml  capacitance per um of routed met1 and met2",
@@ -859,12 +860,16 @@ def write_figure(result, path=FIGURE):
         f"signoff   = \"{version}\"",
         f"commit    = \"{commit}\"",
         "",
-        "# A line through the same nets. Its intercept is the metal of the two",
-        "# device terminals that every sample net joins, which the figure above",
-        "# spreads over the route.",
+        "# The line's intercept is the metal of the two device terminals that",
+        "# every sample net joins. The oscillator's cells carry their own terminal",
+        "# metal in extraction, so the allowance takes the slope alone. The mean",
+        "# spreads the terminals over the route and is kept for comparison.",
         "[fit]",
         f"ff_per_um  = {result['fit'][0]:.5f}",
         f"ff_per_net = {result['fit'][1]:.4f}",
+        "",
+        "[mean]",
+        f"ff_per_um = {result['mean_ff_per_um']:.5f}",
         "",
     ]
     for cell, net, length, caps in result["nets"]:
