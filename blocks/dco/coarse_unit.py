@@ -661,6 +661,16 @@ def compare(name, hand_ff, extracted_ff, least=RATIO_LEAST, most=RATIO_MOST):
     return ratio
 
 
+def bench_figures(figures):
+    """On and bottom-plate capacitance (fF) from the coarseunit bench's figures."""
+    found = []
+    for name in ("on_ff", "cp_ff"):
+        if name not in figures:
+            raise HandError(f"the coarseunit bench printed no {name}")
+        found.append(figures[name])
+    return tuple(found)
+
+
 # ------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------
