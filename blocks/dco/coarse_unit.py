@@ -253,7 +253,8 @@ def switch_model(combined, w, l):
     chosen = None
     for block in re.finditer(rf"(?m)^\.model\s+{name[1]}\.\d+\s+nmos\s*\n((?:\+.*\n?)+)",
                              body[1]):
-        params = dict(ASSIGNMENT.findall(block[1].replace("+", " ")))
+        lines = (line.lstrip("+") for line in block[1].splitlines())
+        params = dict(ASSIGNMENT.findall(" ".join(lines)))
         try:
             bounds = [float(params[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax")]
         except (KeyError, ValueError):
@@ -487,11 +488,6 @@ def _minus(span, holes):
 # ------------------------------------------------------------------------
 # Magic's rules on the unit
 # ------------------------------------------------------------------------
-def _pair(rules, table, a, b):
-    value = table.get((a, b))
-    return 0.0 if value is None else value
-
-
 def _mult(rules, a, b):
     value = rules.overlap.get((a, b)) or rules.overlap.get((b, a)) or 0.0
     return FRINGE_MULT * value
@@ -540,7 +536,7 @@ def _edge_terms(edge, rects, rules, node_side):
                 continue
             if (rect.net == NODE) == node_side:
                 continue
-            value = _pair(rules, rules.sideoverlap, layer, rect.layer)
+            value = rules.sideoverlap.get((layer, rect.layer), 0.0)
             if not value:
                 continue
             between = _between(layer, rect.layer)
@@ -581,7 +577,7 @@ def wiring(shapes, rules):
             if window[0] >= window[2] or window[1] >= window[3]:
                 continue
             upper, lower_layer = sorted((own.layer, other.layer), key=PLANES.get, reverse=True)
-            value = _pair(rules, rules.overlap, upper, lower_layer)
+            value = rules.overlap.get((upper, lower_layer), 0.0)
             between = _between(own.layer, other.layer)
             total, covered = _area(window, [r for r in rects if between(r.layer)])
             terms[(other.net, "area")] += value * (total - covered)
