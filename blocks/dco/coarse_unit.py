@@ -234,7 +234,7 @@ def mim_model(combined):
              r".*carea\s*=\s*\{sw_cap_mim_ca\*wc\*lc")
     if not body or not re.search(shape, body[1], re.S):
         raise HandError(f"{models}: cap_mim_m3_1 is not C = ca (w + dw)(l + dw)")
-    params = dict(FIXED, **spice_params([combined / "continuous" / "parameters_cap_nom.spice"]))
+    params = {**spice_params([combined / "continuous" / "parameters_cap_nom.spice"]), **FIXED}
     for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
         if name not in params:
             raise HandError(f"parameters_cap_nom.spice has no {name}")
@@ -265,9 +265,8 @@ def switch_model(combined, w, l):
     if chosen is None:
         raise HandError(f"{models}: no bin of {name[1]} holds W = {w} um, L = {l} um")
     continuous = combined / "continuous"
-    params = dict(FIXED, **spice_params([continuous / "parameters_fet_tt.spice",
-                                          continuous / "models_global.spice"]))
-    params.update(chosen)
+    params = {**spice_params([continuous / "parameters_fet_tt.spice",
+                              continuous / "models_global.spice"]), **chosen, **FIXED}
     found = {}
     for key in ("cjs", "cjsws", "cjswgs", "cgdo", "dwc"):
         if key not in chosen:
