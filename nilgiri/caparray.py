@@ -10,7 +10,7 @@ own NMOS, with the same wiring in every unit, so the parasitics of a bit
 scale with its weight. Dummies have both plates and every switch terminal
 on VSS. The spare is wired as a unit whose switch gate is tied to VSS.
 
-Top plates join on met4 straps along each row and a met4 spine at the
+Top plates join on met4 straps along each row and one met4 spine at the
 centre column, which comes down to the top port on met2 above the array.
 Switch gates run down met2 bit lines in every column to met1 bit buses
 below the array, where the gate ports lie. The bit lines of a column run in
@@ -256,15 +256,12 @@ class Unit:
             unit.rect(tech.MET2, self.tie_x - PAD_WIDTH / 2, line_y,
                       self.tie_x + PAD_WIDTH / 2, self.gate_y)
 
-        # top-plate strap across the frame, half a spine on each side
+        # top-plate strap across the frame
         if kind != DUMMY:
             plate = self.mim.find_pin("TOP").box
             middle = plate.center().y
             unit.rect(tech.MET4, self.frame.left, middle - STRAP_WIDTH / 2,
                       self.frame.right, middle + STRAP_WIDTH / 2)
-            half = SPINE_WIDTH / 2
-            for edge in (self.frame.left, self.frame.right - half):
-                unit.rect(tech.MET4, edge, self.frame.bottom, edge + half, self.frame.top)
         self.cells[kind] = unit
         return unit
 
@@ -334,10 +331,12 @@ def array(mim_w, mim_l, switch_w=0.42, switch_l=0.35, switch_fingers=1, bits=5,
         pin = kdb.DBox(bus.left, bus.bottom, bus.left + PAD_LENGTH, bus.top)
         cell.pin(gate_names[-1], tech.MET1, pin)
 
-    # top-plate spine at the centre column, down to met2 above the array
+    # The row straps join on one spine in the gap at the centre column, which
+    # comes down to met2 above the array. A spine at every unit's edge would
+    # lie over the bit lines and beside the dummies, all load on the top node.
     spine_x = tech.snap((cols // 2) * pitch_x + frame.left)
     plate = unit.mim.find_pin("TOP").box
-    first_strap = tech.snap((rows - 2) * pitch_y + plate.center().y)
+    first_strap = tech.snap(pitch_y + plate.center().y - STRAP_WIDTH / 2)
     capm = _layer_box(unit.mim, tech.CAPM)
     landing = tech.snap((rows - 1) * pitch_y + capm.top + tech.CAPM_SPACE_MET3
                         + LANDING / 2)

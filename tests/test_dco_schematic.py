@@ -60,10 +60,9 @@ def test_banks_and_varactor_on_their_nodes(top):
         assert devices[name][1:5] == ["N3", "VCTRL", "VSS", "sky130_fd_pr__cap_var_lvt"]
 
 
-def test_base_load_and_buffer(top):
+def test_no_base_load_and_the_buffer(top):
     devices = top[1]
-    for node in (1, 3, 5):
-        assert devices[f"XCB{node}"][1:4] == [f"N{node}", "VSS", "sky130_fd_pr__cap_mim_m3_1"]
+    assert not [name for name in devices if name.startswith("XCB")]
     assert devices["XMBP1"][1:5] == ["B1", "N5", "VDD", "VDD"]
     assert devices["XMBN1"][1:5] == ["B1", "N5", "VSS", "VSS"]
     assert devices["XMBP2"][1:5] == ["OUT", "B1", "VDD", "VDD"]
@@ -77,8 +76,7 @@ def test_sizes_follow_the_sizes_file(top):
     assert sum(float(found["W"]) for found in control) == pytest.approx(sizes["control.varactor"]["w"])
     assert all(float(found["W"]) <= 4.0 + 1e-9 for found in control)
     assert all(float(found["L"]) == pytest.approx(sizes["control.varactor"]["l"]) for found in control)
-    checks = [("XCB1", "base.mim"), ("XCB5", "base.mim"),
-              ("XMBP1", "buffer.pmos_in"), ("XMBN1", "buffer.nmos_in"),
+    checks = [("XMBP1", "buffer.pmos_in"), ("XMBN1", "buffer.nmos_in"),
               ("XMBP2", "buffer.pmos_out"), ("XMBN2", "buffer.nmos_out")]
     for name, entry in checks:
         found = parameters(devices[name])
@@ -106,11 +104,11 @@ def test_committed_schematic_is_what_the_script_writes(tmp_path):
 def test_missing_entry_fails(tmp_path):
     text = bank_schematics.SIZES.read_text()
     path = tmp_path / "sizes.toml"
-    path.write_text(re.sub(r"^base\.mim .*\n", "", text, flags=re.M))
+    path.write_text(re.sub(r"^control\.varactor .*\n", "", text, flags=re.M))
     run = subprocess.run([sys.executable, str(SCRIPT), "--sizes", str(path), "--out", str(tmp_path / "out")],
                          capture_output=True, text=True)
     assert run.returncode != 0
-    assert "base.mim" in run.stderr
+    assert "control.varactor" in run.stderr
     assert not (tmp_path / "out" / "dco.sch").exists()
 
 

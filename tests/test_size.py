@@ -12,51 +12,12 @@ sys.path.insert(0, str(ROOT / "blocks" / "dco"))
 import bank_schematics  # noqa: E402
 import size  # noqa: E402
 
-MODEL = {"nand": (145.7, 5.2), "tg": (226.8, 5.4)}
-
-
-# ------------------------------------------------------------------------
-# First cut
-# ------------------------------------------------------------------------
-def period_ps(cut, coarse, fine):
-    """The linear model that first_cut solves, written out again."""
-    k_nand, k_tg = MODEL["nand"][1], MODEL["tg"][1]
-    return (cut["fixed_ps"] + cut["off_ps"] + 6 * k_nand * cut["base_ff"]
-            + 2 * k_tg * (fine / 31 * cut["swing_ff"] + 2 * coarse * cut["unit_ff"]))
-
-
-def test_first_cut_meets_its_three_targets():
-    cut = size.first_cut(MODEL)
-    assert period_ps(cut, size.TARGET_CODE, size.MID_FINE) == pytest.approx(1e6 / size.TARGET_MHZ)
-    assert period_ps(cut, 31, 31) / period_ps(cut, 0, 0) == pytest.approx(size.TUNING_RATIO)
-    assert cut["swing_ff"] == pytest.approx(4 * cut["unit_ff"])
-
-
-def test_first_cut_with_no_room_for_a_base_fails():
-    # stages too slow to reach 200 MHz at code 9.5 without any base load
-    with pytest.raises(size.SizingError, match="no first cut"):
-        size.first_cut({"nand": (600.0, 5.2), "tg": (900.0, 5.4)})
-
-
 # ------------------------------------------------------------------------
 # Figures of a candidate
 # ------------------------------------------------------------------------
 def table(step=0.2):
     return {(coarse, fine): (1e3 / (2.6 + step * coarse + 0.01 * fine), 120.0)
             for coarse in (0, 8, 9, 10, 11, 12, 31) for fine in (0, 16, 31)}
-
-
-def test_code_at_interpolates_between_measured_codes():
-    figures = table()
-    code = size.code_at(figures, 16)
-    expected = (5.0 - 2.6 - 0.16) / 0.2
-    assert 11 < code < 12
-    assert code == pytest.approx(expected, abs=0.01)
-
-
-def test_code_at_outside_the_codes_fails():
-    with pytest.raises(size.SizingError, match="outside"):
-        size.code_at(table(step=0.01), 16)
 
 
 def test_overlap_in_coarse_steps():
@@ -72,6 +33,92 @@ def test_overlap_of_a_step_that_does_not_fall_fails():
         size.overlap(figures, 8)
 
 
+def report(fast=215.0, slow=185.0, overlap=1.45, steps=(0.5, 0.5, 0.5), idd=200.0,
+           schematic=197.0, gains=(7.0, 5.5, 9.0), fine=0.2):
+    corners = ("tt", "ss_hot", "ff_cold")
+    found = {corner: {"fast": 300.0, "slow": 120.0, "overlap": 2.0, "overlap_at": 0,
+                      "least_step_pct": step, "least_step_at": 3}
+             for corner, step in zip(corners, steps)}
+    found["ss_hot"].update(fast=fast, overlap=overlap)
+    found["ff_cold"]["slow"] = slow
+    found["found"] = {"code": (12, 16), "mhz": 200.0, "idd_ua": idd, "largest_fine_pct": 0.3,
+                      "least_fine_pct": fine}
+    found["schematic_ff_slow"] = schematic
+    found["gain"] = {corner: ((10, 16), gain) for corner, gain in zip(corners, gains)}
+    found["uncalibrated"] = {}
+    return found
+
+
+def test_a_corner_without_200_mhz_is_named():
+    found = report()
+    found["uncalibrated"] = {"ss_hot": "200 MHz is above the fastest code"}
+    del found["gain"]["ss_hot"]
+    assert [line for line in size.misses(found) if "no code at ss_hot" in line]
+
+
+def test_a_candidate_inside_every_target_misses_nothing():
+    assert size.misses(report()) == []
+
+
+@pytest.mark.parametrize("change,words", [
+    ({"fast": 209.9}, "fastest code at ss_hot"),
+    ({"slow": 190.1}, "slowest code at ff_cold"),
+    ({"overlap": 1.399}, "least fine range"),
+    ({"steps": (0.5, -0.01, 0.5)}, "does not lower the frequency at ss_hot"),
+    ({"steps": (0.0, 0.5, 0.5)}, "does not lower the frequency at tt"),
+    ({"idd": 250.1}, "supply current"),
+    ({"fine": -0.001}, "fine step"),
+    ({"schematic": 200.0}, "schematic"),
+    ({"gains": (7.0, 4.99, 9.0)}, "VCTRL gain"),
+    ({"gains": (40.01, 6.0, 9.0)}, "VCTRL gain"),
+])
+def test_a_target_just_missed_is_named(change, words):
+    found = size.misses(report(**change))
+    assert len(found) == 1 and words in found[0], found
+
+
+def test_margins_take_each_extreme_corner():
+    margin_ss, margin_ff = size.margins(report(fast=220.0, slow=170.0))
+    assert margin_ss == pytest.approx(10.0)
+    assert margin_ff == pytest.approx(15.0)
+
+
+# ------------------------------------------------------------------------
+# Netlist edits
+# ------------------------------------------------------------------------
+NETLIST_TEXT = """.subckt dco OUT EN C[4] C[3] C[2] C[1] C[0] VSS
+X1 N5 EN N1 VDD VSS nand_stage
+XC2 N2 C[4] C[3] C[2] C[1] C[0] VSS coarse_bank
+XC4 N4 C[4] C[3] C[2] C[1] C[0] VSS coarse_bank
+XF1 N2 F[4] F[3] F[2] F[1] F[0] VDD VSS fine_bank
+XCV3_0 N3 VCTRL VSS sky130_fd_pr__cap_var_lvt W=2.94 L=0.18
+.ends
+"""
+
+
+def test_bankless_netlist_keeps_the_varactor(tmp_path):
+    path = tmp_path / "dco.spice"
+    path.write_text(NETLIST_TEXT)
+    text = size.edited(path, tmp_path / "out.spice", size.BANKS, ()).read_text()
+    assert "XC2 " not in text and "XC4 " not in text and "XF1 " not in text
+    assert "XCV3_0 N3" in text and "X1 N5" in text
+
+
+def test_added_instance_goes_into_the_dco_subcircuit(tmp_path):
+    path = tmp_path / "dco.spice"
+    path.write_text(NETLIST_TEXT + ".subckt other A\n.ends\n")
+    line = "XC1 N1 C[4] C[3] C[2] C[1] C[0] VSS coarse_bank"
+    text = size.edited(path, tmp_path / "out.spice", (), [line]).read_text()
+    assert text.index(line) < text.index(".ends")
+
+
+def test_adding_without_a_dco_subcircuit_fails(tmp_path):
+    path = tmp_path / "dco.spice"
+    path.write_text(NETLIST_TEXT.replace(".subckt dco ", ".subckt other "))
+    with pytest.raises(size.SizingError, match="no .subckt dco"):
+        size.edited(path, tmp_path / "out.spice", (), ["XC1 N1 VSS coarse_bank"])
+
+
 # ------------------------------------------------------------------------
 # Units and files
 # ------------------------------------------------------------------------
@@ -85,7 +132,7 @@ def test_mim_side_stops_at_the_smallest_unit():
 
 
 def test_written_sizes_read_back(tmp_path):
-    sizes = size.sizes_from(2.3, 2.12, 2.85)
+    sizes = size.sizes_from(2.12, 2.85, 11.76)
     path = tmp_path / "sizes.toml"
     size.write_sizes(path, sizes, ["note line"])
     assert bank_schematics.load_sizes(path) == {

@@ -89,11 +89,15 @@ def test_unfilled_size_fails():
 # ------------------------------------------------------------------------
 # Bench at the recorded sizes
 # ------------------------------------------------------------------------
-def test_bench_at_recorded_sizes(tmp_path):
+def test_bench_at_recorded_finger_width(tmp_path):
+    # stage_sizes.toml keeps stage_run's finger width with more fingers, so
+    # the bench runs at stage_run's own finger counts
     with open(ROOT / "blocks" / "dco" / "stage_sizes.toml", "rb") as handle:
         recorded = tomllib.load(handle)
-    sizes = {f"{group}.{device}": (entry["w"], entry["nf"])
-             for group, devices in recorded.items() for device, entry in devices.items()}
+    finger = recorded["nand"]["pmos_a"]["w"] / recorded["nand"]["pmos_a"]["nf"]
+    assert finger in stage_run.FINGER_WIDTHS
+    sizes = {name: plan if isinstance(plan, tuple) else (round(finger * plan, 6), plan)
+             for name, plan in stage_run.FINGERS.items()}
     td_nand, td_tg = stage_run.stage_delays(sizes, tmp_path)
     frequency = stage_run.predicted_mhz(td_nand, td_tg)
     assert 400 < td_nand < 600

@@ -142,8 +142,8 @@ def test_netlist_matches_sizes(cell):
 # ------------------------------------------------------------------------
 GARBLED_SIZES = {
     "missing":  lambda text: re.sub(r"^nand\.nmos_b .*\n", "", text, flags=re.M),
-    "string":   lambda text: text.replace("w = 1.96", 'w = "1.96"'),
-    "no_nf":    lambda text: text.replace("w = 1.96, l = 0.35, nf = 1", "w = 1.96, l = 0.35"),
+    "string":   lambda text: text.replace("w = 3.92", 'w = "3.92"'),
+    "no_nf":    lambda text: text.replace("w = 3.92, l = 0.35, nf = 2", "w = 3.92, l = 0.35"),
     "zero_nf":  lambda text: text.replace("nf = 3}", "nf = 0}", 1),
     "syntax":   lambda text: text.replace("tg.pmos_pass = {", "tg.pmos_pass = {{"),
     "extra":    lambda text: text + "tg.nmos_spare = {w = 0.42, l = 0.35, nf = 1}\n",
@@ -171,10 +171,10 @@ def test_changed_size_fails(tmp_path):
 def test_garbled_schematic_fails(tmp_path):
     text = (DCO / "tg_stage.sch").read_text()
     path = tmp_path / "tg_stage.sch"
-    path.write_text(text.replace("W=1.96", "W=1.96u"))
+    path.write_text(text.replace("W=3.92", "W=3.92u"))
     with pytest.raises(ValueError):
         schematic_devices(path)
-    path.write_text(re.sub(r"^W=1\.96\n", "", text, flags=re.M))
+    path.write_text(re.sub(r"^W=3\.92\n", "", text, flags=re.M))
     with pytest.raises(ValueError):
         schematic_devices(path)
 

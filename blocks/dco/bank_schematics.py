@@ -29,7 +29,6 @@ ENTRIES = {
     "fine.varactor":    ("w", "l"),
     "fine.pmos":        ("w", "l", "nf"),
     "fine.nmos":        ("w", "l", "nf"),
-    "base.mim":         ("w", "l"),
     "control.varactor": ("w", "l"),
     "buffer.nmos_in":   ("w", "l", "nf"),
     "buffer.pmos_in":   ("w", "l", "nf"),

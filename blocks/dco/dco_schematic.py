@@ -11,7 +11,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from bank_schematics import (BITS, Sheet, SizeError, fingers, load_sizes, number,  # noqa: E402
-                             place_mim, place_mosfet, place_varactor, run, symbol)
+                             place_mosfet, place_varactor, run, symbol)
 
 SCRIPT = "blocks/dco/dco_schematic.py"
 
@@ -28,7 +28,6 @@ STAGES = [
     ("X4", "tg_stage",   {"A": "N3", "Y": "N4"}),
     ("X5", "nand_stage", {"A": "N4", "B": "EN", "Y": "N5"}),
 ]
-BASE_NODES = ("N1", "N3", "N5")
 
 # The fine bank shares N2 with a coarse bank. On N1 its range grew from 2.0
 # to 4.5 coarse steps over the coarse codes, because the slow edges of the
@@ -77,11 +76,9 @@ def place_cell(sheet, folder, cell, name, x, y, nets):
 # ------------------------------------------------------------------------
 def dco(sizes, folder, symbols, note):
     sheet = Sheet("dco", note)
-    base, control = sizes["base.mim"], sizes["control.varactor"]
+    control = sizes["control.varactor"]
     sheet.heading(-760, "dco  five-stage ring oscillator with coarse and fine banks",
-                  f"base MIM {number(base['w'])} x {number(base['l'])} um on "
-                  f"{', '.join(BASE_NODES)}, VCTRL varactor W {number(control['w'])} "
-                  f"L {number(control['l'])} on N3")
+                  f"VCTRL varactor W {number(control['w'])} L {number(control['l'])} on N3")
     sheet.pins(-360, -640, PORTS, INPUTS, ["OUT"])
 
     # ring
@@ -100,10 +97,6 @@ def dco(sizes, folder, symbols, note):
     for finger in range(count):
         place_varactor(sheet, f"CV3_{finger}", control["w"] / count, control["l"],
                        600, 400 + 140 * finger, "N3", "VCTRL", "VSS")
-
-    # base capacitance
-    for index, node in enumerate(BASE_NODES):
-        place_mim(sheet, f"CB{node[1:]}", base, 1500 + 200 * index, 400, node, "VSS")
 
     # output buffer
     place_mosfet(sheet, "pfet_01v8_lvt", "MBP1", sizes["buffer.pmos_in"], 1500, -60,

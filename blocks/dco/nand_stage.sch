@@ -24,8 +24,8 @@ N 120 120 150 120 {lab=VSS}
 N 120 150 120 180 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -160 0 0 {name=MPA
 L=0.35
-W=3.92
-nf=2
+W=5.88
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -52,8 +52,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=MNA
 L=0.35
-W=5.88
-nf=3
+W=7.84
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -66,8 +66,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 120 0 0 {name=MNB
 L=0.35
-W=5.88
-nf=3
+W=7.84
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -17,7 +17,7 @@ XSCHEM_TCL    = set undo_type memory; set top_is_subckt 1; \
 # Kit capacitor that a bank netlist must hold besides its MOSFETs
 CAPACITOR_coarse_bank = cap_mim_m3_1
 CAPACITOR_fine_bank   = cap_var_lvt
-CAPACITOR_dco         = cap_mim_m3_1
+CAPACITOR_dco         = cap_var_lvt
 
 .PHONY: dco-netlists
 dco-netlists: $(DCO_NETLISTS)

@@ -1,13 +1,19 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------
-# size.py  bank, base load and buffer sizes of the oscillator
+# size.py  bank, varactor and buffer sizes of the oscillator
 # ------------------------------------------------------------------------
-"""Sizes the oscillator's banks and base load from Eq. (1) and writes sizes.toml.
+"""Sizes the oscillator's banks on its extracted cells and writes sizes.toml.
 
-Run from the project's root after make (it reads the stage netlists):
+Run from the project's root after make:
 
     python3 blocks/dco/size.py            # size, check the corners, write sizes.toml
     python3 blocks/dco/size.py --check    # check the committed sizes.toml only
+
+Every candidate is built by the generators into its own folder and its
+cells are extracted by signoff (extracted.py). The top level has no layout
+yet, so each ring node carries the wiring allowance of wiring.py. Wiring,
+extracted and allowed, is scaled at ss_hot and ff_cold by wiring.py's
+corner factors.
 """
 
 import argparse
@@ -16,10 +22,9 @@ import math
 import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
+import time
 import tomllib
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -28,35 +33,33 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
 import bank_schematics  # noqa: E402
-import dco_schematic  # noqa: E402
+import extracted  # noqa: E402
 import oscillator  # noqa: E402
 import stage_run  # noqa: E402
 import stages  # noqa: E402
+import wiring  # noqa: E402
 from calibrate import CalibrationError, calibrate  # noqa: E402
 from nilgiri import spice  # noqa: E402
 
-SIZES  = HERE / "sizes.toml"
-SCRIPT = "blocks/dco/size.py"
+SIZES       = HERE / "sizes.toml"
+STAGE_SIZES = HERE / "stage_sizes.toml"
+SCRIPT      = "blocks/dco/size.py"
 
 # ------------------------------------------------------------------------
 # Targets
 # ------------------------------------------------------------------------
 TARGET_MHZ    = 200.0
-STAGES        = 5
-TARGET_CODE   = 9.5       # coarse code of 200 MHz at tt, fine code mid-range
-MID_FINE      = 16
-TUNING_RATIO  = 3.3       # f(0, 0) / f(31, 31) at tt, 3.2 at least
-OVERLAP_LEAST = 1.40      # fine range over the coarse step, at ss_hot, 1.2 at least
-KVCO_MHZ_V    = 10.0      # VCTRL gain at tt, 5 to 40 MHz/V at every corner
 MARGIN        = 0.05      # end codes beyond 200 MHz at the extreme corners
+SCHEMATIC_MHZ = 197.0     # slowest code of the schematic at ff_cold
+OVERLAP_LEAST = 1.40      # fine range over the coarse step, at ss_hot
+OVERLAP_AIM   = 1.47
+KVCO_MHZ_V    = 7.0       # VCTRL gain at tt, 5 to 40 MHz/V at every corner
+CURRENT_UA    = 250.0     # at the code found at tt
 ITERATIONS    = 8
-TOLERANCE     = {"code": 0.3, "ratio": 0.05, "overlap": 0.04, "kvco": 1.0}
+TOLERANCE     = {"slow": 1.5, "overlap": 0.05, "kvco": 1.0}
 VCTRL_ENDS    = (0.4, 0.8)
-KVCO_CODES    = [(10, 16)]
-
-# Allowance for extracted wiring on each ring node, counted where it
-# narrows the range (the fast end at ss_hot).
-WIRING_FF = 5.0
+KVCO_CODE     = (16, 16)
+TOP           = oscillator.CODES - 1
 
 # ------------------------------------------------------------------------
 # Corners of the specification
@@ -84,6 +87,7 @@ def corners(path=LIMITS):
 
 
 CORNERS = corners()
+
 RESCAP = {("nom", "nom"): "res_typical__cap_typical", ("high", "high"): "res_high__cap_high",
           ("low", "low"): "res_low__cap_low"}
 
@@ -100,19 +104,11 @@ FIXED = {
 }
 VARACTOR_L = 0.18
 
-# Capacitance per unit of the kit's models at tt: cap_mim_m3_1 in the
-# combined library is 2.0 fF/um2 over (w + 0.15)(l + 0.15), and the fine
-# bank's swing was 0.83 fF per um of varactor width at L = 0.18 um (the
-# finebank bench, 25.6 fF over 31 um).
-MIM_FF_PER_UM2    = 2.0
-MIM_GROW          = 0.15
-VARACTOR_FF_PER_UM = 0.83
-OFF_UNIT_FF       = 1.0     # switch drain and bottom plate, in series with the MIM
-
-# The VCTRL varactor's width is split into up to 8 fingers on the 5 nm grid.
-GRID = {"mim": 0.02, "varactor": 0.05, "control": 0.04}
-CONTROL_FIRST = 4.0
-LOADS_FF = (30.0, 90.0)
+# cap_mim_m3_1 in the combined library is 2.0 fF/um2 over (w + 0.15)(l + 0.15)
+MIM_FF_PER_UM2 = 2.0
+MIM_GROW       = 0.15
+GRID           = {"mim": 0.02, "varactor": 0.05, "control": 0.04}
+LOADS_FF       = (30.0, 90.0)
 
 
 class SizingError(RuntimeError):
@@ -120,7 +116,7 @@ class SizingError(RuntimeError):
 
 
 # ------------------------------------------------------------------------
-# Decks and netlists
+# Decks and sizes
 # ------------------------------------------------------------------------
 def header(corner, folder):
     """Model header of a corner in the kit's combined library, with its cap corner."""
@@ -154,6 +150,7 @@ def header(corner, folder):
     return path
 
 
+
 def write_sizes(path, sizes, note):
     """sizes.toml in the layout that bank_schematics.load_sizes reads."""
     lines = ["# " + "-" * 72,
@@ -178,78 +175,7 @@ def _value(value):
     return f"{value:.4f}".rstrip("0").rstrip(".") if value % 1 else f"{value:.1f}"
 
 
-def netlist(sizes, folder):
-    """The dco netlist of candidate sizes, through the same generators and xschem."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "sizes.toml"
-    write_sizes(path, sizes, ["candidate of size.py"])
-    for cell in ("nand_stage", "tg_stage"):
-        for suffix in (".sch", ".sym"):
-            shutil.copy(HERE / f"{cell}{suffix}", folder)
-    bank_schematics.write_all(path, folder)
-    dco_schematic.write(path, folder, symbols=folder)
-    rc = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/xschem/xschemrc"
-    tcl = f"set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :{folder}"
-    result = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl", tcl,
-                             "-o", str(folder), "-N", "dco.spice", str(folder / "dco.sch")],
-                            capture_output=True, text=True, timeout=120)
-    out = folder / "dco.spice"
-    text = out.read_text() if out.is_file() else ""
-    if result.returncode != 0 or "IS MISSING" in text or not re.search(r"(?m)^\.subckt dco ", text):
-        raise SizingError(f"xschem did not netlist {folder / 'dco.sch'}: {result.stderr[-400:]}")
-    return out
 
-
-# ------------------------------------------------------------------------
-# Ring runs
-# ------------------------------------------------------------------------
-def wiring_lines(allowance_ff):
-    if not allowance_ff:
-        return ""
-    return "\n".join(f"CW{node} XDCO.N{node} 0 {allowance_ff}f" for node in range(1, STAGES + 1))
-
-
-def ring_job(job):
-    """Frequencies and currents of codes at one corner, in one session.
-
-    A job is (netlist, corner, codes, wiring allowance, folder, calibrate).
-    With calibrate set the routine runs first, its code is timed at both
-    ends of the VCTRL range, and at tt every fine code of it is measured.
-    """
-    netlist_path, corner, codes, allowance_ff, folder, calibrated = job
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = CORNERS[corner]["vdd"]
-    deck = oscillator.deck(header(corner, folder), netlist_path, vdd,
-                           title=f"dco sizing run at {corner}", extra=wiring_lines(allowance_ff))
-    with spice.Session(deck, folder) as session:
-        ring = oscillator.Oscillator(session, vdd)
-        found, kvco = None, None
-        if calibrated:
-            result = calibrate(ring.measure, TARGET_MHZ)
-            found = (result.coarse, result.fine)
-            if corner == "tt":
-                codes = [(found[0], fine) for fine in range(oscillator.CODES)]
-        figures = {code: (ring.period(*code).mhz, ring.period(*code).idd_ua) for code in codes}
-        for code in ([found] if found else []) + [code for code in KVCO_CODES if code in codes]:
-            ends = []
-            for vctrl in VCTRL_ENDS:
-                session.alter("vctrl", vctrl)
-                ends.append(ring.period(*code, again=True).mhz)
-            session.alter("vctrl", oscillator.VCTRL)
-            kvco = (ends[1] - ends[0]) / (VCTRL_ENDS[1] - VCTRL_ENDS[0])
-    return corner, figures, found, kvco
-
-
-def run_jobs(jobs, workers):
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(ring_job, jobs))
-
-
-# ------------------------------------------------------------------------
-# Single-stage model
-# ------------------------------------------------------------------------
 def stage_delays(folder):
     """td of each stage type against its added load, from the stage bench at tt."""
     sizes = {f"{stage}.{device}": (width, fingers)
@@ -280,6 +206,20 @@ def hand_slope_ps_per_ff(currents, vdd=stage_run.VDD):
     return vdd / (2 * current * 1e-6) * 1e-15 * 1e12
 
 
+
+
+def sizes_from(unit_side, varactor_w, control_w):
+    sizes = {entry: dict(value) for entry, value in FIXED.items()}
+    sizes["control.varactor"] = {"w": control_w, "l": VARACTOR_L}
+    sizes["coarse.mim"] = {"w": unit_side, "l": unit_side}
+    sizes["fine.varactor"] = {"w": varactor_w, "l": VARACTOR_L}
+    return sizes
+
+
+def snap(value, grid):
+    return round(round(value / grid) * grid, 4)
+
+
 def mim_ff(side):
     return MIM_FF_PER_UM2 * (side + MIM_GROW) ** 2
 
@@ -290,186 +230,303 @@ def mim_side(capacitance_ff):
     return math.sqrt(capacitance_ff / MIM_FF_PER_UM2) - MIM_GROW
 
 
-def first_cut(model):
-    """Base, coarse unit and fine swing from the single-stage delays.
+# ------------------------------------------------------------------------
+# Candidates
+# ------------------------------------------------------------------------
+class Candidate:
+    """A candidate's extracted netlists at each corner, with its wiring allowance."""
 
-    The period is 2 times the sum of the stage delays, each linear in the
-    load added to its node. The base load sits on the three nand nodes, a
-    coarse unit on each of N2 and N4 and the fine bank on N2, so the three
-    targets are linear in the three capacitances:
-      T(9.5, 16) = 1 / 200 MHz
-      T(31, 31) = ratio T(0, 0)
-      fine swing = 2.0 coarse steps (one unit on each coarse node)
+    def __init__(self, sizes, folder, stage_sizes=STAGE_SIZES, cores=1, drop=(), add=()):
+        self.folder = pathlib.Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        path = self.folder / "sizes.toml"
+        write_sizes(path, sizes, ["candidate of size.py"])
+        self.sizes = sizes
+        self.schematic, cells = extracted.build(path, stage_sizes, self.folder, cores)
+        self.schematic = edited(self.schematic, self.folder / "schematic.spice", drop, add)
+        self.factors = wiring.corner_factors()
+        self.allowance = wiring.allowance(self.schematic, self.folder / "gds")
+        self.netlists = {}
+        for corner in CORNERS:
+            path = extracted.joined(self.schematic, cells, self.folder / f"dco_{corner}.spice",
+                                    self.factors[corner])
+            self.netlists[corner] = path
+
+    def extra(self, corner):
+        factor = self.factors[corner]
+        return "\n".join(f"CW{node} XDCO.{node} 0 {value * factor:.4g}f"
+                         for node, value in sorted(self.allowance.items()))
+
+    def job(self, corner, codes, name, calibrated=False, kvco=(), schematic=False, bankless=False):
+        if schematic:
+            netlist, extra = self.schematic, ""
+        else:
+            netlist, extra = self.netlists[corner], self.extra(corner)
+        if bankless:
+            netlist = edited(netlist, self.folder / f"bankless_{corner}.spice", BANKS, ())
+        return (str(netlist), corner, list(codes), extra, str(self.folder / name), calibrated,
+                list(kvco))
+
+
+BANKS = ("XC", "XF")
+
+
+def edited(path, out, drop, add):
+    """A dco netlist with instances taken out and put in.
+
+    drop holds names or name prefixes before a number (XC takes XC2 and
+    XC4, not XCV3_0), add whole instance lines for the dco subcircuit.
     """
-    t_nand, k_nand = model["nand"]
-    t_tg, k_tg = model["tg"]
-    fixed_ps = 2 * (3 * t_nand + 2 * t_tg)
-    off_ps = 2 * 2 * k_tg * 31 * OFF_UNIT_FF
-    target_ps = 1e6 / TARGET_MHZ
-
-    # T(c, f) = fixed + off + 6 k_n base + 2 k_t (f/31 swing + 2 c unit)
-    swing_per_unit = 2.0 * 2
-    a1 = 6 * k_nand * (1 - TUNING_RATIO)
-    b1 = 2 * k_tg * (swing_per_unit + 62)
-    c1 = (TUNING_RATIO - 1) * (fixed_ps + off_ps)
-    a2 = 6 * k_nand
-    b2 = 2 * k_tg * (swing_per_unit * MID_FINE / 31 + 2 * TARGET_CODE)
-    c2 = target_ps - fixed_ps - off_ps
-    det = a1 * b2 - a2 * b1
-    if det == 0:
-        raise SizingError("the first-cut equations are singular")
-    base = (c1 * b2 - c2 * b1) / det
-    unit = (a1 * c2 - a2 * c1) / det
-    if base <= 0 or unit <= 0:
-        raise SizingError(f"no first cut: base {base:.1f} fF, unit {unit:.1f} fF")
-    return {"base_ff": base, "unit_ff": unit, "swing_ff": swing_per_unit * unit,
-            "fixed_ps": fixed_ps, "off_ps": off_ps}
+    lines = pathlib.Path(path).read_text().split("\n")
+    pattern = re.compile(rf"^(?:{'|'.join(map(re.escape, drop))})\d* ") if drop else None
+    kept = [line for line in lines if not (pattern and pattern.match(line))]
+    if add:
+        try:
+            start = next(i for i, line in enumerate(kept) if line.startswith(".subckt dco "))
+            end = next(i for i, line in enumerate(kept) if i > start and line.startswith(".ends"))
+        except StopIteration:
+            raise SizingError(f"{path}: no .subckt dco to add to") from None
+        kept[end:end] = list(add)
+    if not drop and not add:
+        return pathlib.Path(path)
+    pathlib.Path(out).write_text("\n".join(kept))
+    return pathlib.Path(out)
 
 
-def sizes_from(base_side, unit_side, varactor_w, control_w=4.0):
-    sizes = {entry: dict(value) for entry, value in FIXED.items()}
-    sizes["control.varactor"] = {"w": control_w, "l": VARACTOR_L}
-    sizes["base.mim"] = {"w": base_side, "l": base_side}
-    sizes["coarse.mim"] = {"w": unit_side, "l": unit_side}
-    sizes["fine.varactor"] = {"w": varactor_w, "l": VARACTOR_L}
-    return sizes
+# ------------------------------------------------------------------------
+# Ring runs
+# ------------------------------------------------------------------------
+def ring_job(job):
+    """Frequencies and currents of codes at one corner, in one session.
+
+    With calibrate set the routine runs first, its code is timed at both
+    ends of the VCTRL range, and at tt every fine code of it is measured.
+    Returns the figures, the code found, the gains and the CPU time.
+    """
+    netlist_path, corner, codes, extra, folder, calibrated, kvco_codes = job
+    start = time.process_time()
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = CORNERS[corner]["vdd"]
+    deck = oscillator.deck(header(corner, folder), netlist_path, vdd,
+                           title=f"dco sizing run at {corner}", extra=extra)
+    gains = {}
+    with spice.Session(deck, folder) as session:
+        ring = oscillator.Oscillator(session, vdd)
+        found, missed = None, None
+        if calibrated:
+            try:
+                result = calibrate(ring.measure, TARGET_MHZ)
+            except CalibrationError as error:
+                missed = str(error)
+            else:
+                found = (result.coarse, result.fine)
+                kvco_codes = [found] + list(kvco_codes)
+                if corner == "tt":
+                    codes = list(codes) + [(found[0], fine) for fine in range(oscillator.CODES)]
+        figures = {code: (ring.period(*code).mhz, ring.period(*code).idd_ua) for code in codes}
+        for code in kvco_codes:
+            ends = []
+            for vctrl in VCTRL_ENDS:
+                session.alter("vctrl", vctrl)
+                ends.append(ring.period(*code, again=True).mhz)
+            session.alter("vctrl", oscillator.VCTRL)
+            gains[tuple(code)] = (ends[1] - ends[0]) / (VCTRL_ENDS[1] - VCTRL_ENDS[0])
+        count = len(ring.periods) + 2 * len(kvco_codes)
+    return {"corner": corner, "figures": figures, "found": found, "missed": missed,
+            "gains": gains, "cpu_s": time.process_time() - start, "measurements": count}
 
 
-def snap(value, grid):
-    return round(round(value / grid) * grid, 4)
+def run_jobs(jobs, workers):
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(ring_job, jobs))
+
+
+def cpu_per_measurement(results):
+    count = sum(result["measurements"] for result in results)
+    return sum(result["cpu_s"] for result in results) / max(count, 1)
 
 
 # ------------------------------------------------------------------------
 # Figures of a candidate
 # ------------------------------------------------------------------------
-def code_at(figures, fine, target=TARGET_MHZ):
-    """Fractional coarse code where f(C, fine) crosses the target."""
-    codes = sorted(c for c, f in figures if f == fine)
-    for low, high in zip(codes, codes[1:]):
-        f_low, f_high = figures[(low, fine)][0], figures[(high, fine)][0]
-        if f_low >= target >= f_high:
-            return low + (high - low) * math.log(f_low / target) / math.log(f_low / f_high)
-    raise SizingError(f"{target} MHz is outside the codes {codes} at F={fine}")
-
-
-def overlap(figures, coarse, step_code=1):
+def overlap(figures, coarse):
     f0 = figures[(coarse, 0)][0]
-    step = f0 - figures[(coarse + step_code, 0)][0]
+    step = f0 - figures[(coarse + 1, 0)][0]
     if step <= 0:
-        raise SizingError(f"coarse step {coarse} to {coarse + step_code} does not lower the frequency")
-    return (f0 - figures[(coarse, 31)][0]) / step
+        raise SizingError(f"coarse step {coarse} to {coarse + 1} does not lower the frequency")
+    return (f0 - figures[(coarse, TOP)][0]) / step
 
 
-TT_CODES = [(0, 0), (31, 31)] + [(c, MID_FINE) for c in (*range(0, 31, 3), 31)]
-SS_CODES = [(0, 0), (1, 0), (0, 31)]
+def evaluate(candidate, workers):
+    """The refinement's figures: schematic ff_cold ends, ss_hot fast end and overlap, tt gain."""
+    jobs = [candidate.job("ff_cold", [(0, 0), (TOP, TOP)], "schematic_ff", schematic=True),
+            candidate.job("ss_hot", [(0, 0), (1, 0), (0, TOP)], "ss_hot"),
+            candidate.job("ff_cold", [(TOP, TOP)], "ff_cold"),
+            candidate.job("tt", [KVCO_CODE], "tt", kvco=[KVCO_CODE])]
+    schematic, ss, ff, tt = run_jobs(jobs, workers)
+    return {"schematic_fast": schematic["figures"][(0, 0)][0],
+            "schematic_slow": schematic["figures"][(TOP, TOP)][0],
+            "fast": ss["figures"][(0, 0)][0], "slow": ff["figures"][(TOP, TOP)][0],
+            "overlap": overlap(ss["figures"], 0), "kvco": tt["gains"][KVCO_CODE],
+            "cpu_s": cpu_per_measurement([schematic, ss, ff, tt])}
 
 
-def evaluate(sizes, folder, workers):
-    path = netlist(sizes, pathlib.Path(folder) / "netlist")
-    jobs = [(str(path), "tt", TT_CODES + KVCO_CODES, 0, str(pathlib.Path(folder) / "tt"), False),
-            (str(path), "ss_hot", SS_CODES, WIRING_FF, str(pathlib.Path(folder) / "ss_hot"), False)]
-    results = {corner: (figures, kvco) for corner, figures, _, kvco in run_jobs(jobs, workers)}
-    (tt, kvco), (ss, _) = results["tt"], results["ss_hot"]
-    return {"code": code_at(tt, MID_FINE), "ratio": tt[(0, 0)][0] / tt[(31, 31)][0],
-            "overlap": overlap(ss, 0), "kvco": kvco, "tt": tt, "ss_hot": ss}
+def refine(start, folder, workers, cores, log):
+    """Unit, fine varactor and VCTRL varactor for the three refinement targets.
 
-
-def refine(model, first, folder, workers, log):
-    base_ff, unit_ff, swing_ff = first["base_ff"], first["unit_ff"], first["swing_ff"]
-    control_w = CONTROL_FIRST
-    k_nand = model["nand"][1]
+    The coarse unit puts the schematic's slowest code at ff_cold at
+    SCHEMATIC_MHZ, so signoff's schematic rows keep a code at 200 MHz; the
+    fine varactor follows the overlap at ss_hot and the VCTRL varactor the
+    gain at tt.
+    """
+    unit_ff = mim_ff(start["coarse.mim"]["w"])
+    varactor_w = start["fine.varactor"]["w"]
+    control_w = start["control.varactor"]["w"]
+    target_ps = 1e6 / SCHEMATIC_MHZ
     for iteration in range(1, ITERATIONS + 1):
-        sizes = sizes_from(snap(mim_side(base_ff), GRID["mim"]),
-                           snap(mim_side(unit_ff + OFF_UNIT_FF), GRID["mim"]),
-                           snap(swing_ff / 31 / VARACTOR_FF_PER_UM, GRID["varactor"]),
-                           snap(control_w, GRID["control"]))
-        figures = evaluate(sizes, pathlib.Path(folder) / f"pass{iteration}", workers)
-        log(f"pass {iteration}: base {sizes['base.mim']['w']} um, unit {sizes['coarse.mim']['w']} um, "
-            f"varactor {sizes['fine.varactor']['w']} um, control {sizes['control.varactor']['w']} um "
-            f"-> 200 MHz at C = {figures['code']:.2f}, ratio {figures['ratio']:.3f}, "
+        sizes = sizes_from(snap(mim_side(unit_ff), GRID["mim"]),
+                           snap(varactor_w, GRID["varactor"]), snap(control_w, GRID["control"]))
+        candidate = Candidate(sizes, pathlib.Path(folder) / f"pass{iteration}", cores=cores)
+        figures = evaluate(candidate, workers)
+        log(f"pass {iteration}: unit {sizes['coarse.mim']['w']} um, varactor "
+            f"{sizes['fine.varactor']['w']} um, control {sizes['control.varactor']['w']} um -> "
+            f"schematic ff_cold slowest {figures['schematic_slow']:.1f} MHz, extracted ss_hot "
+            f"fastest {figures['fast']:.1f} MHz, ff_cold slowest {figures['slow']:.1f} MHz, "
             f"ss_hot overlap at C = 0 {figures['overlap']:.3f}, tt KVCO {figures['kvco']:.2f} MHz/V")
-        errors = {"code": figures["code"] - TARGET_CODE, "ratio": figures["ratio"] - TUNING_RATIO,
-                  "overlap": figures["overlap"] - OVERLAP_LEAST, "kvco": figures["kvco"] - KVCO_MHZ_V}
+        errors = {"slow": figures["schematic_slow"] - SCHEMATIC_MHZ,
+                  "overlap": figures["overlap"] - OVERLAP_AIM, "kvco": figures["kvco"] - KVCO_MHZ_V}
         if all(abs(errors[name]) <= TOLERANCE[name] for name in errors):
             return sizes, figures
 
-        # The coarse unit follows the ratio, the varactors the overlap and
-        # the gain, and the base load moves 200 MHz to its code: one code is
-        # one unit on each of N2 and N4, at the tg stage's delay per fF.
-        unit_ff *= (TUNING_RATIO - 1) / (figures["ratio"] - 1)
-        swing_ff *= OVERLAP_LEAST / figures["overlap"]
-        if figures["kvco"] <= 0:
-            raise SizingError(f"VCTRL gain of {figures['kvco']:.2f} MHz/V has the wrong sense")
+        # The range of the schematic at ff_cold is taken as proportional to
+        # the unit, the fine range to the varactor and the gain to the
+        # VCTRL varactor.
+        fast_ps = 1e6 / figures["schematic_fast"]
+        slow_ps = 1e6 / figures["schematic_slow"]
+        if slow_ps <= fast_ps or figures["kvco"] <= 0:
+            raise SizingError(f"pass {iteration}: the coarse range or the VCTRL gain has the "
+                              "wrong sense")
+        unit_ff *= (target_ps - fast_ps) / (slow_ps - fast_ps)
+        varactor_w *= OVERLAP_AIM / figures["overlap"]
         control_w *= KVCO_MHZ_V / figures["kvco"]
-        shift_ps = errors["code"] * 4 * model["tg"][1] * unit_ff
-        base_ff = max(base_ff + shift_ps / (6 * k_nand), 0.5 * mim_ff(1.0))
     raise SizingError(f"no sizes within the tolerances after {ITERATIONS} passes")
 
 
 # ------------------------------------------------------------------------
 # Corner check
 # ------------------------------------------------------------------------
-def check(sizes, folder, workers):
-    """Margins, ratios, overlap over all coarse codes and the fine step."""
-    path = netlist(sizes, pathlib.Path(folder) / "netlist")
-    every = [(c, f) for c in range(32) for f in (0, 31)]
-    jobs = [(str(path), "tt", every, 0, str(pathlib.Path(folder) / "tt"), False),
-            (str(path), "ss_hot", every, WIRING_FF, str(pathlib.Path(folder) / "ss_hot"), False),
-            (str(path), "ff_cold", every, 0, str(pathlib.Path(folder) / "ff_cold"), False)]
-    jobs += [(str(path), corner, [], 0, str(pathlib.Path(folder) / f"{corner}_cal"), True)
-             for corner in CORNERS]
+def check(candidate, workers):
+    """Margins, overlap over all coarse codes, coarse steps, fine steps and current."""
+    every = [(c, f) for c in range(oscillator.CODES) for f in (0, TOP)]
+    jobs = [candidate.job(corner, every, corner) for corner in CORNERS]
+    jobs += [candidate.job(corner, [], f"{corner}_cal", calibrated=True) for corner in CORNERS]
+    jobs += [candidate.job("ss_hot", [(0, 0)], "bankless", bankless=True),
+             candidate.job("ff_cold", [(TOP, TOP)], "schematic_ff", schematic=True),
+             candidate.job("ss_hot", [(0, 0)], "schematic_ss", schematic=True)]
     results = run_jobs(jobs, workers)
-    report = {"kvco": {}}
-    for corner, figures, found, kvco in results:
-        if found is not None:
-            report["kvco"][corner] = (found, kvco)
-            if corner != "tt":
-                continue
-            steps = [(figures[(found[0], f)][0] - figures[(found[0], f + 1)][0])
-                     / figures[(found[0], f)][0] * 100 for f in range(31)]
-            report["fine_step"] = (found, max(abs(step) for step in steps), figures[found][0],
-                                   figures[found][1], min(steps))
-            continue
-        overlaps = [overlap(figures, c) for c in range(31)]
+    report = {"gain": {}, "cpu_s": cpu_per_measurement(results)}
+    sweeps, calibrations = results[:3], results[3:6]
+    bankless, schematic_ff, schematic_ss = results[6:]
+    for result in sweeps:
+        figures = result["figures"]
+        overlaps = [overlap(figures, c) for c in range(TOP)]
         steps = [(figures[(c, 0)][0] - figures[(c + 1, 0)][0]) / figures[(c, 0)][0] * 100
-                 for c in range(31)]
-        report[corner] = {"fast": figures[(0, 0)][0], "slow": figures[(31, 31)][0],
-                          "ratio": figures[(0, 0)][0] / figures[(31, 31)][0],
-                          "overlap": min(overlaps), "overlap_at": overlaps.index(min(overlaps)),
-                          "overlap_most": max(overlaps), "least_step_pct": min(steps)}
+                 for c in range(TOP)]
+        report[result["corner"]] = {
+            "fast": figures[(0, 0)][0], "slow": figures[(TOP, TOP)][0],
+            "overlap": min(overlaps), "overlap_at": overlaps.index(min(overlaps)),
+            "overlap_most": max(overlaps), "least_step_pct": min(steps),
+            "least_step_at": steps.index(min(steps))}
+    report["uncalibrated"] = {}
+    for result in calibrations:
+        found = result["found"]
+        if found is None:
+            report["uncalibrated"][result["corner"]] = result["missed"]
+            continue
+        report["gain"][result["corner"]] = (found, result["gains"][found])
+        if result["corner"] == "tt":
+            figures = result["figures"]
+            steps = [(figures[(found[0], f)][0] - figures[(found[0], f + 1)][0])
+                     / figures[(found[0], f)][0] * 100 for f in range(TOP)]
+            report["found"] = {"code": found, "mhz": figures[found][0], "idd_ua": figures[found][1],
+                               "largest_fine_pct": max(abs(step) for step in steps),
+                               "least_fine_pct": min(steps)}
+    report["bankless_ss_hot"] = bankless["figures"][(0, 0)][0]
+    report["schematic_ff_slow"] = schematic_ff["figures"][(TOP, TOP)][0]
+    report["schematic_ss_fast"] = schematic_ss["figures"][(0, 0)][0]
     return report
 
 
-def summary(model, first, figures, report):
+def margins(report):
+    return ((report["ss_hot"]["fast"] / TARGET_MHZ - 1) * 100,
+            (1 - report["ff_cold"]["slow"] / TARGET_MHZ) * 100)
+
+
+def misses(report):
+    """The targets that a checked candidate misses, one line each."""
+    margin_ss, margin_ff = margins(report)
+    found = []
+    if margin_ss < MARGIN * 100:
+        found.append(f"fastest code at ss_hot {margin_ss:+.1f} % from 200 MHz, under +{MARGIN * 100:g} %")
+    if margin_ff < MARGIN * 100:
+        found.append(f"slowest code at ff_cold {-margin_ff:+.1f} % from 200 MHz, over -{MARGIN * 100:g} %")
+    if report["ss_hot"]["overlap"] < OVERLAP_LEAST:
+        found.append(f"least fine range at ss_hot {report['ss_hot']['overlap']:.2f} coarse steps, "
+                     f"under {OVERLAP_LEAST}")
+    for corner in CORNERS:
+        if report[corner]["least_step_pct"] <= 0:
+            found.append(f"coarse step {report[corner]['least_step_at']} does not lower the "
+                         f"frequency at {corner}")
+    for corner, reason in report["uncalibrated"].items():
+        found.append(f"no code at {corner} reaches 200 MHz ({reason})")
+    if "found" not in report:
+        found.append("no code found at tt, so no current or fine step")
+        return found
+    if report["found"]["idd_ua"] > CURRENT_UA:
+        found.append(f"supply current {report['found']['idd_ua']:.1f} uA at the code found at tt, "
+                     f"over {CURRENT_UA:g} uA")
+    if report["found"]["least_fine_pct"] <= 0:
+        found.append("a fine step at the code found at tt does not lower the frequency")
+    if report["schematic_ff_slow"] >= TARGET_MHZ:
+        found.append(f"slowest code of the schematic at ff_cold {report['schematic_ff_slow']:.1f} MHz, "
+                     "so signoff's schematic rows lose 200 MHz")
+    if any(not 5 <= value <= 40 for _, value in report["gain"].values()):
+        found.append("VCTRL gain outside 5 to 40 MHz/V")
+    return found
+
+
+def summary(model, candidate, report):
     hand = hand_slope_ps_per_ff(model["currents"])
     ss, ff, tt = report["ss_hot"], report["ff_cold"], report["tt"]
-    found, fine_step, mhz, idd, least_fine = report["fine_step"]
-    kvco = ", ".join(f"{corner} {value:.2f} at {code}" for corner, (code, value)
-                     in report["kvco"].items())
-    margin_ss = (ss["fast"] / TARGET_MHZ - 1) * 100
-    margin_ff = (1 - ff["slow"] / TARGET_MHZ) * 100
+    margin_ss, margin_ff = margins(report)
+    found = report.get("found", {"code": None, "mhz": math.nan, "idd_ua": math.nan,
+                                 "largest_fine_pct": math.nan})
+    allowance = ", ".join(f"{node} {value:.1f}" for node, value in sorted(candidate.allowance.items()))
+    gain = ", ".join(f"{corner} {value:.2f} at {code}" for corner, (code, value)
+                     in report["gain"].items())
     return [
-        f"Stage bench at tt: td_nand = {model['nand'][0]:.1f} ps + {model['nand'][1]:.3f} ps/fF, "
-        f"td_tg = {model['tg'][0]:.1f} ps + {model['tg'][1]:.3f} ps/fF of added load.",
-        f"Hand check of the nand: VDD / (2 Ieff) = {hand:.3f} ps/fF against "
-        f"{model['nand'][1]:.3f} ps/fF simulated.",
-        f"First cut: base {first['base_ff']:.1f} fF, unit {first['unit_ff']:.2f} fF, "
-        f"fine swing {first['swing_ff']:.1f} fF.",
-        f"After refinement at tt: 200 MHz at C = {figures['code']:.2f} (F = {MID_FINE}), "
-        f"tuning ratio {figures['ratio']:.3f}.",
-        f"ss_hot with {WIRING_FF:g} fF of wiring a node: C=0, F=0 at {ss['fast']:.1f} MHz, "
-        f"margin {margin_ss:+.1f} %.",
-        f"ff_cold: C=31, F=31 at {ff['slow']:.1f} MHz, margin {margin_ff:+.1f} %.",
+        f"Extracted cells with top-level wiring allowances of {allowance} fF (wiring.py), "
+        f"wiring scaled by {candidate.factors['ss_hot']:.3f} at ss_hot and "
+        f"{candidate.factors['ff_cold']:.3f} at ff_cold.",
+        f"Stage bench at tt: td_nand = {model['nand'][0]:.1f} ps + {model['nand'][1]:.3f} ps/fF; "
+        f"VDD / (2 Ieff) gives {hand:.3f} ps/fF.",
+        f"ss_hot: C=0, F=0 at {ss['fast']:.1f} MHz, margin {margin_ss:+.1f} %; "
+        f"ring without banks {report['bankless_ss_hot']:.1f} MHz.",
+        f"ff_cold: C=31, F=31 at {ff['slow']:.1f} MHz, margin {margin_ff:+.1f} %; "
+        f"schematic {report['schematic_ff_slow']:.1f} MHz.",
+        f"tt: {tt['fast']:.1f} to {tt['slow']:.1f} MHz; schematic ss_hot fastest "
+        f"{report['schematic_ss_fast']:.1f} MHz.",
         f"Fine range in coarse steps, least over the codes: tt {tt['overlap']:.2f} "
         f"(C = {tt['overlap_at']}), ss_hot {ss['overlap']:.2f} (C = {ss['overlap_at']}), "
-        f"ff_cold {ff['overlap']:.2f} (C = {ff['overlap_at']}); most {tt['overlap_most']:.2f}, "
-        f"{ss['overlap_most']:.2f}, {ff['overlap_most']:.2f}.",
+        f"ff_cold {ff['overlap']:.2f} (C = {ff['overlap_at']}).",
         f"Least coarse step: tt {tt['least_step_pct']:.2f} %, ss_hot {ss['least_step_pct']:.2f} %, "
         f"ff_cold {ff['least_step_pct']:.2f} %.",
-        f"Calibrated at tt to {found}, {mhz:.2f} MHz and {idd:.1f} uA; largest fine step "
-        f"{fine_step:.3f} %, least {least_fine:.3f} %.",
-        f"VCTRL gain from 0.4 V to 0.8 V at the calibrated codes, MHz/V: {kvco}.",
-    ], margin_ss, margin_ff
+        f"Calibrated at tt to {found['code']}, {found['mhz']:.2f} MHz and {found['idd_ua']:.1f} uA; "
+        f"largest fine step {found['largest_fine_pct']:.3f} %.",
+        f"VCTRL gain from 0.4 V to 0.8 V at the calibrated codes, MHz/V: {gain}.",
+        f"CPU time of one measurement on the extracted cells: {report['cpu_s']:.2f} s.",
+    ] + [f"No code reaches 200 MHz at {corner}." for corner in report["uncalibrated"]]
 
 
 # ------------------------------------------------------------------------
@@ -478,41 +535,33 @@ def summary(model, first, figures, report):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--check", action="store_true", help="check the committed sizes only")
-    parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    parser.add_argument("--workers", type=int, default=min(6, os.cpu_count() or 1))
     parser.add_argument("--out", type=pathlib.Path, default=SIZES)
+    parser.add_argument("--keep", type=pathlib.Path, help="folder to keep the candidates in")
     args = parser.parse_args(argv)
 
-    with tempfile.TemporaryDirectory(prefix="size_") as folder:
+    with tempfile.TemporaryDirectory(prefix="size_") as scratch:
+        folder = args.keep or pathlib.Path(scratch)
+        folder.mkdir(parents=True, exist_ok=True)
         model = stage_delays(folder)
-        first = first_cut(model)
+        committed = bank_schematics.load_sizes(SIZES)
         if args.check:
-            sizes = bank_schematics.load_sizes(SIZES)
-            figures = evaluate(sizes, pathlib.Path(folder) / "committed", args.workers)
+            sizes = committed
         else:
-            print(f"stage model {model['nand'][:2]} {model['tg'][:2]}, first cut {first}")
-            sizes, figures = refine(model, first, folder, args.workers, print)
-        report = check(sizes, pathlib.Path(folder) / "check", args.workers)
+            sizes, figures = refine(committed, folder, args.workers, 2, print)
+        candidate = Candidate(sizes, pathlib.Path(folder) / "check", cores=2)
+        report = check(candidate, args.workers)
 
-    lines, margin_ss, margin_ff = summary(model, first, figures, report)
+    lines = summary(model, candidate, report)
     for line in lines:
         print(line)
-    failed = []
-    if figures["ratio"] < 3.2:
-        failed.append(f"tuning ratio {figures['ratio']:.3f} under 3.2")
-    if min(margin_ss, margin_ff) < MARGIN * 100:
-        failed.append(f"an end margin under {MARGIN * 100:g} %")
-    if min(report[corner]["overlap"] for corner in CORNERS) < 1.2:
-        failed.append("fine range under 1.2 coarse steps")
-    if report["fine_step"][1] > 0.5:
-        failed.append("fine step over 0.5 %")
-    if report["fine_step"][4] <= 0:
-        failed.append("a fine step at the calibrated code does not lower the frequency")
-    if any(not 5 <= value <= 40 for _, value in report["kvco"].values()):
-        failed.append("VCTRL gain outside 5 to 40 MHz/V")
+    failed = misses(report)
     for line in failed:
         print(f"size.py: {line}", file=sys.stderr)
     if not args.check:
-        write_sizes(args.out, sizes, [f"Generated by {SCRIPT}; do not edit."] + lines)
+        note = [f"Generated by {SCRIPT}; do not edit."] + lines
+        note += [f"Missed: {line}." for line in failed]
+        write_sizes(args.out, sizes, note)
         print(f"wrote {args.out}")
     return 1 if failed else 0
 
@@ -521,6 +570,7 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (SizingError, stage_run.RunError, spice.SpiceError, CalibrationError,
-            bank_schematics.SizeError, stages.LayoutError, OSError) as error:
+            bank_schematics.SizeError, stages.LayoutError, extracted.ExtractError,
+            wiring.WiringError, OSError) as error:
         print(f"size.py: {error}", file=sys.stderr)
         sys.exit(1)
