@@ -36,6 +36,7 @@ import warnings
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
+import numpy
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -244,12 +245,13 @@ class Block:
     def pins_on(self, net):
         return [box.transformed(self.trans) for name, box, _ in self.pins if name == net]
 
-    def terminals(self, net):
+    def terminals(self, net, trans=None):
         """Placed pin boxes on a net, one list for each part joined only from outside."""
+        trans = self.trans if trans is None else trans
         found = {}
         for name, box, part in self.pins:
             if name == net:
-                found.setdefault(part, []).append(box.transformed(self.trans))
+                found.setdefault(part, []).append(box.transformed(trans))
         return list(found.values())
 
 
@@ -413,163 +415,237 @@ class Placement:
     blocks: list
     box: kdb.DBox
     channel: float
+    rows: tuple = ()
 
     @property
     def area(self):
         return self.box.width() * self.box.height()
 
+    @property
+    def core(self):
+        box = kdb.DBox()
+        for block in self.blocks:
+            if block.row and block.row.startswith(("stage", "row")):
+                box += block.placed()
+        return box
 
-SLOTS = ("top", "bottom", "left", "right")
-SEARCHED = 4
+
+ORIENTATIONS = tuple(kdb.DTrans(rotation, mirror, 0.0, 0.0)
+                     for mirror in (False, True) for rotation in range(4))
+BEAM      = 8     # partial placements kept after each load
+SPOTS     = 2     # positions kept for each orientation of a load
+SHORTLIST = 6     # finished placements compared by Steiner length
+EPSILON   = 1e-6
 
 
-def legalize(wanted, widths):
-    """Left edges in the given order, at least SPACE apart, nearest the wanted ones.
+def straight_row(count):
+    """The stages in one row in ring order."""
+    return (tuple(range(count)),)
 
-    Neighbours that would overlap are merged into one cluster at the mean of
-    their wanted positions, which minimises the squared displacement.
+
+def folded_row(count, start=0):
+    """One row that takes the ring from both ends in turn (X1 X5 X2 X4 X3)."""
+    order, low, high = [], 0, count - 1
+    while low <= high:
+        order += [low] if low == high else [low, high]
+        low, high = low + 1, high - 1
+    return (tuple((index + start) % count for index in order),)
+
+
+def facing_rows(count, start, upper, direction):
+    """Two rows, with the ring running out along the upper one and back along the lower."""
+    ring = [(start + direction * step) % count for step in range(count)]
+    return (tuple(ring[:upper]), tuple(reversed(ring[upper:])))
+
+
+def arrangements(count):
+    found = [straight_row(count)] + [folded_row(count, start) for start in range(count)]
+    splits = sorted({count // 2, count - count // 2} - {0, count})
+    for start, upper, direction in itertools.product(range(count), splits, (1, -1)):
+        found.append(facing_rows(count, start, upper, direction))
+    return list(dict.fromkeys(found))
+
+
+def stack(stages, rows, flips, channel):
+    """Stages row by row from the top, each row from the left, rows a channel apart.
+
+    A flipped stage is mirrored about its vertical axis, which puts its pins
+    on the other side of the cell.
     """
-    clusters = []
-    for index, (left, width) in enumerate(zip(wanted, widths)):
-        clusters.append({"first": index, "total": left, "count": 1, "width": width})
-        while len(clusters) > 1:
-            last, before = clusters[-1], clusters[-2]
-            start = before["total"] / before["count"]
-            if start + before["width"] + SPACE <= last["total"] / last["count"] + 1e-9:
-                break
-            offset = before["width"] + SPACE
-            before["total"] += last["total"] - offset * last["count"]
-            before["count"] += last["count"]
-            before["width"] += SPACE + last["width"]
-            clusters.pop()
-    lefts = []
-    for cluster in clusters:
-        x = cluster["total"] / cluster["count"]
-        for index in range(cluster["first"], cluster["first"] + cluster["count"]):
-            lefts.append(x)
-            x += widths[index] + SPACE
-    return lefts
-
-
-def _mirrors(block):
-    """The four mirrors of a block, each moved so its outline starts at the origin."""
-    for mirror_x in (False, True):
-        for mirror_y in (False, True):
-            trans = kdb.DTrans(kdb.DTrans.M0 if mirror_x else kdb.DTrans.R0)
-            if mirror_y:
-                trans = kdb.DTrans(kdb.DTrans.M90) * trans
-            box = block.box.transformed(trans)
-            yield kdb.DTrans(-box.left, -box.bottom) * trans
-
-
-def _node_pin(block, trans, edge):
-    """Centre of the block's pin on its node that lies nearest the given edge."""
-    boxes = [box.transformed(trans) for name, box, _ in block.pins if name == block.node]
-    if not boxes:
-        return block.box.transformed(trans).center()
-    key = {"bottom": lambda box: box.bottom, "top": lambda box: -box.top,
-           "left": lambda box: box.left, "right": lambda box: -box.right}[edge]
-    return min(boxes, key=key).center()
-
-
-def _orient(block, edge, target):
-    """The mirror that brings a load's node pin to the edge facing the stages.
-
-    Among equals, the pin nearest the target coordinate along that edge wins.
-    """
-    choices = []
-    for trans in _mirrors(block):
-        box = block.box.transformed(trans)
-        pin = _node_pin(block, trans, edge)
-        if edge in ("bottom", "top"):
-            across = pin.y - box.bottom if edge == "bottom" else box.top - pin.y
-            along = abs(pin.x - target)
-        else:
-            across = pin.x - box.left if edge == "left" else box.right - pin.x
-            along = abs(pin.y - target)
-        choices.append((round(across, 6), round(along, 6), trans))
-    return min(choices, key=lambda choice: choice[:2])[2]
-
-
-class Floor:
-    """Stages in a row in ring order; every load goes to a slot around them.
-
-    A load in the top or bottom row sits in order of the x that it wants
-    (the output pin of the stage that drives its node). A load at the left
-    or right end of the stage row is centred on the row's axis.
-    """
-
-    def __init__(self, stages, loads):
-        self.stages, self.loads = stages, loads
+    top = 0.0
+    for number, row in enumerate(rows, 1):
+        height = max(stages[index].box.height() for index in row)
         x = 0.0
-        for stage in stages:
-            stage.trans = kdb.DTrans(x - stage.box.left, -stage.box.bottom)
-            x += stage.box.width() + SPACE
-        self.left = stages[0].placed().left
-        self.right = stages[-1].placed().right
-        self.axis = sum(stage.placed().center().y for stage in stages) / len(stages)
-        driver = {stage.node: stage for stage in stages}
-        self.wanted = {}
-        for load in loads:
-            source = driver[load.node].pins_on(load.node)[0].center() if load.node else \
-                kdb.DPoint((self.left + self.right) / 2, self.axis)
-            self.wanted[load.name] = source
+        for index in row:
+            stage = stages[index]
+            mirror = kdb.DTrans(kdb.DTrans.M90 if flips[index] else kdb.DTrans.R0)
+            box = stage.box.transformed(mirror)
+            stage.trans = kdb.DTrans(x - box.left, top - height - box.bottom) * mirror
+            stage.row = f"row {number}" if len(rows) > 1 else "stage"
+            x += box.width() + SPACE
+        top -= height + channel
 
-        # A channel holds a track for every signal net of the stages, and the
-        # router's margin.
-        nets = set().union(*(stage.nets for stage in stages)) - set(SUPPLIES)
-        self.channel = (len(nets) + route.MARGIN_TRACKS) * PITCH
 
-    def arrange(self, slots):
-        """Place every load in slots {name: slot}; returns the blocks placed."""
-        rows = {slot: [load for load in self.loads if slots.get(load.name) == slot]
-                for slot in SLOTS}
+def stage_flips(stages, rows, channel):
+    """The stage mirrors that give the shortest ring over the stages alone."""
+    best = None
+    for flips in itertools.product((False, True), repeat=len(stages)):
+        stack(stages, rows, flips, channel)
+        length = sum(mst_length(node_points(stages, node)) for node in RING)
+        if best is None or length < best[0] - EPSILON:
+            best = (length, flips)
+    return best[1]
 
-        # ends of the stage row
-        band = kdb.DBox()
-        for stage in self.stages:
-            band += stage.placed()
-        for slot, sign in (("left", -1), ("right", 1)):
-            row = sorted(rows[slot], key=lambda load: sign * self.wanted[load.name].x,
-                         reverse=True)
-            edge = self.left - SPACE if slot == "left" else self.right + SPACE
-            for load in row:
-                trans = _orient(load, "right" if slot == "left" else "left", self.axis)
-                box = load.box.transformed(trans)
-                x = edge - box.width() if slot == "left" else edge
-                load.trans = kdb.DTrans(x, self.axis - box.height() / 2) * trans
-                edge += sign * (box.width() + SPACE)
-                band += load.placed()
 
-        # rows above and below
-        for slot in ("top", "bottom"):
-            row = rows[slot]
-            if not row:
-                continue
-            edge = "bottom" if slot == "top" else "top"
-            for load in row:
-                load.trans = _orient(load, edge, self.wanted[load.name].x)
-            row.sort(key=lambda load: (self.wanted[load.name].x, -load.area, load.name))
-            offsets = [_node_pin(load, load.trans, edge).x for load in row]
-            lefts = legalize([self.wanted[load.name].x - offset
-                              for load, offset in zip(row, offsets)],
-                             [load.box.width() for load in row])
-            for load, left in zip(row, lefts):
-                box = load.box.transformed(load.trans)
-                y = band.top + self.channel if slot == "top" else \
-                    band.bottom - self.channel - box.height()
-                load.trans = kdb.DTrans(left, y) * load.trans
-        return self.stages + [load for slot in SLOTS for load in rows[slot]]
+# ------------------------------------------------------------------------
+# Load packing
+# ------------------------------------------------------------------------
+@dataclass
+class Shape:
+    """One orientation of a load, moved so that its outline starts at the origin."""
 
-    def score(self, slots):
-        """Sort key of an assignment: inside the limit by ring wiring, else by area."""
-        blocks = self.arrange(slots)
-        box = outline(blocks)
-        length = round(sum(mst_length(node_points(blocks, node)) for node in RING), 6)
-        area = round(box.width() * box.height(), 6)
-        if area > AREA_LIMIT_UM2:
-            return (True, area, length)
-        return (False, length, area)
+    trans: kdb.DTrans
+    width: float
+    height: float
+    pins: numpy.ndarray
+
+
+@dataclass
+class Partial:
+    """Loads placed so far around the stages, with each ring node's terminals."""
+
+    trans: dict
+    obstacles: numpy.ndarray
+    terminals: dict
+    lengths: dict
+    box: kdb.DBox
+
+    @property
+    def key(self):
+        area = (self.box.width() + 2 * MARGIN) * (self.box.height() + 2 * MARGIN)
+        return (area > AREA_LIMIT_UM2, round(sum(self.lengths.values()), 6), round(area, 6))
+
+
+def shapes(load):
+    """The distinct orientations of a load, with its pins on its node as arrays."""
+    found = {}
+    for orientation in ORIENTATIONS:
+        box = load.box.transformed(orientation)
+        trans = kdb.DTrans(-box.left, -box.bottom) * orientation
+        pins = [pin.transformed(trans) for net, pin, _ in load.pins if net == load.node]
+        if not pins:
+            centre = load.box.transformed(trans).center()
+            pins = [kdb.DBox(centre, centre)]
+        rows = numpy.array([(pin.left, pin.bottom, pin.right, pin.top) for pin in pins])
+        key = (round(box.width(), 6), round(box.height(), 6), rows.round(6).tobytes())
+        found.setdefault(key, Shape(trans, box.width(), box.height(), rows))
+    return list(found.values())
+
+
+def _gaps(starts, pins, points):
+    """Distance along one axis from each pin, at each start, to each point."""
+    low = starts[:, None, None] + pins[None, :, 0, None] - points[None, None, :]
+    high = points[None, None, :] - starts[:, None, None] - pins[None, :, 1, None]
+    return numpy.maximum(0.0, numpy.maximum(low, high))
+
+
+def spots(shape, obstacles, points, box, count=SPOTS):
+    """Legal lower-left corners of a shape, nearest the points first, then least outline.
+
+    Candidates line a pin up with a point, or set the shape against an
+    obstacle at that obstacle's clearance.
+    """
+    lefts, bottoms, rights, tops, gaps = obstacles.T
+    across = (shape.pins[:, 0] + shape.pins[:, 2]) / 2
+    upward = (shape.pins[:, 1] + shape.pins[:, 3]) / 2
+    xs = numpy.concatenate([(points[:, None, 0] - across[None, :]).ravel(),
+                            lefts - gaps - shape.width, rights + gaps])
+    ys = numpy.concatenate([(points[:, None, 1] - upward[None, :]).ravel(),
+                            bottoms - gaps - shape.height, tops + gaps])
+    xs = numpy.unique(xs.round(6))
+    ys = numpy.unique(ys.round(6))
+
+    # clearance to every obstacle
+    x, y = xs[:, None, None], ys[None, :, None]
+    clash = ((x < rights + gaps - EPSILON) & (x + shape.width > lefts - gaps + EPSILON)
+             & (y < tops + gaps - EPSILON) & (y + shape.height > bottoms - gaps + EPSILON))
+    legal = ~clash.any(axis=2)
+
+    # nearest pin to nearest point
+    along_x = _gaps(xs, shape.pins[:, [0, 2]], points[:, 0])
+    along_y = _gaps(ys, shape.pins[:, [1, 3]], points[:, 1])
+    cost = (along_x[:, None] + along_y[None, :]).min(axis=(2, 3))
+
+    # outline grown by the shape
+    width = numpy.maximum(box.right, xs + shape.width) - numpy.minimum(box.left, xs)
+    height = numpy.maximum(box.top, ys + shape.height) - numpy.minimum(box.bottom, ys)
+    area = width[:, None] * height[None, :]
+
+    rows, columns = numpy.nonzero(legal)
+    best = numpy.lexsort((ys[columns], xs[rows], area[rows, columns].round(6),
+                          cost[rows, columns].round(6)))[:count]
+    return [(xs[rows[index]], ys[columns[index]]) for index in best]
+
+
+def _points(terminals):
+    return numpy.array(terminal_points(terminals)) if terminals else None
+
+
+def grow(partial, load, shape, x, y, channel):
+    trans = kdb.DTrans(x, y) * shape.trans
+    placed = load.box.transformed(trans)
+    terminals, lengths = dict(partial.terminals), dict(partial.lengths)
+    for node in RING:
+        found = load.terminals(node, trans)
+        if found:
+            terminals[node] = terminals[node] + found
+            lengths[node] = mst_length(terminal_points(terminals[node]))
+    obstacle = numpy.array([[placed.left, placed.bottom, placed.right, placed.top, SPACE]])
+    return Partial({**partial.trans, load.name: trans},
+                   numpy.vstack([partial.obstacles, obstacle]), terminals, lengths,
+                   partial.box + placed)
+
+
+def pack(stages, loads, channel):
+    """Loads placed largest first, each as near its node as the cells already placed allow.
+
+    The BEAM best partial placements (least spanning-tree length, then least
+    area) go on to the next load. Returns the finished ones, best first.
+    """
+    core = kdb.DBox()
+    for stage in stages:
+        core += stage.placed()
+    obstacles = numpy.array([[box.left, box.bottom, box.right, box.top, channel]
+                             for box in (stage.placed() for stage in stages)])
+    terminals = {node: [found for stage in stages for found in stage.terminals(node)]
+                 for node in RING}
+    lengths = {node: mst_length(terminal_points(terminals[node])) for node in RING}
+    partials = [Partial({}, obstacles, terminals, lengths, core)]
+    centre = numpy.array([[core.center().x, core.center().y]])
+
+    for load in sorted(loads, key=lambda load: (-load.area, load.name)):
+        forms = shapes(load)
+        grown = {}
+        for partial in partials:
+            points = _points(partial.terminals.get(load.node)) if load.node else None
+            points = centre if points is None else points
+            for shape in forms:
+                for x, y in spots(shape, partial.obstacles, points, partial.box):
+                    result = grow(partial, load, shape, x, y, channel)
+                    grown.setdefault(result.key, result)
+        partials = [grown[key] for key in sorted(grown)[:BEAM]]
+    return partials
+
+
+def side(box, core):
+    """The side of the stages that a load lies on."""
+    gaps = {"top": box.bottom - core.top, "bottom": core.bottom - box.top,
+            "left": core.left - box.right, "right": box.left - core.right}
+    return max(gaps, key=gaps.get)
+
+
+def orientation(trans):
+    return str(kdb.DTrans(trans.rot, trans.is_mirror(), 0.0, 0.0)).split()[0].upper()
 
 
 def outline(blocks):
@@ -579,29 +655,60 @@ def outline(blocks):
     return box.enlarged(MARGIN, MARGIN)
 
 
-def floorplan(stages, loads):
-    """The assignment of loads to slots with the least ring wiring inside the area limit.
+def score(blocks):
+    """Sort key of a finished placement: inside the limit, total route, longest route, area."""
+    lengths = [steiner_length(node_points(blocks, node)) for node in RING]
+    box = outline(blocks)
+    area = box.width() * box.height()
+    return (area > AREA_LIMIT_UM2, round(sum(lengths), 6), round(max(lengths), 6),
+            round(area, 6))
 
-    Every assignment of the largest loads is tried, then the smaller ones go
-    one at a time, largest first, to their best slot.
+
+def floorplan(stages, loads, orders=None):
+    """The stage arrangement, stage mirrors and load placement with the shortest ring routes.
+
+    Every arrangement is packed with the stage mirrors that suit the stages
+    alone. The best few by spanning-tree length are then compared by Steiner
+    length, with every single stage mirror tried again on them.
     """
-    floor = Floor(stages, loads)
-    order = sorted(loads, key=lambda load: (-load.area, load.name))
-    searched, rest = order[:SEARCHED], order[SEARCHED:]
+    nets = set().union(*(stage.nets for stage in stages)) - set(SUPPLIES)
+    channel = (len(nets) + route.MARGIN_TRACKS) * PITCH
+    finished = []
+    for rows in orders or arrangements(len(stages)):
+        flips = stage_flips(stages, rows, channel)
+        stack(stages, rows, flips, channel)
+        for partial in pack(stages, loads, channel):
+            finished.append((partial.key, rows, flips, partial.trans))
+    finished.sort(key=lambda item: item[0])
+
+    def apply(rows, flips, trans):
+        stack(stages, rows, flips, channel)
+        for load in loads:
+            load.trans = trans[load.name]
+        return stages + loads
+
     best = None
-    for choice in itertools.product(SLOTS, repeat=len(searched)):
-        slots = {load.name: slot for load, slot in zip(searched, choice)}
-        score = floor.score(slots)
-        if best is None or score < best[0]:
-            best = (score, slots)
-    slots = best[1]
-    for load in rest:
-        trials = [(floor.score({**slots, load.name: slot}), slot) for slot in SLOTS]
-        slots[load.name] = min(trials)[1]
-    blocks = floor.arrange(slots)
-    for block in blocks[len(stages):]:
-        block.row = slots[block.name]
-    return Placement(blocks, outline(blocks), floor.channel)
+    for _, rows, flips, trans in finished[:SHORTLIST]:
+        candidates = [(flips, trans)]
+        for index in range(len(stages)):
+            changed = tuple(not flip if number == index else flip
+                            for number, flip in enumerate(flips))
+            stack(stages, rows, changed, channel)
+            candidates += [(changed, partial.trans)
+                           for partial in pack(stages, loads, channel)[:1]]
+        for flips, trans in candidates:
+            found = score(apply(rows, flips, trans))
+            if best is None or found < best[0]:
+                best = (found, rows, flips, trans)
+
+    _, rows, flips, trans = best
+    blocks = apply(rows, flips, trans)
+    core = kdb.DBox()
+    for stage in stages:
+        core += stage.placed()
+    for load in loads:
+        load.row = side(load.placed(), core)
+    return Placement(blocks, outline(blocks), channel, rows)
 
 
 # ------------------------------------------------------------------------
@@ -645,8 +752,11 @@ def steiner_length(points):
 
 
 def node_points(blocks, node):
-    """One point for each terminal on the node: its pin's point nearest the others."""
-    terminals = [found for block in blocks for found in block.terminals(node)]
+    return terminal_points([found for block in blocks for found in block.terminals(node)])
+
+
+def terminal_points(terminals):
+    """One point for each terminal on a node: its pin's point nearest the others."""
     centre = kdb.DBox()
     for found in terminals:
         for box in found:
