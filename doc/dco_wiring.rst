@@ -12,77 +12,134 @@ Oscillator wiring allowance
 
 The oscillator has no layout yet, so the sizing adds an allowance for the
 top-level wiring of each ring node (N1 to N5). ``blocks/dco/wiring.py``
-computes it in three steps. The cells are placed from their outlines, each
-node's route is estimated from the pins that it joins, and the route length
-is multiplied by the extracted capacitance per um of the project's routed
-samples. ``allowance(dco_netlist, gds_folder)`` returns the result in fF for
-each node.
+places the cells from their outlines, estimates each node's route from the
+pins that it joins, and multiplies the route length by the extracted
+capacitance per um of the project's routed samples.
+``allowance(dco_netlist, gds_folder)`` returns the result in fF for each
+node, and ``corner_factors()`` gives the scale of the wiring at the extreme
+corners.
 
 The node-to-cell connections come from the subckt ``dco`` of the xschem
 netlist (``build/netlist/dco.spice``). The outlines and pin boxes of the
 stage and bank cells are read from their built layouts
 (``build/gds/{cell}.gds``), where each port is a labelled pin shape. Kit
-devices in the top level (the VCTRL varactor, the base MIMs and the buffer
-transistors) are drawn in memory by the library's own generators at the
-netlist's sizes. The varactor's fingers on the same nets are drawn as one
-device in its p-tap ring, as in the fine bank, and the buffer's four
-transistors, which share the internal net B1, are placed side by side as one
-block.
+devices in the top level (the VCTRL varactor and the buffer transistors) are
+drawn in memory by the library's own generators at the netlist's sizes. The
+varactor's fingers on the same nets are drawn as one device in its p-tap
+ring. The buffer's four transistors share the internal net B1 and are placed
+side by side as one block, with the two input devices on N5 next to each
+other.
 
-The figures below were made from the netlist and layouts that ``make all``
-built at commit c5fa951, by ``python3 blocks/dco/wiring.py``. They follow
-every new sizing, so this run must be repeated after ``sizes.toml`` or
-``stage_sizes.toml`` changes.
+Because the placement follows the netlist and the layouts, the figures in
+sections 2 and 3 change with every sizing. They were made by
+``python3 blocks/dco/wiring.py`` on the build that ``make all`` made at
+commit 31d191c, with the working tree's changes to ``blocks/dco/banks.py``.
+The run must be repeated after ``sizes.toml``, ``stage_sizes.toml`` or a
+cell generator changes.
 
 2. Placement
 ============
 
-The five stages form a row in ring order (X1 to X5), 1.6 um apart. That
-spacing is nwell.2a rounded up to whole router tracks (0.4 um), because the
-VCTRL varactor's well is not on VDD. Every other cell is a load and is placed
-in one of four slots: the row above the stages, the row below, or either end
-of the stage row. A load in the top or bottom row is mirrored so that its pin
-on the node faces the stages, and it is moved as near as the row allows to
-the x of the output pin of the stage that drives its node. Loads that want
-the same place are spread about their mean. A load at an end of the stage
-row is centred on the row's axis with its pin towards the stages.
+2.1 Stages
+----------
 
-Each channel between the stage row and a load row holds one track for every
-signal net of the stages (N1 to N5 and EN) and the router's margin of three
-tracks, so it is 3.6 um high. The outline adds the same margin of 1.2 um on
-every side.
+The five stages are placed in one row or in two rows that face each other.
+The search tries 26 arrangements: the straight row in ring order, five
+folded rows that take the ring from both ends in turn (X1 X5 X2 X4 X3 and
+its rotations), and 20 pairs of rows in which the ring runs out along the
+upper row and back along the lower one. Stages in a row are 1.6 um apart.
+That spacing is nwell.2a rounded up to whole router tracks (0.4 um), because
+the VCTRL varactor's well is not on VDD and the same spacing is kept between
+loads. A stage can be mirrored about its vertical axis, which moves its
+pins to the other side of the cell, and the mirrors are searched along with
+the placement.
 
-Every assignment of the four largest loads to the four slots is tried, and
-the smaller loads then go one at a time to their best slot. The assignment
-kept is the one with the least total spanning-tree length over the ring
-nodes among those whose outline is inside 8000 um2. When none fits, the
-smallest outline is kept and ``allowance()`` warns.
+2.2 Loads
+---------
 
-The placement that was found is given in the next table. Positions are the
-lower-left corners of the cells' outlines, measured from the lower-left
-corner of the outline of the whole oscillator.
+Every other cell is a load on the node that it joins. A load can be turned
+to any of its eight orientations and is moved so that its pin on the node is
+as near as possible to the pins already on that node. The candidate
+positions line a pin up with one of those pins, put the load against a
+placed cell at its clearance, or line it up with an end of the cell that it
+faces.
 
-========================  ============  =====  =======  ========  ========  =======  =======
-Block                     Cell          Node   Slot     x (um)    y (um)    W (um)   H (um)
-========================  ============  =====  =======  ========  ========  =======  =======
-X1                        nand_stage    N1     stage    33.61     33.79     6.82     9.88
-X2                        tg_stage      N2     stage    42.03     33.79     6.76     9.88
-X3                        nand_stage    N3     stage    50.39     33.79     6.82     9.88
-X4                        tg_stage      N4     stage    58.81     33.79     6.76     9.88
-X5                        nand_stage    N5     stage    67.17     33.79     6.82     9.88
-XC4                       coarse_bank   N4     top      33.71     47.27     56.75    28.98
-XC2                       coarse_bank   N2     bottom   1.20      1.20      56.75    28.99
-XF1                       fine_bank     N2     bottom   59.55     9.67      32.20    20.52
-XCB1                      mim           N1     left     30.35     37.77     1.66     1.92
-XCB5                      mim           N5     left     27.09     37.77     1.66     1.92
-XMBN1+XMBN2+XMBP1+XMBP2   nfet, pfet    N5     left     15.57     36.71     9.92     4.03
-XCV3_0..3                 varactor      N3     right    75.59     36.16     5.52     5.13
-XCB3                      mim           N3     right    82.71     37.77     1.66     1.92
-========================  ============  =====  =======  ========  ========  =======  =======
+The clearances are given in the next table.
 
-The outline is 92.95 by 77.46 um, or 7199 um2, inside the 8000 um2 of the
-later layout issue. The remaining 800 um2 is for the code buses (C and F),
-VCTRL, OUT and the supply straps, which this placement does not route.
+==============================  ==========  ================================================
+Between                         Gap (um)    Reason
+==============================  ==========  ================================================
+Stage and stage in a row        1.6         nwell.2a on whole tracks
+Stage row and stage row         3.6         one channel
+Stage and load                  3.6         one channel
+Load and load                   1.6         nwell.2a on whole tracks
+Cells and outline               1.2         the router's margin of three tracks
+==============================  ==========  ================================================
+
+A channel holds one track for every signal net of the stages (N1 to N5 and
+EN) and the router's margin of three tracks. Every load must face the stages
+across no more than one channel, or face a load on its own node that does.
+A load may therefore stand behind a load on the same node, whose route it
+shares, but never behind a load on another node. Its route would then cross
+that node's bank and couple the two ring nodes.
+
+2.3 Search
+----------
+
+For every arrangement the stage mirrors are first set for the shortest ring
+over the stages alone. The loads are then placed one at a time, largest
+first, and the three largest are also placed in every other order. After
+each load the four best partial placements are kept, ranked by total
+spanning-tree length and then by area. The eight best finished placements
+are refined by moving each load alone to its best position and by trying
+each single stage mirror, for as long as the result improves. The kept
+placement is the best of these by the following ranks, in order:
+
+#. outline inside 8000 um2,
+#. fewest loads that face neither the stages nor a load on their own node,
+#. least total Steiner length over N1 to N5,
+#. least longest Steiner length,
+#. least area.
+
+When no placement fits, the smallest outline is kept and ``allowance()``
+warns.
+
+2.4 Result
+----------
+
+The placement found on the build of section 1 is given in the next table.
+Positions are the lower-left corners of the cells' outlines, measured from
+the lower-left corner of the outline of the whole oscillator. Row 1 is the
+upper stage row. Orientations are named as in KLayout, so R180 is a half
+turn, R90 a quarter turn anticlockwise and M90 a mirror about the vertical
+axis.
+
+========================  ============  =====  =======  ======  ========  ========  =======  =======
+Block                     Cell          Node   Place    Orient  x (um)    y (um)    W (um)   H (um)
+========================  ============  =====  =======  ======  ========  ========  =======  =======
+X1                        nand_stage    N1     row 2    M90     17.71     54.84     8.08     9.89
+X2                        tg_stage      N2     row 2    R0      27.39     54.84     8.02     9.89
+X3                        nand_stage    N3     row 2    R0      37.02     54.84     8.08     9.89
+X4                        tg_stage      N4     row 1    M90     27.39     68.32     8.02     9.89
+X5                        nand_stage    N5     row 1    M90     17.71     68.32     8.08     9.89
+XC2                       coarse_bank   N2     bottom   R0      1.26      1.20      60.35    31.15
+XC4                       coarse_bank   N4     top      R180    1.20      81.81     60.35    31.15
+XF1                       fine_bank     N2     bottom   R0      13.06     33.95     36.74    17.29
+XCV3_0..7                 varactor      N3     right    R90     39.02     68.32     4.79     8.92
+XMBN1+XMBP1+XMBN2+XMBP2   nfet, pfet    N5     left     R180    4.20      70.70     9.92     4.03
+========================  ============  =====  =======  ======  ========  ========  =======  =======
+
+The upper row holds X5 and X4 and the lower row X1, X2 and X3. N1, N2 and
+N4 join neighbours in a row, and N3 and N5 cross between the rows. XC4 lies
+above the stages with its pin directly over the output of X4. The fine bank
+lies below the stages with its N strip facing X1 to X3, and XC2 stands
+behind it on the same node with its pin directly under the output of X2.
+The varactor fills the end of the upper row above X3, and the buffer faces
+X5 from the left.
+
+The outline is 62.81 by 114.15 um, or 7170 um2, inside the 8000 um2 limit.
+The remaining 830 um2 is for the code buses (C and F), VCTRL, OUT and the
+supply straps, which this placement does not route.
 
 3. Route lengths and allowance
 ==============================
@@ -96,21 +153,22 @@ terminals. The length is the rectilinear Steiner tree over these points
 horizontal met1 and vertical met2 as ``nilgiri.route`` draws it. Cells are
 not treated as obstacles.
 
-The lengths and allowances at 0.31543 fF/um (section 4) are listed below.
+The lengths and allowances at 0.15271 fF/um (section 4) are listed below.
 
 =====  =============================================  ============  ==============
 Node   Terminals                                      Length (um)   Allowance (fF)
 =====  =============================================  ============  ==============
-N1     X1.Y, X2.A, XCB1 top plate                     11.16         3.52
-N2     X2.Y, X3.A, XC2.N, XF1.N                       48.75         15.38
-N3     X3.Y, X4.A, XCV3 gate, XCB3 top plate          31.98         10.09
-N4     X4.Y, X5.A, XC4.N                              15.00         4.73
-N5     X5.Y, X1.A, XCB5 top plate, two buffer gates   49.40         15.58
+N1     X1.Y, X2.A                                     4.00          0.61
+N2     X2.Y, X3.A, XC2.N, XF1.N                       34.28         5.24
+N3     X3.Y, X4.A, XCV3 gate                          18.10         2.76
+N4     X4.Y, X5.A, XC4.N                              15.63         2.39
+N5     X5.Y, X1.A, two buffer gates                   26.58         4.06
 =====  =============================================  ============  ==============
 
-N5 runs the length of the stage row back to X1, and N2 reaches both banks on
-that node in the bottom row. A later layout can shorten N5 by interleaving
-the stages (X1, X5, X2, X4, X3), which this estimate does not assume.
+The total is 98.59 um, or 15.06 fF. The same search limited to the straight
+row gives 115.89 um, and the pytest case
+``test_folded_placement_is_shorter_than_the_straight_row`` requires the full
+search to stay below the straight row on every build.
 
 4. Capacitance per um
 =====================
@@ -118,17 +176,17 @@ the stages (X1, X5, X2, X4, X3), which this estimate does not assume.
 The figure is measured on the routed device rows of
 ``blocks/primitives/routed.py`` (cells ``routed_pair`` and ``routed_row6``
 of ``signoff/primitives.toml``). ``python3 blocks/dco/wiring.py --measure``
-runs ``signoff extract signoff/primitives.toml routed_pair routed_row6``,
+runs ``signoff extract signoff/primitives.toml routed_pair routed_row6`` and
 sums the Cw lines of the extracted netlist that touch each routed signal
-net, and divides the total by the nets' total drawn length. A net's length
-is the merged area of its routed met1 and met2 over the wire width (0.26 um),
-taken from the route objects of the same builders. The script first
-requires that their met1, via1 and met2 equal the built GDS that signoff
-extracts. The result is written to ``blocks/dco/wiring.toml``, which
-``allowance()`` reads.
+net. A net's length is the merged area of its routed met1 and met2 over the
+wire width (0.26 um), taken from the route objects of the same builders.
+The script first requires that their met1, via1 and met2 equal the built
+GDS that signoff extracts. The figure is the slope of a least-squares line
+through the nets' wiring against their lengths, and it is written to
+``blocks/dco/wiring.toml``, which ``allowance()`` reads.
 
-The run that wrote the committed file (commit b03e94e, signoff 1.6c) gave
-the values below.
+The run that wrote the committed file (commit d3388bbd84be, signoff 1.6c)
+gave the values below.
 
 ============  =====  ============  ============  ==========
 Cell          Net    Length (um)   Wiring (fF)   fF per um
@@ -143,14 +201,13 @@ routed_row6   N4     16.74         4.751         0.284
 routed_row6   N5     17.54         4.321         0.246
 ============  =====  ============  ============  ==========
 
-The figure is 0.31543 fF/um. Note that every sample net also joins the
-metal of one drain and one gate, which the figure spreads over the route. A
-line through the same eight nets gives 0.153 fF/um and 1.85 fF a net, which
-is recorded in ``wiring.toml`` as ``[fit]``. The terminals of the oscillator's
-nodes are already in the extracted cells, so the figure is about twice the
-capacitance of the bare route and the allowance is on the high side by the
-same factor. The pytest case ``test_committed_figure_matches_a_new_extraction``
-repeats the extraction and requires the committed figure within 3 %.
+The line has a slope of 0.15271 fF/um and an intercept of 1.85 fF a net.
+The intercept is the metal of the drain and the gate that every sample net
+joins. The oscillator's cells already carry their terminal metal in
+extraction, so the allowance takes the slope alone. The total wiring over
+the total length (0.31543 fF/um) is kept in ``wiring.toml`` for comparison.
+The pytest case ``test_committed_figure_matches_a_new_extraction`` repeats
+the extraction and requires the committed figure within 3 %.
 
 5. Corner factors
 =================
@@ -192,10 +249,9 @@ ff_cold    0.7836
 The file's other capacitance statements range from 0.526 to 2.338 times
 nominal (from the metal5 sidewall to the overlap of metal2 on metal1), and
 the sidewall coupling of metal1 to metal4 falls at the high corner (0.70 to
-0.86 times nominal).
-The factor is therefore a bound on wire-to-substrate capacitance and not an
-extraction at the corner. A missing file, a missing variant section or a
-statement without a number raises an error.
+0.86 times nominal). The factor is therefore a bound on wire-to-substrate
+capacitance and not an extraction at the corner. A missing file, a missing
+variant section or a statement without a number raises an error.
 
 6. Limits
 =========
@@ -203,6 +259,7 @@ statement without a number raises an error.
 The allowance is an estimate for sizing and will be replaced by the
 extraction of the drawn oscillator. The placement routes only the ring
 nodes, ignores cells as obstacles and leaves the buses and supplies to the
-remaining area. The per-um figure comes from short routes in dense rows,
-where coupling to neighbouring nets is high, and it includes the terminals'
-metal (section 4).
+remaining area. The route from XC2 crosses the fine bank, which lies on the
+same node, and its coupling to the fine bank's code lines is not counted.
+The per-um figure comes from short routes in dense rows, where coupling to
+neighbouring nets is high.

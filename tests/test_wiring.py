@@ -7,6 +7,8 @@ import shutil
 import sys
 import warnings
 
+import klayout.db as kdb
+import numpy
 import pytest
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
@@ -191,16 +193,68 @@ def test_steiner_tree_of_three_pins_is_their_half_perimeter():
     assert wiring.steiner_length([(3, 4), (3, 4)]) == 0.0
 
 
-@pytest.mark.parametrize("wanted", [[0.0, 0.0], [0.0, 4.0]])
-def test_legalize_spreads_overlapping_cells_about_their_mean(wanted):
-    lefts = wiring.legalize(wanted, [10.0, 10.0])
-    assert lefts[1] - lefts[0] == pytest.approx(10.0 + wiring.SPACE)
-    assert sum(lefts) == pytest.approx(sum(wanted))
+# ------------------------------------------------------------------------
+# Stage arrangements and load spots
+# ------------------------------------------------------------------------
+CORE  = kdb.DBox(0, 0, 10, 10)
+REACH = 3.6
 
 
-def test_legalize_leaves_cells_that_fit():
-    assert wiring.legalize([0.0, 10.0 + wiring.SPACE], [10.0, 5.0]) == \
-        pytest.approx([0.0, 10.0 + wiring.SPACE])
+def test_folded_row_takes_the_ring_from_both_ends():
+    assert wiring.folded_row(5) == ((0, 4, 1, 3, 2),)
+    assert wiring.folded_row(5, 1) == ((1, 0, 2, 4, 3),)
+
+
+def test_facing_rows_run_out_along_one_row_and_back_along_the_other():
+    assert wiring.facing_rows(5, 0, 3, 1) == ((0, 1, 2), (4, 3))
+    assert wiring.facing_rows(5, 2, 2, -1) == ((2, 1), (3, 4, 0))
+
+
+def test_every_arrangement_holds_each_stage_once():
+    found = wiring.arrangements(5)
+    assert len(found) == len(set(found)) == 26
+    assert wiring.straight_row(5) in found
+    for rows in found:
+        assert sorted(index for row in rows for index in row) == list(range(5))
+
+
+@pytest.mark.parametrize("gap, facing", [(REACH, True), (REACH + 0.01, False)])
+def test_load_faces_the_stages_up_to_the_reach(gap, facing):
+    above = kdb.DBox(2, 10 + gap, 8, 20 + gap)
+    beside = kdb.DBox(-10 - gap, 2, -gap, 8)
+    assert wiring.faces(above, CORE, REACH) == facing
+    assert wiring.faces(beside, CORE, REACH) == facing
+
+
+def test_load_off_a_corner_does_not_face_the_stages():
+    assert not wiring.faces(kdb.DBox(10.5, 10.5, 20, 20), CORE, REACH)
+    assert not wiring.faces(kdb.DBox(10, 11, 20, 20), CORE, REACH)
+
+
+def test_only_facing_loads_on_the_same_node_are_anchors():
+    near, other, far = kdb.DBox(0, 12, 10, 20), kdb.DBox(12, 0, 20, 10), kdb.DBox(0, 30, 10, 40)
+    boxes = [("N2", near), ("N4", other), ("N2", far)]
+    assert wiring.anchors("N2", boxes, CORE, REACH) == [CORE, near]
+    assert wiring.anchors("N4", boxes, CORE, REACH) == [CORE, other]
+    assert wiring.anchors(None, boxes, CORE, REACH) == [CORE]
+
+
+def test_spot_clears_the_stages_nearest_the_point():
+    shape = wiring.Shape(kdb.DTrans(), 4.0, 2.0, numpy.array([[1.0, 0.0, 1.5, 0.5]]))
+    obstacles = numpy.array([[0.0, 0.0, 10.0, 10.0, REACH]])
+    for points in ([[5.0, 12.0], [40.0, 40.0]], [[40.0, 40.0], [5.0, 12.0]]):
+        assert wiring.spots(shape, obstacles, numpy.array(points), CORE, [CORE], REACH, 1) == \
+            [pytest.approx((3.75, 10 + REACH))]
+
+
+def test_spot_must_face_an_anchor_when_given_a_reach():
+    shape = wiring.Shape(kdb.DTrans(), 4.0, 2.0, numpy.array([[1.0, 0.0, 1.5, 0.5]]))
+    obstacles = numpy.array([[0.0, 0.0, 10.0, 10.0, REACH]])
+    point = numpy.array([[40.0, 40.0]])
+    free = wiring.spots(shape, obstacles, point, CORE, [CORE], None, 1)[0]
+    bound = wiring.spots(shape, obstacles, point, CORE, [CORE], REACH, 1)[0]
+    assert free == pytest.approx((38.75, 39.75))
+    assert wiring.faces(kdb.DBox(bound[0], bound[1], bound[0] + 4, bound[1] + 2), CORE, REACH)
 
 
 # ------------------------------------------------------------------------
@@ -242,6 +296,12 @@ def test_missing_layout_fails(tmp_path):
         wiring.place(built(wiring.NETLIST), tmp_path)
 
 
+@pytest.mark.parametrize("rows", [((0, 1, 2, 3),), ((0, 1, 2), (3, 3))])
+def test_arrangement_without_each_stage_once_fails(rows):
+    with pytest.raises(WiringError, match="each of the 5 stages once"):
+        wiring.place(built(wiring.NETLIST), built(wiring.GDS), arranged=[rows])
+
+
 def test_layout_without_the_node_pin_fails(tmp_path):
     for path in built(wiring.GDS).glob("*.gds"):
         shutil.copy(path, tmp_path)
@@ -266,6 +326,44 @@ def test_placement_has_every_cell_once_without_overlap(placement):
         for other in boxes[index + 1:]:
             assert not box.overlaps(other)
     assert placement.area <= wiring.AREA_LIMIT_UM2
+
+
+def test_cells_keep_their_clearances(placement):
+    stages = [block for block in placement.blocks if block.row.startswith(("row", "stage"))]
+    loads = [block for block in placement.blocks if block not in stages]
+    assert len(stages) == len(wiring.RING)
+    for index, load in enumerate(loads):
+        for other in stages + loads[index + 1:]:
+            gap = placement.channel if other in stages else wiring.SPACE
+            assert not load.placed().enlarged(gap - 1e-6, gap - 1e-6).overlaps(other.placed())
+
+
+def test_every_load_faces_the_stages_or_a_load_on_its_node(placement):
+    stages = [block for block in placement.blocks if block.row.startswith(("row", "stage"))]
+    loads = [block for block in placement.blocks if block not in stages]
+    assert wiring.strays(stages, loads, placement.channel) == 0
+
+
+def test_every_node_pin_lies_inside_the_placement(placement):
+    for node in wiring.RING:
+        pins = [pin for block in placement.blocks for pin in block.pins_on(node)]
+        assert len(pins) >= 2
+        for pin in pins:
+            assert placement.box.contains(pin.p1) and placement.box.contains(pin.p2)
+
+
+def test_buffer_input_devices_sit_together(placement):
+    buffer = next(block for block in placement.blocks if "+" in block.name)
+    assert buffer.name.split("+")[:2] == ["XMBN1", "XMBP1"]
+
+
+def test_folded_placement_is_shorter_than_the_straight_row(placement):
+    straight = wiring.place(built(wiring.NETLIST), built(wiring.GDS),
+                            arranged=[wiring.straight_row(len(wiring.RING))])
+    assert straight.rows == wiring.straight_row(len(wiring.RING))
+    assert placement.rows != straight.rows
+    assert sum(wiring.route_lengths(placement).values()) < \
+        sum(wiring.route_lengths(straight).values())
 
 
 def test_allowance_is_positive_and_within_the_outline(placement):

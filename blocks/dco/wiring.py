@@ -5,12 +5,12 @@
 """Top-level wiring allowance of the oscillator's ring nodes, and its corner factors.
 
 The oscillator has no layout yet, so its cells are placed here from their
-outlines. The stages form a row in ring order, and each load goes to the row
-above or below them, or to an end of their row, as near as it can get to the
-stage that drives its node. A node's route is the rectilinear Steiner tree
-over the pins that it joins, and its allowance is that length times the
-capacitance per um of the project's routed samples, which `--measure`
-extracts once into wiring.toml.
+outlines. The stages sit in one row or in two facing rows, in whichever
+folded order gives the shortest routes, and every load is turned and moved
+so that its pin on its node is as near as it can get to that node. A node's
+route is the rectilinear Steiner tree over the pins that it joins, and its
+allowance is that length times the capacitance per um of the project's
+routed samples, which `--measure` extracts once into wiring.toml.
 
 The corner factor scales nominal extracted wiring capacitance. It is the
 largest (ss_hot) or least (ff_cold) ratio of corner to nominal over the area
@@ -371,8 +371,12 @@ def ring_stages(netlist, blocks):
 
 
 def merge(members):
-    """Loads joined by an internal net, side by side as one block."""
-    members = sorted(members, key=lambda block: block.name)
+    """Loads joined by an internal net, side by side as one block.
+
+    Members on a ring node go first, so that their pins on it (the buffer's
+    input gates) sit together.
+    """
+    members = sorted(members, key=lambda block: (not block.nets & set(RING), block.name))
     pins, nets, box, x = [], set(), kdb.DBox(), 0.0
     for index, member in enumerate(members):
         trans = kdb.DTrans(x - member.box.left, -member.box.bottom)
@@ -421,20 +425,14 @@ class Placement:
     def area(self):
         return self.box.width() * self.box.height()
 
-    @property
-    def core(self):
-        box = kdb.DBox()
-        for block in self.blocks:
-            if block.row and block.row.startswith(("stage", "row")):
-                box += block.placed()
-        return box
-
 
 ORIENTATIONS = tuple(kdb.DTrans(rotation, mirror, 0.0, 0.0)
                      for mirror in (False, True) for rotation in range(4))
-BEAM      = 8     # partial placements kept after each load
+LEAD      = 3     # largest loads, placed in every order
+BEAM      = 4     # partial placements kept after each load
 SPOTS     = 2     # positions kept for each orientation of a load
-SHORTLIST = 6     # finished placements compared by Steiner length
+SHORTLIST = 8     # finished placements refined by Steiner length
+PASSES    = 4     # limit on the passes that move single loads
 EPSILON   = 1e-6
 
 
@@ -497,6 +495,13 @@ def stage_flips(stages, rows, channel):
     return best[1]
 
 
+def load_orders(loads):
+    """Largest first, with the LEAD largest also taken in every other order."""
+    ordered = sorted(loads, key=lambda load: (-load.area, load.name))
+    lead, rest = ordered[:LEAD], ordered[LEAD:]
+    return [list(first) + rest for first in itertools.permutations(lead)]
+
+
 # ------------------------------------------------------------------------
 # Load packing
 # ------------------------------------------------------------------------
@@ -519,11 +524,13 @@ class Partial:
     terminals: dict
     lengths: dict
     box: kdb.DBox
+    boxes: tuple = ()
+    strays: int = 0
 
     @property
     def key(self):
         area = (self.box.width() + 2 * MARGIN) * (self.box.height() + 2 * MARGIN)
-        return (area > AREA_LIMIT_UM2, round(sum(self.lengths.values()), 6), round(area, 6))
+        return rank(area, self.strays, self.lengths)
 
 
 def shapes(load):
@@ -549,19 +556,23 @@ def _gaps(starts, pins, points):
     return numpy.maximum(0.0, numpy.maximum(low, high))
 
 
-def spots(shape, obstacles, points, box, count=SPOTS):
-    """Legal lower-left corners of a shape, nearest the points first, then least outline.
+def spots(shape, obstacles, points, box, anchors, reach, count=SPOTS):
+    """Free lower-left corners of a shape, nearest the points first, then least outline.
 
-    Candidates line a pin up with a point, or set the shape against an
-    obstacle at that obstacle's clearance.
+    Candidates line a pin up with a point, set the shape against an
+    obstacle at that obstacle's clearance, or line it up with an end of an
+    anchor. With a reach, a spot must also face one of the anchors across no
+    more than that.
     """
     lefts, bottoms, rights, tops, gaps = obstacles.T
     across = (shape.pins[:, 0] + shape.pins[:, 2]) / 2
     upward = (shape.pins[:, 1] + shape.pins[:, 3]) / 2
+    ends = numpy.array([(anchor.left, anchor.right - shape.width,
+                         anchor.bottom, anchor.top - shape.height) for anchor in anchors])
     xs = numpy.concatenate([(points[:, None, 0] - across[None, :]).ravel(),
-                            lefts - gaps - shape.width, rights + gaps])
+                            lefts - gaps - shape.width, rights + gaps, ends[:, :2].ravel()])
     ys = numpy.concatenate([(points[:, None, 1] - upward[None, :]).ravel(),
-                            bottoms - gaps - shape.height, tops + gaps])
+                            bottoms - gaps - shape.height, tops + gaps, ends[:, 2:].ravel()])
     xs = numpy.unique(xs.round(6))
     ys = numpy.unique(ys.round(6))
 
@@ -570,6 +581,18 @@ def spots(shape, obstacles, points, box, count=SPOTS):
     clash = ((x < rights + gaps - EPSILON) & (x + shape.width > lefts - gaps + EPSILON)
              & (y < tops + gaps - EPSILON) & (y + shape.height > bottoms - gaps + EPSILON))
     legal = ~clash.any(axis=2)
+
+    # facing the stages, or a load on the same node that does
+    if reach is not None:
+        facing = numpy.zeros_like(legal)
+        for anchor in anchors:
+            beside_x = (xs < anchor.right - EPSILON) & (xs + shape.width > anchor.left + EPSILON)
+            beside_y = (ys < anchor.top - EPSILON) & (ys + shape.height > anchor.bottom + EPSILON)
+            gap_x = numpy.maximum(anchor.left - xs - shape.width, xs - anchor.right)
+            gap_y = numpy.maximum(anchor.bottom - ys - shape.height, ys - anchor.top)
+            facing |= ((beside_x[:, None] & (gap_y[None, :] <= reach + EPSILON))
+                       | ((gap_x[:, None] <= reach + EPSILON) & beside_y[None, :]))
+        legal &= facing
 
     # nearest pin to nearest point
     along_x = _gaps(xs, shape.pins[:, [0, 2]], points[:, 0])
@@ -584,16 +607,68 @@ def spots(shape, obstacles, points, box, count=SPOTS):
     rows, columns = numpy.nonzero(legal)
     best = numpy.lexsort((ys[columns], xs[rows], area[rows, columns].round(6),
                           cost[rows, columns].round(6)))[:count]
-    return [(xs[rows[index]], ys[columns[index]]) for index in best]
+    return [(float(xs[rows[index]]), float(ys[columns[index]])) for index in best]
 
 
-def _points(terminals):
-    return numpy.array(terminal_points(terminals)) if terminals else None
+def choices(shapes, obstacles, points, box, anchors, channel, count=SPOTS):
+    """(shape, x, y) of the best spots of every orientation, facing an anchor if any can."""
+    for reach in (channel, None):
+        found = [(shape, x, y) for shape in shapes
+                 for x, y in spots(shape, obstacles, points, box, anchors, reach, count)]
+        if found:
+            return found
+    return []
 
 
-def grow(partial, load, shape, x, y, channel):
+def faces(box, anchor, reach):
+    """Whether a box faces an anchor across no more than the reach."""
+    beside_x = box.left < anchor.right - EPSILON and box.right > anchor.left + EPSILON
+    beside_y = box.bottom < anchor.top - EPSILON and box.top > anchor.bottom + EPSILON
+    gap_x = max(anchor.left - box.right, box.left - anchor.right)
+    gap_y = max(anchor.bottom - box.top, box.bottom - anchor.top)
+    return (beside_x and gap_y <= reach + EPSILON) or (beside_y and gap_x <= reach + EPSILON)
+
+
+def anchors(node, boxes, core, channel):
+    """The stages, and the loads on the node that face them.
+
+    A load may stand behind another load on its own node, whose route it
+    can share, but never behind a load on another node, because its route
+    would then cross that node's bank and couple the two ring nodes.
+    """
+    return [core] + [box for other, box in boxes
+                     if node and other == node and faces(box, core, channel)]
+
+
+def strays(stages, loads, channel):
+    """How many loads face neither the stages nor a load on their node that does."""
+    core = outline(stages).enlarged(-MARGIN, -MARGIN)
+    count = 0
+    for load in loads:
+        others = [(other.node, other.placed()) for other in loads if other is not load]
+        count += not any(faces(load.placed(), anchor, channel)
+                         for anchor in anchors(load.node, others, core, channel))
+    return count
+
+
+def _targets(terminals, box):
+    """Points of a node's terminals, or the centre of the outline for a load on no node."""
+    if terminals:
+        return numpy.array(terminal_points(terminals))
+    return numpy.array([[box.center().x, box.center().y]])
+
+
+def _obstacles(blocks, stages, channel):
+    return numpy.array([(box.left, box.bottom, box.right, box.top,
+                         channel if block in stages else SPACE)
+                        for block, box in ((block, block.placed()) for block in blocks)])
+
+
+def grow(partial, load, shape, x, y, core, channel):
     trans = kdb.DTrans(x, y) * shape.trans
     placed = load.box.transformed(trans)
+    stray = not any(faces(placed, anchor, channel)
+                    for anchor in anchors(load.node, partial.boxes, core, channel))
     terminals, lengths = dict(partial.terminals), dict(partial.lengths)
     for node in RING:
         found = load.terminals(node, trans)
@@ -603,11 +678,12 @@ def grow(partial, load, shape, x, y, channel):
     obstacle = numpy.array([[placed.left, placed.bottom, placed.right, placed.top, SPACE]])
     return Partial({**partial.trans, load.name: trans},
                    numpy.vstack([partial.obstacles, obstacle]), terminals, lengths,
-                   partial.box + placed)
+                   partial.box + placed, partial.boxes + ((load.node, placed),),
+                   partial.strays + stray)
 
 
-def pack(stages, loads, channel):
-    """Loads placed largest first, each as near its node as the cells already placed allow.
+def pack(stages, loads, forms, channel):
+    """Loads placed in the given order, each as near its node as the cells placed allow.
 
     The BEAM best partial placements (least spanning-tree length, then least
     area) go on to the next load. Returns the finished ones, best first.
@@ -615,26 +691,107 @@ def pack(stages, loads, channel):
     core = kdb.DBox()
     for stage in stages:
         core += stage.placed()
-    obstacles = numpy.array([[box.left, box.bottom, box.right, box.top, channel]
-                             for box in (stage.placed() for stage in stages)])
     terminals = {node: [found for stage in stages for found in stage.terminals(node)]
                  for node in RING}
     lengths = {node: mst_length(terminal_points(terminals[node])) for node in RING}
-    partials = [Partial({}, obstacles, terminals, lengths, core)]
-    centre = numpy.array([[core.center().x, core.center().y]])
-
-    for load in sorted(loads, key=lambda load: (-load.area, load.name)):
-        forms = shapes(load)
+    partials = [Partial({}, _obstacles(stages, stages, channel), terminals, lengths, core)]
+    for load in loads:
         grown = {}
         for partial in partials:
-            points = _points(partial.terminals.get(load.node)) if load.node else None
-            points = centre if points is None else points
-            for shape in forms:
-                for x, y in spots(shape, partial.obstacles, points, partial.box):
-                    result = grow(partial, load, shape, x, y, channel)
-                    grown.setdefault(result.key, result)
+            points = _targets(partial.terminals.get(load.node), partial.box)
+            near = anchors(load.node, partial.boxes, core, channel)
+            for shape, x, y in choices(forms[load.name], partial.obstacles, points,
+                                       partial.box, near, channel):
+                result = grow(partial, load, shape, x, y, core, channel)
+                grown.setdefault(result.key, result)
         partials = [grown[key] for key in sorted(grown)[:BEAM]]
     return partials
+
+
+# ------------------------------------------------------------------------
+# Refinement
+# ------------------------------------------------------------------------
+def rank(area, strays, lengths):
+    """Sort key of a placement.
+
+    Inside the area limit: fewest loads that face nothing, then the least
+    total route, the shortest longest route and the least area. Over it, the
+    least area comes first.
+    """
+    total, longest = round(sum(lengths.values()), 6), round(max(lengths.values()), 6)
+    area = round(area, 6)
+    if area > AREA_LIMIT_UM2:
+        return (True, area, strays, total, longest)
+    return (False, strays, total, longest, area)
+
+
+def score(stages, loads, channel, lengths=None):
+    blocks = stages + loads
+    lengths = lengths or {node: steiner_length(node_points(blocks, node)) for node in RING}
+    box = outline(blocks)
+    return rank(box.width() * box.height(), strays(stages, loads, channel), lengths)
+
+
+def settle(stages, loads, forms, channel):
+    """Move each load in turn to its best spot among the others while the score falls.
+
+    Scores use spanning-tree lengths, and only the moved load's nodes are
+    measured again.
+    """
+    blocks = stages + loads
+    core = outline(stages).enlarged(-MARGIN, -MARGIN)
+    lengths = {node: mst_length(node_points(blocks, node)) for node in RING}
+    best = score(stages, loads, channel, lengths)
+    for _ in range(PASSES):
+        moved = False
+        for load in sorted(loads, key=lambda load: (-load.area, load.name)):
+            others = [block for block in blocks if block is not load]
+            box = outline(others).enlarged(-MARGIN, -MARGIN)
+            obstacles = _obstacles(others, stages, channel)
+            points = _targets([found for block in others
+                               for found in block.terminals(load.node)], box)
+            nodes = [node for node in RING if node in load.nets]
+            kept, kept_lengths = load.trans, lengths
+            near = anchors(load.node, [(other.node, other.placed()) for other in loads
+                                       if other is not load], core, channel)
+            for shape, x, y in choices(forms[load.name], obstacles, points, box, near,
+                                       channel, 2 * SPOTS):
+                load.trans = kdb.DTrans(x, y) * shape.trans
+                trial = {**lengths, **{node: mst_length(node_points(blocks, node))
+                                       for node in nodes}}
+                found = score(stages, loads, channel, trial)
+                if found < best:
+                    best, kept, kept_lengths, moved = found, load.trans, trial, True
+            load.trans, lengths = kept, kept_lengths
+        if not moved:
+            break
+    return best
+
+
+def improve(stages, loads, forms, rows, flips, trans, channel):
+    """Settle the loads, then keep any single stage mirror that lowers the score."""
+    stack(stages, rows, flips, channel)
+    for load in loads:
+        load.trans = trans[load.name]
+    best = (settle(stages, loads, forms, channel), flips,
+            {load.name: load.trans for load in loads})
+    changed = True
+    while changed:
+        changed = False
+        for index in range(len(stages)):
+            trial = tuple(not flip if number == index else flip
+                          for number, flip in enumerate(best[1]))
+            stack(stages, rows, trial, channel)
+            for load in loads:
+                load.trans = best[2][load.name]
+            found = settle(stages, loads, forms, channel)
+            if found < best[0]:
+                best = (found, trial, {load.name: load.trans for load in loads})
+                changed = True
+    stack(stages, rows, best[1], channel)
+    for load in loads:
+        load.trans = best[2][load.name]
+    return best
 
 
 def side(box, core):
@@ -655,59 +812,48 @@ def outline(blocks):
     return box.enlarged(MARGIN, MARGIN)
 
 
-def score(blocks):
-    """Sort key of a finished placement: inside the limit, total route, longest route, area."""
-    lengths = [steiner_length(node_points(blocks, node)) for node in RING]
-    box = outline(blocks)
-    area = box.width() * box.height()
-    return (area > AREA_LIMIT_UM2, round(sum(lengths), 6), round(max(lengths), 6),
-            round(area, 6))
-
-
-def floorplan(stages, loads, orders=None):
+def floorplan(stages, loads, arranged=None):
     """The stage arrangement, stage mirrors and load placement with the shortest ring routes.
 
-    Every arrangement is packed with the stage mirrors that suit the stages
-    alone. The best few by spanning-tree length are then compared by Steiner
-    length, with every single stage mirror tried again on them.
+    Every arrangement is packed in every load order with the stage mirrors
+    that suit the stages alone. The best few by spanning-tree length are then
+    refined and compared by Steiner length.
     """
+    arranged = arranged or arrangements(len(stages))
+    for rows in arranged:
+        if sorted(index for row in rows for index in row) != list(range(len(stages))):
+            raise WiringError(f"stage arrangement {rows} does not hold each of the "
+                              f"{len(stages)} stages once")
+
     nets = set().union(*(stage.nets for stage in stages)) - set(SUPPLIES)
     channel = (len(nets) + route.MARGIN_TRACKS) * PITCH
-    finished = []
-    for rows in orders or arrangements(len(stages)):
+    forms = {load.name: shapes(load) for load in loads}
+    finished = {}
+    for rows in arranged:
         flips = stage_flips(stages, rows, channel)
         stack(stages, rows, flips, channel)
-        for partial in pack(stages, loads, channel):
-            finished.append((partial.key, rows, flips, partial.trans))
-    finished.sort(key=lambda item: item[0])
-
-    def apply(rows, flips, trans):
-        stack(stages, rows, flips, channel)
-        for load in loads:
-            load.trans = trans[load.name]
-        return stages + loads
+        for order in load_orders(loads):
+            for partial in pack(stages, order, forms, channel):
+                key = (partial.key, rows)
+                finished.setdefault(key, (rows, flips, partial.trans))
 
     best = None
-    for _, rows, flips, trans in finished[:SHORTLIST]:
-        candidates = [(flips, trans)]
-        for index in range(len(stages)):
-            changed = tuple(not flip if number == index else flip
-                            for number, flip in enumerate(flips))
-            stack(stages, rows, changed, channel)
-            candidates += [(changed, partial.trans)
-                           for partial in pack(stages, loads, channel)[:1]]
-        for flips, trans in candidates:
-            found = score(apply(rows, flips, trans))
-            if best is None or found < best[0]:
-                best = (found, rows, flips, trans)
+    for key in sorted(finished)[:SHORTLIST]:
+        rows, flips, trans = finished[key]
+        _, flips, trans = improve(stages, loads, forms, rows, flips, trans, channel)
+        found = score(stages, loads, channel)
+        if best is None or found < best[0]:
+            best = (found, rows, flips, trans)
 
     _, rows, flips, trans = best
-    blocks = apply(rows, flips, trans)
+    stack(stages, rows, flips, channel)
     core = kdb.DBox()
     for stage in stages:
         core += stage.placed()
     for load in loads:
+        load.trans = trans[load.name]
         load.row = side(load.placed(), core)
+    blocks = stages + loads
     return Placement(blocks, outline(blocks), channel, rows)
 
 
@@ -783,8 +929,11 @@ def route_lengths(placement):
 # ------------------------------------------------------------------------
 # Oscillator placement
 # ------------------------------------------------------------------------
-def place(dco_netlist=NETLIST, gds_folder=GDS):
-    """Placement of the oscillator's cells from the netlist and the built GDS."""
+def place(dco_netlist=NETLIST, gds_folder=GDS, arranged=None):
+    """Placement of the oscillator's cells from the netlist and the built GDS.
+
+    arranged limits the stage arrangements tried (rows of ring positions).
+    """
     netlist = read_netlist(dco_netlist)
     connect(netlist, dco_netlist)
     cache = {}
@@ -793,7 +942,7 @@ def place(dco_netlist=NETLIST, gds_folder=GDS):
     blocks += kit_blocks([item for item in netlist.instances if item.cell in KIT_DEVICES])
     stages = ring_stages(netlist, blocks)
     loads = group([block for block in blocks if block not in stages], netlist)
-    return floorplan(stages, loads)
+    return floorplan(stages, loads, arranged)
 
 
 def read_figure(path=FIGURE):
@@ -1104,13 +1253,16 @@ def print_placement(dco_netlist, gds_folder, figure):
     placement = place(dco_netlist, gds_folder)
     per_um = read_figure(figure)
     box = placement.box
-    print(f"{'block':<24} {'cell':<12} {'node':<5} {'row':<7} {'x':>8} {'y':>8} "
-          f"{'width':>7} {'height':>7}")
+    print(f"{'block':<24} {'cell':<12} {'node':<5} {'place':<7} {'orient':<6} {'x':>8} "
+          f"{'y':>8} {'width':>7} {'height':>7}")
     for block in placement.blocks:
         placed = block.placed()
         print(f"{block.name:<24} {block.cell:<12} {block.node or '-':<5} {block.row or '-':<7} "
-              f"{placed.left - box.left:8.2f} {placed.bottom - box.bottom:8.2f} "
-              f"{placed.width():7.2f} {placed.height():7.2f}")
+              f"{orientation(block.trans):<6} {placed.left - box.left:8.2f} "
+              f"{placed.bottom - box.bottom:8.2f} {placed.width():7.2f} {placed.height():7.2f}")
+    rows = " / ".join(" ".join(placement.blocks[index].name for index in row)
+                      for row in placement.rows)
+    print(f"stage rows from the top: {rows}")
     fits = "inside" if placement.area <= AREA_LIMIT_UM2 else "over"
     print(f"outline {box.width():.2f} x {box.height():.2f} um = {placement.area:.0f} um2, "
           f"{fits} the {AREA_LIMIT_UM2:.0f} um2 limit; channels {placement.channel:.2f} um")
