@@ -236,7 +236,8 @@ def mim_side(capacitance_ff):
 class Candidate:
     """A candidate's extracted netlists at each corner, with its wiring allowance."""
 
-    def __init__(self, sizes, folder, stage_sizes=STAGE_SIZES, cores=1, drop=(), add=()):
+    def __init__(self, sizes, folder, stage_sizes=STAGE_SIZES, cores=1, drop=(), add=(),
+                 nominal=False):
         self.folder = pathlib.Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         path = self.folder / "sizes.toml"
@@ -245,6 +246,8 @@ class Candidate:
         self.schematic, cells = extracted.build(path, stage_sizes, self.folder, cores)
         self.schematic = edited(self.schematic, self.folder / "schematic.spice", drop, add)
         self.factors = wiring.corner_factors()
+        if nominal:
+            self.factors = {corner: 1.0 for corner in self.factors}
         self.allowance = wiring.allowance(self.schematic, self.folder / "gds")
         self.netlists = {}
         for corner in CORNERS:
@@ -372,7 +375,7 @@ def evaluate(candidate, workers):
             "cpu_s": cpu_per_measurement([schematic, ss, ff, tt])}
 
 
-def refine(start, folder, workers, cores, log):
+def refine(start, folder, workers, cores, log, stage_sizes=STAGE_SIZES):
     """Unit, fine varactor and VCTRL varactor for the three refinement targets.
 
     The coarse unit puts the schematic's slowest code at ff_cold at
@@ -387,7 +390,8 @@ def refine(start, folder, workers, cores, log):
     for iteration in range(1, ITERATIONS + 1):
         sizes = sizes_from(snap(mim_side(unit_ff), GRID["mim"]),
                            snap(varactor_w, GRID["varactor"]), snap(control_w, GRID["control"]))
-        candidate = Candidate(sizes, pathlib.Path(folder) / f"pass{iteration}", cores=cores)
+        candidate = Candidate(sizes, pathlib.Path(folder) / f"pass{iteration}",
+                              stage_sizes=stage_sizes, cores=cores)
         figures = evaluate(candidate, workers)
         log(f"pass {iteration}: unit {sizes['coarse.mim']['w']} um, varactor "
             f"{sizes['fine.varactor']['w']} um, control {sizes['control.varactor']['w']} um -> "
@@ -538,7 +542,12 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=min(6, os.cpu_count() or 1))
     parser.add_argument("--out", type=pathlib.Path, default=SIZES)
     parser.add_argument("--keep", type=pathlib.Path, help="folder to keep the candidates in")
+    parser.add_argument("--nominal-wiring", action="store_true",
+                        help="with --check, leave the wiring at nominal at every corner, as "
+                             "signoff's extraction does")
     args = parser.parse_args(argv)
+    if args.nominal_wiring and not args.check:
+        parser.error("--nominal-wiring goes with --check")
 
     with tempfile.TemporaryDirectory(prefix="size_") as scratch:
         folder = args.keep or pathlib.Path(scratch)
@@ -549,7 +558,8 @@ def main(argv=None):
             sizes = committed
         else:
             sizes, figures = refine(committed, folder, args.workers, 2, print)
-        candidate = Candidate(sizes, pathlib.Path(folder) / "check", cores=2)
+        candidate = Candidate(sizes, pathlib.Path(folder) / "check", cores=2,
+                              nominal=args.nominal_wiring)
         report = check(candidate, args.workers)
 
     lines = summary(model, candidate, report)
