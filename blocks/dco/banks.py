@@ -8,7 +8,6 @@ Sizes come from sizes.toml, as in the reference schematics.
 """
 
 import argparse
-import math
 import pathlib
 import sys
 
@@ -20,13 +19,16 @@ sys.path.insert(0, str(HERE))
 from bank_schematics import SIZES, SizeError, driver_size, fingers, load_sizes  # noqa: E402
 
 from nilgiri import caparray, device, guard, route, tech  # noqa: E402
-from nilgiri.cell import new_cell, new_layout  # noqa: E402
+from nilgiri.cell import LayoutError, new_cell, new_layout  # noqa: E402
 
 BITS = 5
-ROW_GAP = 2.4
-DEVICE_GAP = 2.0
-GATE_GAP = 0.4
-TRACK_INSET = 0.2
+
+# fine bank spacings, um
+N_CLEARANCE = 1.5
+RING_SPACE  = 0.4
+W_TRACK     = 0.2
+F_TRACK     = 0.6
+SPINE_WIDTH = tech.MET1_WIDTH
 
 
 # ------------------------------------------------------------------------
@@ -41,46 +43,17 @@ def coarse_bank(sizes, name="coarse_bank"):
 # ------------------------------------------------------------------------
 # Fine bank
 # ------------------------------------------------------------------------
-def inverter(name, nmos, pmos, layout):
-    """Tapped nfet with a mirrored tapped pfet above it, gates joined on met1.
+def guard_ring(top, name, kind, box):
+    """A closed ring of kind around box, in its own cell; returns its outer box."""
+    ring = new_cell(top.layout, name)
+    outer = guard.draw(ring, kind, box)
+    top.place(ring)
+    return kdb.DBox(*outer)
 
-    Pins: A (joined gates), Y (the nfet drain, joined to the pfet drain on
-    met2), VSS (nfet source, strapped to its tap) and VDD (pfet source,
-    strapped to its tap).
-    """
-    top = new_cell(layout, name)
-    n = device.nfet(nmos["w"], nmos["l"], nmos["nf"], tap=True, layout=layout, name=f"{name}_n")
-    p = device.pfet(pmos["w"], pmos["l"], pmos["nf"], tap=True, layout=layout, name=f"{name}_p")
-    top.place(n)
-    n_gate = n.find_pin("G").box
-    p_gate = p.find_pin("G").box
-    dy = tech.snap(n_gate.top + GATE_GAP + p_gate.top)
-    flip = kdb.DCplxTrans(1.0, 0, True, 0, dy)
-    top.place(p, 0, dy, mirror_x=True)
 
-    def box(cell, trans, pin):
-        return cell.find_pin(pin).box.transformed(trans)
-
-    plain = kdb.DCplxTrans()
-    gates = box(p, flip, "G")
-    top.rect(tech.MET1, n_gate.left, n_gate.top - 0.01, n_gate.right, gates.bottom + 0.01)
-    for cell, trans in ((n, plain), (p, flip)):
-        source, body = box(cell, trans, "S"), box(cell, trans, "B")
-        top.rect(tech.MET1, source.left, min(source.bottom, body.bottom),
-                 source.left + device.BUS_WIDTH, max(source.top, body.top))
-    # drains joined on met2 at the right-hand end
-    n_drain, p_drain = box(n, plain, "D"), box(p, flip, "D")
-    x = tech.snap(n_drain.right - route.PAD_LENGTH / 2)
-    for drain in (n_drain, p_drain):
-        route.via1(top, x, drain.center().y, vertical=True)
-    top.rect(tech.MET2, x - route.PAD_WIDTH / 2, n_drain.center().y - route.PAD_WIDTH / 2,
-             x + route.PAD_WIDTH / 2, p_drain.center().y + route.PAD_WIDTH / 2)
-
-    top.pin("A", tech.MET1, kdb.DBox(n_gate.left, n_gate.bottom, n_gate.right, gates.top))
-    top.pin("Y", tech.MET1, n_drain)
-    top.pin("VSS", tech.MET1, box(n, plain, "S"))
-    top.pin("VDD", tech.MET1, box(p, flip, "S"))
-    return top
+def placed_pin(placed, pin):
+    cell, trans = placed
+    return cell.find_pin(pin).box.transformed(trans)
 
 
 def fine_bank(sizes, name="fine_bank"):
@@ -88,67 +61,91 @@ def fine_bank(sizes, name="fine_bank"):
     layout = new_layout()
     top = new_cell(layout, name)
 
-    # bit slices: a varactor in its p-tap ring, its well driver above
-    slices = []
-    x = 0.0
+    # varactor row with its gate buses in line on y = 0
+    varactors, row, x = [], kdb.DBox(), 0.0
     for bit in range(BITS):
         width = varactor["w"] * 2 ** bit
-        inner = device.varactor(width, varactor["l"], fingers(width), layout=layout,
-                                name=f"{name}_var{bit}")
-        ring = guard.enclose(inner, f"{name}_var{bit}_ring")
-        driver = inverter(f"{name}_inv{bit}", driver_size(nmos, bit), driver_size(pmos, bit), layout)
-        ring_box, driver_box = ring.bbox(), driver.bbox()
-        ring_at = kdb.DCplxTrans(1.0, 0, False, tech.snap(x - ring_box.left), -ring_box.bottom)
-        driver_y = tech.snap(ring_box.height() + ROW_GAP - driver_box.bottom)
-        # a met2 track runs 0.2 um inside the driver's left edge, clear of its drain strap
-        driver_x = tech.snap(math.ceil(round((x - driver_box.left) / route.TRACK_PITCH, 6))
-                             * route.TRACK_PITCH + TRACK_INSET)
-        driver_at = kdb.DCplxTrans(1.0, 0, False, driver_x, driver_y)
-        top.place(ring, ring_at.disp.x, ring_at.disp.y)
-        top.place(driver, driver_at.disp.x, driver_at.disp.y)
+        cell = device.varactor(width, varactor["l"], fingers(width), layout=layout,
+                               name=f"{name}_var{bit}")
+        box = cell.bbox()
+        x = tech.snap(x - box.left)
+        y = tech.snap(-cell.find_pin("G").box.center().y)
+        top.place(cell, x, y)
+        trans = kdb.DCplxTrans(1.0, 0, False, x, y)
+        varactors.append((cell, trans))
+        row += box.transformed(trans)
+        x = tech.snap(x + box.right + tech.NWELL_SPACE)
 
-        # the driver's source strap runs down onto the ring
-        source = driver.find_pin("VSS").box.transformed(driver_at)
-        band_top = tech.snap(ring_box.top + ring_at.disp.y - tech.IMPLANT_ENCLOSE_DIFF
-                             - (guard.TAP_WIDTH - guard.METAL_WIDTH) / 2)
-        top.rect(tech.MET1, source.left, band_top - guard.METAL_WIDTH,
-                 source.left + device.BUS_WIDTH, source.top)
-        slices.append(((ring, ring_at), (driver, driver_at)))
-        x = tech.snap(x + max(ring_box.width(), driver_box.width()) + DEVICE_GAP)
+    # The ring's top side is drawn N_CLEARANCE further off than usual, because
+    # at 0.14 um its VSS band couples about 2 fF to N along the row.
+    var_ring = guard_ring(top, f"{name}_var_ring", "ptap",
+                          kdb.DBox(row.left, row.bottom, row.right, row.top + N_CLEARANCE))
 
-    # nets
-    def term(placed, pin):
-        cell, trans = placed
-        return route.Terminal(tech.MET1, cell.find_pin(pin).box.transformed(trans))
+    # well drivers, each below its own varactor, sources in line
+    def driver_row(kind, size, ring_top):
+        cells = []
+        for bit in range(BITS):
+            scaled = driver_size(size, bit)
+            cells.append(device.mos(kind, scaled["w"], scaled["l"], scaled["nf"], layout=layout,
+                                    name=f"{name}_{kind[0]}{bit}"))
+        box_top = tech.snap(ring_top - guard.TAP_WIDTH - guard.CLEARANCE)
+        source_y = box_top - max(cell.bbox().top - cell.find_pin("S").box.bottom for cell in cells)
+        placed, boxes = [], []
+        for cell, (_, trans) in zip(cells, varactors):
+            y = tech.snap(source_y - cell.find_pin("S").box.bottom)
+            top.place(cell, trans.disp.x, y)
+            placed.append((cell, kdb.DCplxTrans(1.0, 0, False, trans.disp.x, y)))
+            boxes.append(cell.bbox().transformed(placed[-1][1]))
+        for bit, (left, right) in enumerate(zip(boxes, boxes[1:])):
+            if right.left - left.right < tech.LVTN_SPACE - 1e-9:
+                raise LayoutError(f"{name}: the {kind} of bit {bit} is wider than its varactor "
+                                  f"and the well gap")
+        bottom = min(box.bottom for box in boxes)
+        return placed, kdb.DBox(row.left, bottom, row.right, box_top)
 
-    nets = {"N": [term(ring, "G") for ring, _ in slices]}
-    for bit, (ring, driver) in enumerate(slices):
-        nets[f"W{bit}"] = [term(ring, "W"), term(driver, "Y")]
+    # The NMOS ring's top side is the varactor ring's bottom side.
+    nfets, box = driver_row("nfet", nmos, var_ring.bottom + guard.TAP_WIDTH)
+    nmos_ring = guard_ring(top, f"{name}_nmos_ring", "ptap", box)
+    pfets, box = driver_row("pfet", pmos, nmos_ring.bottom - RING_SPACE)
+    pmos_ring = guard_ring(top, f"{name}_pmos_ring", "ntap", box)
 
-    # VSS bridges between the rings' bottom sides, VDD rail over the drivers
-    bands = [term(ring, "VSS").box for ring, _ in slices]
-    for left, right in zip(bands, bands[1:]):
-        top.rect(tech.MET1, left.right - 0.01, left.bottom, right.left + 0.01, left.top)
-    sources = [term(driver, "VDD").box for _, driver in slices]
-    rail_y = tech.snap(top.bbox().top + tech.MET1_SPACE + 0.05)
-    rail = top.rect(tech.MET1, sources[0].left, rail_y, sources[-1].right,
-                    rail_y + guard.METAL_WIDTH)
-    for source in sources:
-        top.rect(tech.MET1, source.left, source.bottom, source.left + device.BUS_WIDTH, rail.bottom + 0.01)
+    # sources strapped down onto their rings
+    for placed, ring in ((nfets, nmos_ring), (pfets, pmos_ring)):
+        band = tech.snap(ring.bottom + guard.TAP_WIDTH / 2)
+        for driver in placed:
+            source = placed_pin(driver, "S")
+            top.rect(tech.MET1, source.left, band, source.right, source.top)
 
-    # the grid starts on a whole number of pitches, as the driver offsets assume
-    box = top.bbox()
-    margin = 4 * route.TRACK_PITCH
-    left = math.floor(round((box.left - margin) / route.TRACK_PITCH, 6)) * route.TRACK_PITCH
-    area = kdb.DBox(tech.snap(left), box.bottom - margin, box.right + margin, box.top + margin)
-    top.routes = route.route(top, nets, area)
+    # well and gate runs on met2, wells up to the varactors, gates down to the ports
+    half = route.PAD_WIDTH / 2
+    for bit in range(BITS):
+        origin = varactors[bit][1].disp.x
+        well_x, gate_x = tech.snap(origin + W_TRACK), tech.snap(origin + F_TRACK)
+        wells = [placed_pin(placed, pin).center().y
+                 for placed, pin in ((varactors[bit], "W"), (nfets[bit], "D"), (pfets[bit], "D"))]
+        gates = [placed_pin(placed, "G").center().y for placed in (nfets[bit], pfets[bit])]
+        for y in wells:
+            route.via1(top, well_x, y)
+        for y in gates:
+            route.via1(top, gate_x, y)
+        top.rect(tech.MET2, well_x - half, wells[-1], well_x + half, wells[0])
+        port = top.rect(tech.MET2, gate_x - half, pmos_ring.bottom, gate_x + half, gates[0])
+        top.pin(f"F[{bit}]", tech.MET2, kdb.DBox(port.left, port.bottom, port.right,
+                                                 port.bottom + guard.TAP_WIDTH))
 
-    # ports
-    top.pin("N", tech.MET1, nets["N"][0].box)
-    for bit, (_, driver) in enumerate(slices):
-        top.pin(f"F[{bit}]", tech.MET1, term(driver, "A").box)
-    top.pin("VDD", tech.MET1, rail)
-    top.pin("VSS", tech.MET1, bands[0])
+    # N spine: narrow met1 bridges between the gate buses, over the well gaps only
+    buses = [placed_pin(placed, "G") for placed in varactors]
+    for left, right in zip(buses, buses[1:]):
+        top.rect(tech.MET1, left.right, -SPINE_WIDTH / 2, right.left, SPINE_WIDTH / 2)
+    inset = (guard.TAP_WIDTH - guard.METAL_WIDTH) / 2
+    top.pin("N", tech.MET1, kdb.DBox(buses[0].left, -SPINE_WIDTH / 2, buses[-1].right,
+                                     SPINE_WIDTH / 2))
+    top.pin("VDD", tech.MET1, kdb.DBox(pmos_ring.left + inset, pmos_ring.bottom + inset,
+                                       pmos_ring.right - inset,
+                                       pmos_ring.bottom + inset + guard.METAL_WIDTH))
+    top.pin("VSS", tech.MET1, kdb.DBox(nmos_ring.left + inset, nmos_ring.bottom + inset,
+                                       nmos_ring.left + inset + guard.METAL_WIDTH,
+                                       nmos_ring.top - inset))
     top.ports = ["N"] + [f"F[{bit}]" for bit in reversed(range(BITS))] + ["VDD", "VSS"]
 
     # own netlist, as the schematic has it
