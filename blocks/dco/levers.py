@@ -63,6 +63,41 @@ MULTIPLES = {
 }
 
 
+# Arrangements of the stages' own fingers, each refined to the sizing's
+# targets: pmos_a, nmos_a, nmos_b of the NAND, then pmos_inv, nmos_inv,
+# pmos_pass, nmos_pass of the TG.
+ARRANGEMENTS = [
+    ("kept", (3, 4, 4, 3, 2, 3, 3)),
+    ("small_pass", (3, 4, 4, 3, 2, 2, 2)),
+    ("large_small_pass", (4, 5, 5, 4, 2, 2, 2)),
+]
+ARRANGED = ("nand.pmos_a", "nand.nmos_a", "nand.nmos_b", "tg.pmos_inv", "tg.nmos_inv",
+            "tg.pmos_pass", "tg.nmos_pass")
+
+
+def arrangement_file(name, counts, folder):
+    lines = [f"{device} = {{w = {round(FINGER * count, 6):g}, l = 0.35, nf = {count}}}"
+             for device, count in zip(ARRANGED, counts)]
+    lines.append("nand.pmos_b = {w = 0.42, l = 0.35, nf = 1}")
+    path = pathlib.Path(folder) / f"arrangement_{name}.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def refine_arrangements(folder, workers):
+    """Each arrangement refined from the committed sizes; one line each."""
+    start = size.bank_schematics.load_sizes(size.SIZES)
+    for name, counts in ARRANGEMENTS:
+        stages = arrangement_file(name, counts, folder)
+        sizes, figures = size.refine(start, pathlib.Path(folder) / name, workers, 2,
+                                     lambda line: None, stage_sizes=stages)
+        print(f"{name:17} {'/'.join(map(str, counts)):14} unit {sizes['coarse.mim']['w']:5.2f} "
+              f"varactor {sizes['fine.varactor']['w']:5.2f} control "
+              f"{sizes['control.varactor']['w']:6.2f}: ss_hot fast {figures['fast']:6.1f} MHz, "
+              f"ff_cold slow {figures['slow']:6.1f} MHz, schematic {figures['schematic_slow']:6.1f} "
+              f"MHz", flush=True)
+
+
 def stage_file(multiple, folder):
     lines = []
     for name, plan in MULTIPLES[multiple].items():
@@ -104,7 +139,15 @@ def main(argv=None):
     parser.add_argument("--only", nargs="*", help="levers to run (default: all)")
     parser.add_argument("--workers", type=int, default=min(3, os.cpu_count() or 1))
     parser.add_argument("--keep", type=pathlib.Path, help="folder to keep the candidates in")
+    parser.add_argument("--arrangements", action="store_true",
+                        help="refine each arrangement of the stage fingers instead")
     args = parser.parse_args(argv)
+    if args.arrangements:
+        with tempfile.TemporaryDirectory(prefix="levers_") as scratch:
+            folder = args.keep or pathlib.Path(scratch)
+            folder.mkdir(parents=True, exist_ok=True)
+            refine_arrangements(folder, args.workers)
+        return 0
     chosen = [lever for lever in LEVERS if not args.only or lever[0] in args.only]
     unknown = set(args.only or ()) - {lever[0] for lever in LEVERS}
     if unknown:
