@@ -66,15 +66,27 @@ reference schematics from. The finebank bench belongs to no row; pytest runs
 it at tt through `signoff sim` and requires more capacitance at F=31 than at
 F=0.
 
-blocks/dco/sizes.toml is written by the sizing script, which takes about
-five minutes on four cores and reads the stage netlists that make builds:
+blocks/dco/sizes.toml is written by the sizing script. It draws and
+extracts every candidate's cells with `signoff extract`
+(blocks/dco/extracted.py), adds a top-level wiring allowance from a
+placement of the cells (blocks/dco/wiring.py) and takes about ten minutes on
+six cores:
 
-    python3 blocks/dco/size.py            # size and write sizes.toml
-    python3 blocks/dco/size.py --check    # check the committed sizes at the corners
+    python3 blocks/dco/size.py                            # size and write sizes.toml
+    python3 blocks/dco/size.py --check                    # check the committed sizes
+    python3 blocks/dco/size.py --check --nominal-wiring   # the same, wiring as signoff extracts it
+    python3 blocks/dco/levers.py                          # the lever study of the sizing
+    python3 blocks/dco/wiring.py --measure                # wiring per um of the routed samples
 
 After a new sizes.toml, run blocks/dco/bank_schematics.py and
 blocks/dco/dco_schematic.py and commit their schematics with it
-(doc/dco_sizing.rst gives the method and the figures).
+(doc/dco_sizing.rst gives the method and the figures). The check fails
+today, because no code reaches 200 MHz at ss_hot with the wiring scaled to
+the high-capacitance corner (doc/dco_sizing.rst, section 5).
+
+The coarseunit bench gives one coarse unit's capacitance on and off, which
+tests/test_coarse_unit.py compares with the hand calculation of
+blocks/dco/coarse_unit.py (doc/coarse_unit.rst).
 
 The oscillator (cell dco) has no layout yet, so signoff holds its schematic
 to the rows cal_error, coarse_monotonic, coarse_monotonic_mc, fine_step,
