@@ -68,6 +68,7 @@ MULTIPLES = {
 # pmos_pass, nmos_pass of the TG.
 ARRANGEMENTS = [
     ("kept", (3, 4, 4, 3, 2, 3, 3)),
+    ("stage_run", (2, 3, 3, 2, 1, 2, 2)),
     ("small_pass", (3, 4, 4, 3, 2, 2, 2)),
     ("large_small_pass", (4, 5, 5, 4, 2, 2, 2)),
 ]
