@@ -107,12 +107,21 @@ def write_layouts(sizes_path, stage_sizes_path, folder):
         builder(sizes, name=name).write_gds(gds / f"{name}.gds")
 
 
-def extract(folder, cells=CELLS, cores=1):
-    """signoff extract of the candidate's cells; returns {cell: netlist path}."""
+def extract(folder, cells=CELLS, cores=1, config=CONFIG, build=True):
+    """signoff extract of cells into folder; returns {cell: netlist path}.
+
+    With build set, the configuration's layouts and schematics are read from
+    folder (its [vars] build), as for a candidate.
+    """
     folder = pathlib.Path(folder).resolve()
-    command = [SIGNOFF, "extract", CONFIG, *cells, "-D", f"build={folder}", "-j", str(cores),
+    command = [SIGNOFF, "extract", config, *cells, "-j", str(cores),
                "--out", str(folder / "signoff"), "--to", str(folder / "extracted")]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    if build:
+        command[3 + len(cells):3 + len(cells)] = ["-D", f"build={folder}"]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ExtractError(f"{' '.join(command[:2])} did not run: {error}") from None
     paths = {cell: folder / "extracted" / f"{cell}.spice" for cell in cells}
     missing = [cell for cell, path in paths.items() if not path.is_file()]
     if result.returncode != 0 or missing:

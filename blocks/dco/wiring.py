@@ -44,6 +44,7 @@ for folder in (ROOT, ROOT / "blocks" / "primitives"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
+import extracted  # noqa: E402
 import routed  # noqa: E402
 from nilgiri import device, guard, route, tech  # noqa: E402
 from nilgiri.cell import LayoutError, new_layout  # noqa: E402
@@ -496,7 +497,7 @@ def stage_flips(stages, rows, channel):
 
 
 def load_orders(loads):
-    """Largest first, with the LEAD largest also taken in every other order."""
+    """Orders of the loads: largest first, and every order of the LEAD largest."""
     ordered = sorted(loads, key=lambda load: (-load.area, load.name))
     lead, rest = ordered[:LEAD], ordered[LEAD:]
     return [list(first) + rest for first in itertools.permutations(lead)]
@@ -1049,19 +1050,10 @@ def sample_nets(cell, extracted, gds_folder=GDS):
 
 
 def extract(folder, cells=SAMPLES):
-    folder = pathlib.Path(folder)
-    command = [SIGNOFF, "extract", CONFIG, *cells,
-               "--out", str(folder / "signoff"), "--to", str(folder / "extracted")]
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise WiringError(f"{' '.join(command[:2])} did not run: {error}") from None
-    paths = {cell: folder / "extracted" / f"{cell}.spice" for cell in cells}
-    missing = [cell for cell, path in paths.items() if not path.is_file()]
-    if result.returncode != 0 or missing:
-        raise WiringError(f"signoff extract failed for {', '.join(missing) or 'the samples'}: "
-                          f"{(result.stdout + result.stderr)[-600:]}")
-    return paths
+        return extracted.extract(folder, cells, config=CONFIG, build=False)
+    except extracted.ExtractError as error:
+        raise WiringError(str(error)) from None
 
 
 def measure(folder, cells=SAMPLES):
