@@ -231,6 +231,13 @@ The rows read as follows.
 - A channel clearance of 0.8 or 1.2 um in place of 0.4 um, and 0.6 um more
   between rows of units, each took less than 0.1 fF from the plate and
   added wiring to the top node. They were dropped.
+- The switch was moved from under the bottom plate into the channel under
+  the bit lines, with a met1 run from the plate's stub to its drain. The
+  plate's extracted wiring rose from 1.89 to 2.09 fF a unit (to VSS 0.99 to
+  1.03 fF, to the bit lines 0.54 to 0.69 fF), because the drain run and
+  the drain bus then lie under the bit lines. The figures are the mean over
+  the 32 plates in ``signoff extract signoff/dco.toml coarse_bank`` of the
+  committed layout and of that variant, which was not kept.
 - MOS units in place of MIM units were not tried. A MOS unit's off state
   adds the switch junction and the channel-to-well capacitance of the unit
   itself, against the MIM's 2.2 fF to AC ground for 14.7 fF of MIM.
