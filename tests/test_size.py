@@ -33,18 +33,20 @@ def test_overlap_of_a_step_that_does_not_fall_fails():
         size.overlap(figures, 8)
 
 
-def report(fast=215.0, slow=185.0, overlap=1.45, steps=(0.5, 0.5, 0.5), idd=200.0,
-           schematic=197.0, gains=(7.0, 5.5, 9.0), fine=0.2):
-    corners = ("tt", "ss_hot", "ff_cold")
+def report(fast=215.0, slow=185.0, overlap=1.45, steps=(0.5, 0.5, 0.5, 0.5), idd=200.0,
+           schematic=197.0, gains=(7.0, 5.5, 9.0), fine=0.2, nominal=206.0, cold=1.3):
+    corners = ("tt", "ss_hot", "ff_cold", "ss_cold")
     found = {corner: {"fast": 300.0, "slow": 120.0, "overlap": 2.0, "overlap_at": 0,
                       "least_step_pct": step, "least_step_at": 3}
              for corner, step in zip(corners, steps)}
     found["ss_hot"].update(fast=fast, overlap=overlap)
     found["ff_cold"]["slow"] = slow
+    found["ss_cold"]["overlap"] = cold
+    found["nominal_ss_fast"] = nominal
     found["found"] = {"code": (12, 16), "mhz": 200.0, "idd_ua": idd, "largest_fine_pct": 0.3,
                       "least_fine_pct": fine}
     found["schematic_ff_slow"] = schematic
-    found["gain"] = {corner: ((10, 16), gain) for corner, gain in zip(corners, gains)}
+    found["gain"] = {corner: ((10, 16), gain) for corner, gain in zip(corners[:3], gains)}
     found["uncalibrated"] = {}
     return found
 
@@ -64,13 +66,16 @@ def test_a_candidate_inside_every_target_misses_nothing():
     ({"fast": 209.9}, "fastest code at ss_hot"),
     ({"slow": 190.1}, "slowest code at ff_cold"),
     ({"overlap": 1.399}, "least fine range"),
-    ({"steps": (0.5, -0.01, 0.5)}, "does not lower the frequency at ss_hot"),
-    ({"steps": (0.0, 0.5, 0.5)}, "does not lower the frequency at tt"),
+    ({"steps": (0.5, -0.01, 0.5, 0.5)}, "does not lower the frequency at ss_hot"),
+    ({"steps": (0.0, 0.5, 0.5, 0.5)}, "does not lower the frequency at tt"),
     ({"idd": 250.1}, "supply current"),
     ({"fine": -0.001}, "fine step"),
     ({"schematic": 200.0}, "schematic"),
     ({"gains": (7.0, 4.99, 9.0)}, "VCTRL gain"),
     ({"gains": (40.01, 6.0, 9.0)}, "VCTRL gain"),
+    ({"nominal": 204.9}, "nominal wiring"),
+    ({"cold": 1.199}, "fine range at ss_cold"),
+    ({"steps": (0.5, 0.5, 0.5, -0.01)}, "does not lower the frequency at ss_cold"),
 ])
 def test_a_target_just_missed_is_named(change, words):
     found = size.misses(report(**change))

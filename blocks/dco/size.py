@@ -53,7 +53,9 @@ MARGIN        = 0.05      # end codes beyond 200 MHz at the extreme corners
 SCHEMATIC_MHZ = 197.0     # slowest code of the schematic at ff_cold
 OVERLAP_LEAST = 1.40      # fine range over the coarse step, at ss_hot
 OVERLAP_AIM   = 1.47
-KVCO_MHZ_V    = 7.0       # VCTRL gain at tt, 5 to 40 MHz/V at every corner
+KVCO_MHZ_V    = 5.5       # VCTRL gain at tt, 5 to 40 MHz/V at every corner
+NOMINAL_MHZ   = 205.0     # fastest code at ss_hot with nominal wiring
+CROSSING_LEAST = 1.2      # fine range at the slow, cold crossing
 CURRENT_UA    = 250.0     # at the code found at tt
 ITERATIONS    = 8
 TOLERANCE     = {"slow": 1.5, "overlap": 0.05, "kvco": 1.0}
@@ -87,6 +89,13 @@ def corners(path=LIMITS):
 
 
 CORNERS = corners()
+
+# The slow process at the cold end of the range, which thins the fine range
+# more than ss_hot does. It is the project's own check, not a corner of the
+# specification.
+CROSSING = {"ss_cold": {"process": "ss", "vdd": 1.14, "temp": -40.0, "res": "high",
+                        "cap": "high"}}
+SETTINGS = {**CORNERS, **CROSSING}
 
 RESCAP = {("nom", "nom"): "res_typical__cap_typical", ("high", "high"): "res_high__cap_high",
           ("low", "low"): "res_low__cap_low"}
@@ -126,7 +135,7 @@ def header(corner, folder):
     combined = pathlib.Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
     if not combined.is_dir():
         raise SizingError(f"no combined model library under {combined}")
-    setting = CORNERS[corner]
+    setting = SETTINGS[corner]
     process, rescap = setting["process"], RESCAP[(setting["res"], setting["cap"])]
     files = [f"continuous/parameters_fet_{process}.spice",
              f"continuous/parameters_res_{setting['res']}.spice",
@@ -249,22 +258,26 @@ class Candidate:
         if nominal:
             self.factors = {corner: 1.0 for corner in self.factors}
         self.allowance = wiring.allowance(self.schematic, self.folder / "gds")
+        self.factors["ss_cold"] = self.factors["ss_hot"]
+        self.factors["nominal"] = 1.0
         self.netlists = {}
-        for corner in CORNERS:
+        for corner, factor in self.factors.items():
             path = extracted.joined(self.schematic, cells, self.folder / f"dco_{corner}.spice",
-                                    self.factors[corner])
+                                    factor)
             self.netlists[corner] = path
 
-    def extra(self, corner):
-        factor = self.factors[corner]
+    def extra(self, corner, wiring=None):
+        factor = self.factors[wiring or corner]
         return "\n".join(f"CW{node} XDCO.{node} 0 {value * factor:.4g}f"
                          for node, value in sorted(self.allowance.items()))
 
-    def job(self, corner, codes, name, calibrated=False, kvco=(), schematic=False, bankless=False):
+    def job(self, corner, codes, name, calibrated=False, kvco=(), schematic=False, bankless=False,
+            wiring=None):
+        """A ring job at a corner; wiring names another corner's wiring factor."""
         if schematic:
             netlist, extra = self.schematic, ""
         else:
-            netlist, extra = self.netlists[corner], self.extra(corner)
+            netlist, extra = self.netlists[wiring or corner], self.extra(corner, wiring)
         if bankless:
             netlist = edited(netlist, self.folder / f"bankless_{corner}.spice", BANKS, ())
         return (str(netlist), corner, list(codes), extra, str(self.folder / name), calibrated,
@@ -310,7 +323,7 @@ def ring_job(job):
     start = time.process_time()
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = CORNERS[corner]["vdd"]
+    vdd = SETTINGS[corner]["vdd"]
     deck = oscillator.deck(header(corner, folder), netlist_path, vdd,
                            title=f"dco sizing run at {corner}", extra=extra)
     gains = {}
@@ -427,11 +440,13 @@ def check(candidate, workers):
     jobs += [candidate.job(corner, [], f"{corner}_cal", calibrated=True) for corner in CORNERS]
     jobs += [candidate.job("ss_hot", [(0, 0)], "bankless", bankless=True),
              candidate.job("ff_cold", [(TOP, TOP)], "schematic_ff", schematic=True),
-             candidate.job("ss_hot", [(0, 0)], "schematic_ss", schematic=True)]
+             candidate.job("ss_hot", [(0, 0)], "schematic_ss", schematic=True),
+             candidate.job("ss_hot", [(0, 0)], "nominal_ss", wiring="nominal"),
+             candidate.job("ss_cold", every, "ss_cold")]
     results = run_jobs(jobs, workers)
     report = {"gain": {}, "cpu_s": cpu_per_measurement(results)}
-    sweeps, calibrations = results[:3], results[3:6]
-    bankless, schematic_ff, schematic_ss = results[6:]
+    sweeps, calibrations = results[:3] + results[10:], results[3:6]
+    bankless, schematic_ff, schematic_ss, nominal = results[6:10]
     for result in sweeps:
         figures = result["figures"]
         overlaps = [overlap(figures, c) for c in range(TOP)]
@@ -459,6 +474,7 @@ def check(candidate, workers):
     report["bankless_ss_hot"] = bankless["figures"][(0, 0)][0]
     report["schematic_ff_slow"] = schematic_ff["figures"][(TOP, TOP)][0]
     report["schematic_ss_fast"] = schematic_ss["figures"][(0, 0)][0]
+    report["nominal_ss_fast"] = nominal["figures"][(0, 0)][0]
     return report
 
 
@@ -475,10 +491,16 @@ def misses(report):
         found.append(f"fastest code at ss_hot {margin_ss:+.1f} % from 200 MHz, under +{MARGIN * 100:g} %")
     if margin_ff < MARGIN * 100:
         found.append(f"slowest code at ff_cold {-margin_ff:+.1f} % from 200 MHz, over -{MARGIN * 100:g} %")
+    if report["nominal_ss_fast"] < NOMINAL_MHZ:
+        found.append(f"fastest code at ss_hot with nominal wiring {report['nominal_ss_fast']:.1f} MHz, "
+                     f"under {NOMINAL_MHZ:g} MHz")
+    if report["ss_cold"]["overlap"] < CROSSING_LEAST:
+        found.append(f"least fine range at ss_cold {report['ss_cold']['overlap']:.2f} coarse steps, "
+                     f"under {CROSSING_LEAST}")
     if report["ss_hot"]["overlap"] < OVERLAP_LEAST:
         found.append(f"least fine range at ss_hot {report['ss_hot']['overlap']:.2f} coarse steps, "
                      f"under {OVERLAP_LEAST}")
-    for corner in CORNERS:
+    for corner in SETTINGS:
         if report[corner]["least_step_pct"] <= 0:
             found.append(f"coarse step {report[corner]['least_step_at']} does not lower the "
                          f"frequency at {corner}")
@@ -502,7 +524,7 @@ def misses(report):
 
 def summary(model, candidate, report):
     hand = hand_slope_ps_per_ff(model["currents"])
-    ss, ff, tt = report["ss_hot"], report["ff_cold"], report["tt"]
+    ss, ff, tt, cold = report["ss_hot"], report["ff_cold"], report["tt"], report["ss_cold"]
     margin_ss, margin_ff = margins(report)
     found = report.get("found", {"code": None, "mhz": math.nan, "idd_ua": math.nan,
                                  "largest_fine_pct": math.nan})
@@ -516,7 +538,8 @@ def summary(model, candidate, report):
         f"Stage bench at tt: td_nand = {model['nand'][0]:.1f} ps + {model['nand'][1]:.3f} ps/fF; "
         f"VDD / (2 Ieff) gives {hand:.3f} ps/fF.",
         f"ss_hot: C=0, F=0 at {ss['fast']:.1f} MHz, margin {margin_ss:+.1f} %; "
-        f"ring without banks {report['bankless_ss_hot']:.1f} MHz.",
+        f"ring without banks {report['bankless_ss_hot']:.1f} MHz; with nominal wiring "
+        f"{report['nominal_ss_fast']:.1f} MHz.",
         f"ff_cold: C=31, F=31 at {ff['slow']:.1f} MHz, margin {margin_ff:+.1f} %; "
         f"schematic {report['schematic_ff_slow']:.1f} MHz.",
         f"tt: {tt['fast']:.1f} to {tt['slow']:.1f} MHz; schematic ss_hot fastest "
@@ -526,6 +549,9 @@ def summary(model, candidate, report):
         f"ff_cold {ff['overlap']:.2f} (C = {ff['overlap_at']}).",
         f"Least coarse step: tt {tt['least_step_pct']:.2f} %, ss_hot {ss['least_step_pct']:.2f} %, "
         f"ff_cold {ff['least_step_pct']:.2f} %.",
+        f"ss_cold (ss, 1.14 V, -40 C, high capacitance): C=0, F=0 at {cold['fast']:.1f} MHz, "
+        f"least fine range {cold['overlap']:.2f} (C = {cold['overlap_at']}), least coarse step "
+        f"{cold['least_step_pct']:.2f} %.",
         f"Calibrated at tt to {found['code']}, {found['mhz']:.2f} MHz and {found['idd_ua']:.1f} uA; "
         f"largest fine step {found['largest_fine_pct']:.3f} %.",
         f"VCTRL gain from 0.4 V to 0.8 V at the calibrated codes, MHz/V: {gain}.",
