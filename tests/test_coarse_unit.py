@@ -20,6 +20,7 @@ CONFIG = "signoff/dco.toml"
 BENCH = "coarseunit"
 FAULTS = ROOT / "tests" / "faults"
 SIZES = ROOT / "blocks" / "dco" / "sizes.toml"
+CASE = ROOT / "tests" / "cases" / "coarse_unit_variants.tech"
 
 
 @pytest.fixture(scope="module")
@@ -196,6 +197,105 @@ def test_garbled_sizes_file_refuses(tmp_path, old, new, says):
 def test_missing_sizes_file_refuses(tmp_path):
     with pytest.raises(HandError, match="cannot read"):
         coarse_unit.hand(tmp_path / "sizes.toml")
+
+
+# ------------------------------------------------------------------------
+# Wiring at the technology file's variants
+# ------------------------------------------------------------------------
+def edited_case(tmp_path, old, new):
+    text, count = re.subn(old, new, CASE.read_text(), count=1)
+    assert count == 1
+    path = tmp_path / "case.tech"
+    path.write_text(text)
+    return path
+
+
+def test_kit_factors_lie_inside_the_statement_ratios():
+    path = coarse_unit.kit()["tech"]
+    values = {variant: coarse_unit.statements(path, variant) for variant in coarse_unit.VARIANTS}
+    nominal = values["nominal"]
+    ratios = {variant: [numbers[0] / nominal[key][0] for key, numbers in values[variant].items()
+                        if key in nominal and nominal[key][0] > 0]
+              for variant in ("high", "low")}
+    factors = coarse_unit.wiring_factors()
+    assert factors["tt"] == 1.0
+    assert min(ratios["high"]) <= factors["ss_hot"] <= max(ratios["high"])
+    assert min(ratios["low"]) <= factors["ff_cold"] <= max(ratios["low"])
+    assert factors["ff_cold"] < 1.0 < factors["ss_hot"]
+
+
+def test_kit_groups_add_up_to_the_total():
+    ratios = coarse_unit.wiring_ratios()
+    for corner in ("high", "low"):
+        for parts in (("AC ground", "N"), coarse_unit.KINDS):
+            total = sum(ratios[group]["nominal_ff"] * ratios[group][corner] for group in parts)
+            assert total == pytest.approx(ratios["total"]["nominal_ff"] * ratios["total"][corner])
+
+
+def test_nominal_variant_is_the_hand_calculation(hand):
+    ratios = coarse_unit.wiring_ratios()
+    assert ratios["AC ground"]["nominal_ff"] == pytest.approx(hand["plate_wiring"])
+    assert ratios["N"]["nominal_ff"] == pytest.approx(hand["n_wiring"])
+
+
+def test_case_file_gives_its_exact_factors():
+    factors = coarse_unit.wiring_factors(CASE)
+    assert factors == pytest.approx({"tt": 1.0, "ss_hot": 1.25, "ff_cold": 0.8}, rel=1e-12)
+    ratios = coarse_unit.wiring_ratios(CASE)
+    assert "fringe" not in ratios and "perimeter" not in ratios
+    for row in ratios.values():
+        assert (row["high"], row["low"]) == pytest.approx((1.25, 0.8), rel=1e-12)
+
+
+def test_case_file_reads_the_first_style_only():
+    rules = coarse_unit.magic_rules(CASE, "high")
+    assert rules.area["m3"] == 15.0
+    assert rules.sidewall["m3"] == (100.0, 0.4)
+    assert rules.halo == 8.0
+
+
+def test_command_prints_the_factors(capsys):
+    assert coarse_unit.main(["--factors", "--tech", str(CASE)]) == 0
+    assert "factors: tt 1.0, ss_hot 1.2500, ff_cold 0.8000" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("section, name", [("(hrhc),(lrhc)", "high"), ("(hrlc),(lrlc)", "low"),
+                                           ("(),(orig),(si)", "nominal")])
+def test_missing_variant_section_refuses(tmp_path, section, name):
+    path = edited_case(tmp_path, rf"(?m)^variants {re.escape(section)}\n(?= defaultsidewall)",
+                       "variants (none)\n")
+    with pytest.raises(HandError, match=rf"no capacitances .* \({name}\)"):
+        coarse_unit.wiring_factors(path)
+    assert coarse_unit.main(["--factors", "--tech", str(path)]) == 1
+
+
+@pytest.mark.parametrize("old, new", [
+    (r"(?m)^( defaultoverlap\s+allm4 metal4 allm3 metal3\s+)64$", r"\g<1>"),
+    (r"(?m)^( defaultsidewall\s+allm1 metal1\s+)50 0.25$", r"\g<1>"),
+    (r"(?m)^( defaultareacap\s+allm3 metal3\s+)9.6$", r"\g<1>9.6x"),
+    (r"(?m)^( defaultareacap\s+allm5 metal5\s+)60$", r"\g<1>nan"),
+    (r"(?m)^( defaultperimeter\s+allm2 metal2\s+)0$", r"\g<1>-1"),
+])
+def test_statement_without_a_number_refuses(tmp_path, old, new):
+    path = edited_case(tmp_path, old, new)
+    with pytest.raises(HandError, match="cannot read line"):
+        coarse_unit.wiring_factors(path)
+
+
+def test_statement_missing_from_one_variant_refuses(tmp_path):
+    path = edited_case(tmp_path, r"(?m)^ defaultoverlap\s+allm3 metal3 allm1 metal1\s+40\n", "")
+    with pytest.raises(HandError, match="the high variant has no overlap value"):
+        coarse_unit.wiring_factors(path)
+
+
+def test_unknown_variant_refuses():
+    with pytest.raises(HandError, match="unknown variant 'typical'"):
+        coarse_unit.magic_rules(CASE, "typical")
+
+
+def test_missing_technology_file_refuses_the_factors(tmp_path):
+    with pytest.raises(HandError, match="cannot read"):
+        coarse_unit.wiring_factors(tmp_path / "none.tech")
 
 
 # ------------------------------------------------------------------------

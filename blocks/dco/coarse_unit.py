@@ -8,12 +8,15 @@ The unit is drawn from the generator's design values (caparray.Unit and
 the device constants) with sizes.toml, never from a built GDS. Wiring is
 counted with the rules of Magic's extraction, taken from the nominal
 variant of the kit's Magic technology file, and the MIM and the switch
-come from the kit's model files at the typical corner. See the document
+come from the kit's model files at the typical corner. The same wiring at
+the file's high and low variants gives its corner factors. See the document
 "Coarse bank unit" for the method.
 
-    python3 blocks/dco/coarse_unit.py      # print every term
+    python3 blocks/dco/coarse_unit.py            # print every term
+    python3 blocks/dco/coarse_unit.py --factors  # wiring at the high and low variants
 """
 
+import argparse
 import ast
 import collections
 import math
@@ -81,9 +84,24 @@ def _read(path):
 
 
 # ------------------------------------------------------------------------
-# Magic's extract section, nominal variant
+# Magic's extract section, by variant
 # ------------------------------------------------------------------------
 Rules = collections.namedtuple("Rules", "area perimeter sidewall overlap sideoverlap halo")
+
+# A variant is read as Magic reads the style ngspice(name). The kit lists
+# (lrhc) and (lrlc) beside (hrhc) and (hrlc) in its capacitance sections, so
+# one name of each pair stands for both.
+VARIANTS = {"nominal": "()", "high": "(hrhc)", "low": "(hrlc)"}
+
+# layer words for each count of words after the keyword
+FORMS = {
+    "defaultareacap":     {3: 2, 5: 4},
+    "defaultperimeter":   {3: 2, 5: 4},
+    "defaultoverlap":     {5: 4},
+    "defaultsideoverlap": {5: 4},
+    "defaultsidewall":    {3: 2, 4: 2},
+    "sidehalo":           {1: 0},
+}
 
 NEEDED = {
     "area":        ["li", "m1", "m2", "m3"],
@@ -104,15 +122,22 @@ def _layer(types, plane):
     return None
 
 
-def magic_rules(path):
-    """Area, perimeter, sidewall, overlap and sideoverlap values (aF, um)."""
+def _number(word):
+    try:
+        value = float(word)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) and value >= 0 else None
+
+
+def extract_statements(path):
+    """[(variant names or None, key, numbers)] of the first extract style."""
     text = _read(path)
     section = re.search(r"(?ms)^extract\s*$(.*?)^end\s*$", text)
     if not section:
         raise HandError(f"{path}: no extract section")
-    area, perimeter, sidewall, overlap, sideoverlap = {}, {}, {}, {}, {}
-    halo = None
-    nominal = True
+    found = []
+    names = None
     styles = 0
     for number, line in enumerate(section[1].splitlines(), start=1):
         words = line.split("#")[0].split()
@@ -125,40 +150,65 @@ def magic_rules(path):
                 break
             continue
         if key == "variants":
-            names = "".join(words[1:]).split(",")
-            nominal = "()" in names or "*" in names
+            names = set("".join(words[1:]).split(","))
             continue
-        if not nominal or not key.startswith(("default", "sidehalo")):
+        if key not in FORMS:
             continue
-        try:
-            if key == "sidehalo":
-                halo = float(words[1])
-            elif key in ("defaultareacap", "defaultperimeter"):
-                layer = _layer(words[1], words[2])
-                if layer:
-                    table = area if key == "defaultareacap" else perimeter
-                    table[layer] = float(words[-1])
-            elif key == "defaultsidewall":
-                layer = _layer(words[1], words[2])
-                if layer:
-                    offset = float(words[4]) if len(words) > 4 else 0.0
-                    sidewall[layer] = (float(words[3]), offset)
-            elif key in ("defaultoverlap", "defaultsideoverlap"):
-                pair = (_layer(words[1], words[2]), _layer(words[3], words[4]))
-                if all(pair):
-                    table = overlap if key == "defaultoverlap" else sideoverlap
-                    table[pair] = float(words[5])
-        except (IndexError, ValueError):
+        layers = FORMS[key].get(len(words) - 1)
+        numbers = [None] if layers is None else [_number(word) for word in words[1 + layers:]]
+        if None in numbers:
             raise HandError(f"{path}: cannot read line {number} of the extract section: "
-                            f"{line.strip()!r}") from None
+                            f"{line.strip()!r}")
+        found.append((names, tuple(words[:1 + layers]), tuple(numbers)))
+    return found
+
+
+def statements(path, variant="nominal"):
+    """{(keyword, layer words...): numbers} as Magic reads them for one variant."""
+    if variant not in VARIANTS:
+        raise HandError(f"unknown variant {variant!r}, not one of {', '.join(VARIANTS)}")
+    name = VARIANTS[variant]
+    chosen = {}
+    own = 0
+    for names, key, numbers in extract_statements(path):
+        if names is None or "*" in names or name in names:
+            chosen[key] = numbers
+            if names and name in names and key[0] != "sidehalo":
+                own += 1
+    if not own:
+        raise HandError(f"{path}: the extract section has no capacitances under variants "
+                        f"naming {name} ({variant})")
+    return chosen
+
+
+def magic_rules(path, variant="nominal"):
+    """Area, perimeter, sidewall, overlap and sideoverlap values (aF, um)."""
+    area, perimeter, sidewall, overlap, sideoverlap = {}, {}, {}, {}, {}
+    halo = None
+    for (keyword, *layers), numbers in statements(path, variant).items():
+        if keyword == "sidehalo":
+            halo = numbers[0]
+        elif keyword in ("defaultareacap", "defaultperimeter") and len(layers) == 2:
+            layer = _layer(*layers)
+            if layer:
+                table = area if keyword == "defaultareacap" else perimeter
+                table[layer] = numbers[0]
+        elif keyword == "defaultsidewall":
+            layer = _layer(*layers)
+            if layer:
+                sidewall[layer] = (numbers[0], numbers[1] if len(numbers) > 1 else 0.0)
+        elif keyword in ("defaultoverlap", "defaultsideoverlap"):
+            pair = (_layer(*layers[:2]), _layer(*layers[2:]))
+            if all(pair):
+                table = overlap if keyword == "defaultoverlap" else sideoverlap
+                table[pair] = numbers[0]
     found = {"area": area, "perimeter": perimeter, "sidewall": sidewall,
              "overlap": overlap, "sideoverlap": sideoverlap}
     for kind, keys in NEEDED.items():
         for key in keys:
             if key not in found[kind]:
-                raise HandError(f"{path}: the nominal extract style has no {kind} value "
-                                f"for {key}")
-    if not halo or halo <= 0:
+                raise HandError(f"{path}: the {variant} variant has no {kind} value for {key}")
+    if not halo:
         raise HandError(f"{path}: the extract section has no sidehalo")
     return Rules(area, perimeter, sidewall, overlap, sideoverlap, halo)
 
@@ -609,12 +659,16 @@ def _drain(shapes, model, finger, gates):
             "gate_overlap": model["cgdo"] * edges * (finger - 2 * model["dwc"])}
 
 
-def hand(sizes_path=SIZES, pdk_root=None):
-    """Every term of the unit's on capacitance and bottom-plate capacitance (fF)."""
+def _sizes(path):
     try:
-        sizes = load_sizes(sizes_path)
+        return load_sizes(path)
     except SizeError as error:
         raise HandError(str(error)) from None
+
+
+def hand(sizes_path=SIZES, pdk_root=None):
+    """Every term of the unit's on capacitance and bottom-plate capacitance (fF)."""
+    sizes = _sizes(sizes_path)
     paths = kit(pdk_root)
     rules = magic_rules(paths["tech"])
     mim = mim_model(paths["combined"])
@@ -667,6 +721,53 @@ def bench_figures(figures):
 
 
 # ------------------------------------------------------------------------
+# Corner factors of the wiring
+# ------------------------------------------------------------------------
+KINDS  = ("area", "fringe", "sidewall", "perimeter")
+NETS   = (N_NET, VSS, GATE, BIT, NEIGHBOUR, SUBSTRATE)
+GROUPS = ("total", "AC ground") + NETS + KINDS
+
+
+def _member(group, net, kind):
+    if group == "total":
+        return True
+    if group == "AC ground":
+        return net != N_NET
+    return group in (net, kind)
+
+
+def wiring_ratios(tech_path=None, sizes_path=SIZES):
+    """{group: {"nominal_ff", "high", "low"}} of the unit's wiring, ratios to nominal.
+
+    Groups with no nominal wiring are left out. The MIM, the junction and the
+    gate overlap are not wiring and are not counted.
+    """
+    tech_path = tech_path or kit()["tech"]
+    shapes, figures = unit_shapes(_sizes(sizes_path))
+    placed = neighbourhood(shapes, figures["pitch_x"], figures["pitch_y"])
+    terms = {variant: wiring(placed, magic_rules(tech_path, variant)) for variant in VARIANTS}
+    result = {}
+    for group in GROUPS:
+        sums = {variant: sum(value for (net, kind), value in found.items()
+                             if _member(group, net, kind))
+                for variant, found in terms.items()}
+        if sums["nominal"] <= 0:
+            if group == "total":
+                raise HandError(f"{tech_path}: the unit has no nominal wiring")
+            continue
+        result[group] = {"nominal_ff": sums["nominal"] / 1000,
+                         "high": sums["high"] / sums["nominal"],
+                         "low": sums["low"] / sums["nominal"]}
+    return result
+
+
+def wiring_factors(tech_path=None, sizes_path=SIZES):
+    """{"tt": 1.0, "ss_hot": high, "ff_cold": low} for the unit's nominal wiring."""
+    total = wiring_ratios(tech_path, sizes_path)["total"]
+    return {"tt": 1.0, "ss_hot": total["high"], "ff_cold": total["low"]}
+
+
+# ------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------
 def report(result):
@@ -693,11 +794,29 @@ def report(result):
     return "\n".join(lines)
 
 
+def factor_report(ratios):
+    lines = [f"{'group':20s} {'nominal':>9s} {'high':>7s} {'low':>7s}"]
+    for group, row in ratios.items():
+        lines.append(f"{group:20s} {row['nominal_ff']:6.4f} fF {row['high']:7.4f} "
+                     f"{row['low']:7.4f}")
+    total = ratios["total"]
+    lines.append(f"factors: tt 1.0, ss_hot {total['high']:.4f}, ff_cold {total['low']:.4f}")
+    return "\n".join(lines)
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    sizes = pathlib.Path(argv[0]) if argv else SIZES
+    parser = argparse.ArgumentParser(description="Hand calculation of one coarse bank unit.")
+    parser.add_argument("sizes", nargs="?", type=pathlib.Path, default=SIZES)
+    parser.add_argument("--factors", action="store_true",
+                        help="print the wiring's ratios at the high and low variants")
+    parser.add_argument("--tech", type=pathlib.Path,
+                        help="Magic technology file in place of the kit's")
+    args = parser.parse_args(argv)
     try:
-        print(report(hand(sizes)))
+        if args.factors:
+            print(factor_report(wiring_ratios(args.tech, args.sizes)))
+        else:
+            print(report(hand(args.sizes)))
     except HandError as error:
         print(f"coarse_unit.py: {error}", file=sys.stderr)
         return 1
