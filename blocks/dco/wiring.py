@@ -8,9 +8,10 @@ The oscillator has no layout yet, so its cells are placed here from their
 outlines. The stages sit in one row or in two facing rows, in whichever
 folded order gives the shortest routes, and every load is turned and moved
 so that its pin on its node is as near as it can get to that node. A node's
-route is the rectilinear Steiner tree over the pins that it joins, and its
-allowance is that length times the capacitance per um of the project's
-routed samples, which `--measure` extracts once into wiring.toml.
+route is the rectilinear Steiner tree over the pins that it joins, grown by
+the router's overhead for each pin. Its allowance is that length times the
+capacitance per um of the project's routed samples. `--measure` extracts the
+samples and writes both figures to wiring.toml.
 
 The corner factor scales nominal extracted wiring capacitance. It is the
 largest (ss_hot) or least (ff_cold) ratio of corner to nominal over the area
@@ -917,14 +918,24 @@ def terminal_points(terminals):
     return points
 
 
-def route_lengths(placement):
-    lengths = {}
+def ring_points(placement):
+    found = {}
     for node in RING:
         points = node_points(placement.blocks, node)
         if len(points) < 2:
             raise WiringError(f"node {node} joins {len(points)} placed pins")
-        lengths[node] = steiner_length(points)
-    return lengths
+        found[node] = points
+    return found
+
+
+def route_lengths(placement):
+    """{node: um} of the Steiner tree over each ring node's pins."""
+    return {node: steiner_length(points) for node, points in ring_points(placement).items()}
+
+
+def route_pins(placement):
+    """{node: count} of the pins that each ring node's Steiner tree joins."""
+    return {node: len(points) for node, points in ring_points(placement).items()}
 
 
 # ------------------------------------------------------------------------
@@ -946,8 +957,27 @@ def place(dco_netlist=NETLIST, gds_folder=GDS, arranged=None):
     return floorplan(stages, loads, arranged)
 
 
+@dataclass(frozen=True)
+class Figure:
+    """Committed wiring figures of the routed samples."""
+
+    ff_per_um: float
+    um_per_pin: float
+
+
+def _figure_number(figure, key, path, zero):
+    if key not in figure:
+        raise WiringError(f"{path}: no {key} in [figure]")
+    value = figure[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value) or value < 0 or (value == 0 and not zero):
+        kind = "non-negative" if zero else "positive"
+        raise WiringError(f"{path}: {key} must be a {kind} number, got {value!r}")
+    return float(value)
+
+
 def read_figure(path=FIGURE):
-    """The committed capacitance per um of routed wiring, in fF/um."""
+    """The committed fF per um of routed wiring and the router's overhead in um per pin."""
     try:
         data = tomllib.loads(pathlib.Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
@@ -955,14 +985,12 @@ def read_figure(path=FIGURE):
     figure = data.get("figure")
     if not isinstance(figure, dict):
         raise WiringError(f"{path}: no table [figure]")
-    value = figure.get("ff_per_um")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) \
-            or not math.isfinite(value) or value <= 0:
-        raise WiringError(f"{path}: ff_per_um must be a positive number, got {value!r}")
-    for key in ("method", "run"):
+    per_um = _figure_number(figure, "ff_per_um", path, zero=False)
+    per_pin = _figure_number(figure, "um_per_pin", path, zero=True)
+    for key in ("method", "overhead", "run"):
         if not isinstance(figure.get(key), str) or not figure[key].strip():
             raise WiringError(f"{path}: no {key} for the figure")
-    return float(value)
+    return Figure(per_um, per_pin)
 
 
 def check_area(placement):
@@ -975,14 +1003,16 @@ def check_area(placement):
 
 def allowance(dco_netlist=NETLIST, gds_folder=GDS, figure=FIGURE):
     """{node: fF} of top-level wiring for N1..N5."""
-    per_um = read_figure(figure)
+    figures = read_figure(figure)
     placement = place(dco_netlist, gds_folder)
     check_area(placement)
-    return {node: length * per_um for node, length in route_lengths(placement).items()}
+    pins = route_pins(placement)
+    return {node: (length + figures.um_per_pin * pins[node]) * figures.ff_per_um
+            for node, length in route_lengths(placement).items()}
 
 
 # ------------------------------------------------------------------------
-# Capacitance per um of the routed samples
+# Wiring and router overhead of the routed samples
 # ------------------------------------------------------------------------
 def wiring_caps(path, cell):
     """{net: fF} of the Cw lines that touch each net of an extracted cell."""
@@ -1029,8 +1059,24 @@ def _same_metal(cell, path):
     return True
 
 
+@dataclass
+class SampleNet:
+    """One routed signal net of a sample, with its pins' Steiner length."""
+
+    cell: str
+    net: str
+    pins: int
+    steiner_um: float
+    length_um: float
+    wiring_ff: float
+
+    @property
+    def overhead_um(self):
+        return self.length_um - self.steiner_um
+
+
 def sample_nets(cell, extracted, gds_folder=GDS):
-    """(cell, net, length um, wiring fF) of every routed signal net of a sample."""
+    """Every routed signal net of a sample, measured as the allowance measures a node."""
     path = pathlib.Path(gds_folder) / f"{cell}.gds"
     sample = routed.SAMPLES[cell](cell)
     if not path.is_file() or not _same_metal(sample, path):
@@ -1043,7 +1089,9 @@ def sample_nets(cell, extracted, gds_folder=GDS):
             continue
         if net not in caps:
             raise WiringError(f"{extracted}: no wiring capacitor on routed net {net}")
-        rows.append((cell, net, route_length(routed_net), caps[net]))
+        points = terminal_points([[terminal.box] for terminal in routed_net.terminals])
+        rows.append(SampleNet(cell, net, len(points), steiner_length(points),
+                              route_length(routed_net), caps[net]))
     if not rows:
         raise WiringError(f"{cell} has no routed signal net")
     return rows
@@ -1057,13 +1105,20 @@ def extract(folder, cells=SAMPLES):
 
 
 def measure(folder, cells=SAMPLES):
-    """Total wiring capacitance over total drawn length of the samples' routed nets."""
+    """Slope of wiring against routed length, and routed length over Steiner length per pin."""
     paths = extract(folder, cells)
-    rows = [row for cell in cells for row in sample_nets(cell, paths[cell])]
-    length = sum(row[2] for row in rows)
-    fit = line_fit([row[2] for row in rows], [row[3] for row in rows])
-    return {"ff_per_um": fit[0], "mean_ff_per_um": sum(row[3] for row in rows) / length,
-            "nets": rows, "fit": fit}
+    nets = [row for cell in cells for row in sample_nets(cell, paths[cell])]
+    return sample_figures(nets)
+
+
+def sample_figures(nets):
+    lengths = [row.length_um for row in nets]
+    caps = [row.wiring_ff for row in nets]
+    slope, intercept = line_fit(lengths, caps)
+    return {"ff_per_um": slope, "ff_per_um_error": slope_error(lengths, caps),
+            "ff_per_net": intercept, "mean_ff_per_um": sum(caps) / sum(lengths),
+            "um_per_pin": sum(row.overhead_um for row in nets) / sum(row.pins for row in nets),
+            "nets": nets}
 
 
 def line_fit(lengths, caps):
@@ -1078,6 +1133,18 @@ def line_fit(lengths, caps):
     return slope, mean_caps - slope * mean_length
 
 
+def slope_error(lengths, caps):
+    """Standard error of the fitted slope, in fF per um."""
+    count = len(lengths)
+    if count < 3:
+        raise WiringError("the slope's error needs at least three routed nets")
+    slope, intercept = line_fit(lengths, caps)
+    mean_length = sum(lengths) / count
+    residual = sum((cap - intercept - slope * length) ** 2 for length, cap in zip(lengths, caps))
+    spread = sum((length - mean_length) ** 2 for length in lengths)
+    return math.sqrt(residual / (count - 2) / spread)
+
+
 def _run_facts():
     def output(command):
         try:
@@ -1087,9 +1154,9 @@ def _run_facts():
             return "unknown"
         return result.stdout.strip() or "unknown"
     commit = output(["git", "rev-parse", "--short=12", "HEAD"])
-    if output(["git", "status", "--porcelain", "--", "nilgiri", "blocks/primitives"]) \
+    if output(["git", "status", "--porcelain", "--", "nilgiri", "blocks/primitives", SCRIPT]) \
             not in ("", "unknown"):
-        commit += " with local changes to the library or the samples"
+        commit += " with local changes to the library, the samples or wiring.py"
     return commit, output([SIGNOFF, "--version"])
 
 
@@ -1098,38 +1165,46 @@ def write_figure(result, path=FIGURE):
     run = f"signoff extract {CONFIG} {' '.join(SAMPLES)}"
     method = ("slope of a least-squares line through each routed signal net's wiring "
               "(the Cw lines touching it) against the centre-line length of its met1 and met2")
+    overhead = ("routed length less the rectilinear Steiner length over the net's pins, "
+                "summed over the routed signal nets and divided by their pins")
     lines = [
         "# ------------------------------------------------------------------------",
-        "# wiring.toml  capacitance per um of routed met1 and met2",
+        "# wiring.toml  routed wiring per um and router overhead per pin",
         "# ------------------------------------------------------------------------",
-        f"# Generated by `python3 {SCRIPT} --measure`; do not edit.",
+        f"# Generated by `python3 {SCRIPT} --measure`. Do not edit.",
         "",
         "[figure]",
-        f"ff_per_um = {result['ff_per_um']:.5f}",
-        f"method    = \"{method}\"",
-        f"run       = \"{run}\"",
-        f"signoff   = \"{version}\"",
-        f"commit    = \"{commit}\"",
+        f"ff_per_um  = {result['ff_per_um']:.5f}",
+        f"um_per_pin = {result['um_per_pin']:.3f}",
+        f"method     = \"{method}\"",
+        f"overhead   = \"{overhead}\"",
+        f"run        = \"{run}\"",
+        f"signoff    = \"{version}\"",
+        f"commit     = \"{commit}\"",
         "",
         "# The line's intercept is the metal of the two device terminals that",
         "# every sample net joins. The oscillator's cells carry their own terminal",
         "# metal in extraction, so the allowance takes the slope alone. The mean",
         "# spreads the terminals over the route and is kept for comparison.",
         "[fit]",
-        f"ff_per_um  = {result['fit'][0]:.5f}",
-        f"ff_per_net = {result['fit'][1]:.4f}",
+        f"ff_per_um       = {result['ff_per_um']:.5f}",
+        f"ff_per_um_error = {result['ff_per_um_error']:.5f}",
+        f"ff_per_net      = {result['ff_per_net']:.4f}",
         "",
         "[mean]",
         f"ff_per_um = {result['mean_ff_per_um']:.5f}",
         "",
     ]
-    for cell, net, length, caps in result["nets"]:
+    for row in result["nets"]:
         lines += ["[[net]]",
-                  f"cell      = \"{cell}\"",
-                  f"net       = \"{net}\"",
-                  f"length_um = {length:.3f}",
-                  f"wiring_ff = {caps:.4f}",
-                  f"ff_per_um = {caps / length:.5f}",
+                  f"cell        = \"{row.cell}\"",
+                  f"net         = \"{row.net}\"",
+                  f"pins        = {row.pins}",
+                  f"steiner_um  = {row.steiner_um:.3f}",
+                  f"length_um   = {row.length_um:.3f}",
+                  f"overhead_um = {row.overhead_um:.3f}",
+                  f"wiring_ff   = {row.wiring_ff:.4f}",
+                  f"ff_per_um   = {row.wiring_ff / row.length_um:.5f}",
                   ""]
     pathlib.Path(path).write_text("\n".join(lines))
 
@@ -1243,7 +1318,7 @@ def print_factors(path):
 
 def print_placement(dco_netlist, gds_folder, figure):
     placement = place(dco_netlist, gds_folder)
-    per_um = read_figure(figure)
+    figures = read_figure(figure)
     box = placement.box
     print(f"{'block':<24} {'cell':<12} {'node':<5} {'place':<7} {'orient':<6} {'x':>8} "
           f"{'y':>8} {'width':>7} {'height':>7}")
@@ -1258,9 +1333,28 @@ def print_placement(dco_netlist, gds_folder, figure):
     fits = "inside" if placement.area <= AREA_LIMIT_UM2 else "over"
     print(f"outline {box.width():.2f} x {box.height():.2f} um = {placement.area:.0f} um2, "
           f"{fits} the {AREA_LIMIT_UM2:.0f} um2 limit; channels {placement.channel:.2f} um")
+
+    # route lengths and allowances
+    pins = route_pins(placement)
+    print(f"{'node':<5} {'pins':>4} {'steiner':>8} {'overhead':>8} {'route':>8} "
+          f"{'steiner fF':>10} {'allowance fF':>12}")
     for node, length in route_lengths(placement).items():
-        print(f"{node}  {length:7.2f} um  {length * per_um:6.2f} fF")
-    print(f"at {per_um:.5f} fF/um from {figure}")
+        overhead = figures.um_per_pin * pins[node]
+        print(f"{node:<5} {pins[node]:4d} {length:8.2f} {overhead:8.2f} {length + overhead:8.2f} "
+              f"{length * figures.ff_per_um:10.2f} {(length + overhead) * figures.ff_per_um:12.2f}")
+    print(f"at {figures.ff_per_um:.5f} fF/um and {figures.um_per_pin:.3f} um per pin "
+          f"from {figure}")
+
+
+def print_samples(result):
+    print(f"{'cell':<12} {'net':<4} {'pins':>4} {'steiner':>8} {'routed':>8} {'overhead':>8} "
+          f"{'wiring fF':>9}")
+    for row in result["nets"]:
+        print(f"{row.cell:<12} {row.net:<4} {row.pins:4d} {row.steiner_um:8.2f} "
+              f"{row.length_um:8.2f} {row.overhead_um:8.2f} {row.wiring_ff:9.3f}")
+    print(f"slope {result['ff_per_um']:.5f} +/- {result['ff_per_um_error']:.5f} fF/um, "
+          f"intercept {result['ff_per_net']:.4f} fF per net, "
+          f"overhead {result['um_per_pin']:.3f} um per pin")
 
 
 def main(argv=None):
@@ -1279,8 +1373,8 @@ def main(argv=None):
             with tempfile.TemporaryDirectory() as folder:
                 result = measure(folder)
             write_figure(result, args.figure)
-            print(f"{result['ff_per_um']:.5f} fF/um over {len(result['nets'])} nets, "
-                  f"written to {args.figure}")
+            print_samples(result)
+            print(f"written to {args.figure}")
         elif args.factors:
             print_factors(args.tech or kit_tech())
         else:
