@@ -221,7 +221,76 @@ and the hand figures of section 3.3 agree with it to within 1 % for each
 group (bit lines and gate 0.564 fF, VSS with the substrate 0.825 fF,
 neighbouring plates 0.435 fF, N 0.883 fF).
 
-5. Planted faults
+5. Wiring at the corner variants
+================================
+
+signoff extracts with the nominal variant of the technology file, so the
+sizing scales extracted wiring by one factor for each corner. For the unit,
+the wiring of section 3.1 is evaluated again with the values of the high
+variant (``(hrhc)``, for ss_hot) and of the low variant (``(hrlc)``, for
+ff_cold), and the unit's total wiring is divided by its nominal value. The
+kit lists ``(lrhc)`` and ``(lrlc)`` in the same sections, so they give the
+same values. The total holds the plate's wiring to AC ground and to N. The
+MIM, the drain junction and the gate overlap are left out, because their
+models carry their own corners.
+
+``wiring_factors(tech_path=None, sizes_path=SIZES)`` returns the factors as
+``{"tt": 1.0, "ss_hot": ..., "ff_cold": ...}``, and ``wiring_ratios`` gives
+the same ratios for each net and each kind of term. A missing variant
+section, or a capacitance statement without a readable number in any
+variant, raises an error.
+
+``python3 blocks/dco/coarse_unit.py --factors`` printed the ratios below at
+commit 57d533a, with the kit's technology file and the committed sizes
+(coarse.mim 2.66 by 2.66 um, coarse.switch W 0.42 um and L 0.35 um). Note
+that the MIM is larger than the 2.56 um of sections 1 to 4, so the nominal
+wiring is larger too.
+
+====================  ============  =====  =====
+Group                 Nominal (fF)  High   Low
+====================  ============  =====  =====
+total                 2.817         1.496  0.774
+plate to AC ground    1.882         1.201  0.810
+plate to N            0.934         2.090  0.700
+VSS                   0.534         1.516  0.768
+gate (own bit)        0.181         1.343  0.947
+bit lines             0.395         0.934  0.901
+neighbour plates      0.449         0.867  0.752
+substrate             0.323         1.392  0.773
+area                  0.774         2.097  0.705
+fringe                1.004         1.500  0.769
+sidewall              0.818         0.942  0.850
+perimeter             0.221         1.424  0.751
+====================  ============  =====  =====
+
+The factors are therefore 1.496 at ss_hot and 0.774 at ff_cold, where
+metal1's area ratio alone gives 1.385 and 0.784. The groups spread for the
+following reasons.
+
+* The plate's wiring to N is mostly met4 over met3 inside the capm
+  (0.595 fF). Its overlap value at the high variant is 191.0 aF/um2, 2.27
+  times nominal, so this group more than doubles.
+* The fringe to VSS and the gate rises with the side-overlap values of met1
+  against met2 and met3, and again through the spread m of section 3.1,
+  which grows with the overlap values (met2 over met1 reaches 2.34 times
+  nominal at the high variant).
+* The met2 and met3 sidewall values fall to 0.80 and 0.82 of nominal at the
+  high variant, so the coupling to the bit lines and the neighbouring plates
+  falls at both corners.
+* The met1 sidewall offset falls from 0.25 to 0.14 um in both variants.
+  Below a spacing of about 0.5 um (high) or 0.33 um (low) this outweighs the
+  smaller value, so the close met1 edges of the drain bus couple more to the
+  gate bus and VSS at both corners.
+
+``tests/test_coarse_unit.py`` requires each factor on the kit's file to lie
+between the least and largest ratio of that variant's statements to nominal
+(0.696 to 2.338 for high, 0.526 to 1.063 for low). It requires exactly 1.25
+and 0.8 from ``tests/cases/coarse_unit_variants.tech``, whose high and low
+area, overlap and sidewall values are 1.25 and 0.8 times nominal with no
+fringe or perimeter values, and it requires a missing variant section or a
+statement without a number to fail.
+
+6. Planted faults
 =================
 
 Two patches in ``tests/faults`` plant layout faults. The test copies the
