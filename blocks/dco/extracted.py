@@ -10,9 +10,11 @@ schematic top level (xschem) with each cell's subcircuit replaced by its
 extracted one, so a run sees the cells as drawn and the top-level wiring
 as an allowance (see wiring.py).
 
-signoff extracts at nominal wiring. A corner's run scales every extracted
-wiring capacitor (Magic's Cw lines) by that corner's factor, read from the
-kit's Magic technology file (see wiring.py).
+signoff extracts at nominal wiring. A corner's run scales the extracted
+wiring capacitors (Magic's Cw lines) by factors read from the kit's Magic
+technology file: those of a coarse unit's bottom plate by the unit's own
+hand model at the corner's variant (coarse_unit.py), every other by the
+bound of wiring.py.
 """
 
 import os
@@ -150,18 +152,45 @@ def build(sizes_path, stage_sizes_path, folder, cores=1):
 # Joined netlist
 # ------------------------------------------------------------------------
 def scaled_wiring(text, factor):
-    """Every Cw line of an extracted netlist with its value times factor."""
+    """Every Cw line of an extracted netlist with its value scaled.
+
+    factor is a number, or a function of the line's two nets that gives one.
+    """
     def scale(match):
         try:
             value = float(match.group(2))
         except ValueError:
             raise ExtractError(f"unreadable wiring capacitor: {match.group(0)}") from None
-        return f"{match.group(1)}{value * factor:.6g}{match.group(3)}"
+        first, second = match.group(1).split()[1:3]
+        times = factor(first, second) if callable(factor) else factor
+        return f"{match.group(1)}{value * times:.6g}{match.group(3)}"
     return WIRING.sub(scale, text)
 
 
-def joined(schematic_path, extracted, out, factor=1.0):
-    """The dco netlist with each extracted cell in place of its schematic subcircuit."""
+def plates(text, top="N"):
+    """Bottom-plate nets of the MIM units whose top plate is on top."""
+    found = set(re.findall(rf"(?m)^X\S* {re.escape(top)} (\S+) sky130_fd_pr__cap_mim_m3_1 ", text))
+    if not found:
+        raise ExtractError(f"no MIM unit with its top plate on {top}")
+    return found
+
+
+def plate_factor(bottom, to_top, to_ground, other, top="N"):
+    """Scale of a coarse bank's wiring line: by the unit's own groups where it
+    touches a bottom plate, and by other elsewhere."""
+    def factor(first, second):
+        if first in bottom or second in bottom:
+            return to_top if top in (first, second) else to_ground
+        return other
+    return factor
+
+
+def joined(schematic_path, extracted, out, factor=1.0, factors=None):
+    """The dco netlist with each extracted cell in place of its schematic subcircuit.
+
+    factors maps a cell to its own wiring scale (a number or a function of a
+    line's two nets); other cells take factor.
+    """
     text = pathlib.Path(schematic_path).read_text()
     blocks = {match.group(1): match.group(0) for match in SUBCKT.finditer(text)}
     if "dco" not in blocks:
@@ -177,8 +206,9 @@ def joined(schematic_path, extracted, out, factor=1.0):
         new = re.search(rf"(?m)^\.subckt {re.escape(cell)} (.*)$", found[cell]).group(1).split()
         if old != new:
             raise ExtractError(f"{cell}: extracted ports {new} differ from the schematic's {old}")
-        text = text.replace(blocks[cell], scaled_wiring(found[cell], factor))
+        own = (factors or {}).get(cell, factor)
+        text = text.replace(blocks[cell], scaled_wiring(found[cell], own))
     out = pathlib.Path(out)
-    out.write_text(f"* dco with extracted cells (wiring x {factor:g}), "
-                   f"joined by blocks/dco/extracted.py\n" + text)
+    out.write_text(f"* dco with extracted cells (wiring x {factor:g} outside the coarse "
+                   f"plates), joined by blocks/dco/extracted.py\n" + text)
     return out

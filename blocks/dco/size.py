@@ -11,9 +11,10 @@ Run from the project's root after make:
 
 Every candidate is built by the generators into its own folder and its
 cells are extracted by signoff (extracted.py). The top level has no layout
-yet, so each ring node carries the wiring allowance of wiring.py. Wiring,
-extracted and allowed, is scaled at ss_hot and ff_cold by wiring.py's
-corner factors.
+yet, so each ring node carries the wiring allowance of wiring.py. At
+ss_hot and ff_cold the coarse plates' wiring is scaled by the unit's hand
+model at the corner's variant of the Magic technology file (coarse_unit.py),
+and every other wiring, extracted and allowed, by wiring.py's bound.
 """
 
 import argparse
@@ -33,6 +34,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
 import bank_schematics  # noqa: E402
+import coarse_unit  # noqa: E402
 import extracted  # noqa: E402
 import oscillator  # noqa: E402
 import stage_run  # noqa: E402
@@ -254,16 +256,24 @@ class Candidate:
         self.sizes = sizes
         self.schematic, cells = extracted.build(path, stage_sizes, self.folder, cores)
         self.schematic = edited(self.schematic, self.folder / "schematic.spice", drop, add)
+        self.allowance = wiring.allowance(self.schematic, self.folder / "gds")
         self.factors = wiring.corner_factors()
+        ratios = coarse_unit.wiring_ratios(sizes_path=path)
+        groups = {"tt": (1.0, 1.0)}
+        groups["ss_hot"] = (ratios["N"]["high"], ratios["AC ground"]["high"])
+        groups["ff_cold"] = (ratios["N"]["low"], ratios["AC ground"]["low"])
         if nominal:
             self.factors = {corner: 1.0 for corner in self.factors}
-        self.allowance = wiring.allowance(self.schematic, self.folder / "gds")
-        self.factors["ss_cold"] = self.factors["ss_hot"]
-        self.factors["nominal"] = 1.0
+            groups = {corner: (1.0, 1.0) for corner in groups}
+        self.factors["ss_cold"], groups["ss_cold"] = self.factors["ss_hot"], groups["ss_hot"]
+        self.factors["nominal"], groups["nominal"] = 1.0, (1.0, 1.0)
+        self.plate_factors = groups
+        bottom = extracted.plates(pathlib.Path(cells["coarse_bank"]).read_text())
         self.netlists = {}
         for corner, factor in self.factors.items():
+            scale = extracted.plate_factor(bottom, *groups[corner], factor)
             path = extracted.joined(self.schematic, cells, self.folder / f"dco_{corner}.spice",
-                                    factor)
+                                    factor, {"coarse_bank": scale})
             self.netlists[corner] = path
 
     def extra(self, corner, wiring=None):
@@ -525,6 +535,7 @@ def misses(report):
 def summary(model, candidate, report):
     hand = hand_slope_ps_per_ff(model["currents"])
     ss, ff, tt, cold = report["ss_hot"], report["ff_cold"], report["tt"], report["ss_cold"]
+    plate = candidate.plate_factors
     margin_ss, margin_ff = margins(report)
     found = report.get("found", {"code": None, "mhz": math.nan, "idd_ua": math.nan,
                                  "largest_fine_pct": math.nan})
@@ -532,9 +543,12 @@ def summary(model, candidate, report):
     gain = ", ".join(f"{corner} {value:.2f} at {code}" for corner, (code, value)
                      in report["gain"].items())
     return [
-        f"Extracted cells with top-level wiring allowances of {allowance} fF (wiring.py), "
-        f"wiring scaled by {candidate.factors['ss_hot']:.3f} at ss_hot and "
-        f"{candidate.factors['ff_cold']:.3f} at ff_cold.",
+        f"Extracted cells with top-level wiring allowances of {allowance} fF (wiring.py); "
+        f"the coarse plates' wiring to N and to AC ground scaled by "
+        f"{plate['ss_hot'][0]:.3f} and {plate['ss_hot'][1]:.3f} at ss_hot and "
+        f"{plate['ff_cold'][0]:.3f} and {plate['ff_cold'][1]:.3f} at ff_cold (coarse_unit.py), "
+        f"other wiring by {candidate.factors['ss_hot']:.3f} and "
+        f"{candidate.factors['ff_cold']:.3f} (wiring.py).",
         f"Stage bench at tt: td_nand = {model['nand'][0]:.1f} ps + {model['nand'][1]:.3f} ps/fF; "
         f"VDD / (2 Ieff) gives {hand:.3f} ps/fF.",
         f"ss_hot: C=0, F=0 at {ss['fast']:.1f} MHz, margin {margin_ss:+.1f} %; "
