@@ -12,9 +12,11 @@ Oscillator wiring allowance
 
 The oscillator has no layout yet, so the sizing adds an allowance for the
 top-level wiring of each ring node (N1 to N5). ``blocks/dco/wiring.py``
-places the cells from their outlines, estimates each node's route from the
-pins that it joins, and multiplies the route length by the extracted
-capacitance per um of the project's routed samples.
+places the cells from their outlines and estimates the length that the
+project's router would draw for each node. That length is the Steiner tree
+over the node's pins plus a router overhead for every pin. It is multiplied
+by the extracted capacitance per um of the project's routed samples, and the
+overhead is measured on the same samples.
 ``allowance(dco_netlist, gds_folder)`` returns the result in fF for each
 node, and ``corner_factors()`` gives the scale of the wiring at the extreme
 corners.
@@ -32,10 +34,9 @@ other.
 
 Because the placement follows the netlist and the layouts, the figures in
 sections 2 and 3 change with every sizing. They were made by
-``python3 blocks/dco/wiring.py`` on the build that ``make all`` made at
-commit 31d191c, with the working tree's changes to ``blocks/dco/banks.py``.
-The run must be repeated after ``sizes.toml``, ``stage_sizes.toml`` or a
-cell generator changes.
+``python3 blocks/dco/wiring.py`` at commit bf0f12b, on the build that
+``make all`` reported up to date at that commit. The run must be repeated
+after ``sizes.toml``, ``stage_sizes.toml`` or a cell generator changes.
 
 2. Placement
 ============
@@ -148,66 +149,119 @@ A node's route joins one point in each pin that lies on it, taken as the
 point of the pin box nearest the centre of all of the node's pins. Where a
 cell has several pins on one port, the one nearest that centre is used,
 since the cell joins them inside. The two buffer gates on N5 are separate
-terminals. The length is the rectilinear Steiner tree over these points
-(iterated 1-Steiner on the Hanan grid), which is the length of a tree of
-horizontal met1 and vertical met2 as ``nilgiri.route`` draws it. Cells are
-not treated as obstacles.
+pins. The Steiner length is the rectilinear Steiner tree over these points
+(iterated 1-Steiner on the Hanan grid), which is the shortest tree of
+horizontal met1 and vertical met2 that ``nilgiri.route`` could draw. Cells
+are not treated as obstacles.
 
-The lengths and allowances at 0.15271 fF/um (section 4) are listed below.
+The router draws more than the Steiner tree. It reaches every pin through
+its own access stub and via1, keeps to its 0.4 um tracks and turns aside
+for other nets. The route length of a node is therefore its Steiner length
+plus 2.797 um for each of its pins, the overhead measured in section 4.2.
+The allowance is the route length times 0.15271 fF/um (section 4.1).
 
-=====  =============================================  ============  ==============
-Node   Terminals                                      Length (um)   Allowance (fF)
-=====  =============================================  ============  ==============
-N1     X1.Y, X2.A                                     4.00          0.61
-N2     X2.Y, X3.A, XC2.N, XF1.N                       34.28         5.24
-N3     X3.Y, X4.A, XCV3 gate                          18.10         2.76
-N4     X4.Y, X5.A, XC4.N                              15.63         2.39
-N5     X5.Y, X1.A, two buffer gates                   26.58         4.06
-=====  =============================================  ============  ==============
+The lengths and allowances on the build of section 1 are listed below. The
+last column is the Steiner length alone times the same slope, for
+comparison.
 
-The total is 98.59 um, or 15.06 fF. The same search limited to the straight
-row gives 115.89 um, and the pytest case
+=====  ==================================  ====  ===========  ===========  ==============  ==============
+Node   Pins joined                         Pins  Steiner      Route        Allowance       Steiner only
+                                                 (um)         (um)         (fF)            (fF)
+=====  ==================================  ====  ===========  ===========  ==============  ==============
+N1     X1.Y, X2.A                          2     4.00         9.59         1.47            0.61
+N2     X2.Y, X3.A, XC2.N, XF1.N            4     34.28        45.47        6.94            5.24
+N3     X3.Y, X4.A, XCV3 gate               3     18.10        26.49        4.05            2.76
+N4     X4.Y, X5.A, XC4.N                   3     15.63        24.02        3.67            2.39
+N5     X5.Y, X1.A, two buffer gates        4     26.58        37.77        5.77            4.06
+=====  ==================================  ====  ===========  ===========  ==============  ==============
+
+The total Steiner length is 98.59 um and the total route length 143.35 um,
+so the 16 pins add 44.75 um, or 6.83 fF. The allowance totals 21.89 fF.
+The slope's standard error (section 4.1) is 16 % of the slope, or about
+3.5 fF on the total. The pytest case
+``test_allowance_adds_the_overhead_of_every_pin`` requires each node's
+allowance on the current build to exceed the Steiner-only figure by the
+overhead times its pins times the slope.
+
+The same search limited to the straight row gives a Steiner length of
+115.89 um, and the pytest case
 ``test_folded_placement_is_shorter_than_the_straight_row`` requires the full
 search to stay below the straight row on every build.
 
-4. Capacitance per um
-=====================
+4. Sample figures
+=================
 
-The figure is measured on the routed device rows of
+4.1 Capacitance per um
+----------------------
+
+The figures are measured on the routed device rows of
 ``blocks/primitives/routed.py`` (cells ``routed_pair`` and ``routed_row6``
 of ``signoff/primitives.toml``). ``python3 blocks/dco/wiring.py --measure``
 runs ``signoff extract signoff/primitives.toml routed_pair routed_row6`` and
 sums the Cw lines of the extracted netlist that touch each routed signal
-net. A net's length is the merged area of its routed met1 and met2 over the
-wire width (0.26 um), taken from the route objects of the same builders.
-The script first requires that their met1, via1 and met2 equal the built
-GDS that signoff extracts. The figure is the slope of a least-squares line
-through the nets' wiring against their lengths, and it is written to
-``blocks/dco/wiring.toml``, which ``allowance()`` reads.
+net. A net's routed length is the merged area of its routed met1 and met2
+over the wire width (0.26 um), taken from the route objects of the same
+builders. The script first requires that their met1, via1 and met2 equal
+the built GDS that signoff extracts. It writes both figures, with the run,
+the signoff version and the commit, to ``blocks/dco/wiring.toml``, which
+``allowance()`` reads. That file is generated and is not edited by hand.
 
-The run that wrote the committed file (commit d3388bbd84be, signoff 1.6c)
-gave the values below.
+The capacitance per um is the slope of a least-squares line through the
+nets' wiring against their routed lengths. The line has a slope of
+0.15271 fF/um with a standard error of 0.02437 fF/um (eight nets, six
+degrees of freedom) and an intercept of 1.85 fF a net. The intercept is the
+metal of the drain and the gate that every sample net joins. The
+oscillator's cells already carry their terminal metal in extraction, so the
+allowance takes the slope alone. The total wiring over the total routed
+length (0.31543 fF/um) is kept in ``wiring.toml`` for comparison.
 
-============  =====  ============  ============  ==========
-Cell          Net    Length (um)   Wiring (fF)   fF per um
-============  =====  ============  ============  ==========
-routed_pair   A      8.34          3.160         0.379
-routed_pair   X      12.58         3.523         0.280
-routed_row6   N0     8.74          3.030         0.347
-routed_row6   N1     9.14          3.567         0.390
-routed_row6   N2     8.34          3.140         0.376
-routed_row6   N3     9.54          3.201         0.335
-routed_row6   N4     16.74         4.751         0.284
-routed_row6   N5     17.54         4.321         0.246
-============  =====  ============  ============  ==========
+4.2 Router overhead
+-------------------
 
-The line has a slope of 0.15271 fF/um and an intercept of 1.85 fF a net.
-The intercept is the metal of the drain and the gate that every sample net
-joins. The oscillator's cells already carry their terminal metal in
-extraction, so the allowance takes the slope alone. The total wiring over
-the total length (0.31543 fF/um) is kept in ``wiring.toml`` for comparison.
-The pytest case ``test_committed_figure_matches_a_new_extraction`` repeats
-the extraction and requires the committed figure within 3 %.
+A sample net's overhead is its routed length less the Steiner length over
+its pins. The pins and the Steiner length are found by the same code as a
+ring node's (section 3), from the terminal boxes that the router was given.
+The overhead per pin is the sum of the nets' overheads over the sum of
+their pins.
+
+Every sample net joins two pins, so the samples fit an overhead per pin and
+an overhead per net equally well (2.797 um per pin, or 5.595 um per net). The
+overhead is taken per pin because the router reaches each pin through its
+own access stub and via1, so a node with more pins needs more of them. On
+the nodes with three or four pins this gives the larger of the two
+allowances. The overhead per net ranges from 3.93 to 8.53 um, with a
+standard deviation of 1.67 um, so the standard error of the overhead per pin
+is 0.29 um.
+
+The run that wrote the committed file (commit bf0f12b9b3a5, signoff 1.6c)
+gave the values below. The estimate is what the allowance method gives for
+the sample net, (Steiner + 2 x 2.797 um) x 0.15271 fF/um, and it is
+compared with the extracted wiring less the 1.85 fF intercept.
+
+============  =====  ===========  ===========  ===========  ===========  ===========  ==============
+Cell          Net    Steiner      Routed       Overhead     Wiring       Estimate     Wiring less
+                     (um)         (um)         (um)         (fF)         (fF)         intercept (fF)
+============  =====  ===========  ===========  ===========  ===========  ===========  ==============
+routed_pair   A      4.05         8.34         4.29         3.160        1.47         1.31
+routed_pair   X      4.05         12.58        8.53         3.523        1.47         1.67
+routed_row6   N0     4.41         8.74         4.33         3.030        1.53         1.18
+routed_row6   N1     4.41         9.14         4.73         3.567        1.53         1.72
+routed_row6   N2     4.41         8.34         3.93         3.140        1.53         1.29
+routed_row6   N3     4.41         9.54         5.13         3.201        1.53         1.35
+routed_row6   N4     10.23        16.74        6.51         4.751        2.42         2.90
+routed_row6   N5     10.23        17.54        7.31         4.321        2.42         2.47
+============  =====  ===========  ===========  ===========  ===========  ===========  ==============
+
+Over the eight nets the estimates total 13.89 fF, equal to the extracted
+wiring less the intercept, because the slope and the overhead are both
+fitted to these nets. The Steiner length alone would give 7.06 fF. Net by
+net the estimate is within 0.48 fF of the extracted figure, and the largest
+shortfall is on N4 of ``routed_row6``.
+
+The pytest case ``test_committed_figures_match_a_new_extraction`` repeats
+the extraction and requires both committed figures within 3 %. A
+``wiring.toml`` without ``um_per_pin``, or with a value that is not a
+non-negative number, makes ``allowance()`` fail.
 
 5. Corner factors
 =================
@@ -261,5 +315,7 @@ extraction of the drawn oscillator. The placement routes only the ring
 nodes, ignores cells as obstacles and leaves the buses and supplies to the
 remaining area. The route from XC2 crosses the fine bank, which lies on the
 same node, and its coupling to the fine bank's code lines is not counted.
-The per-um figure comes from short routes in dense rows, where coupling to
-neighbouring nets is high.
+Both sample figures come from short routes in dense rows, where coupling
+to neighbouring nets is high and the router turns aside for other nets'
+pins. The samples hold only two-pin nets, so the overhead of the nodes with
+three or four pins is an extrapolation of the per-pin figure.

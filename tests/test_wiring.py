@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# test_wiring.py  wiring allowance, per-um figure and corner factors
+# test_wiring.py  wiring allowance, sample figures and corner factors
 # ------------------------------------------------------------------------
 import pathlib
 import re
@@ -114,7 +114,7 @@ def test_layer_missing_from_nominal_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------
-# Per-um figure
+# Sample figures
 # ------------------------------------------------------------------------
 def test_wiring_caps_sum_every_line_touching_a_net():
     caps = wiring.wiring_caps(EXTRACTED, "routed_pair")
@@ -147,36 +147,112 @@ def test_line_fit_needs_two_lengths():
         wiring.line_fit([2.0, 2.0], [1.0, 3.0])
 
 
+def test_slope_error_needs_three_nets():
+    assert wiring.slope_error([0.0, 1.0, 2.0], [0.0, 2.0, 2.0]) == pytest.approx(3 ** -0.5)
+    assert wiring.slope_error([0.0, 1.0, 2.0], [1.0, 2.0, 3.0]) == pytest.approx(0.0)
+    with pytest.raises(WiringError, match="three"):
+        wiring.slope_error([1.0, 3.0], [2.0, 3.0])
+
+
+def sample(net, pins, steiner, length, caps):
+    return wiring.SampleNet("routed_test", net, pins, steiner, length, caps)
+
+
+def test_overhead_is_routed_less_steiner_over_all_pins():
+    nets = [sample("A", 2, 4.0, 10.0, 2.5), sample("B", 3, 5.0, 8.0, 2.2),
+            sample("C", 2, 1.0, 4.0, 1.4)]
+    result = wiring.sample_figures(nets)
+    assert result["um_per_pin"] == pytest.approx((6.0 + 3.0 + 3.0) / 7)
+    assert result["ff_per_um"] == pytest.approx(wiring.line_fit([10.0, 8.0, 4.0],
+                                                                [2.5, 2.2, 1.4])[0])
+
+
+def test_sample_nets_join_the_router_terminals():
+    built(wiring.GDS / "routed_pair.gds")
+    rows = wiring.sample_nets("routed_pair", EXTRACTED)
+    assert [row.net for row in rows] == ["A", "X"]
+    for row in rows:
+        assert row.pins == 2
+        assert 0 < row.steiner_um < row.length_um
+        assert row.overhead_um == pytest.approx(row.length_um - row.steiner_um)
+
+
 def test_figure_file_missing_fails(tmp_path):
     with pytest.raises(WiringError, match="cannot read"):
         wiring.read_figure(tmp_path / "wiring.toml")
 
 
+FIGURE_TEXT = """[figure]
+ff_per_um  = 0.15
+um_per_pin = 2.8
+method     = "m"
+overhead   = "o"
+run        = "r"
+"""
+
+
+def figure_file(tmp_path, key, value):
+    """The figure text with one key's line set to value, or dropped when value is None."""
+    lines = [line for line in FIGURE_TEXT.splitlines() if not line.startswith(f"{key} ")]
+    if value is not None:
+        lines.append(f"{key} = {value}")
+    path = tmp_path / "wiring.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_figure_file_reads_both_figures(tmp_path):
+    path = tmp_path / "wiring.toml"
+    path.write_text(FIGURE_TEXT)
+    assert wiring.read_figure(path) == wiring.Figure(0.15, 2.8)
+
+
+def test_zero_overhead_is_read(tmp_path):
+    assert wiring.read_figure(figure_file(tmp_path, "um_per_pin", "0.0")).um_per_pin == 0.0
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("ff_per_um", None, "no ff_per_um"),
+    ("ff_per_um", '"0.15"', "positive number"),
+    ("ff_per_um", "0.0", "positive number"),
+    ("ff_per_um", "-0.15", "positive number"),
+    ("ff_per_um", "true", "positive number"),
+    ("ff_per_um", "nan", "positive number"),
+    ("um_per_pin", None, "no um_per_pin"),
+    ("um_per_pin", '"2.8"', "non-negative number"),
+    ("um_per_pin", "-0.001", "non-negative number"),
+    ("um_per_pin", "false", "non-negative number"),
+    ("um_per_pin", "inf", "non-negative number"),
+    ("um_per_pin", "nan", "non-negative number"),
+    ("method", None, "no method"),
+    ("overhead", None, "no overhead"),
+    ("overhead", '" "', "no overhead"),
+    ("run", None, "no run"),
+])
+def test_garbled_figure_file_fails(tmp_path, key, value, message):
+    with pytest.raises(WiringError, match=message):
+        wiring.read_figure(figure_file(tmp_path, key, value))
+
+
 @pytest.mark.parametrize("text, message", [
     ("[figure\nff_per_um = 0.3\n", "cannot read"),
     ("[other]\nff_per_um = 0.3\n", "no table"),
-    ('[figure]\nff_per_um = "0.3"\nmethod = "m"\nrun = "r"\n', "positive number"),
-    ('[figure]\nff_per_um = 0.0\nmethod = "m"\nrun = "r"\n', "positive number"),
-    ('[figure]\nff_per_um = -0.3\nmethod = "m"\nrun = "r"\n', "positive number"),
-    ('[figure]\nff_per_um = true\nmethod = "m"\nrun = "r"\n', "positive number"),
-    ('[figure]\nff_per_um = nan\nmethod = "m"\nrun = "r"\n', "positive number"),
-    ('[figure]\nff_per_um = 0.3\nrun = "r"\n', "no method"),
-    ('[figure]\nff_per_um = 0.3\nmethod = "m"\n', "no run"),
 ])
-def test_garbled_figure_file_fails(tmp_path, text, message):
+def test_unreadable_figure_file_fails(tmp_path, text, message):
     path = tmp_path / "wiring.toml"
     path.write_text(text)
     with pytest.raises(WiringError, match=message):
         wiring.read_figure(path)
 
 
-def test_committed_figure_matches_a_new_extraction(tmp_path):
+def test_committed_figures_match_a_new_extraction(tmp_path):
     for cell in wiring.SAMPLES:
         built(wiring.GDS / f"{cell}.gds")
     committed = wiring.read_figure()
     result = wiring.measure(tmp_path)
-    assert result["ff_per_um"] == pytest.approx(committed, rel=TOLERANCE)
     assert len(result["nets"]) == 8
+    assert result["ff_per_um"] == pytest.approx(committed.ff_per_um, rel=TOLERANCE)
+    assert result["um_per_pin"] == pytest.approx(committed.um_per_pin, rel=TOLERANCE)
 
 
 # ------------------------------------------------------------------------
@@ -366,7 +442,7 @@ def test_folded_placement_is_shorter_than_the_straight_row(placement):
         sum(wiring.route_lengths(straight).values())
 
 
-def test_allowance_is_positive_and_within_the_outline(placement):
+def test_allowance_adds_the_overhead_of_every_pin(placement):
     figure = wiring.read_figure()
     with warnings.catch_warnings():
         warnings.simplefilter("error")
@@ -374,9 +450,11 @@ def test_allowance_is_positive_and_within_the_outline(placement):
     lengths = wiring.route_lengths(placement)
     assert set(found) == set(wiring.RING)
     for node, value in found.items():
-        assert value > 0
-        assert value == pytest.approx(lengths[node] * figure)
+        pins = len(wiring.node_points(placement.blocks, node))
+        assert pins >= 2
         assert lengths[node] <= placement.box.width() + placement.box.height()
+        assert value - lengths[node] * figure.ff_per_um == \
+            pytest.approx(figure.um_per_pin * pins * figure.ff_per_um, rel=1e-9)
 
 
 @pytest.mark.parametrize("over, fits", [(-1.0, False), (1.0, True)])
