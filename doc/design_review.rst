@@ -16,8 +16,9 @@ its fix and the test or run that covers it.
 The project is at the third step of the order of work (the architecture,
 section 10). The oscillator's schematic, its sizing script, the calibration
 routine and the cal, fine, coarse and overlap benches are built, and signoff
-holds the schematic to their rows at three corners. The oscillator is not
-laid out yet, so every row after extraction is still open.
+holds the schematic to their rows at three corners. The sizing now runs on
+the extracted cells (section 4). The oscillator is not laid out yet, so
+every row after extraction is still open.
 
 1 Findings on the architecture
 ==============================
@@ -178,3 +179,74 @@ calibration against its bracket             the routine's code is the bracket's 
 area                                        near the plan's 3300 um2
 ==========================================  ==================================================
 
+
+4 Review of the sizing on extracted cells
+=========================================
+
+The sizing moved from the schematic to the extracted cells with a computed
+top-level wiring allowance, and the coarse bank, the fine bank, the stages
+and the base load changed with it (*Oscillator sizing*, sections 2 to 5).
+These changes were reviewed once, by a reviewer who had no part in them and
+was given the requirements, the plan, a description of the change and read
+access to the project's files. The reviewer ran the cases below in a copy of
+the project, on the sizes of commit 340a9b9. The findings and their fixes
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 9 27 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1 The +5 % target at ss_hot cannot be met under the schematic's target
+     - The coarse unit is set by the schematic's slowest code at ff_cold (197.6 MHz), and the ff_cold margin after extraction is 7.6 to 10.4 % at every wiring factor, so ff_cold never binds. From a 2.66 um to a 2.56 um unit the schematic's slow end rose 7.4 MHz and the extracted fast end at ss_hot only 1.2 MHz. The fast end at ss_hot was 205.0 MHz with nominal wiring, 192.0 MHz with wiring scaled by 1.20 and 181.5 MHz with the bound factor of 1.385. Reaching 210 MHz would take about 12, 46 and 78 fF less load at code 0. signoff judges the rows with nominal wiring, where (0, 10) reaches 200 MHz at ss_hot.
+     - serious
+     - ``size.py --check`` also runs the fastest code at ss_hot with nominal wiring and fails under 205 MHz, so cal_error after extraction keeps a code at 200 MHz with 2.5 % to spare. The +5 % target with scaled wiring stays as the issue set it, and its miss is recorded with the best figure (*Oscillator sizing*, section 5).
+     - ``size.py --check`` (nominal_ss_fast), and tests/test_size.py with a case just under 205 MHz.
+   * - E2 The wiring per um was fitted to routed length but applied to Steiner length
+     - The routed samples' drawn length is 1.6 to 3.1 times the Steiner length of their pins, 3.9 to 8.5 um more on each two-pin net. routed_row6's N4 has 10.23 um of Steiner length, for which the method gave 1.56 fF against 2.90 fF extracted (less the terminal metal). Twice the allowance moved the fast end at ss_hot with nominal wiring from 205.0 to 199.1 MHz.
+     - serious
+     - wiring.py adds the routed samples' overhead, 2.797 um a pin (routed less Steiner length, over the samples' 16 pins), to each node's Steiner length before the slope of 0.153 fF/um. The allowance over the five nodes rose from 15.1 to 21.9 fF (*Oscillator wiring allowance*).
+     - tests/test_wiring.py re-measures the slope and the overhead through signoff within 3 % and checks each node's allowance against the Steiner-only figure plus overhead times pins times slope.
+   * - E3 The corner factor is neither a bound nor realistic
+     - 1.385 is metal1's area ratio, while the file's sidewall ratios fall to 0.70 to 0.86 and some overlaps rise to 2.3, and the factor also scaled the metal4-over-metal3 wiring inside each MIM. The unit's hand model at the high and low variants gave the plate's wiring at 1.201 and 0.810 of nominal, and with 1.20 the fast end at ss_hot was 192.0 MHz against 181.5 MHz.
+     - moderate
+     - The coarse plates' wiring lines are scaled by the unit's hand model at the Magic file's high and low variants (coarse_unit.py: to AC ground 1.201 and 0.810, to N 2.090 and 0.700). The rest of the wiring keeps the bound of 1.385 and 0.784, and the fastest code at ss_hot is also run with nominal wiring (E1).
+     - tests/test_coarse_unit.py (the factors lie within the file's statement ratios, and a constructed file gives known factors) and tests/test_extracted.py (each wiring line takes its own scale).
+   * - E4 The slow, cold crossing thins the fine range
+     - At ss, 1.14 V, -40 C with high capacitance the least fine range was 1.272 coarse steps at C=0 (nominal wiring), 0.877 of ss_hot's least, and the fast end 203.4 MHz, 1.6 MHz under ss_hot's.
+     - moderate
+     - ``size.py --check`` sweeps that crossing (ss_cold) as a fourth corner, prints its fast end, least fine range and least coarse step, and fails under 1.2 coarse steps, the specification's limit.
+     - ``size.py --check``, and tests/test_size.py with a case just under 1.2. The crossing runs of nilgiri:run:crossings stay open.
+   * - E5 The VCTRL varactor was larger than the stretch row needs
+     - The 7 MHz/V target at (16, 16) at tt gave 7.38 to 11.21 MHz/V at the codes found, 48 % above the 5 MHz/V floor, and a 15.6 um varactor raised the fast end at ss_hot from 205.0 to 208.1 MHz.
+     - minor
+     - The gain target at (16, 16) at tt was lowered to 5.5 MHz/V.
+     - ``size.py --check`` prints the gain at the code found at each corner and fails outside 5 to 40 MHz/V.
+   * - E6 The plan's figures are out of date
+     - The architecture still lists base MIMs on N1, N3 and N5, an area of 3300 um2 and a current of 105 uA. The placement takes 7170 um2 and the current is 193 uA.
+     - minor
+     - *Oscillator sizing* and *Oscillator wiring allowance* give the present design and figures. The architecture is the project's shared plan and is not edited here.
+     - None beyond those reports.
+
+The reviewer also worked the cases below, and they held.
+
+==========================================  ==================================================
+Case                                        Result
+==========================================  ==================================================
+cal_error on the schematic at ff_cold       -0.09 % at (31, 25), six fine codes to spare; the
+                                            slow end can rise 2.3 % (3.9 sigma of mismatch)
+other rows on the schematic                 fine_overlap 1.449, coarse_monotonic 1.78 %, its
+                                            40 samples 1.868 to 1.892 %, fine_step 0.264 %
+supply current                              193.3 uA extracted at (8, 11), 192.2 to 194.3 uA in
+                                            six mismatch samples; 274.8 uA at ff_cold on the
+                                            schematic, which no row covers
+area                                        placement outline 7170 um2 against 8000 um2
+identical unit wiring                       top plate to N 0.824 to 0.926 fF a unit, the
+                                            bottom plate 1.817 to 1.896 fF
+coarse unit bench against the hand model    on 16.718 against 16.727 fF, off 1.948 against
+                                            1.956 fF
+==========================================  ==================================================
