@@ -36,12 +36,12 @@ MOSFETs are totals over their fingers, in um.
 ==================  ======================================  ===================
 Entry               Device                                  Size
 ==================  ======================================  ===================
-coarse.mim          cap_mim_m3_1 of one coarse unit         2.66 x 2.66 um
+coarse.mim          cap_mim_m3_1 of one coarse unit         2.74 x 2.74 um
 coarse.switch       nfet_01v8_lvt unit switch               W 0.42, L 0.35
-fine.varactor       cap_var_lvt of the fine LSB             W 2.45, L 0.18
+fine.varactor       cap_var_lvt of the fine LSB             W 2.65, L 0.18
 fine.nmos           well driver of the LSB, times 2^k       W 0.42, L 0.35
 fine.pmos           well driver of the LSB, times 2^k       W 0.84, L 0.35
-control.varactor    cap_var_lvt on N3                       W 20.8, L 0.18
+control.varactor    cap_var_lvt on N3                       W 14.12, L 0.18
 buffer              two inverters into 20 fF                0.42 / 0.84, 1.0 / 2.0
 ==================  ======================================  ===================
 
@@ -76,15 +76,20 @@ replaced by its extracted one.
 
 The top level has no layout yet, so each ring node carries a wiring
 allowance computed from a placement of the cells (*Oscillator wiring
-allowance*): the route length of the node over its pins times 0.153 fF/um,
-the slope measured on the project's routed samples. signoff extracts at
-nominal wiring for every corner. The sizing scales every extracted and
-allowed wiring capacitor by 1.385 at ss_hot and 0.784 at ff_cold, the
-largest and least ratio of corner to nominal over the area and perimeter
-capacitances of locali to metal4 in the kit's Magic technology file. Other
-statements of that file range from about 0.5 to 2.3 times nominal and
-sidewall coupling falls at the high corner, so the factor bounds the wiring
-rather than extracting it at the corner.
+allowance*): the Steiner length of the node over its pins plus the router's
+overhead of 2.797 um a pin, times 0.153 fF/um, both measured on the
+project's routed samples. signoff extracts at nominal wiring for every
+corner. The sizing scales the wiring at ss_hot and ff_cold by factors read
+from the kit's Magic technology file, as follows.
+
+- The wiring of each coarse unit's bottom plate follows the unit's own hand
+  model at the file's high and low variants (*Coarse bank unit*): to AC
+  ground 1.200 and 0.810, to N 2.096 and 0.699, at ss_hot and ff_cold.
+- Every other wiring, extracted and allowed, is scaled by 1.385 and 0.784,
+  the largest and least ratio of corner to nominal over the area and
+  perimeter capacitances of locali to metal4. Other statements of that file
+  range from about 0.5 to 2.3 times nominal, so this factor bounds rather
+  than extracts the wiring at the corner.
 
 The refinement adjusts three sizes for three targets.
 
@@ -93,7 +98,7 @@ Target                                   Value       Tolerance    Size that foll
 =======================================  ==========  ===========  =====================
 schematic's C=31, F=31 at ff_cold        197 MHz     1.5 MHz      coarse unit
 fine range at C=0, ss_hot, extracted     1.47        0.05         fine varactor
-VCTRL gain at (16, 16), tt, extracted    7 MHz/V     1 MHz/V      VCTRL varactor
+VCTRL gain at (16, 16), tt, extracted    5.5 MHz/V   1 MHz/V      VCTRL varactor
 =======================================  ==========  ===========  =====================
 
 The coarse unit is set by the schematic, not by the extracted circuit.
@@ -101,59 +106,69 @@ signoff holds the schematic to cal_error and the other rows at three
 corners until the layout exists, and a pytest case will hold it to
 cal_error after that, so the schematic's slowest code at ff_cold must stay
 under 200 MHz. The schematic has no wiring, so its slowest code is faster
-than the extracted one (197.6 against 184.7 MHz), and that sets how much
+than the extracted one (196.4 against 182.0 MHz), and that sets how much
 coarse range the design carries. The VCTRL gain target was lowered from
-10 MHz/V, because the VCTRL varactor is fixed load at the fast end.
+10 MHz/V to 5.5 MHz/V, because the VCTRL varactor is fixed load at the fast
+end and the kvco row is a stretch row (*Design review*, section 4, E5).
 
 ``python3 blocks/dco/size.py --check`` then runs every coarse code at F=0
-and F=31 at the three corners, the calibration routine at each corner, the
-ring without its banks at ss_hot, and the schematic's end codes. It fails
-where a target of the next section misses. ``--nominal-wiring`` runs the
-same check with the wiring at nominal at every corner, as signoff will.
+and F=31 at the three corners and at the slow, cold crossing ss_cold (ss,
+1.14 V, -40 C, high capacitance), the calibration routine at each corner,
+the ring without its banks at ss_hot, the fastest code at ss_hot with
+nominal wiring, and the schematic's end codes. It fails where a target of
+the next section misses. ``--nominal-wiring`` runs the same check with the
+wiring at nominal at every corner, as signoff will.
 
 3. Results
 ==========
 
-The run ``python3 blocks/dco/size.py`` on the tree of commit 599b741 wrote
-the committed sizes (commit 340a9b9) and the figures below, which are also
-in the head of ``sizes.toml``.
-The refinement met its three targets in its first pass (schematic
-197.6 MHz, overlap 1.479, gain 7.63 MHz/V). The column *nominal wiring* is
-``python3 blocks/dco/size.py --check --nominal-wiring`` at commit 340a9b9.
+The run ``python3 blocks/dco/size.py`` on the tree of commit c020951 wrote
+the committed sizes (commit a3533f8) and the figures of the column *scaled
+wiring*, which are also in the head of ``sizes.toml``. The refinement met
+its three targets in its fourth pass (schematic 196.4 MHz, overlap 1.449,
+gain 5.47 MHz/V). The column *nominal wiring* is
+``python3 blocks/dco/size.py --check --nominal-wiring`` at commit a3533f8.
 
-===============================================  ===========  ===========  ==========
-Figure                                           Scaled       Nominal      Target
-                                                 wiring       wiring
-===============================================  ===========  ===========  ==========
-C=0, F=0 at ss_hot                               181.5 MHz    205.0 MHz       210 MHz
-margin at ss_hot                                 -9.2 %       +2.5 %       +5 %
-C=31, F=31 at ff_cold                            184.7 MHz    179.2 MHz       190 MHz
-margin at ff_cold                                +7.6 %       +10.4 %       +5 %
-ring without banks, ss_hot                       302.8 MHz    325.9 MHz
-schematic's C=31, F=31 at ff_cold                197.6 MHz                 under 200
-end codes at tt                                  280.7 to     280.7 to
-                                                 118.7 MHz    118.7 MHz
-least fine range, tt / ss_hot / ff_cold          2.15 / 1.45  2.15 / 1.45       1.4 at
-                                                 / 3.10                    ss_hot
-least coarse step, tt / ss_hot / ff_cold         1.60 / 1.59  1.60 / 1.67      above 0
-                                                 / 1.55 %
-code found at tt                                 (8, 11),     (8, 11),
-                                                 200.05 MHz   200.05 MHz
-largest fine step at that code                   0.256 %      0.256 %      0.5 %
-supply current at that code                      193.3 uA     193.3 uA       250 uA
-VCTRL gain at the codes found, tt / ff_cold      9.90 / 11.25 9.90 / 11.21      5 to 40
-CPU time of one measurement                      2.04 s       2.12 s
-===============================================  ===========  ===========  ==========
+=============================================  =============  =============  ==========
+Figure                                         Scaled         Nominal        Target
+                                               wiring         wiring
+=============================================  =============  =============  ==========
+C=0, F=0 at ss_hot                             183.7 MHz      204.0 MHz      210 MHz
+margin at ss_hot                               -8.1 %         +2.0 %         +5 %
+C=0, F=0 at ss_hot, nominal wiring                            204.0 MHz      205 MHz
+C=31, F=31 at ff_cold                          182.0 MHz      175.8 MHz      190 MHz
+margin at ff_cold                              +9.0 %         +12.1 %        +5 %
+ring without banks, ss_hot                     300.1 MHz      325.2 MHz
+schematic's C=31, F=31 at ff_cold              196.4 MHz                     under 200
+end codes at tt (MHz)                          280.3, 116.1   280.3, 116.1
+least fine range, tt                           2.15           2.15
+least fine range, ss_hot                       1.41           1.47           1.4
+least fine range, ff_cold                      3.09           3.09
+least fine range, ss_cold                      1.23           1.28           1.2
+least coarse step, tt                          1.63 %         1.63 %         above 0
+least coarse step, ss_hot                      1.65 %         1.69 %         above 0
+least coarse step, ff_cold                     1.56 %         1.52 %         above 0
+code found at tt                               (8, 6)         (8, 6)
+frequency at that code                         200.14 MHz     200.14 MHz
+largest fine step at that code                 0.263 %        0.263 %        0.5 %
+supply current at that code                    194.5 uA       194.5 uA       250 uA
+VCTRL gain at the code found, tt               7.15 MHz/V     7.15 MHz/V     5 to 40
+VCTRL gain at the code found, ss_hot           none found     5.24 MHz/V     5 to 40
+VCTRL gain at the code found, ff_cold          8.81 MHz/V     8.21 MHz/V     5 to 40
+CPU time of one measurement                    2.66 s         2.74 s
+=============================================  =============  =============  ==========
 
-No code reaches 200 MHz at ss_hot with the scaled wiring, so the margin
-target at ss_hot is not met (section 5). The other targets hold.
+No code reaches 200 MHz at ss_hot with the scaled wiring, and with nominal
+wiring the fastest code there is 1.0 MHz under the project's own 205 MHz
+target, so both margin targets at ss_hot are missed (section 5). The other
+targets hold.
 
 4. Levers
 =========
 
 Each lever below was tried on extracted cells with the wiring allowance and
-the corner factors, by ``python3 blocks/dco/levers.py`` on the tree of
-commit 340a9b9 (the script was committed next, in 40307db, unchanged).
+the corner factors of section 2, by ``python3 blocks/dco/levers.py`` on the
+tree of commit c020951.
 Every row starts from the sizes before this study (unit 2.3 um, varactor
 2.0 um, VCTRL varactor 11.76 um, stage_run's finger counts) and changes
 what its name says. The figures are C=0, F=0 at ss_hot, C=31, F=31 at
@@ -165,15 +180,15 @@ of one measurement.
 Lever          C=0, F=0,     C=31, F=31,   step,    fine,    tt ends (MHz)   I(16, 16)   CPU each
                ss_hot        ff_cold       ss_hot   ss_hot                               code
 =============  ============  ============  =======  =======  ==============  ==========  =========
-before         146.4 MHz     156.9 MHz     4.48 %   1.43     232.0 / 98.7    125.6 uA    2.79 s
-no_base        154.4 MHz     162.1 MHz     4.47 %   1.44     242.8 / 102.8   126.6 uA    2.71 s
-unit_2p0       159.0 MHz     184.2 MHz     3.73 %   1.79     249.0 / 117.1   126.1 uA    2.62 s
-switch_0p84    148.7 MHz     160.8 MHz     4.51 %   1.37     233.4 / 101.6   126.4 uA    2.98 s
-one_bank_n4    158.4 MHz     166.7 MHz     5.19 %   1.75     244.1 / 114.8   116.1 uA    2.06 s
-one_bank_n2    171.2 MHz     205.1 MHz     4.44 %   1.18     260.5 / 140.0   110.6 uA    2.00 s
-five_banks     112.2 MHz     126.2 MHz     4.33 %   1.44     184.1 / 75.8    126.0 uA    6.99 s
-stages_1p5     182.0 MHz     179.5 MHz     4.37 %   1.53     283.3 / 114.9   196.2 uA    3.96 s
-stages_2       189.3 MHz     175.3 MHz     3.92 %   1.86     293.1 / 113.3   251.7 uA    4.01 s
+before         146.2 MHz     155.5 MHz     4.75 %   1.37     227.4 / 97.3    125.2 uA    3.89 s
+no_base        154.6 MHz     160.9 MHz     4.75 %   1.38     238.5 / 101.5   126.3 uA    3.15 s
+unit_2p0       158.6 MHz     182.7 MHz     3.95 %   1.70     244.5 / 115.6   125.8 uA    2.94 s
+switch_0p84    148.7 MHz     159.7 MHz     4.79 %   1.31     229.4 / 100.4   126.1 uA    3.00 s
+one_bank_n4    157.8 MHz     164.8 MHz     5.64 %   1.59     239.8 / 112.9   116.0 uA    2.64 s
+one_bank_n2    169.8 MHz     202.3 MHz     4.80 %   1.12     255.7 / 137.3   110.6 uA    2.41 s
+five_banks     113.4 MHz     125.9 MHz     4.59 %   1.37     181.5 / 75.3    126.0 uA    8.70 s
+stages_1p5     182.9 MHz     178.6 MHz     4.61 %   1.47     279.5 / 113.8   195.9 uA    4.10 s
+stages_2       190.9 MHz     174.6 MHz     4.10 %   1.81     289.9 / 112.4   251.3 uA    4.11 s
 =============  ============  ============  =======  =======  ==============  ==========  =========
 
 The rows read as follows.
@@ -182,7 +197,7 @@ The rows read as follows.
   issue that opened this study ran the oscillator on those extracted cells
   (at commit 37ea3ac, no top-level wiring, nominal wiring) and gave
   220.0 MHz at C=0, F=0 at tt. The row *before*, with the bit lines in the
-  channel beside the plates and the top-level allowance, gives 232.0 MHz.
+  channel beside the plates and the top-level allowance, gives 227.4 MHz.
   The bench of *Coarse bank unit* puts the plate's capacitance to AC ground
   at 2.16 fF with the channel, and at 3.00 fF with the bit lines back under
   the plates.
@@ -193,18 +208,18 @@ The rows read as follows.
   dropped.
 - One bank on N4 with units of 4.1 um and 1.68 um switches gave the same
   ratio of the fast end at ss_hot to the slow end at ff_cold as two banks
-  (0.950 against 0.952), and the same bank on N2, where the fine bank sits,
-  lost range (205.1 MHz at the slow end). Banks on all five nodes raise the
+  (0.958 against 0.961), and the same bank on N2, where the fine bank sits,
+  lost range (202.3 MHz at the slow end). Banks on all five nodes raise the
   range but move both ends far down, and their placement takes 9619 um2,
   over the 8000 um2 limit. These were dropped.
 - Stages with 1.5 and 2 times the fingers cut the weight of the fixed
   wiring against the drive. Twice the fingers gave the best ratio of the
-  fast to the slow end (1.080) but drew 251.7 uA at (16, 16) at tt, over
-  the 250 uA limit. 1.5 times the fingers was kept (193.3 uA at the code
+  fast to the slow end (1.093) but drew 251.3 uA at (16, 16) at tt, over
+  the 250 uA limit. 1.5 times the fingers was kept (194.5 uA at the code
   found, section 3).
 - Four arrangements of the stages' fingers were each refined to the
   sizing's three targets by ``python3 blocks/dco/levers.py --arrangements``
-  (run on the tree of the commit that added stage_run's arrangement). The
+  (run on the tree of commit a3533f8). The
   table below gives the finger counts of the NAND's pmos_a, nmos_a and
   nmos_b and the TG's pmos_inv, nmos_inv, pmos_pass and nmos_pass, and the
   end codes at the extreme corners. The kept stages are the fastest at
@@ -214,20 +229,23 @@ The rows read as follows.
   Arrangement         Fingers         Unit (um)  C=0, F=0,      C=31, F=31,
                                                  ss_hot         ff_cold
   ==================  ==============  =========  =============  =============
-  kept                3/4/4/3/2/3/3   2.66       181.5 MHz      184.7 MHz
-  stage_run           2/3/3/2/1/2/2   2.08       158.4 MHz      179.3 MHz
-  small_pass          3/4/4/3/2/2/2   2.40       174.2 MHz      184.5 MHz
-  large_small_pass    4/5/5/4/2/2/2   2.56       178.1 MHz      183.4 MHz
+  kept                3/4/4/3/2/3/3   2.74       183.7 MHz      182.0 MHz
+  stage_run           2/3/3/2/1/2/2   2.08       158.2 MHz      178.1 MHz
+  small_pass          3/4/4/3/2/2/2   2.44       175.8 MHz      183.1 MHz
+  large_small_pass    4/5/5/4/2/2/2   2.56       180.0 MHz      184.1 MHz
   ==================  ==============  =========  =============  =============
 
-- The fine bank was redrawn with one short N spine (*Fine bank*), which cut
-  N's wiring from 23.0 to 12.3 fF. The top-plate spines at every unit's edge
-  in the coarse bank were replaced by one spine at the centre, which cut
-  the top node's fixed wiring by about a sixth. The placement of the
-  oscillator was folded into two rows (*Oscillator wiring allowance*),
-  which cut the ring's routes from 158.7 to 98.6 um. Together these moved
-  the fast end at ss_hot from 172.6 to 181.5 MHz at the same schematic
-  target.
+- The top-plate spines at every unit's edge in the coarse bank were
+  replaced by one spine at the centre. N's wiring to VSS fell from 10.3 to
+  8.6 fF and to the bit lines from 6.2 to 5.0 fF, although the unit grew
+  from 2.3 to 2.56 um between the two extractions (``signoff extract
+  signoff/dco.toml coarse_bank``). The fine bank was redrawn with one short
+  N spine (*Fine bank*), which cut N's wiring from 23.0 to 12.3 fF, and the
+  placement of the oscillator was folded into two rows (*Oscillator wiring
+  allowance*), which cut the ring's routes from 158.7 to 98.6 um. The last
+  two moved the fast end at ss_hot from 172.6 to 181.5 MHz at the same
+  schematic target (``size.py`` at commits 10a4dc0 and 599b741, both with
+  the bound factor on all wiring and no router overhead).
 - A channel clearance of 0.8 or 1.2 um in place of 0.4 um, and 0.6 um more
   between rows of units, each took less than 0.1 fF from the plate and
   added wiring to the top node. They were dropped.
@@ -246,32 +264,43 @@ The rows read as follows.
 ==================
 
 The fastest code at ss_hot misses its +5 % target with the scaled wiring:
-C=0, F=0 runs at 181.5 MHz, 9.2 % under 200 MHz. Three sizings were
-recorded, each refined to the same three targets.
+C=0, F=0 runs at 183.7 MHz, 8.1 % under 200 MHz, so no code reaches
+200 MHz there. With nominal wiring it runs at 204.0 MHz, 1.0 MHz under the
+project's own 205 MHz target (*Design review*, section 4, E1). Three sizings
+were recorded, each refined to the schematic's target at ff_cold, and four
+arrangements of the stages were refined with the final method (section 4).
 
-=======================================================  ==================  ==========================
-Attempt                                                  C=0, F=0, ss_hot    Run
-=======================================================  ==================  ==========================
-stage_run's stages, bit lines in the channel             158.4 MHz           levers.py --arrangements
-stages 1.5 times, no base MIMs, one top-plate spine      172.6 MHz           size.py at commit 10a4dc0
-compact fine bank and folded placement                   181.5 MHz           size.py at commit 599b741
-=======================================================  ==================  ==========================
+==================================================  ============  =================================
+Attempt                                             C=0, F=0,     Run
+                                                    ss_hot
+==================================================  ============  =================================
+stages 1.5 times, no base MIMs, one top-plate       172.6 MHz     size.py at commit 10a4dc0, bound
+spine                                                             factor on all wiring, no router
+                                                                  overhead
+compact fine bank and folded placement              181.5 MHz     size.py at commit 599b741, the
+                                                                  same method
+plates' own corner factors, router overhead,        183.7 MHz     size.py at commit c020951
+5.5 MHz/V gain target
+==================================================  ============  =================================
 
 The reason is the ring's own speed at ss_hot against the range it must
-carry. Without any bank the ring runs at 302.8 MHz there, so the banks at
-their fastest code may cost at most 30 % of the frequency. With the coarse
-unit set so that the schematic keeps 200 MHz at ff_cold, the off units, the
-fine bank at F=0, the VCTRL varactor and the scaled wiring cost 40 %. The
+carry. Without any bank the ring runs at 300.1 MHz there (325.2 MHz with
+nominal wiring), so the banks at their fastest code may cost at most 30 %
+of the frequency for 210 MHz. With the coarse unit set so that the
+schematic keeps 200 MHz at ff_cold, the off units, the fine bank at F=0,
+the VCTRL varactor and the wiring cost 39 % (37 % with nominal wiring). The
 channel L must stay at 0.35 um or more and the supply at 1.2 V, and larger
 stages reach the current limit before they help.
 
 Meeting the target would need one of the following: a faster ring at
 ss_hot (a shorter channel or a higher supply, both outside the
-requirements), a coarse unit whose off state leaves much less than the
-present 1.89 fF of 15.6 fF on its node, or wiring at ss_hot near nominal,
-where the fast end is 205.0 MHz. The rows after extraction are judged by
-signoff at nominal wiring, and the layout of the next issue will show the
-real top-level wiring.
+requirements), a coarse unit whose off state leaves much less on its node
+than the present 2.00 fF against 17.68 fF on (``python3
+blocks/dco/coarse_unit.py``), or less fixed load on the ring nodes. The
+review put the load to be removed at code 0 at about 12 fF for 210 MHz with
+nominal wiring. The rows after extraction are judged by signoff at nominal
+wiring, and the layout of the next issue will show the real top-level
+wiring.
 
 6. Hand calculation
 ===================
