@@ -85,31 +85,23 @@ def test_missing_variant_section_fails(tmp_path, variant):
         wiring.corner_factors(path)
 
 
-def test_missing_extract_section_fails(tmp_path):
-    path = edited(tmp_path, TECH_LI_M4, "no_extract.tech",
-                  lambda text: text.replace("\nextract\n", "\nextraction\n"))
-    with pytest.raises(WiringError, match="no extract section"):
-        wiring.corner_factors(path)
+GARBLED_TECH = {
+    "no_extract":  (lambda text: text.replace("\nextract\n", "\nextraction\n"),
+                    "no extract section"),
+    "no_number":   (lambda text: text.replace("allm2 metal2 26\n", "allm2 metal2 high\n"),
+                    r"no_number.tech:\d+"),
+    "no_corner":   (lambda text: text.replace(" defaultperimeter   allm3 metal3 48\n", ""),
+                    "allm3 metal3 has no high"),
+    "no_layer":    (lambda text: text.replace(" defaultareacap     allm3 metal3 10\n", ""),
+                    "metal3"),
+}
 
 
-def test_statement_without_a_number_fails(tmp_path):
-    path = edited(tmp_path, TECH_LI_M4, "no_number.tech",
-                  lambda text: text.replace("allm2 metal2 26\n", "allm2 metal2 high\n"))
-    with pytest.raises(WiringError, match=r"no_number.tech:\d+"):
-        wiring.corner_factors(path)
-
-
-def test_statement_missing_at_a_corner_fails(tmp_path):
-    path = edited(tmp_path, TECH_LI_M4, "no_corner.tech",
-                  lambda text: text.replace(" defaultperimeter   allm3 metal3 48\n", ""))
-    with pytest.raises(WiringError, match="allm3 metal3 has no high"):
-        wiring.corner_factors(path)
-
-
-def test_layer_missing_from_nominal_fails(tmp_path):
-    path = edited(tmp_path, TECH_LI_M4, "no_layer.tech",
-                  lambda text: text.replace(" defaultareacap     allm3 metal3 10\n", ""))
-    with pytest.raises(WiringError, match="metal3"):
+@pytest.mark.parametrize("name", sorted(GARBLED_TECH))
+def test_garbled_technology_file_fails(tmp_path, name):
+    change, words = GARBLED_TECH[name]
+    path = edited(tmp_path, TECH_LI_M4, f"{name}.tech", change)
+    with pytest.raises(WiringError, match=words):
         wiring.corner_factors(path)
 
 

@@ -498,7 +498,7 @@ def stage_flips(stages, rows, channel):
 
 
 def load_orders(loads):
-    """Orders of the loads: largest first, and every order of the LEAD largest."""
+    """Load orders to try: by area, with every permutation of the first LEAD."""
     ordered = sorted(loads, key=lambda load: (-load.area, load.name))
     lead, rest = ordered[:LEAD], ordered[LEAD:]
     return [list(first) + rest for first in itertools.permutations(lead)]
