@@ -28,16 +28,16 @@ capacitance to AC ground, Cp, and the unit adds only
 
 Cp holds the plate's wiring to the bit lines, the gate, VSS, the substrate
 and the neighbouring plates, and the switch's drain junction and gate
-overlap. The figures below are for the sizes of the time of writing, listed
+overlap. The figures below are for the sizes committed at 9525c0b, listed
 in the table below.
 
 ===================  ========================  ======================
 Item                 Value                     Source
 ===================  ========================  ======================
-MIM                  2.56 by 2.56 um           coarse.mim
+MIM                  2.74 by 2.74 um           coarse.mim
 switch               W 0.42 um, L 0.35 um      coarse.switch
-unit pitch           5.80 by 4.31 um           caparray.Unit
-bottom plate         2.84 by 3.105 um (met3)   capm.3, via2 row
+unit pitch           5.98 by 4.49 um           caparray.Unit
+bottom plate         3.02 by 3.285 um (met3)   capm.3, via2 row
 bit lines            0.40 to 2.26 um right     CHANNEL_CLEARANCE
 ===================  ========================  ======================
 
@@ -71,18 +71,18 @@ plate_gain        Re(v)
 ================  ===============================================
 
 ``signoff sim signoff/dco.toml coarseunit --corner C`` printed the following
-figures, in fF, on the layout that ``banks.py`` drew from the sizes of
-section 1.
+figures, in fF, at commit 9525c0b on the layout that ``banks.py`` drew from
+the sizes of section 1.
 
 =========  ======  =======  ======  =====  =====  =====  ========  ======
 Corner     C(0)    C(31)    step    on     cp     off    C(0)/32   gp (nS)
 =========  ======  =======  ======  =====  =====  =====  ========  ======
-tt         69.38   501.96   13.95   15.57  2.151  1.890  2.168     0.017
-ss_hot     71.01   590.61   16.76   18.43  2.180  1.950  2.219     0.387
-ff_cold    67.54   423.88   11.50   13.06  2.118  1.822  2.111     0.006
+tt         68.73   561.81   15.91   17.67  2.246  1.993  2.148     0.019
+ss_hot     70.34   660.01   19.02   20.84  2.275  2.051  2.198     0.391
+ff_cold    66.92   474.98   13.16   14.87  2.213  1.926  2.091     0.007
 =========  ======  =======  ======  =====  =====  =====  ========  ======
 
-C(0)/32 reads 15 % above the isolated off figure, because it also carries
+C(0)/32 reads 8 % above the isolated off figure, because it also carries
 N's own wiring to VSS and the bit lines. Note that Magic extracts at
 nominal wiring, so cp moves little over the corners. The plate's leakage at
 ss_hot is 3 % of its susceptance at 1 MHz (14 nS), and the bench keeps the
@@ -143,40 +143,43 @@ The combined library's ``cap_mim_m3_1`` gives C = ca (w + dw)(l + dw), with
 ca = 2.00 fF/um2 and dw = 0.15 um at the nominal capacitor corner. This is
 an area term, a perimeter term and a small corner term. Magic adds the
 plate-to-N wiring, and it counts met4 over met3 inside the capm as wiring
-too, at 84.03 aF/um2. That term (0.551 fF) lies on top of the MIM model, so
-the extracted unit reads about 3.5 % high. The terms are given below.
+too, at 84.03 aF/um2. That term (0.631 fF) lies on top of the MIM model, so
+the extracted unit reads about 3.6 % high. The terms below, and those of
+section 3.3, were printed by ``python3 blocks/dco/coarse_unit.py`` at commit
+9525c0b.
 
 ===================================  ===============  =========
 Term                                 Formula          fF
 ===================================  ===============  =========
-MIM area                             ca w l           13.107
-MIM perimeter                        ca dw (w + l)    1.536
+MIM area                             ca w l           15.015
+MIM perimeter                        ca dw (w + l)    1.644
 MIM corner                           ca dw dw         0.045
-N area, met4 over met3               section 3.1      0.565
-N fringe, met4 and plate edges       section 3.1      0.316
-Con                                                   15.570
+N area, met4 over met3               section 3.1      0.645
+N fringe, met4 and plate edges       section 3.1      0.333
+Con                                                   17.682
 ===================================  ===============  =========
 
 3.3 Bottom-plate capacitance
 ----------------------------
 
 The plate's wiring to AC ground is listed below by net and kind. The area
-overlaps make only 0.157 fF of the 1.829 fF, and the rest is fringe and
+overlaps make only 0.172 fF of the 1.924 fF, and the rest is fringe and
 sidewall. The largest terms are the sidewall to the four neighbouring plates
-(0.399 fF from the plate's edges), the sidewalls of the drain bus to the gate
-bus and of the stub to the nearest bit lines, the fringe of the VSS line and
-straps up to the plate, and the fringe of the plate's right edge onto the
-bit lines in the channel.
+(0.423 fF from the plate's met3 edges alone, as ``_edge_terms`` gives it),
+the sidewalls of the drain bus to the gate bus and of the stub to the
+nearest bit lines, the fringe of the VSS line and straps up to the plate,
+and the fringe of the plate's right edge onto the bit lines in the
+channel.
 
 ===================  =======  =======  ========  ===========  =======
 Net                  Area     Fringe   Sidewall  Perimeter    Total
 ===================  =======  =======  ========  ===========  =======
-VSS                  0.054    0.344    0.123                  0.520
-gate (own bit)       0.009    0.067    0.104                  0.180
-bit lines                     0.235    0.151                  0.386
-neighbour plates              0.009    0.426                  0.435
-substrate            0.095                       0.213        0.308
-total                                                         1.829
+VSS                  0.055    0.367    0.123                  0.545
+gate (own bit)       0.009    0.070    0.104                  0.183
+bit lines                     0.250    0.152                  0.402
+neighbour plates              0.009    0.450                  0.460
+substrate            0.108                       0.227        0.335
+total                                                         1.924
 ===================  =======  =======  ========  ===========  =======
 
 The switch adds its drain junction at 0 V, which is the bias of an open
@@ -193,33 +196,35 @@ junction, area                cj AD, cj = 1.21 fF/um2         0.145
 junction, perimeter           cjsw (PD - Wj), 0.0323 fF/um    0.034
 junction, gate edge           cjswg Wj, 0.1795 fF/um          0.066
 gate overlap                  cgdo (W - 2 dwc), 0.2393 fF/um  0.088
-wiring                        table above                     1.829
-Cp                                                            2.162
+wiring                        table above                     1.924
+Cp                                                            2.257
 ============================  ==============================  =======
 
 The temperature terms of the junction change it by less than 0.3 % at 27 C
-and are left out. With Con = 15.570 fF the unit's off capacitance is
-Coff = 1.898 fF.
+and are left out. With Con = 17.682 fF the unit's off capacitance is
+Coff = 2.001 fF.
 
 4. Comparison
 =============
 
 ``tests/test_coarse_unit.py`` runs the bench at tt through ``signoff sim``
 and requires extracted over hand to lie between 0.70 and 1.45, for Con and
-for Cp separately. The results at tt are given below.
+for Cp separately. The results at tt at commit 9525c0b are given below, with
+the extracted figures of section 2.
 
 =========  ===========  ==========  ==========
 Figure     Extracted    Hand        Ratio
 =========  ===========  ==========  ==========
-Con        15.571 fF    15.570 fF   1.000
-Cp         2.151 fF     2.162 fF    0.995
-Coff       1.890 fF     1.898 fF    0.996
+Con        17.674 fF    17.682 fF   1.000
+Cp         2.246 fF     2.257 fF    0.995
+Coff       1.993 fF     2.001 fF    0.996
 =========  ===========  ==========  ==========
 
-Magic's own netlist (``signoff extract``) splits the plate's wiring by net,
-and the hand figures of section 3.3 agree with it to within 1 % for each
-group (bit lines and gate 0.564 fF, VSS with the substrate 0.825 fF,
-neighbouring plates 0.435 fF, N 0.883 fF).
+Magic's own netlist (``signoff extract signoff/dco.toml coarse_bank`` at
+commit 9525c0b) splits the wiring of plate0 by net, and the hand figures of
+section 3.3 agree with it to within 1 % for each group (bit lines and gate
+0.583 fF, VSS with the substrate 0.877 fF, neighbouring plates 0.460 fF,
+N 0.970 fF).
 
 5. Wiring at the corner variants
 ================================
@@ -241,34 +246,32 @@ section, or a capacitance statement without a readable number in any
 variant, raises an error.
 
 ``python3 blocks/dco/coarse_unit.py --factors`` printed the ratios below at
-commit 57d533a, with the kit's technology file and the committed sizes
-(coarse.mim 2.66 by 2.66 um, coarse.switch W 0.42 um and L 0.35 um). Note
-that the MIM is larger than the 2.56 um of sections 1 to 4, so the nominal
-wiring is larger too.
+commit 9525c0b, with the kit's technology file and the committed sizes of
+section 1.
 
 ====================  ============  =====  =====
 Group                 Nominal (fF)  High   Low
 ====================  ============  =====  =====
-total                 2.817         1.496  0.774
-plate to AC ground    1.882         1.201  0.810
-plate to N            0.934         2.090  0.700
-VSS                   0.534         1.516  0.768
-gate (own bit)        0.181         1.343  0.947
-bit lines             0.395         0.934  0.901
-neighbour plates      0.449         0.867  0.752
-substrate             0.323         1.392  0.773
-area                  0.774         2.097  0.705
-fringe                1.004         1.500  0.769
-sidewall              0.818         0.942  0.850
-perimeter             0.221         1.424  0.751
+total                 2.902         1.502  0.773
+plate to AC ground    1.924         1.200  0.810
+plate to N            0.978         2.096  0.699
+VSS                   0.545         1.514  0.767
+gate (own bit)        0.183         1.343  0.946
+bit lines             0.402         0.933  0.902
+neighbour plates      0.460         0.867  0.752
+substrate             0.335         1.391  0.773
+area                  0.817         2.098  0.705
+fringe                1.029         1.499  0.770
+sidewall              0.829         0.940  0.849
+perimeter             0.227         1.424  0.751
 ====================  ============  =====  =====
 
-The factors are therefore 1.496 at ss_hot and 0.774 at ff_cold, where
+The factors are therefore 1.502 at ss_hot and 0.773 at ff_cold, where
 metal1's area ratio alone gives 1.385 and 0.784. The groups spread for the
 following reasons.
 
 * The plate's wiring to N is mostly met4 over met3 inside the capm
-  (0.595 fF). Its overlap value at the high variant is 191.0 aF/um2, 2.27
+  (0.631 fF). Its overlap value at the high variant is 191.0 aF/um2, 2.27
   times nominal, so this group more than doubles.
 * The fringe to VSS and the gate rises with the side-overlap values of met1
   against met2 and met3, and again through the spread m of section 3.1,
@@ -299,16 +302,19 @@ netlist with xschem and runs the coarseunit bench on it with ``signoff sim``
 at tt. The copy's figure is compared with the hand figure of the unpatched
 design. ``signoff sim`` is used in place of ``signoff extract`` because the
 latter refuses a layout whose MIM size differs from the schematic, and so
-writes no netlist for the first fault. The results are given below.
+writes no netlist for the first fault. The results below were given by the
+test's ``faulted`` at commit 9525c0b, and the second is printed in the
+failure message of
+``python3 -m pytest -q --runxfail tests/test_coarse_unit.py -k planted``.
 
 ======================  ============================  =======  =========  =====  ========
 Patch                   Fault                         Figure   Extracted  Ratio  Result
 ======================  ============================  =======  =========  =====  ========
-mim_halved              MIM drawn at half its length  Con      8.291 fF   0.532  caught
-bitlines_under_plate    bit lines under the plate     Cp       3.001 fF   1.388  missed
+mim_halved              MIM drawn at half its length  Con      9.371 fF   0.530  caught
+bitlines_under_plate    bit lines under the plate     Cp       3.130 fF   1.387  missed
 ======================  ============================  =======  =========  =====  ========
 
-The second fault raises Cp by 40 %, which the upper limit of 1.45 lets
+The second fault raises Cp by 39 %, which the upper limit of 1.45 lets
 through. It stands in the test as an expected failure with these figures. A
 limit of 1.2 would catch it, since the hand figures agree with the
 extraction to 1 %.

@@ -357,9 +357,9 @@ def faulted(tmp_path, patch):
     ("mim_halved.patch", "on"),
     pytest.param("bitlines_under_plate.patch", "cp", marks=pytest.mark.xfail(
         strict=True,
-        reason="listed miss: with coarse.mim 2.56 um the bit lines under the plate raise "
-               "the extracted bottom-plate capacitance at tt from 2.151 fF to 3.001 fF, "
-               "against 2.162 fF by hand, a ratio of 1.388, inside the limit of 1.45")),
+        reason="listed miss at 9525c0b: with coarse.mim 2.74 um the bit lines under the "
+               "plate raise the extracted bottom-plate capacitance at tt from 2.246 fF to "
+               "3.130 fF, against 2.257 fF by hand, a ratio of 1.387, inside the limit of 1.45")),
 ])
 def test_planted_fault_fails_its_comparison(tmp_path, hand, patch, figure):
     on_ff, cp_ff = faulted(tmp_path, patch)
