@@ -164,9 +164,8 @@ Con                                                   17.682
 
 The plate's wiring to AC ground is listed below by net and kind. The area
 overlaps make only 0.172 fF of the 1.924 fF, and the rest is fringe and
-sidewall. The largest terms are the sidewall to the four neighbouring plates
-(0.423 fF from the plate's met3 edges alone, as ``_edge_terms`` gives it),
-the sidewalls of the drain bus to the gate bus and of the stub to the
+sidewall. The largest terms are the sidewall to the four neighbouring
+plates, the sidewalls of the drain bus to the gate bus and of the stub to the
 nearest bit lines, the fringe of the VSS line and straps up to the plate,
 and the fringe of the plate's right edge onto the bit lines in the
 channel.
