@@ -81,7 +81,8 @@ def test_missing_variant_section_fails(tmp_path, variant):
     def drop(text):
         return text.replace(f"variants {variant}\n", "variants (none)\n")
     path = edited(tmp_path, TECH_LI_M4, "no_variant.tech", drop)
-    with pytest.raises(WiringError, match=re.escape(variant)):
+    # Magic reads the first name of each pair, as ngspice(hrhc) or ngspice(hrlc)
+    with pytest.raises(WiringError, match=re.escape(variant.split(",")[0])):
         wiring.corner_factors(path)
 
 
@@ -89,7 +90,7 @@ GARBLED_TECH = {
     "no_extract":  (lambda text: text.replace("\nextract\n", "\nextraction\n"),
                     "no extract section"),
     "no_number":   (lambda text: text.replace("allm2 metal2 26\n", "allm2 metal2 high\n"),
-                    r"no_number.tech:\d+"),
+                    r"no_number.tech: cannot read line \d+"),
     "no_corner":   (lambda text: text.replace(" defaultperimeter   allm3 metal3 48\n", ""),
                     "allm3 metal3 has no high"),
     "no_layer":    (lambda text: text.replace(" defaultareacap     allm3 metal3 10\n", ""),

@@ -45,6 +45,7 @@ for folder in (ROOT, ROOT / "blocks" / "primitives"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
+import coarse_unit  # noqa: E402
 import extracted  # noqa: E402
 import routed  # noqa: E402
 from nilgiri import device, guard, route, tech  # noqa: E402
@@ -90,7 +91,6 @@ CAPACITANCE = ("defaultareacap", "defaultperimeter", "defaultoverlap",
                "defaultsideoverlap", "defaultsidewall")
 SUBSTRATE   = ("defaultareacap", "defaultperimeter")
 PLANES      = ("locali", "metal1", "metal2", "metal3", "metal4")
-VARIANTS    = {"nominal": "(),(orig),(si)", "low": "(hrlc),(lrlc)", "high": "(hrhc),(lrhc)"}
 
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumakgt])?[a-z]*$",
                     re.IGNORECASE)
@@ -1220,45 +1220,17 @@ def kit_tech():
 
 
 def capacitances(path):
-    """{variant set: {(keyword, names...): aF}} from the extract section of a tech file."""
-    path = pathlib.Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise WiringError(f"cannot read the technology file {path}: {error}") from None
-    found, inside, styles, variant = {}, False, 0, None
-    for number, raw in enumerate(lines, 1):
-        words = raw.split("#", 1)[0].split()
-        if not words:
-            continue
-        if not inside:
-            inside = words == ["extract"]
-            continue
-        if words == ["end"]:
-            break
-        if words[0] == "style":
-            styles += 1
-            variant = None
-        if styles > 1:
-            continue
-        if words[0] == "variants":
-            variant = "".join(words[1:])
-        elif words[0] in CAPACITANCE:
-            values = [spice_number(word) for word in words[1:]]
-            first = next((index for index, value in enumerate(values) if value is not None),
-                         None)
-            if first is None or first == 0:
-                raise WiringError(f"{path}:{number}: {words[0]} without a layer or a number")
-            if variant is None:
-                raise WiringError(f"{path}:{number}: {words[0]} outside a variants section")
-            key = (words[0], *words[1:first + 1])
-            found.setdefault(variant, {})[key] = values[first]
-    if not inside:
-        raise WiringError(f"{path} has no extract section")
-    for name, variant in VARIANTS.items():
-        if variant not in found:
-            raise WiringError(f"{path}: no capacitances under variants {variant} ({name})")
-    return {name: found[variant] for name, variant in VARIANTS.items()}
+    """{variant: {(keyword, names...): aF}} of the capacitance statements, as Magic
+    reads them for the nominal, low and high variants (coarse_unit.statements)."""
+    found = {}
+    for name in ("nominal", "low", "high"):
+        try:
+            chosen = coarse_unit.statements(path, name)
+        except coarse_unit.HandError as error:
+            raise WiringError(str(error)) from None
+        found[name] = {key: numbers[0] for key, numbers in chosen.items()
+                       if key[0] in CAPACITANCE}
+    return found
 
 
 def ratios(path):
