@@ -14,10 +14,9 @@ Top plates join on met4 straps along each row and one met4 spine at the
 centre column, which comes down to the top port on met2 above the array.
 Switch gates run down met2 bit lines in every column to met1 bit buses
 below the array, where the gate ports lie. The bit lines of a column run in
-a channel beside the bottom plates, never under them: a bottom plate is
-the unit's node, and every capacitance from it to a bit line or to VSS
-stays on the top plate's net when the switch is off. A p-tap ring on VSS
-encloses the whole array.
+a channel beside the bottom plates, never under them, because an open
+unit's bottom-plate capacitance stays on the top node in series with the
+MIM. A p-tap ring on VSS encloses the whole array.
 """
 
 import math
