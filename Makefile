@@ -48,7 +48,8 @@ deps:
 # ------------------------------------------------------------------------
 # Layouts and netlists
 # ------------------------------------------------------------------------
-gds: $(STAGES:%=$(BUILD)/gds/%.gds) $(BANKS:%=$(BUILD)/gds/%.gds) $(BUILD)/samples.done
+gds: $(STAGES:%=$(BUILD)/gds/%.gds) $(BANKS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/dco.gds \
+     $(BUILD)/samples.done
 
 netlist: dco-netlists $(BUILD)/samples.done
 
@@ -60,6 +61,12 @@ $(STAGES:%=$(BUILD)/gds/%.gds) &: blocks/dco/stages.py blocks/dco/stage_sizes.to
 $(BANKS:%=$(BUILD)/gds/%.gds) &: blocks/dco/banks.py blocks/dco/sizes.toml \
                                  blocks/dco/bank_schematics.py $(LIBRARY)
 	$(PYTHON) blocks/dco/banks.py --out $(BUILD)
+
+# The oscillator draws its stages and banks again with the same generators.
+$(BUILD)/gds/dco.gds: blocks/dco/dco_layout.py blocks/dco/stages.py blocks/dco/banks.py \
+                      blocks/dco/stage_sizes.toml blocks/dco/sizes.toml \
+                      blocks/dco/bank_schematics.py $(LIBRARY)
+	$(PYTHON) blocks/dco/dco_layout.py --out $(BUILD)
 
 # The sample list lives in samples.py alone, so one stamp stands for all of them.
 $(BUILD)/samples.done: blocks/primitives/samples.py blocks/primitives/routed.py $(LIBRARY)

@@ -8,6 +8,7 @@ Sizes come from sizes.toml, as in the reference schematics.
 """
 
 import argparse
+import math
 import pathlib
 import sys
 
@@ -34,10 +35,10 @@ SPINE_WIDTH = tech.MET1_WIDTH
 # ------------------------------------------------------------------------
 # Coarse bank
 # ------------------------------------------------------------------------
-def coarse_bank(sizes, name="coarse_bank"):
+def coarse_bank(sizes, name="coarse_bank", layout=None):
     mim, switch = sizes["coarse.mim"], sizes["coarse.switch"]
     return caparray.array(mim["w"], mim["l"], switch["w"], switch["l"], switch["nf"],
-                          bits=BITS, name=name, top_port="N", gate_port="C")
+                          bits=BITS, name=name, top_port="N", gate_port="C", layout=layout)
 
 
 # ------------------------------------------------------------------------
@@ -56,19 +57,21 @@ def placed_pin(placed, pin):
     return cell.find_pin(pin).box.transformed(trans)
 
 
-def fine_bank(sizes, name="fine_bank"):
+def fine_bank(sizes, name="fine_bank", layout=None):
     varactor, pmos, nmos = sizes["fine.varactor"], sizes["fine.pmos"], sizes["fine.nmos"]
-    layout = new_layout()
+    layout = layout or new_layout()
     top = new_cell(layout, name)
 
-    # varactor row with its gate buses in line on y = 0
+    # varactor row with its gate buses in line on y = 0. Each varactor's
+    # origin sits on the router's track pitch, so that every F port column
+    # lies on a track of a level above that places the bank on the pitch.
     varactors, row, x = [], kdb.DBox(), 0.0
     for bit in range(BITS):
         width = varactor["w"] * 2 ** bit
         cell = device.varactor(width, varactor["l"], fingers(width), layout=layout,
                                name=f"{name}_var{bit}")
         box = cell.bbox()
-        x = tech.snap(x - box.left)
+        x = tech.snap(math.ceil((x - box.left) / route.TRACK_PITCH - 1e-9) * route.TRACK_PITCH)
         y = tech.snap(-cell.find_pin("G").box.center().y)
         top.place(cell, x, y)
         trans = kdb.DCplxTrans(1.0, 0, False, x, y)

@@ -11,6 +11,7 @@ labelled on met2 in the channel between the rings.
 """
 
 import argparse
+import math
 import pathlib
 import tomllib
 
@@ -82,11 +83,16 @@ class Placed:
 
 
 def columns(pairs):
-    """Left edges of device columns, each as wide as its wider device."""
+    """Left edges of device columns, each as wide as its wider device.
+
+    Every column starts on the router's track pitch, so that the met2 port
+    columns of a stage all lie on tracks once the stage is placed on one.
+    """
     lefts, x = [], 0.0
     for nmos, pmos in pairs:
         lefts.append(tech.snap(x))
         x += max(_width(nmos), _width(pmos)) + DEVICE_GAP
+        x = math.ceil(x / TRACK_PITCH - 1e-9) * TRACK_PITCH
     return lefts
 
 
@@ -285,6 +291,51 @@ def tg_stage(sizes, layout=None, name="tg_stage"):
         device.spice_line("MNI", "nfet", "X", "A", "VSS", "VSS", *size["nmos_inv"]),
         device.spice_line("MPT", "pfet", "Y", "VSS", "X", "VDD", *size["pmos_pass"]),
         device.spice_line("MNT", "nfet", "Y", "VDD", "X", "VSS", *size["nmos_pass"]),
+    ])
+
+
+# ------------------------------------------------------------------------
+# Output buffer
+# ------------------------------------------------------------------------
+def out_buffer(sizes, layout=None, name="out_buffer"):
+    """Two inverters in the stages' rows: A to B1 in the first column, B1 to Y in the second.
+
+    sizes maps nmos_in, pmos_in, nmos_out and pmos_out to (w, l, nf), as
+    the buffer entries of sizes.toml give them.
+    """
+    stage = Stage(name, sizes, ("nmos_in", "nmos_out"), ("pmos_in", "pmos_out"), layout)
+    top = stage.top
+    mn_in, mn_out = stage.n
+    mp_in, mp_out = stage.p
+    col_in, col_out = stage.lefts
+
+    # supplies
+    for placed in (mn_in, mn_out):
+        stage.tie_to_ring(placed, "S", below=True)
+    for placed in (mp_in, mp_out):
+        stage.tie_to_ring(placed, "S", below=False)
+
+    # gates and drains on met2 columns
+    x_a, x_b1 = track(col_in, 0), track(col_in, 1)
+    x_g, x_y = track(col_out, 0), track(col_out, 1)
+    stage.column_net(x_a, [mn_in.box("G"), mp_in.box("G")])
+    stage.column_net(x_b1, [mn_in.box("D"), mp_in.box("D")])
+    stage.column_net(x_g, [mn_out.box("G"), mp_out.box("G")])
+    stage.column_net(x_y, [mn_out.box("D"), mp_out.box("D")])
+
+    # B1 crosses from the first column to the second in met1 across the channel
+    y = tech.snap(sum(stage.channel) / 2)
+    via1(top, x_b1, y)
+    via1(top, x_g, y)
+    top.rect(tech.MET1, x_b1, y - PAD_WIDTH / 2, x_g, y + PAD_WIDTH / 2)
+
+    stage.port_in_channel("A", x_a)
+    stage.port_in_channel("Y", x_y)
+    return stage.finish(["A", "Y", "VDD", "VSS"], [
+        device.spice_line("MPI", "pfet", "B1", "A", "VDD", "VDD", *sizes["pmos_in"]),
+        device.spice_line("MNI", "nfet", "B1", "A", "VSS", "VSS", *sizes["nmos_in"]),
+        device.spice_line("MPO", "pfet", "Y", "B1", "VDD", "VDD", *sizes["pmos_out"]),
+        device.spice_line("MNO", "nfet", "Y", "B1", "VSS", "VSS", *sizes["nmos_out"]),
     ])
 
 
