@@ -319,3 +319,52 @@ Both sample figures come from short routes in dense rows, where coupling
 to neighbouring nets is high and the router turns aside for other nets'
 pins. The samples hold only two-pin nets, so the overhead of the nodes with
 three or four pins is an extrapolation of the per-pin figure.
+
+7. Extracted wiring
+===================
+
+With the whole oscillator laid out (``blocks/dco/dco_layout.py``), the
+allowance can be compared with the wiring that the layout draws.
+``python3 blocks/dco/wiring_measured.py`` runs ``signoff extract
+signoff/dco.toml`` on dco and its four cells into a temporary folder. A ring
+node's top-level wiring is its capacitance in the flat extraction of dco
+less the capacitance that every cell on the node holds on the port it
+reaches, in the cell's own extraction. Every capacitor with one terminal on
+the node is counted, so a capacitor between two ring nodes counts on both.
+The VCTRL varactor and the buffer transistors are kit devices with no
+extracted cell, and the metal of their terminals is counted as top-level
+wiring. Nets are compared without case, as SPICE compares them, because
+signoff writes the ring nodes in lower case (n1 to n5).
+
+The script fails on a missing netlist, a ring node missing from the
+extraction, a capacitor value that cannot be read, a cell on a ring node
+without an extracted netlist, and a node whose cells hold more than
+0.05 fF above its extracted total. The options ``--dco``, ``--cells`` and
+``--allowance`` read the netlists and the allowance from files instead,
+which ``tests/test_wiring_measured.py`` uses on the cases in
+``tests/cases/wiring_measured/``.
+
+The figures below were printed by
+``python3 blocks/dco/wiring_measured.py --cores 2`` at commit fa52e1c, with
+signoff 1.6c, after ``make all`` had reported the build up to date. The
+layout of dco was last changed at commit 6d24363. The allowance is that of
+``wiring.allowance()`` on the same build, as in section 3. The kit column
+counts the kit devices on the node.
+
+=====  ======================  ====  ========  ========  ========  =========  ==========
+Node   Cell ports              Kit   dco       Cells     Wiring    Allowance  Difference
+                                     (fF)      (fF)      (fF)      (fF)       (fF)
+=====  ======================  ====  ========  ========  ========  =========  ==========
+N1     X1.Y X2.A               0     9.99      7.83      2.16      1.47       +0.69
+N2     X2.Y X3.A XC2.N XF1.N   0     69.14     63.13     6.01      6.97       -0.96
+N3     X3.Y X4.A               4     13.23     7.83      5.40      4.05       +1.35
+N4     X4.Y X5.A XC4.N         0     54.13     50.98     3.15      3.67       -0.52
+N5     X1.A X5.Y               2     18.84     8.82      10.02     5.80       +4.23
+Total                                                    26.74     21.95      +4.79
+=====  ======================  ====  ========  ========  ========  =========  ==========
+
+The extracted wiring exceeds the allowance by 4.79 fF in total. N5 is
+farthest from its allowance, at 10.02 fF against 5.80 fF, and N1 and N3
+are also above theirs. N2 and N4, the nodes of the coarse banks, are below.
+The figures hold for this layout only and must be measured again after
+``dco_layout.py``, the cells or ``sizes.toml`` change.
