@@ -37,9 +37,7 @@ PAD_LENGTH = tech.snap(tech.VIA1_SIZE + 2 * tech.MET2_ENCLOSE_VIA1_END)
 TRACK_PITCH = tech.snap(PAD_WIDTH + tech.MET2_SPACE)
 
 MARGIN_TRACKS = 3
-# A met2 terminal may be one end of a long column of the cell's own metal,
-# such as a stage's port, so a stub may run along it for up to 12.8 um.
-MAX_STUB = 32
+MAX_STUB = 8
 RETRIES = 2
 
 STEP_COST = 10

@@ -53,6 +53,10 @@ GAP_ROWS   = 3.6    # the ring's channel between the stage rows
 GAP_UPPER  = 2.4    # N4 down from the upper bank
 CELL_GAP   = 1.6    # between stages: n-well spacing, rounded up to tracks
 
+# A stage's channel rows sit this far above its port's middle, which keeps
+# all three rows 0.14 um clear of the rings' met1.
+ROW_SHIFT   = 0.02
+
 PORT_LENGTH = 1.2   # met1 port pads, along the edge's normal
 PORT_PITCH  = 1.2   # between port pads on one edge
 
@@ -66,7 +70,8 @@ ORIENT = {"R0": (0, False), "MX": (0, True), "MY": (180, True), "R180": (180, Fa
 class Placed:
     """A cell placed in the top cell, with its pins in top coordinates."""
 
-    def __init__(self, top, cell, orient, left, bottom, align=None, leftwards=False):
+    def __init__(self, top, cell, orient, left, bottom, align=None, leftwards=False,
+                 on_row=False):
         rotation, mirror = ORIENT[orient]
         trans = kdb.DCplxTrans(1.0, rotation, mirror, 0.0, 0.0)
         box = cell.bbox().transformed(trans)
@@ -76,6 +81,10 @@ class Placed:
             x = cell.find_pin(align).box.transformed(trans).center().x + dx
             step = math.floor(x / PITCH + 1e-9) if leftwards else math.ceil(x / PITCH - 1e-9)
             dx += step * PITCH - x
+        if on_row:
+            # move up until the pin's centre lies on a track row too
+            y = cell.find_pin(align).box.transformed(trans).center().y + ROW_SHIFT + dy
+            dy += math.ceil(y / PITCH - 1e-9) * PITCH - y
         self.trans = kdb.DCplxTrans(1.0, rotation, mirror, tech.snap(dx), tech.snap(dy))
         self.cell = cell
         top.cell.insert(kdb.DCellInstArray(cell.cell.cell_index(), self.trans))
@@ -92,6 +101,35 @@ class Placed:
         return [route.Terminal(pin.layer, pin.box.transformed(self.trans))
                 for pin in self.cell.pins if pin.name == name]
 
+    def stub(self, top, name, side, row):
+        """A stage port brought out on met1 along the channel between its rings.
+
+        A stage's port is a met2 column across both rings, which the router
+        can only leave at its ends, beyond the devices. A via at the
+        channel's track row (-1, 0 or +1 from its middle) and a met1 run to
+        the cell's left or right edge, in the cell's own frame, make a pad
+        that the router reaches from beside the stage.
+        """
+        pin = self.cell.find_pin(name).box
+        bbox = self.cell.bbox()
+        x = pin.center().x
+        y = tech.snap(pin.center().y + ROW_SHIFT + row * PITCH)
+        half = route.PAD_WIDTH / 2
+        if side == "left":
+            box = kdb.DBox(bbox.left, y - half, x + route.PAD_LENGTH / 2, y + half)
+        else:
+            box = kdb.DBox(x - route.PAD_LENGTH / 2, y - half, bbox.right, y + half)
+        box = box.transformed(self.trans)
+        centre = self.trans * kdb.DPoint(x, y)
+        route.via1(top, centre.x, centre.y)
+        drawn = top.rect(tech.MET1, box.left, box.bottom, box.right, box.top)
+        return route.Terminal(tech.MET1, drawn)
+
+    def column(self, name, row):
+        """Point on a stage port's column at a channel row, in top coordinates."""
+        pin = self.cell.find_pin(name).box
+        return self.trans * kdb.DPoint(pin.center().x, pin.center().y + ROW_SHIFT + row * PITCH)
+
     def piece(self, name):
         """The met1 or met2 rectangle of the cell that holds its pin, as a terminal.
 
@@ -107,6 +145,23 @@ class Placed:
             raise LayoutError(f"{self.cell.name}: the metal under pin {name} is no rectangle")
         box = polygons[0].bbox().to_dtype(layout.dbu)
         return route.Terminal(pin.layer, box.transformed(self.trans))
+
+
+def bridge(top, first, second, row):
+    """Join two neighbouring stage ports straight along their channels in met1.
+
+    first and second are (Placed, pin); both channels lie on the same rows.
+    """
+    ends = [placed.column(pin, row) for placed, pin in (first, second)]
+    if abs(ends[0].y - ends[1].y) > 1e-6:
+        raise LayoutError(f"ports {first[1]} and {second[1]} do not share a channel row")
+    left, right = sorted(point.x for point in ends)
+    half = route.PAD_WIDTH / 2
+    for point in ends:
+        route.via1(top, point.x, point.y)
+    box = top.rect(tech.MET1, left - route.PAD_LENGTH / 2, ends[0].y - half,
+                   right + route.PAD_LENGTH / 2, ends[0].y + half)
+    return route.Terminal(tech.MET1, box)
 
 
 def cells(sizes, stage_sizes, layout):
@@ -147,20 +202,25 @@ def floorplan(top, parts):
     # lower stage row: X1 mirrored so that its Y faces X2's A
     tg_width, nand_width = tg.bbox().width(), nand.bbox().width()
     x2 = centre - tg_width + 2.0
-    placed["X2"] = Placed(top, tg, "R0", x2, y, align="A")
+    placed["X2"] = Placed(top, tg, "R0", x2, y, align="A", on_row=True)
     x3 = placed["X2"].box().right + CELL_GAP
-    placed["X3"] = Placed(top, nand, "R0", x3, y, align="A")
+    placed["X3"] = Placed(top, nand, "R0", x3, y, align="A", on_row=True)
     x1 = placed["X2"].box().left - CELL_GAP - nand_width
-    placed["X1"] = Placed(top, nand, "MY", x1, y, align="A", leftwards=True)
+    placed["X1"] = Placed(top, nand, "MY", x1, y, align="A", leftwards=True,
+                          on_row=True)
     y = max(placed[name].box().top for name in ("X1", "X2", "X3")) + GAP_ROWS
 
-    # upper stage row, mirrored: X4 above X2, X5 above X1
-    placed["X4"] = Placed(top, tg, "MY", placed["X2"].box().left, y, align="A")
-    placed["X5"] = Placed(top, nand, "MY", placed["X1"].box().left, y, align="A")
+    # upper stage row, mirrored: X5 above X1, then the buffer on N5, then X4
+    placed["X5"] = Placed(top, nand, "MY", placed["X1"].box().left, y, align="A",
+                          on_row=True)
     buffer = parts["buffer"]
-    placed["XB"] = Placed(top, buffer, "R0",
-                          placed["X5"].box().left - CELL_GAP - buffer.bbox().width(), y,
-                          align="A", leftwards=True)
+    channel = placed["X5"].column("A", 0).y
+    placed["XB"] = Placed(top, buffer, "R0", placed["X5"].box().right + CELL_GAP,
+                          channel - ROW_SHIFT - buffer.find_pin("A").box.center().y
+                          + buffer.bbox().bottom,
+                          align="A")
+    placed["X4"] = Placed(top, tg, "MY", placed["XB"].box().right + CELL_GAP, y, align="A",
+                          on_row=True)
     placed["XCV3"] = Placed(top, parts["varactor"], "R0", placed["X4"].box().right + CELL_GAP,
                             y + 2.0)
     y = max(item.box().top for item in placed.values()) + GAP_UPPER
@@ -210,12 +270,29 @@ def nets(top, placed, area):
     fine_vss = route.Terminal(tech.MET1, kdb.DBox(metal.left, metal.top - guard.METAL_WIDTH,
                                                   metal.right, metal.top))
 
+    # Neighbours in a row join straight along their channels. Every other
+    # stage port is brought out to its cell's edge along a channel row.
+    low, middle, high = -1, 0, 1
+    n1 = bridge(top, (X["X1"], "Y"), (X["X2"], "A"), middle)
+    n2 = bridge(top, (X["X2"], "Y"), (X["X3"], "A"), middle)
+    n5 = bridge(top, (X["X5"], "Y"), (X["XB"], "A"), low)
+    pad = {
+        ("X1", "A"): X["X1"].stub(top, "A", "left", low),
+        ("X3", "Y"): X["X3"].stub(top, "Y", "left", high),
+        ("X5", "A"): X["X5"].stub(top, "A", "left", high),
+        ("X4", "A"): X["X4"].stub(top, "A", "left", low),
+        ("X4", "Y"): X["X4"].stub(top, "Y", "right", high),
+        ("XB", "Y"): X["XB"].stub(top, "Y", "right", low),
+    }
+    for name in ("X1", "X3", "X5"):
+        pad[name, "B"] = X[name].stub(top, "B", "right", middle)
+    del n1
+
     found = {
-        "N1": [X["X1"].pin("Y"), X["X2"].pin("A")],
-        "N2": [X["X2"].pin("Y"), X["X3"].pin("A"), X["XC2"].pin("N"), fine_n],
-        "N3": [X["X3"].pin("Y"), X["X4"].pin("A"), X["XCV3"].pin("G")],
-        "N4": [X["X4"].pin("Y"), X["X5"].pin("A"), X["XC4"].pin("N")],
-        "N5": [X["X5"].pin("Y"), X["X1"].pin("A"), X["XB"].pin("A")],
+        "N2": [n2, X["XC2"].pin("N"), fine_n],
+        "N3": [pad["X3", "Y"], pad["X4", "A"], X["XCV3"].pin("G")],
+        "N4": [pad["X4", "Y"], pad["X5", "A"], X["XC4"].pin("N")],
+        "N5": [n5, pad["X1", "A"]],
     }
 
     # ports: inputs on the left, by the cells that they reach; OUT and VCTRL on the right
@@ -234,13 +311,13 @@ def nets(top, placed, area):
     ports["OUT"] = port_pad(top, area, "right", row1.top + 0.8)
     ports["VCTRL"] = port_pad(top, area, "right", X["XCV3"].box().bottom - 0.8)
 
-    found["EN"] = [X[name].pin("B") for name in ("X1", "X3", "X5")] + [ports["EN"]]
+    found["EN"] = [pad[name, "B"] for name in ("X1", "X3", "X5")] + [ports["EN"]]
     for bit in coarse_bits:
         found[bit] = [X["XC2"].piece(bit), X["XC4"].piece(bit), ports[bit]]
     for bit in fine_bits:
         found[bit] = [X["XF1"].pin(bit), ports[bit]]
     found["VCTRL"] = [X["XCV3"].pin("W"), ports["VCTRL"]]
-    found["OUT"] = [X["XB"].pin("Y"), ports["OUT"]]
+    found["OUT"] = [pad["XB", "Y"], ports["OUT"]]
     supplied = ("X1", "X2", "X3", "X4", "X5", "XB", "XF1")
     found["VDD"] = [X[name].pins("VDD")[0] for name in supplied] + [ports["VDD"]]
     found["VSS"] = [X[name].pins("VSS")[0] for name in supplied if name != "XF1"] \
