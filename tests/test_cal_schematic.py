@@ -186,25 +186,13 @@ def test_missing_or_garbled_figure_fails(returncode, text, says):
 # ------------------------------------------------------------------------
 # Schematic at each corner
 # ------------------------------------------------------------------------
-# --corner puts its corner in place of every row's, so signoff sim judges
-# the tt-only row supply_current at ff_cold too and exits 1 there. Only that
-# exit is expected, and cal_error judges the figure before it.
-EXPECTED = {
-    "ff_cold": pytest.mark.xfail(
-        strict=True, raises=ExitError,
-        reason="signoff sim --corner ff_cold judges supply_current, a tt-only row, at "
-               "ff_cold, where the schematic draws 277 uA against 250 uA, and exits 1"),
-}
-
-
-# The corners run one after another, so the CPU time of the children
-# counted between the two readings is the one run's alone.
-@pytest.mark.parametrize("corner", [pytest.param(corner, marks=EXPECTED.get(corner, ()))
-                                    for corner in CORNERS])
-def test_schematic_meets_cal_error(corner, tmp_path, capsys):
-    limits = row_limits()
-    command = [SIGNOFF, "sim", CONFIG, BENCH, "--schematic", "--corner", corner,
-               "--out", str(tmp_path / "signoff"), "-j", "1"]
+# One run without --corner keeps every row at its own corners, so the
+# tt-only row supply_current is not judged at ff_cold.
+@pytest.fixture(scope="module")
+def schematic_run(tmp_path_factory, pytestconfig):
+    folder = tmp_path_factory.mktemp("cal_schematic")
+    command = [SIGNOFF, "sim", CONFIG, BENCH, "--schematic", "--out", str(folder / "signoff"),
+               "-j", str(len(CORNERS))]
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
@@ -216,13 +204,19 @@ def test_schematic_meets_cal_error(corner, tmp_path, capsys):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.monotonic() - start
 
-    with capsys.disabled():
-        print(f"\ncpu time of signoff sim {BENCH} --schematic at {corner}: "
+    capture = pytestconfig.pluginmanager.getplugin("capturemanager")
+    with capture.global_and_fixture_disabled():
+        print(f"\ncpu time of signoff sim {BENCH} --schematic at {', '.join(CORNERS)}: "
               f"{after.ru_utime - before.ru_utime:.1f} s user, "
               f"{after.ru_stime - before.ru_stime:.1f} s system, {wall:.1f} s wall")
     if isinstance(run, Exception):
         pytest.fail(f"{' '.join(command)} did not finish: {run}")
+    return run
 
-    value = cal_error(run.returncode, run.stdout + run.stderr, corner, limits)
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_schematic_meets_cal_error(corner, schematic_run, capsys):
+    value = cal_error(schematic_run.returncode, schematic_run.stdout + schematic_run.stderr,
+                      corner, row_limits())
     with capsys.disabled():
         print(f"{BENCH}.{NAME} at {corner}: {value} %")
