@@ -20,7 +20,9 @@ from pathlib import Path
 import numpy
 
 STEP     = 5e-12
-MAX_STEP = 20e-12
+# At 50 ps the extracted oscillator reads its period about 0.15 % long
+# against a 10 ps step, for less than half the CPU time of a 20 ps step.
+MAX_STEP = 50e-12
 WINDOW   = 2.5        # expected periods simulated after the enable
 TAIL     = 8          # lines of output quoted in an error
 SEED     = 1          # when neither the deck nor SIGNOFF_SEED gives one
