@@ -125,6 +125,87 @@ def test_adding_without_a_dco_subcircuit_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------
+# Measured wiring
+# ------------------------------------------------------------------------
+CASES    = ROOT / "tests" / "cases" / "wiring_measured"
+MEASURED = {"N1": 1.39, "N2": 5.24, "N3": 6.12, "N4": 4.36, "N5": 5.86}
+
+
+@pytest.fixture
+def no_allowance(monkeypatch):
+    def refused(*args, **kwargs):
+        raise AssertionError("wiring.allowance() ran in place of the measured wiring")
+    monkeypatch.setattr(size.wiring, "allowance", refused)
+
+
+def case_extraction(dco):
+    def extract(folder, cells, cores=1):
+        paths = {cell: CASES / "cells" / f"{cell}.spice" for cell in size.extracted.CELLS}
+        return {"dco": CASES / dco, **paths}
+    return extract
+
+
+def test_measured_table_is_used_as_given(no_allowance):
+    candidate = size.Candidate.__new__(size.Candidate)
+    candidate.node_wiring = size.top_wiring("unused.spice", "unused", dict(MEASURED))
+    candidate.factors = {"tt": 1.0, "ss_hot": 1.3848}
+    assert candidate.node_wiring == MEASURED
+    lines = candidate.extra("ss_hot").splitlines()
+    assert lines[2] == f"CWN3 XDCO.N3 0 {6.12 * 1.3848:.4g}f"
+    assert candidate.extra("tt").splitlines()[0] == "CWN1 XDCO.N1 0 1.39f"
+
+
+@pytest.mark.parametrize("change,words", [
+    ({"N3": None}, "gives nothing for N3"),
+    ({"N5": -0.2}, "N5 is -0.2"),
+    ({"N2": float("nan")}, "N2 is nan"),
+    ({"N6": 1.0}, "N6, which are not ring nodes"),
+])
+def test_faulty_measured_table_fails(no_allowance, change, words):
+    table = {**MEASURED, **change}
+    table = {node: value for node, value in table.items() if value is not None}
+    with pytest.raises(size.SizingError, match=words):
+        size.top_wiring("unused.spice", "unused", table)
+
+
+def test_measured_wiring_takes_the_extracted_figures(tmp_path, monkeypatch, no_allowance):
+    monkeypatch.setattr(size.wiring_measured, "extract", case_extraction("dco_known.spice"))
+    found = size.measured_wiring(tmp_path, netlist=CASES / "schematic.spice")
+    assert found == pytest.approx({"N1": 0.70, "N2": 3.70, "N3": 1.25, "N4": 2.30, "N5": 1.80})
+
+
+def test_node_missing_from_the_extraction_fails(tmp_path, monkeypatch, no_allowance):
+    monkeypatch.setattr(size.wiring_measured, "extract", case_extraction("dco_missing_node.spice"))
+    with pytest.raises(size.SizingError, match="has no net N3"):
+        size.measured_wiring(tmp_path, netlist=CASES / "schematic.spice")
+
+
+def test_failed_extraction_fails(tmp_path, monkeypatch, no_allowance):
+    def extract(folder, cells, cores=1):
+        raise size.wiring_measured.MeasureError("signoff extract failed for dco")
+    monkeypatch.setattr(size.wiring_measured, "extract", extract)
+    with pytest.raises(size.SizingError, match="signoff extract failed for dco"):
+        size.measured_wiring(tmp_path, netlist=CASES / "schematic.spice")
+
+
+def test_measured_wiring_is_named_in_the_summary():
+    candidate = size.Candidate.__new__(size.Candidate)
+    candidate.node_wiring, candidate.measured = dict(MEASURED), True
+    candidate.factors = {"ss_hot": 1.3848, "ff_cold": 0.7836}
+    candidate.plate_factors = {"ss_hot": (2.096, 1.2), "ff_cold": (0.699, 0.81)}
+    corner = {"fast": 210.0, "slow": 190.0, "overlap": 1.5, "overlap_at": 0,
+              "least_step_pct": 1.6}
+    found = {name: dict(corner) for name in ("tt", "ss_hot", "ff_cold", "ss_cold")}
+    found.update(bankless_ss_hot=300.0, nominal_ss_fast=230.0, schematic_ff_slow=197.0,
+                 schematic_ss_fast=240.0, gain={}, uncalibrated={}, cpu_s=1.0)
+    model = {"nand": (20.0, 3.4), "currents": {"up_ih_ua": 200.0, "up_il_ua": 100.0,
+                                               "down_ih_ua": 200.0, "down_il_ua": 100.0}}
+    first = size.summary(model, candidate, found, "abc1234")[0]
+    assert "N3 6.1, N4 4.4, N5 5.9 fF measured on the build's dco layout" in first
+    assert "wiring_measured.py at abc1234" in first and "allowance" not in first
+
+
+# ------------------------------------------------------------------------
 # Units and files
 # ------------------------------------------------------------------------
 @pytest.mark.parametrize("side", [1.6, 2.26, 4.0])

@@ -6,12 +6,16 @@
 
 Run from the project's root after make:
 
-    python3 blocks/dco/size.py            # size, check the corners, write sizes.toml
-    python3 blocks/dco/size.py --check    # check the committed sizes.toml only
+    python3 blocks/dco/size.py                      # size, check the corners, write sizes.toml
+    python3 blocks/dco/size.py --check              # check the committed sizes.toml only
+    python3 blocks/dco/size.py --measured-wiring    # the same, wiring from the built dco layout
 
 Every candidate is built by the generators into its own folder and its
-cells are extracted by signoff (extracted.py). The top level has no layout
-yet, so each ring node carries the wiring allowance of wiring.py. At
+cells are extracted by signoff (extracted.py). Each ring node carries the
+wiring allowance of wiring.py, placed from the cells' outlines, or with
+--measured-wiring the top-level wiring that wiring_measured.py extracts from
+build/gds/dco.gds once at the start. The measured wiring belongs to the
+build's sizes and is held for every candidate. At
 ss_hot and ff_cold the coarse plates' wiring is scaled by the unit's hand
 model at the corner's variant of the Magic technology file (coarse_unit.py),
 and every other wiring, extracted and allowed, by wiring.py's bound.
@@ -23,6 +27,7 @@ import math
 import os
 import pathlib
 import re
+import subprocess
 import sys
 import tempfile
 import time
@@ -40,6 +45,7 @@ import oscillator  # noqa: E402
 import stage_run  # noqa: E402
 import stages  # noqa: E402
 import wiring  # noqa: E402
+import wiring_measured  # noqa: E402
 from calibrate import CalibrationError, calibrate  # noqa: E402
 from nilgiri import spice  # noqa: E402
 
@@ -245,10 +251,14 @@ def mim_side(capacitance_ff):
 # Candidates
 # ------------------------------------------------------------------------
 class Candidate:
-    """A candidate's extracted netlists at each corner, with its wiring allowance."""
+    """A candidate's extracted netlists at each corner, with its top-level wiring.
+
+    measured, when given, is the {node: fF} table of measured_wiring() and
+    takes the place of wiring.allowance().
+    """
 
     def __init__(self, sizes, folder, stage_sizes=STAGE_SIZES, cores=1, drop=(), add=(),
-                 nominal=False):
+                 nominal=False, measured=None):
         self.folder = pathlib.Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         path = self.folder / "sizes.toml"
@@ -256,7 +266,8 @@ class Candidate:
         self.sizes = sizes
         self.schematic, cells = extracted.build(path, stage_sizes, self.folder, cores)
         self.schematic = edited(self.schematic, self.folder / "schematic.spice", drop, add)
-        self.allowance = wiring.allowance(self.schematic, self.folder / "gds")
+        self.node_wiring = top_wiring(self.schematic, self.folder / "gds", measured)
+        self.measured = measured is not None
         self.factors = wiring.corner_factors()
         ratios = coarse_unit.wiring_ratios(sizes_path=path)
         groups = {"tt": (1.0, 1.0)}
@@ -279,7 +290,7 @@ class Candidate:
     def extra(self, corner, wiring=None):
         factor = self.factors[wiring or corner]
         return "\n".join(f"CW{node} XDCO.{node} 0 {value * factor:.4g}f"
-                         for node, value in sorted(self.allowance.items()))
+                         for node, value in sorted(self.node_wiring.items()))
 
     def job(self, corner, codes, name, calibrated=False, kvco=(), schematic=False, bankless=False,
             wiring=None):
@@ -295,6 +306,73 @@ class Candidate:
 
 
 BANKS = ("XC", "XF")
+
+
+# ------------------------------------------------------------------------
+# Top-level wiring
+# ------------------------------------------------------------------------
+def top_wiring(schematic, gds, measured=None):
+    """{node: fF} of a candidate: the measured table if given, else the allowance."""
+    if measured is None:
+        return wiring.allowance(schematic, gds)
+    return wiring_table(measured, "the measured wiring")
+
+
+def wiring_table(table, source):
+    """N1..N5 of a wiring table, each a finite, non-negative number of fF."""
+    missing = [node for node in wiring.RING if node not in table]
+    if missing:
+        raise SizingError(f"{source} gives nothing for {', '.join(missing)}")
+    strays = sorted(set(table) - set(wiring.RING))
+    if strays:
+        raise SizingError(f"{source} names {', '.join(strays)}, which are not ring nodes")
+    found = {}
+    for node in wiring.RING:
+        value = table[node]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value < 0:
+            raise SizingError(f"{source}: {node} is {value!r}, not a non-negative number of fF")
+        found[node] = float(value)
+    return found
+
+
+def measured_wiring(folder, cores=1, netlist=wiring.NETLIST):
+    """{node: fF} of top-level wiring extracted from the build's dco layout.
+
+    A failed extraction or measurement raises SizingError and is never
+    replaced by the allowance.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        paths = wiring_measured.extract(folder, (wiring_measured.TOP,) + extracted.CELLS, cores)
+        cells = {cell: paths[cell] for cell in extracted.CELLS}
+
+        # The allowance only feeds the difference column, so zeros stand in
+        # for it and wiring.allowance() is not run.
+        rows = wiring_measured.measure(netlist, paths[wiring_measured.TOP], cells,
+                                       dict.fromkeys(wiring.RING, 0.0))
+    except wiring_measured.MeasureError as error:
+        raise SizingError(f"the measured wiring failed: {error}") from None
+
+    # wiring_measured refuses anything below -0.05 fF, so what is left is rounding
+    return wiring_table({row.node: max(row.wiring_ff, 0.0) for row in rows},
+                        "wiring_measured.py")
+
+
+def build_commit():
+    """HEAD's short hash, marked where the layout's sources have local changes."""
+    def output(command):
+        try:
+            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                    timeout=60)
+        except (OSError, subprocess.TimeoutExpired):
+            return ""
+        return result.stdout.strip() if result.returncode == 0 else ""
+    commit = output(["git", "rev-parse", "--short=7", "HEAD"]) or "unknown"
+    if output(["git", "status", "--porcelain", "--", "nilgiri", "blocks/dco"]):
+        commit += " with local changes"
+    return commit
 
 
 def edited(path, out, drop, add):
@@ -398,7 +476,7 @@ def evaluate(candidate, workers):
             "cpu_s": cpu_per_measurement([schematic, ss, ff, tt])}
 
 
-def refine(start, folder, workers, cores, log, stage_sizes=STAGE_SIZES):
+def refine(start, folder, workers, cores, log, stage_sizes=STAGE_SIZES, measured=None):
     """Unit, fine varactor and VCTRL varactor for the three refinement targets.
 
     The coarse unit puts the schematic's slowest code at ff_cold at
@@ -414,7 +492,7 @@ def refine(start, folder, workers, cores, log, stage_sizes=STAGE_SIZES):
         sizes = sizes_from(snap(mim_side(unit_ff), GRID["mim"]),
                            snap(varactor_w, GRID["varactor"]), snap(control_w, GRID["control"]))
         candidate = Candidate(sizes, pathlib.Path(folder) / f"pass{iteration}",
-                              stage_sizes=stage_sizes, cores=cores)
+                              stage_sizes=stage_sizes, cores=cores, measured=measured)
         figures = evaluate(candidate, workers)
         log(f"pass {iteration}: unit {sizes['coarse.mim']['w']} um, varactor "
             f"{sizes['fine.varactor']['w']} um, control {sizes['control.varactor']['w']} um -> "
@@ -532,18 +610,23 @@ def misses(report):
     return found
 
 
-def summary(model, candidate, report):
+def summary(model, candidate, report, measured_at="unknown"):
     hand = hand_slope_ps_per_ff(model["currents"])
     ss, ff, tt, cold = report["ss_hot"], report["ff_cold"], report["tt"], report["ss_cold"]
     plate = candidate.plate_factors
     margin_ss, margin_ff = margins(report)
     found = report.get("found", {"code": None, "mhz": math.nan, "idd_ua": math.nan,
                                  "largest_fine_pct": math.nan})
-    allowance = ", ".join(f"{node} {value:.1f}" for node, value in sorted(candidate.allowance.items()))
+    values = ", ".join(f"{node} {value:.1f}" for node, value in sorted(candidate.node_wiring.items()))
+    if candidate.measured:
+        source = (f"top-level wiring of {values} fF measured on the build's dco layout "
+                  f"(wiring_measured.py at {measured_at})")
+    else:
+        source = f"top-level wiring allowances of {values} fF (wiring.py)"
     gain = ", ".join(f"{corner} {value:.2f} at {code}" for corner, (code, value)
                      in report["gain"].items())
     return [
-        f"Extracted cells with top-level wiring allowances of {allowance} fF (wiring.py); "
+        f"Extracted cells with {source}; "
         f"the coarse plates' wiring to N and to AC ground scaled by "
         f"{plate['ss_hot'][0]:.3f} and {plate['ss_hot'][1]:.3f} at ss_hot and "
         f"{plate['ff_cold'][0]:.3f} and {plate['ff_cold'][1]:.3f} at ff_cold (coarse_unit.py), "
@@ -585,6 +668,9 @@ def main(argv=None):
     parser.add_argument("--nominal-wiring", action="store_true",
                         help="with --check, leave the wiring at nominal at every corner, as "
                              "signoff's extraction does")
+    parser.add_argument("--measured-wiring", action="store_true",
+                        help="take each ring node's top-level wiring from wiring_measured.py on "
+                             "the build's dco layout (run make first) in place of the allowance")
     args = parser.parse_args(argv)
     if args.nominal_wiring and not args.check:
         parser.error("--nominal-wiring goes with --check")
@@ -592,17 +678,23 @@ def main(argv=None):
     with tempfile.TemporaryDirectory(prefix="size_") as scratch:
         folder = args.keep or pathlib.Path(scratch)
         folder.mkdir(parents=True, exist_ok=True)
+        measured, measured_at = None, None
+        if args.measured_wiring:
+            measured_at = build_commit()
+            measured = measured_wiring(folder / "measured", cores=2)
+            print("measured top-level wiring, fF: "
+                  + ", ".join(f"{node} {value:.2f}" for node, value in measured.items()))
         model = stage_delays(folder)
         committed = bank_schematics.load_sizes(SIZES)
         if args.check:
             sizes = committed
         else:
-            sizes, figures = refine(committed, folder, args.workers, 2, print)
+            sizes, figures = refine(committed, folder, args.workers, 2, print, measured=measured)
         candidate = Candidate(sizes, pathlib.Path(folder) / "check", cores=2,
-                              nominal=args.nominal_wiring)
+                              nominal=args.nominal_wiring, measured=measured)
         report = check(candidate, args.workers)
 
-    lines = summary(model, candidate, report)
+    lines = summary(model, candidate, report, measured_at)
     for line in lines:
         print(line)
     failed = misses(report)
