@@ -94,7 +94,8 @@ def overlap(ring):
         ring.measure(*code)
     at_fine0 = [ring.measure(code, 0) for code in range(oscillator.CODES)]
     at_fine31 = [ring.measure(code, TOP) for code in range(oscillator.CODES)]
-    return {"min_ratio": min_overlap(at_fine0, at_fine31)}
+    return {"min_ratio": min_overlap(at_fine0, at_fine31), "end_fast_mhz": at_fine0[0],
+            "end_slow_mhz": at_fine31[TOP]}
 
 
 BENCHES = {"cal": cal, "fine": fine, "coarse": coarse, "overlap": overlap}
