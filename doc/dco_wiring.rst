@@ -10,13 +10,13 @@ Oscillator wiring allowance
 1. Design
 =========
 
-The oscillator has no layout yet, so the sizing adds an allowance for the
-top-level wiring of each ring node (N1 to N5). ``blocks/dco/wiring.py``
-places the cells from their outlines and estimates the length that the
-project's router would draw for each node. That length is the Steiner tree
-over the node's pins plus a router overhead for every pin. It is multiplied
-by the extracted capacitance per um of the project's routed samples, and the
-overhead is measured on the same samples.
+The sizing was done before the oscillator had a layout, so it adds an
+allowance for the top-level wiring of each ring node (N1 to N5).
+``blocks/dco/wiring.py`` places the cells from their outlines and estimates
+the length that the project's router would draw for each node. That length
+is the Steiner tree over the node's pins plus a router overhead for every
+pin. It is multiplied by the extracted capacitance per um of the project's
+routed samples, and the overhead is measured on the same samples.
 ``allowance(dco_netlist, gds_folder)`` returns the result in fF for each
 node, and ``corner_factors()`` gives the scale of the wiring at the extreme
 corners.
@@ -344,27 +344,30 @@ without an extracted netlist, and a node whose cells hold more than
 which ``tests/test_wiring_measured.py`` uses on the cases in
 ``tests/cases/wiring_measured/``.
 
-The figures below were printed by
-``python3 blocks/dco/wiring_measured.py --cores 2`` at commit fa52e1c, with
-signoff 1.6c, after ``make all`` had reported the build up to date. The
-layout of dco was last changed at commit 6d24363. The allowance is that of
-``wiring.allowance()`` on the same build, as in section 3. The kit column
+The figures below were printed by ``python3 blocks/dco/wiring_measured.py``
+with signoff 1.6c on two layouts of dco. The first is the layout of commit
+6d24363, where the router joined every stage port from the ends of its met2
+column, run at commit fa52e1c. The second is the layout of commit 87c45ef,
+where neighbouring stages are joined straight along their channels and the
+buffer sits between X5 and X4, run at commit b41f144. The allowance is that
+of ``wiring.allowance()`` on the same build, as in section 3. The kit column
 counts the kit devices on the node.
 
-=====  ======================  ====  ========  ========  ========  =========  ==========
-Node   Cell ports              Kit   dco       Cells     Wiring    Allowance  Difference
-                                     (fF)      (fF)      (fF)      (fF)       (fF)
-=====  ======================  ====  ========  ========  ========  =========  ==========
-N1     X1.Y X2.A               0     9.99      7.83      2.16      1.47       +0.69
-N2     X2.Y X3.A XC2.N XF1.N   0     69.14     63.13     6.01      6.97       -0.96
-N3     X3.Y X4.A               4     13.23     7.83      5.40      4.05       +1.35
-N4     X4.Y X5.A XC4.N         0     54.13     50.98     3.15      3.67       -0.52
-N5     X1.A X5.Y               2     18.84     8.82      10.02     5.80       +4.23
-Total                                                    26.74     21.95      +4.79
-=====  ======================  ====  ========  ========  ========  =========  ==========
+=====  ======================  ====  =========  =========  =========  ===========
+Node   Cell ports              Kit   Wiring,    Wiring,    Allowance  Difference,
+                                     6d24363    87c45ef               87c45ef
+                                     (fF)       (fF)       (fF)       (fF)
+=====  ======================  ====  =========  =========  =========  ===========
+N1     X1.Y X2.A               0     2.16       1.39       1.47       -0.08
+N2     X2.Y X3.A XC2.N XF1.N   0     6.01       5.24       6.97       -1.73
+N3     X3.Y X4.A               4     5.40       6.12       4.05       +2.06
+N4     X4.Y X5.A XC4.N         0     3.15       4.36       3.67       +0.69
+N5     X1.A X5.Y               2     10.02      5.86       5.80       +0.07
+Total                                26.74      22.96      21.95      +1.01
+=====  ======================  ====  =========  =========  =========  ===========
 
-The extracted wiring exceeds the allowance by 4.79 fF in total. N5 is
-farthest from its allowance, at 10.02 fF against 5.80 fF, and N1 and N3
-are also above theirs. N2 and N4, the nodes of the coarse banks, are below.
-The figures hold for this layout only and must be measured again after
-``dco_layout.py``, the cells or ``sizes.toml`` change.
+On the layout of 87c45ef the extracted wiring exceeds the allowance by
+1.01 fF in total. N3 is farthest from its allowance, because its route
+climbs over the VCTRL varactor's guard ring to the gate bus, and N2 is
+1.73 fF under. The figures hold for that layout only and must be measured
+again after ``dco_layout.py``, the cells or ``sizes.toml`` change.

@@ -88,12 +88,17 @@ The coarseunit bench gives one coarse unit's capacitance on and off, which
 tests/test_coarse_unit.py compares with the hand calculation of
 blocks/dco/coarse_unit.py (doc/coarse_unit.rst).
 
-The oscillator (cell dco) has no layout yet, so signoff holds its schematic
-to the rows cal_error, coarse_monotonic, coarse_monotonic_mc, fine_step,
-fine_overlap and supply_current. Their benches are the command benches of
+The oscillator (cell dco) is laid out whole by blocks/dco/dco_layout.py,
+which make runs after the stage and bank generators (doc/dco_layout.rst).
+signoff extracts it with C only and holds the extracted netlist to the rows
+cal_error, coarse_monotonic, coarse_monotonic_mc, fine_step, fine_overlap,
+supply_current and area. Their benches are the command benches of
 benches/dco_bench.py (cal, fine, coarse, overlap). Each runs the calibration
 routine of blocks/dco/calibrate.py or a code sweep on one ngspice session,
-measures at OUT and prints its CPU time a code.
+measures at OUT and prints its CPU time a code. tests/test_cal_schematic.py
+keeps the schematic held to cal_error at the three corners through
+`signoff sim --schematic`. blocks/dco/wiring_measured.py compares each ring
+node's extracted top-level wiring with the sizing's allowance.
 
 Two kinds of item stay open as faults of the tools, each with its own check
 in pytest: Magic's licon.16 marks every varactor gate as an uncontacted tap,
