@@ -83,12 +83,14 @@ test: pytest signoff
 pytest: all
 	$(PYTHON) -m pytest -q
 
-# CPU time is printed for each run, counting signoff's own children.
+# CPU time is printed for each run, counting signoff's own children, and for
+# each run of a command bench as the bench printed it.
 signoff: all
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  TIMEFORMAT="cpu time of signoff run $$config: %U s user, %S s system, %R s wall"; \
 	  time $(SIGNOFF) run $$config || status=1; \
+	  $(PYTHON) benches/cpu_report.py $(BUILD)/signoff/$$(basename $$config .toml) || status=1; \
 	done 2>&1; exit $$status
 
 clean:
