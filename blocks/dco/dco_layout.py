@@ -52,6 +52,7 @@ GAP_ROW2   = 3.6    # N2 from the fine bank to the stages
 GAP_ROWS   = 3.6    # the ring's channel between the stage rows
 GAP_UPPER  = 2.4    # N4 down from the upper bank
 CELL_GAP   = 1.6    # between stages: n-well spacing, rounded up to tracks
+VARACTOR_RISE = 1.6  # VCTRL varactor's gate bus above X4's input pad
 
 # A stage's channel rows sit this far above its port's middle, which keeps
 # all three rows 0.14 um clear of the rings' met1.
@@ -221,8 +222,15 @@ def floorplan(top, parts):
                           align="A")
     placed["X4"] = Placed(top, tg, "MY", placed["XB"].box().right + CELL_GAP, y, align="A",
                           on_row=True)
-    placed["XCV3"] = Placed(top, parts["varactor"], "R0", placed["X4"].box().right + CELL_GAP,
-                            y + 2.0)
+    # VCTRL varactor mirrored, gate bus at the bottom, a short hop over its
+    # ring above the row of X4's input pad
+    varactor = parts["varactor"]
+    flip = kdb.DCplxTrans(1.0, 0, True, 0.0, 0.0)
+    gate = varactor.find_pin("G").box.transformed(flip).center().y
+    bottom = varactor.bbox().transformed(flip).bottom
+    target = placed["X4"].column("A", -1).y + VARACTOR_RISE
+    placed["XCV3"] = Placed(top, varactor, "MX", placed["X4"].box().right + CELL_GAP,
+                            target - gate + bottom)
     y = max(item.box().top for item in placed.values()) + GAP_UPPER
 
     placed["XC4"] = Placed(top, coarse, "MX", LEFT, y, align="N")
@@ -309,7 +317,7 @@ def nets(top, placed, area):
     ports["VDD"] = port_pad(top, area, "left", row2.top - 0.8)
     row1 = X["X4"].box()
     ports["OUT"] = port_pad(top, area, "right", row1.top + 0.8)
-    ports["VCTRL"] = port_pad(top, area, "right", X["XCV3"].box().bottom - 0.8)
+    ports["VCTRL"] = port_pad(top, area, "right", X["XCV3"].box().top + 0.8)
 
     found["EN"] = [pad[name, "B"] for name in ("X1", "X3", "X5")] + [ports["EN"]]
     for bit in coarse_bits:
