@@ -119,7 +119,10 @@ def main(argv=None):
         netlist = environment("SIGNOFF_NETLIST")
         vdd = float(environment("SIGNOFF_VDD"))
         folder = pathlib.Path(environment("SIGNOFF_DIR")) / f"{name}_session"
-        deck = oscillator.deck(header, netlist, vdd, title=f"dco {name} bench")
+        folder.mkdir(parents=True, exist_ok=True)
+        active = folder / "netlist.spice"
+        idle = oscillator.without_idle(netlist, active)
+        deck = oscillator.deck(header, active, vdd, title=f"dco {name} bench")
         start = time.process_time()
         with spice.Session(deck, folder) as session:
             loaded = time.process_time()
@@ -135,6 +138,7 @@ def main(argv=None):
 
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
+    print(f"idle_devices = {idle}")
     print(f"measured_codes = {count}")
     print(f"window_retries = {retries}")
     print(f"load_cpu_s = {loaded - start:.3f}")

@@ -20,8 +20,9 @@ from pathlib import Path
 import numpy
 
 STEP     = 5e-12
-# At 50 ps the extracted oscillator reads its period about 0.15 % long
-# against a 10 ps step, for less than half the CPU time of a 20 ps step.
+# At 50 ps the extracted oscillator's fastest code (275 MHz at tt) reads
+# its period 0.14 % long against a 10 ps step, and the schematic's (428 MHz)
+# 0.37 % against a 5 ps step, for less than half the CPU time of 20 ps.
 MAX_STEP = 50e-12
 WINDOW   = 2.5        # expected periods simulated after the enable
 TAIL     = 8          # lines of output quoted in an error

@@ -160,3 +160,47 @@ def test_a_ring_that_never_runs_fails_after_three_windows():
     with pytest.raises(WindowError):
         ring.measure(0, 0)
     assert len(session.windows) == 3
+
+
+# ------------------------------------------------------------------------
+# Idle devices
+# ------------------------------------------------------------------------
+IDLE_NETLIST = """* idle devices
+.subckt bank N C VSS
+XC0 N plate0 sky130_fd_pr__cap_mim_m3_1 W=2.74 L=2.74 MF=1 m=1
+XM0 plate0 C VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42
++ nf=1 m=1
+XCD0 VSS VSS sky130_fd_pr__cap_mim_m3_1 W=2.74 L=2.74 MF=1 m=1
+XMD0 VSS VSS vss
++ VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 m=1
+C1 VSS VSS 1f
+C2 N VSS 1f
+XS0 VSS VSS own_cell
+.ends
+"""
+
+
+def test_idle_kit_devices_and_primitives_are_dropped(tmp_path):
+    source = tmp_path / "in.spice"
+    source.write_text(IDLE_NETLIST)
+    out = tmp_path / "out.spice"
+    assert oscillator.without_idle(source, out) == 3
+    text = out.read_text()
+    for name in ("XC0", "XM0", "C2", "XS0", ".subckt bank", ".ends"):
+        assert name in text
+    for name in ("XCD0", "XMD0", "C1 "):
+        assert name not in text
+    # continuation lines come out joined
+    assert "XM0 plate0 C VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42  nf=1 m=1" in text
+
+
+def test_idle_filter_refuses_a_leading_continuation(tmp_path):
+    source = tmp_path / "in.spice"
+    source.write_text("+ VSS VSS\n")
+    with pytest.raises(oscillator.MeasureError, match="continuation"):
+        oscillator.without_idle(source, tmp_path / "out.spice")
+
+
+def test_idle_filter_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(oscillator.MeasureError, match="cannot read"):
+        oscillator.without_idle(tmp_path / "none.spice", tmp_path / "out.spice")

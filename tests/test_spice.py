@@ -457,16 +457,21 @@ def test_cpu_time_of_one_measurement(ring, capsys):
     assert spent > 0
 
 
-# At a 20 ps maximum step the oscillator's period (schematic, tt, seed 5)
-# reads longer than at a 2 ps step, by 0.038 % at C=0 F=0, 0.011 % at
-# C=16 F=16 and 0.005 % at C=31 F=31.
+# The measurement's 50 ps maximum step reads the fastest code's period long.
+# On the extracted oscillator at tt it read 3.6372 ns against 3.6323 ns at a
+# 10 ps step (0.14 %); this case prints the schematic's figure, which was
+# 0.37 % at 428 MHz.
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the 20 ps maximum step reads the fastest code's period "
-                           "about 0.04 % longer than a 5 ps maximum step does")
-def test_step_bias_at_the_fastest_code(ring):
+                   reason="the 50 ps maximum step reads the fastest code's period "
+                          "more than 0.02 % longer than a 5 ps maximum step does")
+def test_step_bias_at_the_fastest_code(ring, capsys):
     set_code(ring, 0, 0)
     expected = expected_s(0, 0)
     coarse = ring.period(expected, ENABLE)
     time = ring.transient(ENABLE + spice.WINDOW * expected, 1e-12, 5e-12)
     crossings = spice.rising_crossings(time, ring.vector("v(out)"), VDD / 2, ENABLE + expected / 2)
-    assert coarse.period_s == pytest.approx(crossings[1] - crossings[0], rel=2e-4, abs=0)
+    fine = crossings[1] - crossings[0]
+    with capsys.disabled():
+        print(f"\nC=0 F=0 period at a {spice.MAX_STEP * 1e12:.0f} ps step {coarse.period_s * 1e9:.5f} ns, "
+              f"at a 5 ps step {fine * 1e9:.5f} ns ({(coarse.period_s / fine - 1) * 100:+.3f} %)")
+    assert coarse.period_s == pytest.approx(fine, rel=2e-4, abs=0)

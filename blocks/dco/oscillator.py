@@ -91,6 +91,63 @@ def deck(header, netlist, vdd, title="dco testbench", vctrl=VCTRL, extra=""):
 
 
 # ------------------------------------------------------------------------
+# Idle devices
+# ------------------------------------------------------------------------
+KIT_PREFIX = "sky130_fd_pr__"
+
+def _nets(tokens):
+    """Nets of a device line, or None for a subcircuit of the project's own.
+
+    Only kit devices and primitives are judged: an own subcircuit with every
+    port on one net may still hold activity inside.
+    """
+    positional = []
+    for token in tokens[1:]:
+        if "=" in token:
+            break
+        positional.append(token)
+    kind = tokens[0][0].upper()
+    if kind == "M" or kind == "X" and positional and positional[-1].startswith(KIT_PREFIX):
+        return positional[:-1]
+    if kind in "CRL":
+        return positional[:2]
+    return None
+
+
+def without_idle(netlist, out):
+    """Copy netlist to out without the devices whose every terminal is on one net.
+
+    The coarse banks' dummy units tie every terminal to VSS. They carry no
+    current and no charge, yet ngspice evaluates each of them at every step,
+    about an eighth of the CPU time of the extracted oscillator. Returns the
+    count dropped.
+    """
+    try:
+        text = pathlib.Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read the netlist {netlist}: {error}") from None
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+"):
+            if not lines:
+                raise MeasureError(f"{netlist}:{number}: continuation with nothing before it")
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    kept, dropped = [], 0
+    for line in lines:
+        tokens = line.split()
+        if tokens and tokens[0][0] not in "*.":
+            nets = _nets(tokens)
+            if nets and len(nets) >= 2 and len({net.lower() for net in nets}) == 1:
+                dropped += 1
+                continue
+        kept.append(line)
+    pathlib.Path(out).write_text("\n".join(kept) + "\n")
+    return dropped
+
+
+# ------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------
 class Oscillator:
