@@ -16,7 +16,8 @@ bank generators that ``make`` uses for the separate cells. The coarse bank
 of N2 lies at the bottom with the fine bank above it. Two rows of stages
 follow, X1 X2 X3 below and X5, the buffer and X4 above, and the coarse bank
 of N4 closes the top, mirrored so that its top-plate port faces the stages
-as the lower bank's does. The VCTRL varactor sits right of X4. The order is
+as the lower bank's does. The VCTRL varactor sits right of X4, mirrored so
+that its gate bus lies 1.6 um above the row of X4's input pad. The order is
 the one that the sizing's wiring allowance was worked on (*Oscillator
 wiring allowance*), except that the buffer moved from the left end of the
 upper row to the place between X5 and X4, next to its input N5.
@@ -26,7 +27,7 @@ hold their NMOS in a p-tap ring and their PMOS in an n-tap ring, the banks
 carry their own rings, and the VCTRL varactor is enclosed in a p-tap ring
 on VSS. ``make`` writes ``build/gds/dco.gds``, and the script prints the
 outline and the place of every cell. The next table gives them as printed
-at commit b41f144, in um from the lower left corner of the outline.
+at commit 0466ac3, in um from the lower left corner of the outline.
 
 =========  ===============  ========  ========  ========  ========
 Instance   Cell             Left      Bottom    Width     Height
@@ -39,12 +40,12 @@ X3         nand_stage       38.47     57.95     8.27      9.89
 X5         nand_stage       18.46     71.56     8.27      9.88
 XB         out_buffer       28.47     72.28     4.38      9.52
 X4         tg_stage         34.69     71.56     8.04      9.88
-XCV3       vctrl_varactor   44.33     73.44     5.52      5.72
-XC4        coarse_bank      3.83      84.20     61.15     31.63
+XCV3       vctrl_varactor   44.33     76.64     5.52      5.72
+XC4        coarse_bank      3.83      84.76     61.15     31.63
 =========  ===============  ========  ========  ========  ========
 
-The routing outline is 66.17 um by 118.23 um (7824 um2). signoff measures
-the bounding box of the drawn shapes, 7649.2 um2, against the 8000 um2 of
+The routing outline is 66.17 um by 118.79 um (7861 um2). signoff measures
+the bounding box of the drawn shapes, 7695.5 um2, against the 8000 um2 of
 the area row.
 
 2. Ports

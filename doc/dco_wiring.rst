@@ -345,29 +345,29 @@ which ``tests/test_wiring_measured.py`` uses on the cases in
 ``tests/cases/wiring_measured/``.
 
 The figures below were printed by ``python3 blocks/dco/wiring_measured.py``
-with signoff 1.6c on two layouts of dco. The first is the layout of commit
-6d24363, where the router joined every stage port from the ends of its met2
-column, run at commit fa52e1c. The second is the layout of commit 87c45ef,
-where neighbouring stages are joined straight along their channels and the
-buffer sits between X5 and X4, run at commit b41f144. The allowance is that
-of ``wiring.allowance()`` on the same build, as in section 3. The kit column
-counts the kit devices on the node.
+with signoff 1.6c on three layouts of dco. In the first (commit 6d24363) the
+router joined every stage port from the ends of its met2 column. In the
+second (87c45ef) neighbouring stages are joined straight along their
+channels and the buffer sits between X5 and X4. The third (0466ac3) mirrors
+the VCTRL varactor so that its gate bus lies just above X4's input pad. The
+allowance is that of ``wiring.allowance()`` on the same build, as in
+section 3, and the kit column counts the kit devices on the node.
 
-=====  ======================  ====  =========  =========  =========  ===========
-Node   Cell ports              Kit   Wiring,    Wiring,    Allowance  Difference,
-                                     6d24363    87c45ef               87c45ef
-                                     (fF)       (fF)       (fF)       (fF)
-=====  ======================  ====  =========  =========  =========  ===========
-N1     X1.Y X2.A               0     2.16       1.39       1.47       -0.08
-N2     X2.Y X3.A XC2.N XF1.N   0     6.01       5.24       6.97       -1.73
-N3     X3.Y X4.A               4     5.40       6.12       4.05       +2.06
-N4     X4.Y X5.A XC4.N         0     3.15       4.36       3.67       +0.69
-N5     X1.A X5.Y               2     10.02      5.86       5.80       +0.07
-Total                                26.74      22.96      21.95      +1.01
-=====  ======================  ====  =========  =========  =========  ===========
+=====  ======================  ====  =======  =======  =======  =========  ===========
+Node   Cell ports              Kit   6d24363  87c45ef  0466ac3  Allowance  Difference,
+                                     (fF)     (fF)     (fF)     (fF)       0466ac3 (fF)
+=====  ======================  ====  =======  =======  =======  =========  ===========
+N1     X1.Y X2.A               0     2.16     1.39     1.39     1.47       -0.08
+N2     X2.Y X3.A XC2.N XF1.N   0     6.01     5.24     5.24     6.97       -1.73
+N3     X3.Y X4.A               4     5.40     6.12     5.72     4.05       +1.66
+N4     X4.Y X5.A XC4.N         0     3.15     4.36     4.43     3.67       +0.76
+N5     X1.A X5.Y               2     10.02    5.86     5.86     5.80       +0.07
+Total                                26.74    22.96    22.63    21.95      +0.68
+=====  ======================  ====  =======  =======  =======  =========  ===========
 
-On the layout of 87c45ef the extracted wiring exceeds the allowance by
-1.01 fF in total. N3 is farthest from its allowance, because its route
-climbs over the VCTRL varactor's guard ring to the gate bus, and N2 is
-1.73 fF under. The figures hold for that layout only and must be measured
-again after ``dco_layout.py``, the cells or ``sizes.toml`` change.
+On the layout of 0466ac3 the extracted wiring exceeds the allowance by
+0.68 fF in total. N3 is farthest above its allowance. Its route must climb
+over the VCTRL varactor's guard ring to the gate bus, and the bus itself,
+a kit device's metal, is counted here. N2 is 1.73 fF under. The figures
+hold for that layout only and must be measured again after
+``dco_layout.py``, the cells or ``sizes.toml`` change.
