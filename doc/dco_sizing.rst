@@ -359,3 +359,99 @@ fine step from F=15 to F=16 raised the frequency at every coarse code of the
 tt bracket. Each fine bit and the VCTRL varactor are netlisted as one
 instance for each drawn finger, and ``size.py`` fails when a fine step at the
 code found at tt does not lower the frequency.
+
+10. Sizing with the measured wiring
+===================================
+
+With the oscillator laid out, ``size.py --measured-wiring`` adds the
+top-level wiring that ``wiring_measured.py`` extracts from the build's dco
+layout (``build/gds/dco.gds``) in place of the allowance of section 2. The
+layout and its four cells are extracted once, before the first candidate,
+and the same table is added to every candidate with the corner factors of
+section 2. The table belongs to the committed sizes that the build draws,
+so it is held while the refinement changes the sizes. A missing node or a
+failed extraction stops the run, and the allowance is never put in its
+place. The head of ``sizes.toml`` names the wiring that was used and, for
+the measured wiring, the commit.
+
+Three runs were made with signoff 1.6c and ``nilgiri/spice.py`` at its
+50 ps maximum step (commit 0c1639b), each with ``--workers 3``. They are
+listed in the next table.
+
+==========  ====================================================  =========  ===========
+Run         Command                                               Commit     dco layout
+==========  ====================================================  =========  ===========
+check       ``size.py --check --measured-wiring``                 1f5a032    87c45ef
+refinement  ``size.py --measured-wiring --out``                   0466ac3    0466ac3
+            ``/tmp/sizes_measured.toml``
+allowance   ``size.py --check``                                   483eee6    none
+==========  ====================================================  =========  ===========
+
+The layout of 0466ac3 mirrors the VCTRL varactor, which shortens N3. The
+wiring of each run is given in the next table, in fF.
+
+=====  ===========  ============  ============
+Node   Allowance    Measured,     Measured,
+                    87c45ef       0466ac3
+=====  ===========  ============  ============
+N1     1.47         1.39          1.39
+N2     6.97         5.24          5.24
+N3     4.05         6.12          5.72
+N4     3.67         4.36          4.43
+N5     5.80         5.86          5.86
+Total  21.95        22.96         22.63
+=====  ===========  ============  ============
+
+The refinement met its three targets in its first pass, at the committed
+sizes (schematic 196.2 MHz, overlap 1.458, gain 5.33 MHz/V), so its sizes
+equal the committed ones, as given below. ``sizes.toml`` and the
+schematics were left unchanged.
+
+=====================  ==========  ==========
+Size                   Committed   Refined
+=====================  ==========  ==========
+coarse unit            2.74 um     2.74 um
+fine varactor LSB      2.65 um     2.65 um
+VCTRL varactor         14.12 um    14.12 um
+=====================  ==========  ==========
+
+The figures of the three checks are given in the next table. The column
+*refinement* is the check that ends the refinement. The column
+*allowance* is within 0.2 MHz of section 3 at both end codes.
+
+=============================================  ============  ============  ============  ==========
+Figure                                         Check         Refinement    Allowance     Target
+=============================================  ============  ============  ============  ==========
+C=0, F=0 at ss_hot                             182.6 MHz     182.8 MHz     183.5 MHz     210 MHz
+margin at ss_hot                               -8.7 %        -8.6 %        -8.2 %        +5 %
+C=0, F=0 at ss_hot, nominal wiring             203.0 MHz     203.2 MHz     203.8 MHz     205 MHz
+C=31, F=31 at ff_cold                          181.2 MHz     181.3 MHz     181.9 MHz     190 MHz
+margin at ff_cold                              +9.4 %        +9.3 %        +9.1 %        +5 %
+ring without banks, ss_hot                     298.8 MHz     299.1 MHz     299.6 MHz
+schematic's C=31, F=31 at ff_cold              196.2 MHz     196.2 MHz     196.2 MHz     under 200
+end codes at tt (MHz)                          278.7, 115.5  279.0, 115.6  279.9, 116.0
+least fine range, tt                           2.15          2.15          2.16
+least fine range, ss_hot                       1.42          1.42          1.41          1.4
+least fine range, ff_cold                      3.07          3.07          3.10
+least fine range, ss_cold                      1.24          1.24          1.23          1.2
+least coarse step, tt                          1.63 %        1.63 %        1.63 %        above 0
+least coarse step, ss_hot                      1.65 %        1.66 %        1.65 %        above 0
+least coarse step, ff_cold                     1.56 %        1.55 %        1.57 %        above 0
+code found at tt                               (6, 30)       (6, 30)       (7, 18)
+frequency at that code                         199.91 MHz    200.10 MHz    200.01 MHz
+largest fine step at that code                 0.317 %       0.302 %       0.303 %       0.5 %
+supply current at that code                    192.6 uA      192.7 uA      193.7 uA      250 uA
+VCTRL gain at the code found, tt               7.48 MHz/V    7.50 MHz/V    7.44 MHz/V    5 to 40
+VCTRL gain at the code found, ss_hot           none found    none found    none found    5 to 40
+VCTRL gain at the code found, ff_cold          8.12 MHz/V    8.42 MHz/V    8.13 MHz/V    5 to 40
+CPU time of one measurement                    0.89 s        0.90 s        0.89 s
+=============================================  ============  ============  ============  ==========
+
+The measured wiring exceeds the allowance by 1.0 fF on the layout of
+87c45ef and by 0.7 fF on that of 0466ac3, most of it on N3, and lowers
+the fastest code at ss_hot by 0.9 and 0.7 MHz. The coarse unit follows the
+schematic, which has no wiring, so the measured wiring can move only the
+two varactors, and both stayed within their tolerances. Every run misses
+the same two targets as section 5, the margin at ss_hot and the 205 MHz
+fastest code with nominal wiring, and no code reaches 200 MHz at ss_hot.
+The shortfall therefore does not come from the allowance.
