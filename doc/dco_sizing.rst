@@ -455,3 +455,51 @@ two varactors, and both stayed within their tolerances. Every run misses
 the same two targets as section 5, the margin at ss_hot and the 205 MHz
 fastest code with nominal wiring, and no code reaches 200 MHz at ss_hot.
 The shortfall therefore does not come from the allowance.
+
+11. Frequencies after extraction
+================================
+
+signoff now extracts the whole oscillator (*Oscillator layout*) and judges
+every binding row on the flat extracted netlist. The end codes that the
+overlap bench printed in ``signoff run signoff/dco.toml`` at commit
+6dc372a (layout of 0466ac3, 50 ps step) are given below beside the
+sizing's figures of section 10 (the allowance column, and the nominal
+wiring where the check prints it). signoff extracts at nominal wiring at
+every corner.
+
+======================  ===================  ===================  ===========
+End code and corner     Sizing, scaled       Sizing, nominal      Extracted
+                        wiring               wiring
+======================  ===================  ===================  ===========
+C=0, F=0 at tt          279.9 MHz            279.9 MHz            275.2 MHz
+C=31, F=31 at tt        116.0 MHz            116.0 MHz            115.5 MHz
+C=0, F=0 at ss_hot      183.5 MHz            203.8 MHz            200.3 MHz
+C=31, F=31 at ss_hot    not printed          not printed          81.0 MHz
+C=0, F=0 at ff_cold     not printed          not printed          387.8 MHz
+C=31, F=31 at ff_cold   181.9 MHz            not printed          174.9 MHz
+======================  ===================  ===================  ===========
+
+The extracted fastest code at ss_hot is 1.7 % under the sizing's figure
+with nominal wiring, although the measured top-level wiring is only 0.7 fF
+over the allowance. The sizing joins each cell's own extraction with the
+wiring as capacitance to ground, while the flat extraction also holds the
+coupling between neighbouring cells and routes, much of it between ring
+nodes that switch in opposite directions. Which part accounts for the
+difference was not measured.
+
+In the same run every binding row with a bench was met, as the next table
+gives. The fastest code at ss_hot is 0.17 % above 200 MHz, so the
+calibration at ss_hot finds C=0 and a low fine code. The project's own
+target of 5 % (section 5) stays unmet.
+
+=====================  ==========  ============  ==========  =============
+Row                    Limit       Worst         Where       Sizing target
+=====================  ==========  ============  ==========  =============
+cal_error              ±1 %        -0.087 %      ss_hot
+coarse_monotonic       0.1 %       1.448 %       ff_cold     above 0
+coarse_monotonic_mc    0.1 %       1.553 %       sample 10
+fine_step              0.5 %       0.272 %       tt          0.5 %
+fine_overlap           1.2         1.477         ss_hot      1.4
+supply_current         250 uA      197.6 uA      tt          250 uA
+area                   8000 um2    7695.5 um2
+=====================  ==========  ============  ==========  =============
