@@ -75,6 +75,7 @@ six cores:
     python3 blocks/dco/size.py                            # size and write sizes.toml
     python3 blocks/dco/size.py --check                    # check the committed sizes
     python3 blocks/dco/size.py --check --nominal-wiring   # the same, wiring as signoff extracts it
+    python3 blocks/dco/size.py --check --measured-wiring  # the same, wiring measured on the dco layout
     python3 blocks/dco/levers.py                          # the lever study of the sizing
     python3 blocks/dco/wiring.py --measure                # wiring per um of the routed samples
 
