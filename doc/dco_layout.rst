@@ -94,7 +94,7 @@ the setting. Magic's resistance extraction exits with signal 11 on every
 cell that holds a varactor (dco and fine_bank), while the coarse bank and
 the stages extract R and C without fault.
 
-``signoff run signoff/dco.toml`` at commit 87c45ef (the layout of section 1)
+``signoff run signoff/dco.toml`` at commit 6dc372a (the layout of section 1)
 gave the results below.
 
 =======  ====================================================================
