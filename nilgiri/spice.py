@@ -132,6 +132,19 @@ class _Library:
 _library = None
 
 
+def logical_lines(text, where):
+    """[(first line number, line)] of a netlist, continuation lines joined."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+"):
+            if not lines:
+                raise SpiceError(f"{where}:{number}: continuation with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
+        else:
+            lines.append((number, raw))
+    return lines
+
+
 def _excerpt(lines):
     return "\n last lines:\n  " + "\n  ".join(lines[-TAIL:]) if lines else ""
 

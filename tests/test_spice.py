@@ -475,3 +475,14 @@ def test_step_bias_at_the_fastest_code(ring, capsys):
         print(f"\nC=0 F=0 period at a {spice.MAX_STEP * 1e12:.0f} ps step {coarse.period_s * 1e9:.5f} ns, "
               f"at a 5 ps step {fine * 1e9:.5f} ns ({(coarse.period_s / fine - 1) * 100:+.3f} %)")
     assert coarse.period_s == pytest.approx(fine, rel=2e-4, abs=0)
+
+
+def test_logical_lines_join_continuations():
+    text = "* title\nX1 a b\n+ c model\n+ W=1\nR1 a 0 1k\n"
+    assert spice.logical_lines(text, "deck") == [
+        (1, "* title"), (2, "X1 a b  c model  W=1"), (5, "R1 a 0 1k")]
+
+
+def test_logical_lines_refuse_a_leading_continuation():
+    with pytest.raises(spice.SpiceError, match="deck:1: continuation with nothing before it"):
+        spice.logical_lines("+ a b\n", "deck")

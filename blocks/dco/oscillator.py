@@ -126,16 +126,12 @@ def without_idle(netlist, out):
         text = pathlib.Path(netlist).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"cannot read the netlist {netlist}: {error}") from None
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        if raw.startswith("+"):
-            if not lines:
-                raise MeasureError(f"{netlist}:{number}: continuation with nothing before it")
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    try:
+        lines = spice.logical_lines(text, netlist)
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from None
     kept, dropped = [], 0
-    for line in lines:
+    for _, line in lines:
         tokens = line.split()
         if tokens and tokens[0][0] not in "*.":
             nets = _nets(tokens)

@@ -27,7 +27,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import tempfile
 import time
@@ -362,13 +361,7 @@ def measured_wiring(folder, cores=1, netlist=wiring.NETLIST):
 
 def build_commit():
     """HEAD's short hash, marked where the layout's sources have local changes."""
-    def output(command):
-        try:
-            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                                    timeout=60)
-        except (OSError, subprocess.TimeoutExpired):
-            return ""
-        return result.stdout.strip() if result.returncode == 0 else ""
+    output = wiring.command_output
     commit = output(["git", "rev-parse", "--short=7", "HEAD"]) or "unknown"
     if output(["git", "status", "--porcelain", "--", "nilgiri", "blocks/dco"]):
         commit += " with local changes"

@@ -48,7 +48,7 @@ for folder in (ROOT, ROOT / "blocks" / "primitives"):
 import coarse_unit  # noqa: E402
 import extracted  # noqa: E402
 import routed  # noqa: E402
-from nilgiri import device, guard, route, tech  # noqa: E402
+from nilgiri import device, guard, route, spice, tech  # noqa: E402
 from nilgiri.cell import LayoutError, new_layout  # noqa: E402
 
 SCRIPT  = "blocks/dco/wiring.py"
@@ -160,15 +160,10 @@ def read_netlist(path):
     except OSError as error:
         raise WiringError(f"cannot read the netlist {path}: {error}") from None
 
-    # join continuation lines
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        if raw.startswith("+"):
-            if not lines:
-                raise WiringError(f"{path}:{number}: continuation with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
-        else:
-            lines.append((number, raw))
+    try:
+        lines = spice.logical_lines(text, path)
+    except spice.SpiceError as error:
+        raise WiringError(str(error)) from None
 
     subckts, outputs, top, current, found = {}, {}, None, None, False
     for number, line in lines:
@@ -1145,19 +1140,21 @@ def slope_error(lengths, caps):
     return math.sqrt(residual / (count - 2) / spread)
 
 
+def command_output(command):
+    """A command's stripped output, or "" where it cannot run or fails."""
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired):
+        return ""
+    return result.stdout.strip() if result.returncode == 0 else ""
+
+
 def _run_facts():
-    def output(command):
-        try:
-            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                                    timeout=60)
-        except (OSError, subprocess.TimeoutExpired):
-            return "unknown"
-        return result.stdout.strip() or "unknown"
-    commit = output(["git", "rev-parse", "--short=12", "HEAD"])
-    if output(["git", "status", "--porcelain", "--", "nilgiri", "blocks/primitives", SCRIPT]) \
-            not in ("", "unknown"):
+    commit = command_output(["git", "rev-parse", "--short=12", "HEAD"]) or "unknown"
+    if command_output(["git", "status", "--porcelain", "--", "nilgiri", "blocks/primitives",
+                       SCRIPT]):
         commit += " with local changes to the library, the samples or wiring.py"
-    return commit, output([SIGNOFF, "--version"])
+    return commit, command_output([SIGNOFF, "--version"]) or "unknown"
 
 
 def write_figure(result, path=FIGURE):

@@ -27,6 +27,7 @@ for folder in (ROOT, HERE):
 
 import extracted  # noqa: E402
 import wiring  # noqa: E402
+from nilgiri import spice  # noqa: E402
 
 SCRIPT    = "blocks/dco/wiring_measured.py"
 TOP       = "dco"
@@ -71,13 +72,10 @@ def _lines(path):
         text = pathlib.Path(path).read_text()
     except OSError as error:
         raise MeasureError(f"cannot read the netlist {path}: {error.strerror}") from None
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        if raw.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
-        else:
-            lines.append((number, raw))
-    return lines
+    try:
+        return spice.logical_lines(text, path)
+    except spice.SpiceError as error:
+        raise MeasureError(str(error)) from None
 
 
 def read_extraction(path, cell):
