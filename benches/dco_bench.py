@@ -69,7 +69,8 @@ def cal(ring):
     result = calibrate(ring.measure, oscillator.TARGET)
     found = ring.period(result.coarse, result.fine)
     return {"error_pct": result.error_pct, "idd_ua": found.idd_ua, "mhz": result.mhz,
-            "coarse": result.coarse, "fine": result.fine, "codes": result.count}
+            "coarse": result.coarse, "fine": result.fine, "codes": result.count,
+            "at_end": int(result.at_end)}
 
 
 def fine(ring):

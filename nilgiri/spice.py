@@ -28,8 +28,14 @@ WINDOW   = 2.5        # expected periods simulated after the enable
 TAIL     = 8          # lines of output quoted in an error
 SEED     = 1          # when neither the deck nor SIGNOFF_SEED gives one
 
+# ngspice only warns of a nodeset on a node that does not exist, and drops it.
 ERROR = re.compile(r"\berror\b|\bfatal\b|could not find|can't find|no such|not (?:or not yet )?available|"
-                   r"singular matrix|timestep too small|aborted|cannot recover|not parsed", re.I)
+                   r"singular matrix|timestep too small|aborted|cannot recover|not parsed|"
+                   r"non-existent node", re.I)
+
+# A measurement halts its transient at each crossing of the timed node, and
+# a node that crosses more often than this is not a clock.
+MAX_STOPS = 64
 
 # quit and exit leave the library unusable, and reset parses the deck
 # again. A background run would return before its data exists.
@@ -50,6 +56,7 @@ class Period:
     mhz: float
     idd_ua: float
     start_s: float
+    stop_s: float = math.nan
 
 
 # ------------------------------------------------------------------------
@@ -278,8 +285,10 @@ class Session:
         if not 0 < step_s <= stop_s or max_step_s <= 0:
             raise SpiceError(f"tran {step_s} {stop_s} 0 {max_step_s} is not a transient")
 
-        # Old plots are dropped, so no vector of an earlier run can be read.
+        # Old plots and stops are dropped, so no vector of an earlier run can
+        # be read and no halt of a measurement cuts this run short.
         self.command("destroy all")
+        self.command("delete all")
         self.command(f"tran {step_s!r} {stop_s!r} 0 {max_step_s!r}")
         time = self.vector("time")
         if time[-1] < stop_s * (1 - 1e-9):
@@ -301,7 +310,11 @@ class Session:
         return values
 
     def period(self, expected_s, enable_s, node="out", supply="vdd", level=None, periods=WINDOW):
-        """One period of the node after the enable, with the supply's mean current."""
+        """One period of the node after the enable, with the supply's mean current.
+
+        The window bounds the transient, which halts just past the second
+        rising crossing after the skip.
+        """
         expected_s = _number(expected_s, "expected period")
         enable_s = _number(enable_s, "enable time")
         periods = _number(periods, "window in periods")
@@ -313,9 +326,46 @@ class Session:
         if level <= 0:
             raise SpiceError(f"the crossing level of {node} is {level} V; give it")
 
-        time = self.transient(enable_s + periods * expected_s)
-        return measure(time, self.vector(f"v({node})"), self.vector(f"i({supply})"),
-                       level, enable_s + expected_s / 2)
+        after = enable_s + expected_s / 2
+        stop_s = enable_s + periods * expected_s
+        time, wave = self._run_to_crossings(node, level, after, stop_s)
+        found = measure(time, wave, self.vector(f"i({supply})"), level, after, stop_s)
+        return Period(found.period_s, found.mhz, found.idd_ua, found.start_s, float(time[-1]))
+
+    def _run_to_crossings(self, node, level, after, stop_s, step_s=STEP, max_step_s=MAX_STEP):
+        """Time and wave of a transient that halts once the node has risen through
+        the level twice after `after`, or at stop_s."""
+        if not re.fullmatch(r"[A-Za-z_][\w.\[\]]*", node):
+            raise SpiceError(f"{node!r} is not a node name")
+        below, above = f"v({node}) < {level!r}", f"v({node}) > {level!r}"
+
+        # The run is set to end well past stop_s, and a stop halts it there.
+        # A stop whose condition is met on the last point of a finished run
+        # stays pending in ngspice and halts the next run at its start.
+        def stops(condition):
+            self.command("delete all")
+            self.command(f"stop when time > {stop_s!r}")
+            self.command(f"stop when {condition}")
+
+        self.command("destroy all")
+        stops(below)
+        lines = self.command(f"tran {step_s!r} {2 * stop_s!r} 0 {max_step_s!r}")
+        for count in range(1, MAX_STOPS + 1):
+            time, wave = self.vector("time"), self.vector(f"v({node})")
+            if not any("simulation interrupted" in line for line in lines):
+                raise SpiceError(f"the transient ended at {time[-1]:.4g} s without halting "
+                                 f"at {stop_s:.4g} s")
+            if time[-1] >= stop_s:
+                break
+            if count % 2 == 0 and len(rising_crossings(time, wave, level, after)) >= 2:
+                break
+            stops(above if count % 2 else below)
+            lines = self.command("resume")
+        else:
+            raise SpiceError(f"v({node}) crossed {level:.4g} V more than {MAX_STOPS} times "
+                             f"before {stop_s:.4g} s")
+        self.command("delete all")
+        return time, wave
 
     def close(self):
         if self.closed:
@@ -381,17 +431,20 @@ def mean_between(time, values, start, stop):
     return float(numpy.trapezoid(samples, points)) / (stop - start)
 
 
-def measure(time, wave, current, level, after):
-    """The first full period of the wave after `after`, and the mean supply current over it.
+def measure(time, wave, current, level, after, before=math.inf):
+    """The first full period of the wave between `after` and `before`, and the
+    mean supply current over it.
 
     The current is that of the supply source as ngspice gives it, which is
     negative while the circuit draws from the supply.
     """
-    crossings = rising_crossings(time, wave, level, after)
+    crossings = [crossing for crossing in rising_crossings(time, wave, level, after)
+                 if crossing <= before]
     if len(crossings) < 2:
         low, high = float(numpy.min(wave)), float(numpy.max(wave))
-        raise WindowError(f"{len(crossings)} rising crossing(s) of {level:.4g} V after {after:.4g} s, "
-                         f"where two are needed; the window is too short or the node, which spans "
+        until = f" and before {before:.4g} s" if math.isfinite(before) else ""
+        raise WindowError(f"{len(crossings)} rising crossing(s) of {level:.4g} V after {after:.4g} s"
+                         f"{until}, where two are needed; the window is too short or the node, which spans "
                          f"{low:.4g} V to {high:.4g} V, does not swing")
     start, stop = crossings[:2]
     period = stop - start

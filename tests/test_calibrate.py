@@ -13,7 +13,7 @@ ROOT  = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "blocks" / "dco"))
 import calibrate as cal  # noqa: E402
-from calibrate import CalibrationError, OutOfRange, SenseError  # noqa: E402
+from calibrate import CalibrationError, SenseError  # noqa: E402
 
 CODES   = range(32)
 RATIOS  = (1.2, 2.3, 3.2)
@@ -205,15 +205,49 @@ def test_flat_end_pair_is_against_its_sense(code, other):
         run(table)
 
 
+def test_target_on_each_end():
+    table = period_table(2.3)
+    top, bottom = table[(0, 0)], table[(31, 31)]
+    for target, code in ((top, (0, 0)), (bottom, (31, 31))):
+        result = run(table, target)
+        assert found(result) == code and not result.at_end and result.end is None
+
+
 def test_target_just_past_each_end():
     table = period_table(2.3)
     top, bottom = table[(0, 0)], table[(31, 31)]
-    assert found(run(table, top)) == (0, 0)
-    assert found(run(table, bottom)) == (31, 31)
-    with pytest.raises(OutOfRange, match=rf"\(0, 0\) at {top}"):
-        run(table, math.nextafter(top, math.inf))
-    with pytest.raises(OutOfRange, match=rf"\(31, 31\) at {bottom}"):
-        run(table, math.nextafter(bottom, 0.0))
+    fast = run(table, math.nextafter(top, math.inf))
+    slow = run(table, math.nextafter(bottom, 0.0))
+    assert found(fast) == (0, 0) and fast.end == cal.FAST_END and fast.at_end
+    assert found(slow) == (31, 31) and slow.end == cal.SLOW_END and slow.at_end
+    assert fast.error_pct < 0 < slow.error_pct
+
+
+# The row holds the error within 1 %, so 0.5 % past an end passes and
+# 1.5 % past it fails on the figure, never on an exception.
+@pytest.mark.parametrize("end, code, past, inside", [
+    (cal.FAST_END, (0, 0), 0.5, True),
+    (cal.FAST_END, (0, 0), 1.5, False),
+    (cal.SLOW_END, (31, 31), 0.5, True),
+    (cal.SLOW_END, (31, 31), 1.5, False),
+])
+def test_target_beyond_an_end(end, code, past, inside):
+    table = period_table(2.3)
+    sign = 1 if end == cal.FAST_END else -1
+    target = table[code] * (1 + sign * past / 100)
+    result = run(table, target)
+    assert found(result) == code == cal.best_code(table, target)
+    assert result.end == end and result.mhz == table[code]
+    assert result.error_pct == pytest.approx(-sign * past / (1 + sign * past / 100))
+    assert (abs(result.error_pct) <= 1) is inside
+    assert result.count == 4
+
+
+def test_end_code_that_runs_the_wrong_way_still_raises():
+    table = period_table(2.3)
+    table[(31, 0)] = table[(0, 0)] * 1.01
+    with pytest.raises(SenseError, match=r"coarse code runs the wrong way"):
+        run(table, table[(0, 0)] * 1.005)
 
 
 @pytest.mark.parametrize("target", [math.nan, math.inf, 0.0, -200.0])
@@ -347,6 +381,10 @@ def test_command_line(tmp_path, capsys):
     assert cal.main([str(path), "--target", "200"]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[0].startswith("found  C=13 F=16") and out[1].startswith("best   C=13 F=16")
+    assert "end" not in out[0]
+    assert cal.main([str(path), "--target", "400"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].startswith("found  C= 0 F= 0") and out[0].endswith("stopped at the fast end")
     with pytest.raises(SystemExit, match="line 3: cannot read"):
         cal.main([str(CASES / "cal_garbled.csv")])
 

@@ -121,6 +121,36 @@ def test_overlap_needs_both_lists_whole():
 
 
 # ------------------------------------------------------------------------
+# Calibration figures
+# ------------------------------------------------------------------------
+class TableRing:
+    """A ring whose codes follow f = 1/(T0 + a C + b F), with a fixed current."""
+
+    def __init__(self, fastest_mhz):
+        coarse, fine = 0.12, 0.012
+        start = 1000 / fastest_mhz
+        self.table = {(c, f): 1000 / (start + coarse * c + fine * f)
+                      for c in range(32) for f in range(32)}
+
+    def measure(self, coarse, fine):
+        return self.table[(coarse, fine)]
+
+    def period(self, coarse, fine):
+        return type("Found", (), {"idd_ua": 180.0})
+
+
+@pytest.mark.parametrize("fastest, at_end, inside", [
+    (250.0, 0, True), (199.0, 1, True), (197.0, 1, False)])
+def test_cal_figures_at_and_off_the_end(fastest, at_end, inside):
+    figures = dco_bench.cal(TableRing(fastest))
+    assert figures["at_end"] == at_end
+    assert (abs(figures["error_pct"]) <= 1) is inside
+    if at_end:
+        assert (figures["coarse"], figures["fine"]) == (0, 0)
+        assert figures["error_pct"] == pytest.approx((fastest / 200 - 1) * 100)
+
+
+# ------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------
 def test_bench_outside_signoff_fails(monkeypatch, capsys):

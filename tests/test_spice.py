@@ -307,6 +307,55 @@ def test_new_session_closes_the_previous(tmp_path):
     second.close()
 
 
+# ------------------------------------------------------------------------
+# Halted transients
+# ------------------------------------------------------------------------
+# A 1 GHz square wave on OUT, rising at 0.5 ns, 1.5 ns and so on
+CLOCK = """\
+clock
+VDD VDD 0 1.2
+VCK OUT 0 PULSE(0 1.2 0.45n 0.1n 0.1n 0.4n 1n)
+R1 OUT 0 1k
+"""
+
+
+def test_period_halts_past_the_second_crossing(tmp_path):
+    with spice.Session(CLOCK, tmp_path) as session:
+        result = session.period(1e-9, 0.0, periods=20)
+        assert result.period_s == pytest.approx(1e-9, rel=1e-6)
+        assert result.start_s == pytest.approx(1.5e-9, rel=1e-6)
+        assert 2.5e-9 < result.stop_s <= 2.5e-9 + spice.MAX_STEP
+        assert session.vector("time")[-1] == result.stop_s
+
+
+def test_run_after_a_halt_goes_to_its_end(tmp_path):
+    with spice.Session(CLOCK, tmp_path) as session:
+        session.period(1e-9, 0.0, periods=2.55)
+        session.period(1e-9, 0.0, periods=20)
+        assert session.transient(4e-9)[-1] == pytest.approx(4e-9)
+
+
+def test_window_bounds_a_halted_run(tmp_path):
+    with spice.Session(CLOCK, tmp_path) as session:
+        with pytest.raises(spice.WindowError, match="before 2.49e-09 s"):
+            session.period(1e-9, 0.0, periods=2.49)
+        assert session.vector("time")[-1] < 2.49e-9 + spice.MAX_STEP
+
+
+def test_node_that_crosses_too_often_fails(tmp_path):
+    with spice.Session(CLOCK, tmp_path) as session:
+        with pytest.raises(spice.SpiceError, match=f"more than {spice.MAX_STOPS} times"):
+            session.period(100e-9, 0.0, periods=2)
+
+
+@pytest.mark.parametrize("node", ["out)", "v(out)", "out; quit", ""])
+def test_garbled_node_name_fails(tmp_path, node):
+    with spice.Session(CLOCK, tmp_path) as session:
+        with pytest.raises(spice.SpiceError, match="not a node name"):
+            session.period(1e-9, 0.0, node=node, periods=20)
+        assert "tran" not in (tmp_path / "session.log").read_text()
+
+
 # ngspice cannot be used again after it asks to exit, so this runs in a
 # process of its own.
 EXIT_SCRIPT = """
@@ -450,7 +499,7 @@ def test_cpu_time_of_one_measurement(ring, capsys):
     start = process_time()
     result = ring.period(expected, ENABLE)
     spent = process_time() - start
-    simulated = ENABLE + spice.WINDOW * expected
+    simulated = result.stop_s
     with capsys.disabled():
         print(f"\ncode C={MIDDLE[0]} F={MIDDLE[1]}: {result.mhz:.2f} MHz, {result.idd_ua:.1f} uA, "
               f"{simulated * 1e9:.2f} ns simulated in {spent:.2f} s of CPU time")

@@ -5,7 +5,8 @@
 """Finds the coarse and fine codes closest to a target frequency.
 
 calibrate() takes measure(coarse, fine), which returns the frequency in MHz
-of one code. Raising either code lowers the frequency.
+of one code. Raising either code lowers the frequency. A target beyond an
+end code returns that end code, with its error and the end it stopped at.
 """
 
 import argparse
@@ -32,8 +33,8 @@ class SenseError(CalibrationError):
     """A code moves the frequency the wrong way between its end values."""
 
 
-class OutOfRange(CalibrationError):
-    """The target lies outside the frequencies of the end codes."""
+FAST_END = "fast"
+SLOW_END = "slow"
 
 
 @dataclass(frozen=True)
@@ -44,6 +45,11 @@ class Result:
     error_pct: float
     count:     int
     record:    dict = field(repr=False, compare=False)
+    end:       str | None = None
+
+    @property
+    def at_end(self):
+        return self.end is not None
 
 
 # ------------------------------------------------------------------------
@@ -104,14 +110,13 @@ def check_sense(probe):
                              f"is not below f{low} = {ends[low]} MHz")
 
 
-def check_range(probe, target_mhz):
-    fastest, slowest = probe(0, 0), probe(TOP, TOP)
-    if target_mhz > fastest:
-        raise OutOfRange(f"{target_mhz} MHz is above the fastest code (0, 0) "
-                         f"at {fastest} MHz")
-    if target_mhz < slowest:
-        raise OutOfRange(f"{target_mhz} MHz is below the slowest code ({TOP}, {TOP}) "
-                         f"at {slowest} MHz")
+def beyond_end(probe, target_mhz):
+    """FAST_END above the fastest code, SLOW_END below the slowest, else None."""
+    if target_mhz > probe(0, 0):
+        return FAST_END
+    if target_mhz < probe(TOP, TOP):
+        return SLOW_END
+    return None
 
 
 def fine_search(probe, coarse, target_mhz):
@@ -133,7 +138,15 @@ def calibrate(measure, target_mhz=200.0):
     probe = Probe(measure)
 
     check_sense(probe)
-    check_range(probe, target_mhz)
+
+    # An end code a little short of the target is still a code within the
+    # row's limit, so it is returned with its error for the row to judge.
+    end = beyond_end(probe, target_mhz)
+    if end is not None:
+        coarse, fine = (0, 0) if end == FAST_END else (TOP, TOP)
+        mhz = probe(coarse, fine)
+        return Result(coarse, fine, mhz, (mhz / target_mhz - 1) * 100, len(probe.record),
+                      dict(probe.record), end)
 
     # coarse bracket
     upper = sar(lambda trial: probe(trial, 0), target_mhz)
@@ -238,7 +251,8 @@ def main(argv=None):
         sys.exit(str(error))
     best = best_code(table, args.target)
     print(f"found  C={found.coarse:2d} F={found.fine:2d}  {found.mhz:.3f} MHz  "
-          f"{found.error_pct:+.3f} %  {found.count} codes")
+          f"{found.error_pct:+.3f} %  {found.count} codes"
+          + (f"  stopped at the {found.end} end" if found.at_end else ""))
     print(f"best   C={best[0]:2d} F={best[1]:2d}  {table[best]:.3f} MHz  "
           f"{(table[best] / args.target - 1) * 100:+.3f} %")
     return 0 if best == (found.coarse, found.fine) else 1

@@ -50,6 +50,12 @@ DECK = """\
 * netlist, with the same periods to five digits.
 .options klu
 
+* The operating point starts from the parked ring. From every node at 0 V
+* the first Newton step on some extracted netlists takes the VCTRL
+* varactor's gate 100 to 300 V away from its well, where the kit's model
+* overflows cosh and ngspice prints an error before gmin stepping recovers.
+.nodeset {parked}
+
 * ------------------------------------------------------------------------
 * Supply, enable, control and codes
 * ------------------------------------------------------------------------
@@ -79,13 +85,24 @@ def fine_source(bit):
     return f"vf{bit}"
 
 
+# EN low holds N1, N3 and N5 high and N2 and N4 low.
+PARKED_HIGH = ("n1", "n3", "n5")
+PARKED_LOW  = ("n2", "n4")
+
+
+def parked(vdd):
+    """Nodeset of the ring nodes with EN low."""
+    levels = {node: vdd for node in PARKED_HIGH} | {node: 0 for node in PARKED_LOW}
+    return " ".join(f"v(xdco.{node})={levels[node]:g}" for node in sorted(levels))
+
+
 def deck(header, netlist, vdd, title="dco testbench", vctrl=VCTRL, extra=""):
     """Testbench deck around the dco subcircuit of netlist, every code at 0."""
     bits = list(reversed(range(BITS)))
     codes = [f"VC{bit}  c{bit}  0  0" for bit in bits] + [f"VF{bit}  f{bit}  0  0" for bit in bits]
     return DECK.format(title=title, header=header, netlist=netlist, vdd=vdd,
                        enable=f"{ENABLE_S:g}", rise=f"{ENABLE_S + 50e-12:g}", vctrl=vctrl,
-                       codes="\n".join(codes), load=LOAD, extra=extra,
+                       codes="\n".join(codes), load=LOAD, extra=extra, parked=parked(vdd),
                        coarse_nets=" ".join(f"c{bit}" for bit in bits),
                        fine_nets=" ".join(f"f{bit}" for bit in bits))
 
