@@ -13,12 +13,10 @@ transmission-gate stages, 5-bit coarse and fine banks and one analog control
 input (VCTRL). Each fault found in its plan is kept here with its failing case,
 its fix and the test or run that covers it.
 
-The project is at the third step of the order of work (the architecture,
-section 10). The oscillator's schematic, its sizing script, the calibration
-routine and the cal, fine, coarse and overlap benches are built, and signoff
-holds the schematic to their rows at three corners. The sizing now runs on
-the extracted cells (section 4). The oscillator is not laid out yet, so
-every row after extraction is still open.
+The oscillator is laid out whole, and signoff holds its C-only extraction to
+the rows of the cal, fine, coarse and overlap benches at three corners. The
+sizing runs on the extracted cells (section 4). Section 5 keeps the faults
+found on the first layout at the slow corners.
 
 1 Findings on the architecture
 ==============================
@@ -250,3 +248,68 @@ identical unit wiring                       top plate to N 0.824 to 0.926 fF a u
 coarse unit bench against the hand model    on 16.718 against 16.727 fF, off 1.948 against
                                             1.956 fF
 ==========================================  ==================================================
+
+
+5 The fast end at the slow corners
+==================================
+
+The first layout of the oscillator (main at b45538e) was run outside CI on
+signoff's flat C-only extraction and on a ring built from signoff's R and C
+extraction of each cell, and one reviewer then worked the fix through the
+plan (the architecture, section 6.5). The findings of *Design review of the
+architecture*, section 5, are listed below with their fixes and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 9 27 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1 Contact resistance takes the fastest code at ss_hot under 200 MHz
+     - With the stages and the coarse bank extracted R and C, C=0 F=0 at ss_hot fell from 213.21 to 202.89 MHz (-4.84 %) on the semi-extracted ring, mostly in the stages' source and drain contacts. The flat C-only extraction reads 200.3 MHz, so the layout would reach about 190 MHz. Magic's resistance extraction exits with signal 11 on every cell that holds a varactor.
+     - serious
+     - A 'tool:' row for the R and C extraction of the oscillator, an R+C stand-in with the bench calrc and the locked row cal_error_rc, a load table at the fastest code, and a design with 3 % in hand on the stand-in.
+     - Not built yet. nilgiri:check:dco_rc and dco:spec:cal_error_rc stand in signoff/pending until the calrc bench holds cal_error_rc at three corners.
+   * - F2 The calibration refused end codes within 1 %
+     - In 40 samples at ss_hot (seeds 70001 to 70040) the fastest code ran at 198.57 to 201.98 MHz, yet the routine raised OutOfRange in the 14 samples under 200 MHz.
+     - serious
+     - The routine returns the end code with its error and the end it stopped at, and the row judges the error. It still raises where a code runs the wrong way.
+     - tests/test_calibrate.py with targets 0.5 % and 1.5 % past each end, tests/test_dco_bench.py on the cal bench's figures, and cal_error_mc in every signoff run, which has a figure in all 40 samples.
+   * - F3 A varactor model message stopped the benches
+     - At fs (27 C, 1.2 V) every code, and 7 of the 40 samples at ss_hot, stopped on 'out of range for cosh' from the VCTRL varactor while the operating point was solved.
+     - moderate
+     - The operating point starts from the parked ring (a nodeset of N1 to N5), so the first Newton step no longer takes the varactor's gate far off and the message does not come. Every ngspice error still stops a run, and a nodeset on a node that does not exist is read as one.
+     - tests/test_spice.py on a small deck that gives the message without the starting point, and the cal bench at fs and in the seven samples, in runs outside CI named in *Simulation budget*, section 4.
+   * - F4 A stand-in composed from cells flatters the design
+     - The schematic top level with the extracted cells and the measured wiring as capacitance to ground read 203.2 MHz at ss_hot where the flat extraction reads 200.3 MHz.
+     - serious
+     - The stand-in keeps the flat extraction's top level and coupling, and with its cells C only it must give the flat fastest code at ss_hot within 0.5 %.
+     - Not built yet. The stand-in's agreement test comes with the calrc bench.
+   * - F5 A model matched to the C-only netlist runs 5 to 8 % fast
+     - Resistance costs 4.84 to 7.62 % over the end codes and corners, so a model within 0.5 % of signoff's netlist lies about twice the 3 % limit from the R+C estimate.
+     - serious
+     - A second parameter set fitted to the R+C stand-in, compared with it at the end codes and the 200 MHz code of each corner within 3 %.
+     - Not built yet. A goal of the calrc bench, with the Verilog-A model.
+   * - F6 An accepted end code can lie beyond VCTRL's reach
+     - At ss_hot KVCO is 5.24 MHz/V, so the loop adds at most 0.79 %. A sample at 198.2 MHz passes cal_error_mc but reaches only 199.77 MHz at 0.9 V.
+     - moderate
+     - The cal bench prints at_end, and the band-select state machine must treat an end code that VCTRL cannot cover as a failed calibration. A fastest code 3 % above 200 MHz removes the case.
+     - The at_end figure of the cal bench in every signoff run. The state machine follows in the next release.
+   * - F7 A 3 % target at the slow end spends the fast end
+     - About 0.51 % of the fast end is lost for each 1 % taken from the slow end, so a slowest code of 194 MHz at ff_cold costs about 1.1 MHz at ss_hot.
+     - moderate
+     - The schematic's slowest code at ff_cold stays at the sizing's 197 MHz target.
+     - ``size.py --check``.
+   * - F8 The new rows take CI over 45 minutes on 2 cores
+     - A cal run at ss_hot takes 19 codes and 17 s, so the new rows add about 13 CPU minutes to the plan's count of 82, about 47.5 minutes on 2 cores.
+     - moderate
+     - Each measurement's transient halts just past the second rising crossing that it times, in place of running to the end of its window. The periods are the same to the printed digits.
+     - The recount in *Simulation budget*, section 3, and the CPU time of every bench that CI prints.
+   * - F9 Top-level wire resistance is larger than one route's estimate
+     - The five ring routes hold 143 um, about 19 ps a period (0.38 %), where one route's 3 ps had been counted.
+     - minor
+     - The stand-in carries each ring route's resistance as a resistor computed from its drawn layers, length and vias.
+     - Not built yet. The calrc bench.
