@@ -282,7 +282,7 @@ architecture*, section 5, are listed below with their fixes and cover.
      - At fs (27 C, 1.2 V) every code, and 7 of the 40 samples at ss_hot, stopped on 'out of range for cosh' from the VCTRL varactor while the operating point was solved.
      - moderate
      - The operating point starts from the parked ring (a nodeset of N1 to N5), so the first Newton step no longer takes the varactor's gate far off and the message does not come. Every ngspice error still stops a run, and a nodeset on a node that does not exist is read as one.
-     - tests/test_spice.py on a small deck that gives the message without the starting point, and the cal bench at fs and in the seven samples, in runs outside CI named in *Simulation budget*, section 4.
+     - tests/test_cosh.py on a netlist cut down from the extracted oscillator at fs, which gives the message without the starting point and the same periods as with it, and stops on any other error; tests/test_spice.py on a nodeset of a missing node. The cal bench at fs and in the seven samples ran in the runs outside CI that *Simulation budget*, section 4, names.
    * - F4 A stand-in composed from cells flatters the design
      - The schematic top level with the extracted cells and the measured wiring as capacitance to ground read 203.2 MHz at ss_hot where the flat extraction reads 200.3 MHz.
      - serious

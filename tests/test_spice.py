@@ -268,6 +268,12 @@ def test_failed_transient_fails(tmp_path):
             session.vector("time")
 
 
+def test_nodeset_on_a_missing_node_fails(tmp_path):
+    # ngspice only warns at deck load and drops the nodeset.
+    with pytest.raises(spice.SpiceError, match="non-existent node"):
+        spice.Session(DIVIDER + ".nodeset v(no_such_node)=1\n", tmp_path)
+
+
 def test_alter_changes_the_next_run(tmp_path):
     with spice.Session(DIVIDER, tmp_path) as session:
         session.alter("v1", 1.0)

@@ -92,11 +92,15 @@ blocks/dco/coarse_unit.py (doc/coarse_unit.rst).
 The oscillator (cell dco) is laid out whole by blocks/dco/dco_layout.py,
 which make runs after the stage and bank generators (doc/dco_layout.rst).
 signoff extracts it with C only and holds the extracted netlist to the rows
-cal_error, coarse_monotonic, coarse_monotonic_mc, fine_step, fine_overlap,
-supply_current and area. Their benches are the command benches of
-benches/dco_bench.py (cal, fine, coarse, overlap). Each runs the calibration
-routine of blocks/dco/calibrate.py or a code sweep on one ngspice session,
-measures at OUT and prints its CPU time a code. tests/test_cal_schematic.py
+cal_error, cal_error_cold, cal_error_mc, coarse_monotonic,
+coarse_monotonic_mc, fine_step, fine_overlap, supply_current and area. Their
+benches are the command benches of benches/dco_bench.py (cal, fine, coarse,
+overlap). Each runs the calibration routine of blocks/dco/calibrate.py or a
+code sweep on one ngspice session, measures at OUT and prints its CPU time a
+code. Where 200 MHz lies beyond the fastest or the slowest code, the
+calibration returns that end code with its error, and the cal bench prints
+`at_end` as 1; the row judges the error. The calibration still fails where a
+code runs the wrong way or its input is garbled. tests/test_cal_schematic.py
 keeps the schematic held to cal_error at the three corners through
 `signoff sim --schematic`. blocks/dco/wiring_measured.py compares each ring
 node's extracted top-level wiring with the sizing's allowance.
@@ -109,7 +113,13 @@ Searches over the oscillator's codes run ngspice inside the Python process
 through nilgiri/spice.py, which loads libngspice as the system finds it or
 from NGSPICE_LIBRARY. A session parses its deck once, so one mismatch sample
 serves every code, and a code is set by altering its sources before the next
-transient.
+transient. The transient halts just past the second timed crossing of OUT,
+and the operating point starts from the parked ring (`.nodeset`): from every
+node at 0 V, the kit's varactor model overflowed cosh on some extracted
+netlists (doc/design_review.rst, section 5, finding F3). tests/test_cosh.py
+keeps such a netlist, cut down by tools/reduce_netlist.py:
+
+    python3 tools/reduce_netlist.py NETLIST HEADER OUT --message "out of range for cosh"
 
 ## 3 Layout
 
@@ -121,5 +131,5 @@ transient.
 | benches/ | signoff benches |
 | signoff/ | configurations, the locked specification and the pending list |
 | doc/ | design review and reports |
-| tools/ | set-up of make's Python |
+| tools/ | set-up of make's Python, the netlist reducer |
 | tests/ | pytest suite, with project-written inputs in tests/cases/ |
