@@ -187,12 +187,14 @@ def test_missing_or_garbled_figure_fails(returncode, text, says):
 # Schematic at each corner
 # ------------------------------------------------------------------------
 # One run without --corner keeps every row at its own corners, so the
-# tt-only row supply_current is not judged at ff_cold.
+# tt-only row supply_current is not judged at ff_cold. --samples 0 leaves
+# out cal_error_mc, whose 40 runs cost about 8 CPU minutes and are judged
+# on the layout by signoff run.
 @pytest.fixture(scope="module")
 def schematic_run(tmp_path_factory, pytestconfig):
     folder = tmp_path_factory.mktemp("cal_schematic")
-    command = [SIGNOFF, "sim", CONFIG, BENCH, "--schematic", "--out", str(folder / "signoff"),
-               "-j", str(len(CORNERS))]
+    command = [SIGNOFF, "sim", CONFIG, BENCH, "--schematic", "--samples", "0",
+               "--out", str(folder / "signoff"), "-j", str(len(CORNERS))]
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
