@@ -7,7 +7,9 @@ From every node at 0 V, the first Newton step of the operating point of
 some extracted oscillator netlists takes the VCTRL varactor's gate hundreds
 of volts from its well, and ngspice prints 'out of range for cosh' before
 gmin stepping recovers. tests/cases/cosh_ring.spice is such a netlist, cut
-down by tools/reduce_netlist.py from the extracted dco at the fs corner.
+down by tools/reduce_netlist.py from the extracted dco at the fs corner to 22
+of its 971 device lines: the stages, the output buffer and the VCTRL
+varactor on N3, without the banks and the wiring capacitance.
 The testbench of blocks/dco/oscillator.py starts the operating point from
 the parked ring (.nodeset), and the message does not come.
 """
@@ -26,7 +28,7 @@ from nilgiri import spice  # noqa: E402
 CASE = ROOT / "tests" / "cases" / "cosh_ring.spice"
 VDD = 1.2
 MESSAGE = "out of range for cosh"
-CODES = ((0, 0), (31, 31))
+CODES = ((0, 0),)        # the cut-down ring holds no bank
 
 # spice.ERROR with the cosh message let through, for the comparison only.
 LET_THROUGH = re.compile(rf"^(?!.*{MESSAGE}\b).*(?:{spice.ERROR.pattern})", re.I)
