@@ -186,6 +186,12 @@ the plan's 45. The new rows add 7.9 CPU minutes. The rows that the count
 before them held come to 60.8 CPU minutes against 75.3, though each run's
 load is now counted too.
 
+The CPU time a code varies between runs on this machine. The CI run of
+commit 121b460 on a clean clone used 1579 s in its command benches, 22 %
+more than the run of section 2, whose benches are the same. At that cost
+the whole comes to about 90 CPU minutes, 45 minutes on 2 cores, at the
+plan's edge, so the sweep must be built with the cost a code in view.
+
 The sweep remains the largest item, and the residual Monte Carlo the
 second, about a quarter of it the loading of 200 sessions. If either must
 be cut, the coarse Monte Carlo's codes could be stepped inside one
