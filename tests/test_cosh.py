@@ -57,13 +57,14 @@ def header(tmp_path_factory):
 SCRIPT = """
 import json, pathlib, re, sys
 sys.path.insert(0, "blocks/dco")
+sys.path.insert(0, "tools")
 import oscillator
+import reduce_netlist
 from nilgiri import spice
 header, folder, nodeset, extra, let_through = json.loads(sys.argv[1])
 text = oscillator.deck(header, sys.argv[2], 1.2, title="cosh case", extra=extra)
 if not nodeset:
-    text, count = re.subn(r"(?m)^\\.nodeset .*\\n", "", text)
-    assert count == 1, "no nodeset"
+    text = reduce_netlist.without_nodeset(text)
 if let_through:
     spice.ERROR = re.compile(let_through, re.I)
 try:

@@ -27,9 +27,14 @@ def test_split_gives_head_devices_and_tail():
     assert (head, devices, tail) == (HEAD, ["C1 OUT 0 1f", "X1 OUT VDD dev"], TAIL)
 
 
+def test_split_joins_continuation_lines():
+    _, devices, _ = reduce_netlist.split(netlist("X1 OUT VDD dev", "+ w=1 l=0.35", "C1 OUT 0 1f"))
+    assert devices == ["X1 OUT VDD dev  w=1 l=0.35", "C1 OUT 0 1f"]
+
+
 @pytest.mark.parametrize("text", [
     "",
-    netlist("C1 OUT 0 1f", "+ more"),
+    "+ more\n" + netlist("C1 OUT 0 1f"),
     netlist("C1 OUT 0 1f") + netlist("C2 OUT 0 1f"),
     netlist("C1 OUT 0 1f", ".include other.spice"),
     "C0 OUT 0 1f\n" + netlist("C1 OUT 0 1f"),
@@ -39,6 +44,12 @@ def test_split_gives_head_devices_and_tail():
 def test_garbled_netlist_fails(text):
     with pytest.raises(reduce_netlist.ReduceError):
         reduce_netlist.split(text)
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_a_testbench_without_exactly_one_nodeset_fails(count):
+    with pytest.raises(reduce_netlist.ReduceError, match="nodeset"):
+        reduce_netlist.without_nodeset("* bench\n" + ".nodeset v(n1)=1\n" * count)
 
 
 def test_trial_bench_has_no_nodeset(tmp_path):
@@ -152,7 +163,7 @@ def test_search_fails_without_a_worker():
 # ------------------------------------------------------------------------
 def test_command_line_fails_on_a_garbled_or_missing_netlist(tmp_path, capsys):
     garbled = tmp_path / "garbled.spice"
-    garbled.write_text(netlist("C1 OUT 0 1f", "+ more"))
+    garbled.write_text("+ more\n" + netlist("C1 OUT 0 1f"))
     for path in (garbled, tmp_path / "missing.spice"):
         with pytest.raises(SystemExit) as stop:
             reduce_netlist.main([str(path), str(tmp_path / "header"), str(tmp_path / "out"),

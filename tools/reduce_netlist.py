@@ -65,9 +65,11 @@ class ReduceError(RuntimeError):
 # ------------------------------------------------------------------------
 def split(text):
     """(.subckt line, device lines, .ends line) of a netlist of one subcircuit."""
-    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
-    if any(line.startswith("+") for line in lines):
-        raise ReduceError("continuation lines are not handled; join them first")
+    try:
+        joined = spice.logical_lines(text, "netlist")
+    except spice.SpiceError as error:
+        raise ReduceError(str(error)) from None
+    lines = [line for _, line in joined if line.strip() and not line.startswith("*")]
     heads = [line for line in lines if line.lower().startswith(".subckt")]
     ends = [line for line in lines if line.lower().startswith(".ends")]
     if len(heads) != 1 or len(ends) != 1 or lines[0] != heads[0] or lines[-1] != ends[0]:
@@ -78,10 +80,17 @@ def split(text):
     return heads[0], devices, ends[0]
 
 
+def without_nodeset(text):
+    """The oscillator testbench with its one nodeset line taken out."""
+    text, count = re.subn(r"(?m)^\.nodeset .*\n", "", text)
+    if count != 1:
+        raise ReduceError(f"the testbench holds {count} nodeset lines, not one")
+    return text
+
+
 def bench(header, netlist, vdd, control):
     """The testbench without its nodeset, with the given control section."""
-    text = oscillator.deck(header, netlist, vdd, title="reduction trial")
-    text = re.sub(r"(?m)^\.nodeset .*\n", "", text)
+    text = without_nodeset(oscillator.deck(header, netlist, vdd, title="reduction trial"))
     return text + control.format(level=vdd / 2) + ".end\n"
 
 
