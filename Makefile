@@ -62,8 +62,10 @@ $(BANKS:%=$(BUILD)/gds/%.gds) &: blocks/dco/banks.py blocks/dco/sizes.toml \
                                  blocks/dco/bank_schematics.py $(LIBRARY)
 	$(PYTHON) blocks/dco/banks.py --out $(BUILD)
 
-# The oscillator draws its stages and banks again with the same generators.
-$(BUILD)/gds/dco.gds: blocks/dco/dco_layout.py blocks/dco/stages.py blocks/dco/banks.py \
+# The oscillator draws its stages and banks again with the same generators,
+# and writes the squares and cuts of its ring routes beside it.
+$(BUILD)/gds/dco.gds $(BUILD)/gds/dco_routes.toml &: blocks/dco/dco_layout.py \
+                      blocks/dco/routes.py blocks/dco/stages.py blocks/dco/banks.py \
                       blocks/dco/stage_sizes.toml blocks/dco/sizes.toml \
                       blocks/dco/bank_schematics.py $(LIBRARY)
 	$(PYTHON) blocks/dco/dco_layout.py --out $(BUILD)

@@ -32,6 +32,7 @@ for folder in (ROOT, HERE):
 
 import bank_schematics  # noqa: E402
 import banks  # noqa: E402
+import routes  # noqa: E402
 import stages  # noqa: E402
 from nilgiri import device, guard, route, tech  # noqa: E402
 from nilgiri.cell import LayoutError, new_cell, new_layout  # noqa: E402
@@ -294,7 +295,9 @@ def nets(top, placed, area):
     }
     for name in ("X1", "X3", "X5"):
         pad[name, "B"] = X[name].stub(top, "B", "right", middle)
-    del n1
+    # the top-level metal that each ring node's route starts from
+    seeds = {"N1": [n1], "N2": [n2], "N3": [pad["X3", "Y"]], "N4": [pad["X4", "Y"]],
+             "N5": [n5]}
 
     found = {
         "N2": [n2, X["XC2"].pin("N"), fine_n],
@@ -330,7 +333,19 @@ def nets(top, placed, area):
     found["VDD"] = [X[name].pins("VDD")[0] for name in supplied] + [ports["VDD"]]
     found["VSS"] = [X[name].pins("VSS")[0] for name in supplied if name != "XF1"] \
         + [fine_vss] + [X[name].pin("VSS") for name in ("XC2", "XC4", "XCV3")] + [ports["VSS"]]
-    return found, ports
+    return found, ports, seeds
+
+
+def ring_routes(top, seeds):
+    """{node: (met1 squares, met2 squares, via1 cuts)} of the ring routes in the top cell."""
+    layer_of = {"met1": top.layer(tech.MET1), "via1": top.layer(tech.VIA1),
+                "met2": top.layer(tech.MET2)}
+    boxes = {node: [(routes.LAYER_NAMES[terminal.layer], terminal.box.to_itype(tech.DBU))
+                    for terminal in terminals] for node, terminals in seeds.items()}
+    try:
+        return routes.measure(top.cell, layer_of, boxes, round(route.PAD_WIDTH / tech.DBU))
+    except routes.RouteResistanceError as error:
+        raise LayoutError(f"{NAME}: {error}") from None
 
 
 # ------------------------------------------------------------------------
@@ -344,8 +359,9 @@ def build(sizes_path=bank_schematics.SIZES, stage_sizes_path=stages.SIZES):
     parts = cells(sizes, stage_sizes, layout)
     top = new_cell(layout, NAME)
     placed, area = floorplan(top, parts)
-    routed, ports = nets(top, placed, area)
+    routed, ports, seeds = nets(top, placed, area)
     top.routes = route.route(top, routed, area)
+    top.ring_routes = ring_routes(top, seeds)
     for name, terminal in ports.items():
         top.pin(name, terminal.layer, terminal.box)
     top.ports = ["OUT", "EN"] + [f"C[{bit}]" for bit in reversed(range(BITS))] \
@@ -369,6 +385,7 @@ def main(argv=None):
     out = pathlib.Path(args.out) / "gds"
     out.mkdir(parents=True, exist_ok=True)
     top.write_gds(out / f"{NAME}.gds")
+    routes.write(out / f"{NAME}_routes.toml", top.ring_routes)
     area = top.area
     print(f"dco: {area.width():.2f} x {area.height():.2f} um = {area.width() * area.height():.0f} um2")
     for name, item in top.placed.items():

@@ -46,9 +46,7 @@ DECK = """\
 * the multi-finger devices of the stages.
 .options wnflag=1
 
-* The sparse KLU solver takes about a tenth less CPU time on the extracted
-* netlist, with the same periods to five digits.
-.options klu
+{solver}
 
 * The operating point starts from the parked ring. From every node at 0 V
 * the first Newton step on some extracted netlists takes the VCTRL
@@ -71,6 +69,18 @@ XDCO OUT EN {coarse_nets} {fine_nets} VCTRL VDD 0 dco
 COUT OUT 0 {load}
 {extra}
 """
+
+
+# The sparse KLU solver takes about a tenth less CPU time on the extracted
+# netlist, with the same periods to five digits. On the R+C stand-in it
+# stops at the first time step ("timestep too small"), where ngspice's
+# default solver runs, so the stand-in's benches ask for that one.
+SOLVERS = {
+    "klu": "* KLU: about a tenth less CPU time on the extracted netlist, same periods\n"
+           ".options klu",
+    "sparse": "* ngspice's default sparse solver: KLU stops at the first time step of\n"
+              "* the R+C stand-in",
+}
 
 
 class MeasureError(RuntimeError):
@@ -96,13 +106,16 @@ def parked(vdd):
     return " ".join(f"v(xdco.{node})={levels[node]:g}" for node in sorted(levels))
 
 
-def deck(header, netlist, vdd, title="dco testbench", vctrl=VCTRL, extra=""):
+def deck(header, netlist, vdd, title="dco testbench", vctrl=VCTRL, extra="", solver="klu"):
     """Testbench deck around the dco subcircuit of netlist, every code at 0."""
+    if solver not in SOLVERS:
+        raise MeasureError(f"unknown solver {solver!r}, not one of {', '.join(SOLVERS)}")
     bits = list(reversed(range(BITS)))
     codes = [f"VC{bit}  c{bit}  0  0" for bit in bits] + [f"VF{bit}  f{bit}  0  0" for bit in bits]
     return DECK.format(title=title, header=header, netlist=netlist, vdd=vdd,
                        enable=f"{ENABLE_S:g}", rise=f"{ENABLE_S + 50e-12:g}", vctrl=vctrl,
                        codes="\n".join(codes), load=LOAD, extra=extra, parked=parked(vdd),
+                       solver=SOLVERS[solver],
                        coarse_nets=" ".join(f"c{bit}" for bit in bits),
                        fine_nets=" ".join(f"f{bit}" for bit in bits))
 
