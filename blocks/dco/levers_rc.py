@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# levers_rc.py  fast-end levers run on the R+C stand-in
+# ------------------------------------------------------------------------
+"""Builds each lever's candidate whole and measures it on the R+C stand-in.
+
+    python3 blocks/dco/levers_rc.py --headers DIR [--only NAME ...] [--workers N]
+
+A candidate is the committed design with the lever's sizes: its cells and
+the dco layout are drawn by the generators into build/levers_rc/NAME,
+signoff extracts the dco flat (C only) and the stages and coarse bank with
+R and C, and standin.py joins them with the ring routes' resistors. The
+figures are those of the targets of the sizing: the fastest code on the
+stand-in at ss_hot and at the slow, cold crossing, the schematic's slowest
+code at ff_cold, the fine range at C=0 at ss_hot, and the supply current
+at the code that the calibration finds at tt on the flat extraction.
+
+DIR holds the model headers that signoff writes for its runs, one a
+corner: tt.spice, ss_hot.spice, ff_cold.spice and ss_cold.spice (ss, -40 C,
+1.14 V, high R and C).
+"""
+
+import argparse
+import concurrent.futures
+import pathlib
+import sys
+import time
+import tomllib
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+for folder in (ROOT, HERE):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+import calibrate  # noqa: E402
+import dco_layout  # noqa: E402
+import extracted  # noqa: E402
+import oscillator  # noqa: E402
+import routes  # noqa: E402
+import standin  # noqa: E402
+import wiring  # noqa: E402
+from nilgiri import spice  # noqa: E402
+
+TOP = oscillator.CODES - 1
+SIZES = HERE / "sizes.toml"
+STAGE_SIZES = HERE / "stage_sizes.toml"
+CORNERS = {"tt": 1.2, "ss_hot": 1.14, "ff_cold": 1.26, "ss_cold": 1.14}
+RING = ("N1", "N2", "N3", "N4", "N5")
+
+# name, what changes, {sizes entry: {key: value}}, {stage entry: {key: value}}
+STAGES = {"nand.pmos_a": 5.88, "nand.nmos_a": 7.84, "nand.nmos_b": 7.84,
+          "tg.pmos_inv": 5.88, "tg.nmos_inv": 3.92, "tg.pmos_pass": 5.88, "tg.nmos_pass": 5.88}
+
+
+def wider(factor, names=STAGES):
+    """Stage devices' widths times factor, finger counts kept."""
+    return {name: {"w": round(STAGES[name] * factor, 2)} for name in names}
+
+
+LEVERS = [
+    ("committed", "the committed sizes", {}, {}),
+    ("stages_1p25", "stage widths 1.25 times", {}, wider(1.25)),
+    ("stages_1p25_banks", "stage widths 1.25 times, coarse unit 3.06 um, fine varactor 3.31 um, "
+     "control varactor 17.65 um",
+     {"coarse.mim": {"w": 3.06, "l": 3.06}, "fine.varactor": {"w": 3.31},
+      "control.varactor": {"w": 17.65}}, wider(1.25)),
+    ("control_half", "control varactor 7.06 um", {"control.varactor": {"w": 7.06}}, {}),
+    ("unit_2p6", "coarse unit 2.6 um", {"coarse.mim": {"w": 2.6, "l": 2.6}}, {}),
+]
+
+
+class LeverError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------
+# Sizes files
+# ------------------------------------------------------------------------
+def _value(value):
+    return f"{value:g}" if isinstance(value, float) else str(value)
+
+
+def write_sizes(source, changes, out, header):
+    """A copy of a flat TOML of {entry = {key = value}} tables, with changes applied."""
+    data = tomllib.loads(pathlib.Path(source).read_text())
+    entries = {}
+    for group, table in data.items():
+        for name, values in table.items():
+            entries[f"{group}.{name}"] = dict(values)
+    for entry, values in changes.items():
+        if entry not in entries:
+            raise LeverError(f"{source} has no entry {entry}")
+        unknown = set(values) - set(entries[entry])
+        if unknown:
+            raise LeverError(f"{entry} has no key {', '.join(sorted(unknown))}")
+        entries[entry].update(values)
+    lines = [f"# {header}"]
+    for entry, values in entries.items():
+        inner = ", ".join(f"{key} = {_value(value)}" for key, value in values.items())
+        lines.append(f"{entry} = {{{inner}}}")
+    pathlib.Path(out).write_text("\n".join(lines) + "\n")
+    return pathlib.Path(out)
+
+
+# ------------------------------------------------------------------------
+# Candidate
+# ------------------------------------------------------------------------
+def build(name, size_changes, stage_changes, folder, cores):
+    """Netlists of one candidate: {"flat", "standin", "schematic"}."""
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    sizes = write_sizes(SIZES, size_changes, folder / "sizes.toml", f"lever {name}")
+    stage_sizes = write_sizes(STAGE_SIZES, stage_changes, folder / "stage_sizes.toml",
+                              f"lever {name}")
+    schematic, cells = extracted.build(sizes, stage_sizes, folder, cores=cores)
+    top = dco_layout.build(sizes, stage_sizes)
+    top.write_gds(folder / "gds" / "dco.gds")
+    flat = extracted.extract(folder, cells=("dco",), cores=cores)["dco"]
+    sheet = routes.resistances(wiring.kit_tech(), "nominal")
+    resistance = {node.lower(): routes.route_ohm(*figures, sheet)
+                  for node, figures in top.ring_routes.items()}
+    text, report = standin.from_files(flat, {cell: cells[cell] for cell in standin.REPLACED},
+                                      schematic, resistance)
+    path = folder / "standin.spice"
+    path.write_text(text)
+    (folder / "standin.txt").write_text("\n".join(standin.describe(report)) + "\n")
+    return {"flat": flat, "standin": path, "schematic": schematic}
+
+
+def job(kind, netlist, header, vdd, codes, folder, solver):
+    """Periods of the codes (or a calibration) of one netlist; runs in its own process."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    active = folder / "netlist.spice"
+    oscillator.without_idle(netlist, active)
+    deck = oscillator.deck(header, active, vdd, title=f"lever {kind}", solver=solver)
+    start = time.process_time()
+    with spice.Session(deck, folder) as session:
+        ring = oscillator.Oscillator(session, vdd)
+        if codes == "cal":
+            result = calibrate.calibrate(ring.measure, oscillator.TARGET)
+            found = ring.period(result.coarse, result.fine)
+            figures = {"code": (result.coarse, result.fine), "mhz": result.mhz,
+                       "idd_ua": found.idd_ua}
+        else:
+            figures = {code: ring.measure(*code) for code in codes}
+    figures["cpu_s"] = time.process_time() - start
+    return kind, figures
+
+
+def measure(nets, headers, folder, workers):
+    plan = [
+        ("standin_ss_hot", nets["standin"], "ss_hot", [(0, 0)], "sparse"),
+        ("standin_ss_cold", nets["standin"], "ss_cold", [(0, 0)], "sparse"),
+        ("flat_ss_hot", nets["flat"], "ss_hot", [(0, 0), (1, 0), (0, TOP)], "klu"),
+        ("schematic_ff_cold", nets["schematic"], "ff_cold", [(TOP, TOP)], "klu"),
+        ("flat_tt", nets["flat"], "tt", "cal", "klu"),
+    ]
+    results = {}
+    with concurrent.futures.ProcessPoolExecutor(workers, max_tasks_per_child=1) as pool:
+        futures = [pool.submit(job, kind, netlist, headers / f"{corner}.spice", CORNERS[corner],
+                               codes, pathlib.Path(folder) / kind, solver)
+                   for kind, netlist, corner, codes, solver in plan]
+        for future in futures:
+            kind, figures = future.result()
+            results[kind] = figures
+    flat = results["flat_ss_hot"]
+    return {
+        "standin_ss_hot": results["standin_ss_hot"][(0, 0)],
+        "standin_ss_cold": results["standin_ss_cold"][(0, 0)],
+        "flat_ss_hot": flat[(0, 0)],
+        "fine_range_ss_hot": (flat[(0, 0)] - flat[(0, TOP)]) / (flat[(0, 0)] - flat[(1, 0)]),
+        "schematic_ff_cold": results["schematic_ff_cold"][(TOP, TOP)],
+        "tt_code": results["flat_tt"]["code"],
+        "tt_idd_ua": results["flat_tt"]["idd_ua"],
+        "cpu_s": sum(figures["cpu_s"] for figures in results.values()),
+    }
+
+
+def run(lever, headers, out, workers):
+    name, _, size_changes, stage_changes = lever
+    start = time.time()
+    nets = build(name, size_changes, stage_changes, pathlib.Path(out) / name, cores=workers)
+    figures = measure(nets, pathlib.Path(headers), pathlib.Path(out) / name / "runs", workers)
+    figures["wall_s"] = time.time() - start
+    return figures
+
+
+# ------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------
+COLUMNS = [("standin_ss_hot", "stand-in ss_hot", "{:.1f}"),
+           ("standin_ss_cold", "stand-in ss_cold", "{:.1f}"),
+           ("flat_ss_hot", "flat ss_hot", "{:.1f}"),
+           ("schematic_ff_cold", "sch. ff_cold slow", "{:.1f}"),
+           ("fine_range_ss_hot", "fine range", "{:.2f}"),
+           ("tt_idd_ua", "idd tt (uA)", "{:.1f}"),
+           ("tt_code", "tt code", "{}"),
+           ("cpu_s", "CPU (s)", "{:.0f}")]
+
+
+def table(rows):
+    head = f"{'lever':<18}" + "".join(f"{title:>19}" for _, title, _ in COLUMNS)
+    lines = [head]
+    for name, figures in rows:
+        lines.append(f"{name:<18}" + "".join(f"{form.format(figures[key]):>19}"
+                                             for key, _, form in COLUMNS))
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--headers", required=True, type=pathlib.Path)
+    parser.add_argument("--only", nargs="*")
+    parser.add_argument("--workers", type=int, default=5)
+    parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "levers_rc")
+    args = parser.parse_args(argv)
+    missing = [corner for corner in CORNERS if not (args.headers / f"{corner}.spice").is_file()]
+    if missing:
+        print(f"levers_rc.py: no header for {', '.join(missing)} in {args.headers}",
+              file=sys.stderr)
+        return 1
+    chosen = [lever for lever in LEVERS if not args.only or lever[0] in args.only]
+    unknown = set(args.only or ()) - {lever[0] for lever in LEVERS}
+    if unknown:
+        print(f"levers_rc.py: unknown lever {', '.join(sorted(unknown))}", file=sys.stderr)
+        return 1
+    rows = []
+    for lever in chosen:
+        try:
+            figures = run(lever, args.headers, args.out, args.workers)
+        except (LeverError, extracted.ExtractError, standin.StandinError,
+                routes.RouteResistanceError, oscillator.MeasureError, spice.SpiceError,
+                calibrate.CalibrationError) as error:
+            print(f"levers_rc.py: {lever[0]}: {error}", file=sys.stderr)
+            return 1
+        rows.append((lever[0], figures))
+        print(f"{lever[0]}: {lever[1]}: " + ", ".join(f"{key} {value}" for key, value
+                                                     in figures.items()), flush=True)
+    print(table(rows))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
