@@ -15,7 +15,7 @@ signoff's flat extraction with the stages and coarse banks put back as the
 extractions in DIR and each ring route as one resistor from FILE. agree
 measures the fastest code on the flat extraction and on the stand-in
 without the route resistors; with the cells in DIR extracted C only, the
-two must agree (tests/test_standin.py).
+two must agree (tests/test_standin_agreement.py).
 """
 
 import argparse

@@ -263,8 +263,6 @@ def test_read_of_a_route_with_no_metal_fails(tmp_path):
         routes.read(entry(tmp_path, met1="0.0", met2="0", cuts="2"), ["N1"])
 
 
-@pytest.mark.xfail(strict=True, reason="routes.read takes a TOML boolean for a figure: "
-                   "isinstance(True, int) holds for via1_cuts and float(True) is 1.0 for squares")
 @pytest.mark.parametrize("figures", [{"cuts": "true"}, {"met1": "true"}])
 def test_read_of_a_boolean_figure_fails(tmp_path, figures):
     with pytest.raises(RouteResistanceError):

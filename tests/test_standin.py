@@ -228,13 +228,9 @@ def test_alike_nets_are_told_apart_by_their_capacitors(tmp_path, cell_reversed, 
     assert report.shortfalls == {}
 
 
-TIED_BUG = pytest.mark.xfail(strict=True, reason=(
-    "standin._assign builds the capacitance wanted of an inner net with a dict comprehension "
-    "keyed by flat net, so two cell ports on one flat net keep only the last capacitor line "
-    "instead of their sum, and the assignment depends on the order of the cell's capacitors"))
-
-
-@pytest.mark.parametrize("cell", ["tied_bc", pytest.param("tied_cb", marks=TIED_BUG)])
+# Two cell ports on one flat net: their capacitors to an inner net add up,
+# whichever line comes first.
+@pytest.mark.parametrize("cell", ["tied_bc", "tied_cb"])
 def test_alike_nets_with_two_ports_on_one_flat_net(cell):
     # n1 holds 1.1 fF to b and c together, which both lie on T, and is q (1.1 fF to T);
     # tied_bc and tied_cb differ only in the order of n1's two capacitor lines

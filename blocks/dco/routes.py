@@ -177,10 +177,14 @@ def read(path, nodes):
         if not isinstance(entry, dict):
             raise RouteResistanceError(f"{path} has no route of {node}")
         try:
-            met1_sq, met2_sq = float(entry["met1_squares"]), float(entry["met2_squares"])
-            cuts = entry["via1_cuts"]
-        except (KeyError, TypeError, ValueError) as error:
+            values = [entry["met1_squares"], entry["met2_squares"], entry["via1_cuts"]]
+        except KeyError as error:
             raise RouteResistanceError(f"{path}: route {node} lacks or garbles {error}") from None
+        for value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise RouteResistanceError(f"{path}: route {node} lacks or garbles a figure: "
+                                           f"{value!r} is no number")
+        met1_sq, met2_sq, cuts = float(values[0]), float(values[1]), values[2]
         if not isinstance(cuts, int) or cuts < 0 or met1_sq < 0 or met2_sq < 0 \
                 or not (math.isfinite(met1_sq) and math.isfinite(met2_sq)):
             raise RouteResistanceError(f"{path}: route {node} has a negative or garbled figure")
