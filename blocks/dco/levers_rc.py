@@ -49,24 +49,40 @@ CORNERS = {"tt": 1.2, "ss_hot": 1.14, "ff_cold": 1.26, "ss_cold": 1.14}
 RING = ("N1", "N2", "N3", "N4", "N5")
 
 # name, what changes, {sizes entry: {key: value}}, {stage entry: {key: value}}
-STAGES = {"nand.pmos_a": 5.88, "nand.nmos_a": 7.84, "nand.nmos_b": 7.84,
-          "tg.pmos_inv": 5.88, "tg.nmos_inv": 3.92, "tg.pmos_pass": 5.88, "tg.nmos_pass": 5.88}
+# finger counts of the stage devices whose fingers are 1.96 um wide
+STAGES = {"nand.pmos_a": 3, "nand.nmos_a": 4, "nand.nmos_b": 4,
+          "tg.pmos_inv": 3, "tg.nmos_inv": 2, "tg.pmos_pass": 3, "tg.nmos_pass": 3}
+FINGER = 1.96
+GRID = 0.005
 
 
 def wider(factor, names=STAGES):
-    """Stage devices' widths times factor, finger counts kept."""
-    return {name: {"w": round(STAGES[name] * factor, 2)} for name in names}
+    """Stage devices' fingers times factor on the 5 nm grid, finger counts kept."""
+    finger = round(FINGER * factor / GRID) * GRID
+    return {name: {"w": round(finger * STAGES[name], 4)} for name in names}
 
 
 LEVERS = [
     ("committed", "the committed sizes", {}, {}),
     ("stages_1p25", "stage widths 1.25 times", {}, wider(1.25)),
     ("stages_1p25_banks", "stage widths 1.25 times, coarse unit 3.06 um, fine varactor 3.31 um, "
-     "control varactor 17.65 um",
+     "control varactor 17.64 um",
      {"coarse.mim": {"w": 3.06, "l": 3.06}, "fine.varactor": {"w": 3.31},
-      "control.varactor": {"w": 17.65}}, wider(1.25)),
+      "control.varactor": {"w": 17.64}}, wider(1.25)),
     ("control_half", "control varactor 7.06 um", {"control.varactor": {"w": 7.06}}, {}),
     ("unit_2p6", "coarse unit 2.6 um", {"coarse.mim": {"w": 2.6, "l": 2.6}}, {}),
+    ("k115", "stage widths 1.15 times, coarse unit 2.84 um, fine varactor 2.85 um, "
+     "control varactor 16.24 um",
+     {"coarse.mim": {"w": 2.84, "l": 2.84}, "fine.varactor": {"w": 2.85},
+      "control.varactor": {"w": 16.24}}, wider(1.15)),
+    ("k120", "stage widths 1.2 times, coarse unit 2.88 um, fine varactor 2.95 um, "
+     "control varactor 16.96 um",
+     {"coarse.mim": {"w": 2.88, "l": 2.88}, "fine.varactor": {"w": 2.95},
+      "control.varactor": {"w": 16.96}}, wider(1.2)),
+    ("k125", "stage widths 1.25 times, coarse unit 2.9 um, fine varactor 3.0 um, "
+     "control varactor 17.64 um",
+     {"coarse.mim": {"w": 2.9, "l": 2.9}, "fine.varactor": {"w": 3.0},
+      "control.varactor": {"w": 17.64}}, wider(1.25)),
 ]
 
 
@@ -153,9 +169,9 @@ def measure(nets, headers, folder, workers):
     plan = [
         ("standin_ss_hot", nets["standin"], "ss_hot", [(0, 0)], "sparse"),
         ("standin_ss_cold", nets["standin"], "ss_cold", [(0, 0)], "sparse"),
-        ("flat_ss_hot", nets["flat"], "ss_hot", [(0, 0), (1, 0), (0, TOP)], "klu"),
-        ("schematic_ff_cold", nets["schematic"], "ff_cold", [(TOP, TOP)], "klu"),
-        ("flat_tt", nets["flat"], "tt", "cal", "klu"),
+        ("flat_ss_hot", nets["flat"], "ss_hot", [(0, 0), (1, 0), (0, TOP)], "sparse"),
+        ("schematic_ff_cold", nets["schematic"], "ff_cold", [(TOP, TOP)], "sparse"),
+        ("flat_tt", nets["flat"], "tt", "cal", "sparse"),
     ]
     results = {}
     with concurrent.futures.ProcessPoolExecutor(workers, max_tasks_per_child=1) as pool:
@@ -183,6 +199,10 @@ def run(lever, headers, out, workers):
     start = time.time()
     nets = build(name, size_changes, stage_changes, pathlib.Path(out) / name, cores=workers)
     figures = measure(nets, pathlib.Path(headers), pathlib.Path(out) / name / "runs", workers)
+    layout = __import__("klayout.db", fromlist=["Layout"]).Layout()
+    layout.read(str(pathlib.Path(out) / name / "gds" / "dco.gds"))
+    box = layout.top_cell().dbbox()
+    figures["area_um2"] = box.width() * box.height()
     figures["wall_s"] = time.time() - start
     return figures
 
@@ -197,6 +217,7 @@ COLUMNS = [("standin_ss_hot", "stand-in ss_hot", "{:.1f}"),
            ("fine_range_ss_hot", "fine range", "{:.2f}"),
            ("tt_idd_ua", "idd tt (uA)", "{:.1f}"),
            ("tt_code", "tt code", "{}"),
+           ("area_um2", "area (um2)", "{:.0f}"),
            ("cpu_s", "CPU (s)", "{:.0f}")]
 
 
