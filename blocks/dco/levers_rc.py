@@ -27,6 +27,8 @@ import sys
 import time
 import tomllib
 
+import klayout.db as kdb
+
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 for folder in (ROOT, HERE):
@@ -48,7 +50,10 @@ STAGE_SIZES = HERE / "stage_sizes.toml"
 CORNERS = {"tt": 1.2, "ss_hot": 1.14, "ff_cold": 1.26, "ss_cold": 1.14}
 RING = ("N1", "N2", "N3", "N4", "N5")
 
-# name, what changes, {sizes entry: {key: value}}, {stage entry: {key: value}}
+# name, what changes, {sizes entry: {key: value}}, {stage entry: {key: value}},
+# and optionally an edit of the stand-in's resistors: (subcircuits, net or
+# None for every net, factor). An edit bounds what a layout change could
+# give; it draws nothing.
 # finger counts of the stage devices whose fingers are 1.96 um wide
 STAGES = {"nand.pmos_a": 3, "nand.nmos_a": 4, "nand.nmos_b": 4,
           "tg.pmos_inv": 3, "tg.nmos_inv": 2, "tg.pmos_pass": 3, "tg.nmos_pass": 3}
@@ -83,7 +88,33 @@ LEVERS = [
      "control varactor 17.64 um",
      {"coarse.mim": {"w": 2.9, "l": 2.9}, "fine.varactor": {"w": 3.0},
       "control.varactor": {"w": 17.64}}, wider(1.25)),
+    ("tg_x_r", "resistors of the TG stages' inner net X times 0.01", {}, {},
+     (("tg_stage_rc",), "x", 0.01)),
+    ("nand_mid_r", "resistors of the NAND stages' inner net mid times 0.01", {}, {},
+     (("nand_stage_rc",), "mid", 0.01)),
+    ("stage_r_half", "every resistor of both stages times 0.5", {}, {},
+     (("tg_stage_rc", "nand_stage_rc"), None, 0.5)),
 ]
+
+
+def edited(text, subckts, net, factor):
+    """The stand-in with the resistors of some subcircuits scaled."""
+    lines, inside, count = [], None, 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1]
+        elif words and words[0].lower() == ".ends":
+            inside = None
+        elif inside in subckts and words and words[0][0] in "Rr":
+            nets = {standin.net_of(node.lower()) for node in words[1:3]}
+            if net is None or nets == {net}:
+                line = f"{words[0]} {words[1]} {words[2]} {float(words[3]) * factor:g}"
+                count += 1
+        lines.append(line)
+    if not count:
+        raise LeverError(f"no resistor of {net or 'any net'} in {', '.join(subckts)}")
+    return "\n".join(lines) + "\n"
 
 
 class LeverError(RuntimeError):
@@ -122,7 +153,7 @@ def write_sizes(source, changes, out, header):
 # ------------------------------------------------------------------------
 # Candidate
 # ------------------------------------------------------------------------
-def build(name, size_changes, stage_changes, folder, cores):
+def build(name, size_changes, stage_changes, folder, cores, edit=None):
     """Netlists of one candidate: {"flat", "standin", "schematic"}."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -138,6 +169,8 @@ def build(name, size_changes, stage_changes, folder, cores):
                   for node, figures in top.ring_routes.items()}
     text, report = standin.from_files(flat, {cell: cells[cell] for cell in standin.REPLACED},
                                       schematic, resistance)
+    if edit:
+        text = edited(text, *edit)
     path = folder / "standin.spice"
     path.write_text(text)
     (folder / "standin.txt").write_text("\n".join(standin.describe(report)) + "\n")
@@ -195,11 +228,12 @@ def measure(nets, headers, folder, workers):
 
 
 def run(lever, headers, out, workers):
-    name, _, size_changes, stage_changes = lever
+    name, _, size_changes, stage_changes, *edit = lever
     start = time.time()
-    nets = build(name, size_changes, stage_changes, pathlib.Path(out) / name, cores=workers)
+    nets = build(name, size_changes, stage_changes, pathlib.Path(out) / name, cores=workers,
+                 edit=edit[0] if edit else None)
     figures = measure(nets, pathlib.Path(headers), pathlib.Path(out) / name / "runs", workers)
-    layout = __import__("klayout.db", fromlist=["Layout"]).Layout()
+    layout = kdb.Layout()
     layout.read(str(pathlib.Path(out) / name / "gds" / "dco.gds"))
     box = layout.top_cell().dbbox()
     figures["area_um2"] = box.width() * box.height()
