@@ -1,0 +1,25 @@
+* ss_hot model header as signoff sim signoff/dco.toml cal --corner ss_hot writes it, with
+* the kit folder /opt/pdk written as $PDK_ROOT. tests/test_load_table.py puts the
+* kit folder of its environment in its place.
+* ss_hot
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/ss.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+.option seed=1 
+.temp 125
+.param vdd=1.14
