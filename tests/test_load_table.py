@@ -51,9 +51,9 @@ PFET = dict(tox=4.23e-3, dlc=-0.012, dwc=0.0, dwj=0.0,
             cjsw=0.0976941, tcjsw=0.00037357, pbsw=0.7418, tpbsw=0.001246, mjsw=0.2659,
             cjswg=0.255059, tcjswg=2e-12, pbswg=1.4338, tpbswg=0.0, mjswg=0.9274)
 
-# N1's extracted capacitors in fF (signoff extract of the dco at commit
-# f360583). Those to nets that swing against N1 inside its window count
-# twice.
+# N1's extracted capacitors in fF (signoff extract of the dco, layout of
+# commit 2f6927f). Those to nets that swing against N1 inside its window
+# count twice.
 QUIET  = {"VDD": 3.03686, "VSS": 1.23354, "EN": 0.79107, "x1_mid": 1.01572, "x5_mid": 0.00301}
 AGAINST = {"n5": 1.81538, "x2_x": 1.28292, "n2": 0.03947}
 
@@ -184,12 +184,13 @@ def test_every_node_has_its_groups_and_positive_loads(table):
         assert table["totals"][node] == pytest.approx(sum(table["loads"][node].values()))
 
 
-def test_coarse_banks_hold_31_units_near_the_unit_bench(table):
-    # The coarseunit bench puts an off unit at 2.051 fF at ss_hot
-    # (document "Coarse bank unit", section 2).
+def test_coarse_banks_lie_near_32_units_of_the_unit_bench(table):
+    # Each bank puts 31 switched units and the spare (switch gate on VSS) on
+    # its node, a MIM and a plate capacitor each. The coarseunit bench puts
+    # an off unit at 2.051 fF at ss_hot (document "Coarse bank unit", section 2).
     for node in ("n2", "n4"):
-        assert table["counts"][node]["coarse"] >= 31
-        assert within(table["loads"][node]["coarse"], 31 * 2.051)
+        assert table["counts"][node]["coarse"] == 64
+        assert within(table["loads"][node]["coarse"], 32 * 2.051)
 
 
 def test_rise_and_fall_agree(table):
@@ -313,6 +314,13 @@ def test_foreign_element_on_a_node_fails(tmp_path, line, message):
     path = case(tmp_path, lambda text: text.replace(".ends dco", f"{line}\n.ends dco"))
     with pytest.raises(LoadError, match=message):
         load_table.groups(load_table.read_netlist(path))
+
+
+def test_command_reports_a_missing_netlist(tmp_path, capsys):
+    code = load_table.main(["--netlist", str(tmp_path / "none.spice"), "--header", str(HEADER),
+                            "--out", str(tmp_path / "run")])
+    assert code == 1
+    assert "cannot read the netlist" in capsys.readouterr().err
 
 
 def test_header_needs_one_supply(tmp_path):
