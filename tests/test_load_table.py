@@ -19,7 +19,7 @@ from load_table import LoadError  # noqa: E402
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
 CASES   = ROOT / "tests" / "cases" / "load_table"
 RING    = CASES / "ring.spice"
-HEADER  = CASES / "ss_hot_header.spice"
+HEADER  = ROOT / "tests" / "fixtures" / "load_table" / "ss_hot_header.spice"
 
 # A term of the table must lie within these ratios of its hand figure, so a
 # term doubled or halved on either side fails.
