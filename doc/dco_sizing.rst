@@ -503,3 +503,372 @@ fine_overlap           1.2         1.477         ss_hot      1.4
 supply_current         250 uA      197.6 uA      tt          250 uA
 area                   8000 um2    7695.5 um2
 =====================  ==========  ============  ==========  =============
+
+12. Load at the fastest code
+============================
+
+12.1 Method
+-----------
+
+``blocks/dco/load_table.py`` reads signoff's flat C-only extraction of the
+dco and gives every element terminal on a ring node to one group of loads.
+It rewrites the netlist so that each group hangs from its node through a
+0 V source and runs the ring at C=0, F=0 in one ngspice session. The
+capacitance of a group is the charge that flows through its source over an
+edge of the node, divided by the node's voltage change over the same
+window. The window is the half period centred on the node's crossing of
+VDD/2, so it starts and ends on the node's two plateaus and holds the whole
+edge of the driving stage's input and of the next stage's output. The table
+gives the mean of the last rising and the last falling edge, which agree
+within 3.4 % on every group.
+
+The groups are listed below.
+
+=========  =============================================================
+Column     Terminals and capacitors in the group
+=========  =============================================================
+Gates      gate terminals of the next stage's input devices
+Drains     drain or source terminals of the driving stage on the node
+Coarse     MIM units on the node and the capacitors from the node to
+           their bottom plates
+Fine       cap_var_lvt fingers of the fine bank and the capacitors from
+           the node to their wells
+VCTRL      cap_var_lvt fingers of the VCTRL varactor and the capacitors
+           from N3 to VCTRL
+Buffer     gate terminals of the output buffer's first inverter (N5 only)
+Wiring     every other extracted capacitor on the node
+=========  =============================================================
+
+The source of the drains also carries the channel current. Each driving
+device's DC drain current is therefore subtracted before the charge is
+integrated, in the sense that its two channel terminals give at each time
+point, because ngspice reports it in the device's own sense and a
+transmission gate conducts both ways. What is left is the junction, the
+overlap and the device's share of its own channel charge. The script
+requires every group's charge over a whole period to return to zero within
+2 % of its edge charge. In the run of section 12.2 every group returned to
+within 0.003 fC.
+
+The figures include the Miller effect, because the far terminal of every
+group moves as it does in the running ring. They leave out the stages'
+inner nets (x2_x and x4_x behind the transmission gates, x1_mid, x3_mid and
+x5_mid below the NAND input devices), which load the driver from inside the
+stage, and the slow tail of N2's rise, which reaches 0.94 V at the end of
+its window. The extraction carries no resistance and is at nominal wiring.
+
+12.2 Loads at ss_hot
+--------------------
+
+The netlist was written by ``signoff extract signoff/dco.toml dco --to
+build/lt/extracted`` and the ss_hot model header by ``signoff sim
+signoff/dco.toml cal --corner ss_hot --out build/lt/sim``. The command
+``python3 blocks/dco/load_table.py --netlist build/lt/extracted/dco.spice
+--header build/lt/sim/spec/cal/ss_hot/header.spice --edges`` on the tree of
+commit 2f6927f printed the loads below, in fF. The ring ran at 200.50 MHz
+in that session (10 ps maximum step), against 200.3 MHz in the cal bench.
+
+====  =====  ======  ======  =====  =====  ======  ======  ======
+Node  Gates  Drains  Coarse  Fine   VCTRL  Buffer  Wiring  Total
+====  =====  ======  ======  =====  =====  ======  ======  ======
+N1    20.57  20.75                                 12.04   53.36
+N2    32.66  16.37   59.56   64.41                 32.02   205.03
+N3    21.17  19.26                  11.90          15.40   67.72
+N4    32.29  16.31   58.83                         26.80   134.22
+N5    32.00  20.35                         2.69    18.91   73.95
+====  =====  ======  ======  =====  =====  ======  ======  ======
+
+Each coarse bank puts 32 MIM units on its node, the 31 switched ones and
+the spare unit, whose switch gate is tied to VSS. The coarse column is
+therefore 1.86 fF a unit over the swing, against 2.05 fF for an off unit at
+VDD/2 in the coarseunit bench (*Coarse bank unit*, section 2). The fine bank
+at F=0 is the largest single load of the ring, and N2 carries 38 % of the
+ring's 534 fF. With the maximum step of the script (MAX_STEP) set to 5 ps,
+the same run gave the same table to 0.01 fF.
+
+12.3 Hand check of N1
+---------------------
+
+N1 carries only MOSFET terminals and wiring, so it is worked by hand. It is
+driven by NAND stage 1 and loads the inverter of TG stage 2. Every figure
+below is taken over a full swing of VDD = 1.14 V at ss, 125 C.
+
+The model values are those of the bins that the stage devices take, as
+ngspice's ``showmod`` prints them at ss_hot, and are given in the next
+table. The threshold is the long-channel one, vth0 plus the ss shift
+(delvto) plus kt1 (T/tnom - 1) with tnom = 30 C, and the junction values
+are brought to 125 C with tcj and tpb.
+
+======================  ====================  ====================
+Value                   nfet_01v8_lvt         pfet_01v8_lvt
+======================  ====================  ====================
+bin                     nlowvt_model.30       plowvt_model.28
+toxe, Cox               4.148 nm, 8.325       4.230 nm, 8.163
+                        fF/um2                fF/um2
+Weff x Leff (CV)        1.908 x 0.3258 um     1.960 x 0.374 um
+Vth at 125 C            0.452 V               0.440 V
+cgso = cgdo             0.2308 fF/um          0.0193 fF/um
+cj, pb, mj              1.494, 0.631, 0.422   0.916, 0.500, 0.336
+cjsw, pbsw, mjsw        0.0371, 0.100, 0.001  0.1012, 0.623, 0.266
+cjswg, pbswg, mjswg     0.206, 0.796, 0.800   0.255, 1.434, 0.927
+======================  ====================  ====================
+
+The junction capacitance is averaged from 0 to 1.14 V of reverse bias as
+Q(V)/V, with Q(V) = C0 pb ((1 + V/pb)^(1 - mj) - 1) / (1 - mj). This gives
+0.781, 0.998 and 0.679 of the zero-bias value for the NFET's area, sidewall
+and gate edge, and 0.793, 0.853 and 0.752 for the PFET's. Following permod
+1, the sidewall is PD less the gate edge, and the gate edge is W less
+2 dwj.
+
+12.3.1 Gates
+~~~~~~~~~~~~
+
+The TG stage's inverter has three PFET and two NFET fingers of 1.96 by
+0.35 um on N1. Across the swing each finger turns fully on or fully off, so
+its gate takes the whole inversion charge Cox Weff Leff (VDD - Vth), 4.187 fC
+for a PFET finger and 3.561 fC for an NFET finger. The overlap to the supply
+counts once and the overlap to x2_x, which swings against N1, counts twice.
+The terms are listed below.
+
+============================  ===================================  =======
+Term                          Formula                              fF
+============================  ===================================  =======
+inversion charge              (3 x 4.187 + 2 x 3.561) fC / 1.14 V  17.27
+overlap, PFET                 3 x 3 x 0.0193 x 1.960               0.34
+overlap, NFET                 2 x 3 x 0.2308 x 1.908               2.64
+gates                                                              20.25
+============================  ===================================  =======
+
+The depletion charge between VGS = 0 and the threshold and the
+bias-dependent overlap (cgdl) are left out.
+
+12.3.2 Drains
+~~~~~~~~~~~~~
+
+NAND stage 1 has pmos_a (three fingers), pmos_b (EN, 0.42 um) and nmos_a
+(four fingers) on N1, with the diffusion areas and perimeters of the
+extraction. The overlap to N5, which swings against N1, counts twice, and
+that of pmos_b, whose gate is EN, counts once. At the start of a rise nmos_a
+is on with VDS = 0 and holds half its inversion charge at N1, and at the end
+pmos_a holds half of its own, so the channel share is half the sum of both.
+The terms are listed below.
+
+============================  ===================================  =======
+Term                          Formula                              fF
+============================  ===================================  =======
+junction, pmos_a              AS/AD 1.107 um2, sidewall 3.09 um,   2.20
+                              gate edge 5.88 um
+junction, pmos_b              0.120 um2, 0.99 um, 0.42 um          0.25
+junction, nmos_a              1.098 um2, 1.33 um, 7.63 um          2.40
+overlap                       2 (3 x 0.038 + 4 x 0.440) + 0.008    3.76
+channel share                 (3 x 4.187 + 4 x 3.561) fC / 2.28 V  11.76
+drains                                                             20.36
+============================  ===================================  =======
+
+12.3.3 Wiring
+~~~~~~~~~~~~~
+
+The extraction puts eight capacitors on N1, listed below. Those to N5, x2_x
+and N2 swing against N1 and count twice.
+
+==========  ==========  ======  ==========
+Net         C (fF)      Count   Load (fF)
+==========  ==========  ======  ==========
+VDD         3.037       1       3.037
+VSS         1.234       1       1.234
+x1_mid      1.016       1       1.016
+EN          0.791       1       0.791
+x5_mid      0.003       1       0.003
+N5          1.815       2       3.631
+x2_x        1.283       2       2.566
+N2          0.039       2       0.079
+wiring                          12.36
+==========  ==========  ======  ==========
+
+12.3.4 Comparison
+~~~~~~~~~~~~~~~~~
+
+The hand figures and the table of section 12.2 are compared below.
+
+=======  ==========  ==========  =======
+Term     Table (fF)  Hand (fF)   Ratio
+=======  ==========  ==========  =======
+gates    20.57       20.25       1.016
+drains   20.75       20.36       1.019
+wiring   12.04       12.36       0.975
+total    53.36       52.97       1.007
+=======  ==========  ==========  =======
+
+``tests/test_load_table.py`` holds the hand figures as constants with the
+derivation above, extracts the dco, runs the script at ss_hot and requires
+each term of N1 and the total to lie between 0.70 and 1.45 of its hand
+figure, so a term that is doubled or halved fails. It also requires the
+coarse column of N2 and N4 to lie within the same ratios of 32 off units of
+the coarseunit bench, and every node to carry exactly its groups.
+
+13. Fast end on the R+C stand-in
+================================
+
+13.1 Stand-in
+-------------
+
+signoff extracts the stages and the coarse bank with R and C, and the fine
+bank and the whole oscillator with C only, because Magic's resistance
+extraction exits with signal 11 on every cell that holds a varactor.
+``blocks/dco/standin.py`` therefore builds the R+C stand-in from signoff's
+flat extraction. Each instance of a stage or a coarse bank is found in the
+flat netlist by mapping the cell's inner nets onto flat nets whose devices
+connect alike (the 31 bottom plates of one bank, which connect alike bit by
+bit, are told apart by their capacitors). The instance's devices are
+removed, the cell's own capacitance between its nets is taken off the flat
+capacitors between the nets that they reach, and the cell's R and C
+extraction takes their place, with one node of each inner net as a port so
+that the flat capacitors from inner nets to the top level stay. On the
+committed layout 2.97 fF of the cells' capacitance had no flat counterpart
+(mostly bottom plate to C[0] and to VSS), and it is kept.
+
+Each ring node's top-level route is one resistor between the output of the
+stage that drives it and the rest of the node, so all of the node's wiring
+and loads lie beyond it. ``blocks/dco/routes.py`` counts every met1 and
+met2 square of the top cell's own metal joined to the node (area over the
+0.26 um route width squared) and every via1 cut, all in series, with the
+nominal values of the kit's Magic technology file (0.125 Ohm a square,
+4.5 Ohm a cut). The layout script writes the counts beside the GDS. They
+are given below for the committed layout.
+
+====  ============  ============  ==========  =========
+Node  met1 squares  met2 squares  via1 cuts   Ohm
+====  ============  ============  ==========  =========
+N1    18.2          2.5           2           11.6
+N2    48.3          121.6         6           48.2
+N3    39.8          61.5          9           53.2
+N4    57.7          63.0          8           51.1
+N5    23.1          57.2          5           32.5
+====  ============  ============  ==========  =========
+
+The cells' resistances are signoff's, at the nominal variant at every
+corner. The kit's high variant, which the ss_hot corner names, puts 1.44 to
+1.51 times the nominal value on a diffusion contact and 3.3 times on a
+via1. The stand-in does not scale them, so it reads high at ss_hot by a
+part of the resistors' cost (section 13.3 bounds it).
+
+With the three cells extracted C only and no route resistors, the stand-in
+gave 199.64 MHz at ss_hot, C=0, F=0, against 200.34 MHz for the flat
+extraction, -0.35 % (``tests/test_standin_agreement.py``, which requires
+0.5 %, at commit ee63444). The plain composition of the first layout read
+6 % fast (*Design review*, section 5, finding F4).
+
+KLU stopped with "timestep too small" at the first time step of the
+stand-in, and once on a flat candidate of section 13.3, where ngspice's
+default sparse solver ran. The stand-in's benches use that solver. On the
+flat netlist the two gave the same period to five digits.
+
+13.2 Calibration on the stand-in
+--------------------------------
+
+The bench calrc builds the stand-in from the netlists that signoff
+extracted in the same run and runs the calibration routine on it. The
+figures of ``signoff run signoff/dco.toml`` at commit f360583 are given
+below.
+
+=========  ===========  ==========  ==========  ======  =====  =======
+Corner     Code         Frequency   Error       End     Codes  CPU
+=========  ===========  ==========  ==========  ======  =====  =======
+tt         (5, 11)      199.91 MHz  -0.047 %    no      26     110 s
+ss_hot     (0, 0)       189.01 MHz  -5.496 %    fast    4      26 s
+ff_cold    (17, 28)     200.07 MHz  +0.034 %    no      39     153 s
+=========  ===========  ==========  ==========  ======  =====  =======
+
+cal_error_rc is met at tt and ff_cold and missed at ss_hot, where the
+fastest code runs 5.7 % under the flat extraction's 200.3 MHz. It stays in
+signoff/pending with that figure.
+
+13.3 Levers
+-----------
+
+Every lever below was drawn whole, extracted by signoff and measured on the
+stand-in by ``python3 blocks/dco/levers_rc.py --headers DIR`` on the tree of
+commit 5aaf661, with signoff's model headers of that tree. The first rows
+change the sizes from the committed ones. The last three scale resistors of
+the committed stand-in, which draws nothing but bounds what the stages'
+contacts could give (for example shared diffusion with no contact at the
+TG's inner net X or at the NAND's series node mid). The columns are C=0,
+F=0 on the stand-in at ss_hot and at ss, -40 C, 1.14 V, the same on the
+flat extraction at ss_hot, the schematic's C=31, F=31 at ff_cold, the fine
+range at C=0 at ss_hot in coarse steps, the current at the code that the
+calibration finds at tt on the flat extraction, and the dco's bounding box.
+
+=================  =========  =========  ========  =========  =====  =========  ==========
+Lever              Stand-in   Stand-in   Flat      Schematic  Fine   Current    Area
+                   ss_hot     ss_cold    ss_hot    ff_cold    range  at tt      (um2)
+                   (MHz)      (MHz)      (MHz)     (MHz)             (uA)
+=================  =========  =========  ========  =========  =====  =========  ==========
+committed          189.0      183.6      200.3     196.2      1.52   197.6      7695
+stages_1p25        210.4      209.9      223.1     230.2      1.61   247.2      7854
+stages_1p25_banks  202.0      200.3      214.2     200.3      1.74   246.1      8539
+control_half       192.2      186.5      203.7     202.0      1.51   197.8      7695
+unit_2p6           190.6      185.5      202.1     206.4      1.62   196.9      7406
+k115               195.7      192.2      210.1     205.5      1.62   225.4      7934
+k120               200.9      199.1      212.6     208.0      1.65   234.4      8147
+k125               204.8      203.8      217.3     212.4      1.68   244.9      8167
+tg_x_r             191.1      186.9      200.3     196.2      1.52   197.6      7695
+nand_mid_r         190.1      184.9      200.3     196.2      1.52   197.6      7695
+stage_r_half       193.6      189.5      200.3     196.2      1.52   197.6      7695
+=================  =========  =========  ========  =========  =====  =========  ==========
+
+The levers are as follows.
+
+- stages_1p25: every finger of both stages 1.25 times as wide (2.45 um),
+  counts kept.
+- stages_1p25_banks: the same, with the coarse unit 3.06 um, the fine
+  varactor LSB 3.31 um and the VCTRL varactor 17.64 um, which keep the
+  fine range and the gain in step with the larger stages.
+- control_half: the VCTRL varactor 7.06 um.
+- unit_2p6: the coarse unit 2.6 um.
+- k115, k120 and k125: the stages 1.15, 1.2 and 1.25 times, with the coarse
+  unit 2.84, 2.88 and 2.9 um, the fine varactor 2.85, 2.95 and 3.0 um and
+  the VCTRL varactor 16.24, 16.96 and 17.64 um.
+- tg_x_r and nand_mid_r: the resistors of X and of mid times 0.01.
+- stage_r_half: every resistor of both stages times 0.5.
+
+Wider stages lift the fast end less than the slow end, because the fixed
+wiring weighs on the fast end only, while the schematic's slow end carries
+no wiring. From stages_1p25 and unit_2p6, ln f at the fast end moves 0.480
+times ln of the stage width and -0.081 times ln of the unit's area, and the
+schematic's slow end 0.717 and -0.485 times. Solved for the targets, 198 MHz
+on the stand-in with the slow end at 197 MHz needs the stages 1.14 times
+and the unit's area 1.20 times (2.997 um), and 206 MHz needs 1.27 times
+(250.5 uA at tt) and 1.41 times (3.251 um). The fit leaves out the
+varactors, which must grow with the stages to hold the fine range and the
+gain: stages_1p25_banks reads 202.0 MHz where the fit gives 206.6 MHz.
+
+Contacts are worth little on their own: removing the resistance of X and
+mid altogether lifts the fast end 1.7 % (192.3 MHz with both), and halving
+every stage resistor 2.5 %.
+
+13.4 Targets not met
+--------------------
+
+The targets of this section are the fastest code at ss_hot and at ss,
+-40 C, 1.14 V at least 206 MHz on the stand-in, with the schematic's
+slowest code at ff_cold near 197 MHz, within 250 uA at tt and within the
+8000 um2 of the dco. Every lever that lifts the fast end past the committed
+design misses another of them. stages_1p25_banks comes closest, at
+202.0 and 200.3 MHz with the schematic's slowest code at 200.3 MHz and
+246.1 uA, but its bounding box is 8539 um2 in the committed floorplan. k125
+reaches 204.8 MHz with the schematic's slowest code at 212.4 MHz, which the
+schematic's calibration at ff_cold cannot meet. Within the committed
+floorplan no candidate reaches 198 MHz, the least for cal_error_rc at
+ss_hot, because that needs a coarse unit of about 3.0 um (section 13.3),
+and k120, with a 2.88 um unit, already takes the dco to 8147 um2.
+
+The committed sizes are therefore kept. The fast end on the stand-in stays
+at 189.0 MHz at ss_hot and 183.6 MHz at the slow, cold crossing, 8.3 % and
+10.9 % under the 206 MHz target, and cal_error_rc at ss_hot reads -5.50 %.
+Reaching it needs a floorplan that holds the larger units and stages in
+8000 um2. The middle band of the committed floorplan (the fine bank and
+the two stage rows) is about 38 um wide inside banks 61 um wide, so that is
+where the area is. Three levers were not tried: the spare unit of each
+coarse array, whose top plate sits on its node with its switch off (1.9 fF
+on N2 and N4, section 12.2), MOS units in place of the MIMs, and shared
+diffusion drawn in the stages, which the resistor bounds above cap at
+1.7 %.

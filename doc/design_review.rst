@@ -272,7 +272,7 @@ architecture*, section 5, are listed below with their fixes and cover.
      - With the stages and the coarse bank extracted R and C, C=0 F=0 at ss_hot fell from 213.21 to 202.89 MHz (-4.84 %) on the semi-extracted ring, mostly in the stages' source and drain contacts. The flat C-only extraction reads 200.3 MHz, so the layout would reach about 190 MHz. Magic's resistance extraction exits with signal 11 on every cell that holds a varactor.
      - serious
      - A 'tool:' row for the R and C extraction of the oscillator, an R+C stand-in with the bench calrc and the locked row cal_error_rc, a load table at the fastest code, and a design with 3 % in hand on the stand-in.
-     - Not built yet. nilgiri:check:dco_rc and dco:spec:cal_error_rc stand in signoff/pending until the calrc bench holds cal_error_rc at three corners.
+     - The calrc bench in every signoff run, with the stages and coarse bank extracted R and C. It meets cal_error_rc at tt and ff_cold and reads -5.50 % at ss_hot (189.0 MHz at C=0, F=0, signoff run at f360583), so dco:spec:cal_error_rc stays in signoff/pending with that figure. The load table and the levers are in *Oscillator sizing*, section 12. The 3 % target is missed (same section).
    * - F2 The calibration refused end codes within 1 %
      - In 40 samples at ss_hot (seeds 70001 to 70040) the fastest code ran at 198.57 to 201.98 MHz, yet the routine raised OutOfRange in the 14 samples under 200 MHz.
      - serious
@@ -287,7 +287,7 @@ architecture*, section 5, are listed below with their fixes and cover.
      - The schematic top level with the extracted cells and the measured wiring as capacitance to ground read 203.2 MHz at ss_hot where the flat extraction reads 200.3 MHz.
      - serious
      - The stand-in keeps the flat extraction's top level and coupling, and with its cells C only it must give the flat fastest code at ss_hot within 0.5 %.
-     - Not built yet. The stand-in's agreement test comes with the calrc bench.
+     - tests/test_standin_agreement.py: with the three cells extracted C only the stand-in reads 199.64 MHz against the flat 200.34 MHz at ss_hot (-0.35 %).
    * - F5 A model matched to the C-only netlist runs 5 to 8 % fast
      - Resistance costs 4.84 to 7.62 % over the end codes and corners, so a model within 0.5 % of signoff's netlist lies about twice the 3 % limit from the R+C estimate.
      - serious
@@ -312,4 +312,4 @@ architecture*, section 5, are listed below with their fixes and cover.
      - The five ring routes hold 143 um, about 19 ps a period (0.38 %), where one route's 3 ps had been counted.
      - minor
      - The stand-in carries each ring route's resistance as a resistor computed from its drawn layers, length and vias.
-     - Not built yet. The calrc bench.
+     - The calrc bench. blocks/dco/routes.py counts each route's met1 and met2 squares and via1 cuts in series (11.6 to 53.2 Ohm on the committed layout), tested in tests/test_routes.py against hand figures.

@@ -192,6 +192,18 @@ more than the run of section 2, whose benches are the same. At that cost
 the whole comes to about 90 CPU minutes, 45 minutes on 2 cores, at the
 plan's edge, so the sweep must be built with the cost a code in view.
 
+The calrc bench as built costs more than counted. In ``signoff run
+signoff/dco.toml`` at commit f360583 it used 288 s of CPU time (4.8 CPU
+minutes against the 1.4 counted): 26 s at ss_hot (4 codes), 110 s at tt (26
+codes) and 153 s at ff_cold (39 codes). A code on the stand-in takes 3.9 to
+6.2 s against about 0.5 s on the flat netlist, because the coarse banks'
+R networks (3127 resistors a bank, most of them in VSS) and ngspice's default
+solver, which the stand-in needs (*Oscillator sizing*, section 12), slow
+every step. The command benches of that run used 1870 s in all. The whole
+comes to about 79 CPU minutes, 40 minutes on 2 cores, or about 48 minutes at
+the CI run's cost above, over the plan's 45. The recount with the new
+netlist is the next issue's task.
+
 The sweep remains the largest item, and the residual Monte Carlo the
 second, about a quarter of it the loading of 200 sessions. If either must
 be cut, the coarse Monte Carlo's codes could be stepped inside one

@@ -105,9 +105,28 @@ keeps the schematic held to cal_error at the three corners through
 `signoff sim --schematic`. blocks/dco/wiring_measured.py compares each ring
 node's extracted top-level wiring with the sizing's allowance.
 
-Two kinds of item stay open as faults of the tools, each with its own check
-in pytest: Magic's licon.16 marks every varactor gate as an uncontacted tap,
-and signoff refuses LVS of a bare guard ring, which holds no device.
+signoff extracts the stages and the coarse bank with R and C, but Magic's
+resistance extraction stops on every cell that holds a varactor, so the
+oscillator itself is extracted with C only. The bench calrc runs the
+calibration on an R+C stand-in (blocks/dco/standin.py): signoff's flat
+extraction with the stages and coarse banks put back as their R and C
+extractions, and each ring route as one resistor counted from its drawn
+squares and vias (blocks/dco/routes.py, which the layout script runs). It
+feeds the row cal_error_rc. tests/test_standin_agreement.py builds the same
+stand-in from cells extracted C only and holds it to the flat extraction's
+fastest code at ss_hot within 0.5 %. The fast-end levers are drawn, extracted
+and measured on the stand-in by
+
+    python3 blocks/dco/levers_rc.py --headers DIR [--only NAME ...]
+
+where DIR holds signoff's model headers of tt, ss_hot, ff_cold and ss_cold
+(doc/dco_sizing.rst, section 12).
+
+Three kinds of item stay open as faults of the tools, each with its own
+check: Magic's licon.16 marks every varactor gate as an uncontacted tap,
+signoff refuses LVS of a bare guard ring, which holds no device, and Magic's
+resistance extraction stops on the varactors, where the calrc bench stands
+in.
 
 Searches over the oscillator's codes run ngspice inside the Python process
 through nilgiri/spice.py, which loads libngspice as the system finds it or
