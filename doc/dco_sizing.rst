@@ -845,6 +845,12 @@ Contacts are worth little on their own: removing the resistance of X and
 mid altogether lifts the fast end 1.7 % (192.3 MHz with both), and halving
 every stage resistor 2.5 %.
 
+The coarse unit's off state was measured before, on the extracted bank
+(section 4): a wider channel clearance took less than 0.1 fF from the
+plate, and the switch moved into the channel under the bit lines raised the
+plate's wiring from 1.89 to 2.09 fF a unit. Neither was run again on the
+stand-in, because neither holds a resistor that the stand-in would add.
+
 13.4 Targets not met
 --------------------
 

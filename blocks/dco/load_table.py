@@ -43,8 +43,8 @@ window at about 0.94 V at ss_hot). The extraction is C only and at nominal
 wiring, so no resistance and no corner factor on the wiring are in the
 figures.
 
-    python3 blocks/dco/load_table.py --netlist build/helper/lt/extracted/dco.spice \\
-        --header build/helper/lt/sim/spec/cal/ss_hot/header.spice
+    python3 blocks/dco/load_table.py --netlist build/lt/extracted/dco.spice \\
+        --header build/lt/sim/spec/cal/ss_hot/header.spice
 """
 
 import argparse
