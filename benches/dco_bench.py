@@ -5,22 +5,26 @@
 """Run by signoff once for each corner and sample, as
 
     python3 benches/dco_bench.py cal|fine|coarse|overlap
-    python3 benches/dco_bench.py calrc|agree --cells DIR --routes FILE --schematic FILE
+    python3 benches/dco_bench.py calrc|agree --build DIR --routes FILE --schematic FILE
 
 with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_DIR set.
 Figures are printed as 'name = value'.
 
 calrc runs the calibration on the R+C stand-in (blocks/dco/standin.py):
-signoff's flat extraction with the stages and coarse banks put back as the
-extractions in DIR and each ring route as one resistor from FILE. agree
-measures the fastest code on the flat extraction and on the stand-in
-without the route resistors; with the cells in DIR extracted C only, the
-two must agree (tests/test_standin_agreement.py).
+signoff's flat extraction with the stages and coarse banks put back as
+signoff extracts them from the layouts of this build, in the run's own
+folder, and each ring route as one resistor from FILE. At a corner of high
+resistance it also prints the fastest code with the resistors at the kit's
+high variant. agree measures the fastest code on the flat extraction, on
+the stand-in with C-only cells and on the stand-in with R and C cells whose
+resistors are scaled to a thousandth, all without route resistors
+(tests/test_standin_agreement.py).
 """
 
 import argparse
 import os
 import pathlib
+import subprocess
 import sys
 import time
 
@@ -119,6 +123,8 @@ def calrc(ring):
 BENCHES = {"cal": cal, "fine": fine, "coarse": coarse, "overlap": overlap, "calrc": calrc}
 STANDIN = ("calrc", "agree")
 RING = ("n1", "n2", "n3", "n4", "n5")
+EXTRACT_S = 600
+SMALL_R = 0.001
 
 
 def environment(name):
@@ -128,23 +134,38 @@ def environment(name):
     return value
 
 
-def stand_in(netlist, out, args, with_routes=True):
-    """Write the stand-in of netlist to out; returns its describe() lines."""
-    cells = pathlib.Path(args.cells)
-    resistance = None
-    if with_routes:
-        drawn = routes.read(args.routes, [node.upper() for node in RING])
-        sheet = routes.resistances(args.tech, "nominal")
-        resistance = {node.lower(): routes.route_ohm(*figures, sheet)
-                      for node, figures in drawn.items()}
-    text, report = standin.from_files(netlist, {name: cells / f"{name}.spice"
-                                                for name in standin.REPLACED},
-                                      args.schematic, resistance)
+def extract_cells(args, folder, parasitics):
+    """The stages and coarse bank as signoff extracts them for this run, in folder."""
+    command = [os.environ.get("SIGNOFF", "signoff"), "extract", args.config,
+               "-D", f"build={args.build}", "-D", f"stagepex={parasitics}",
+               "--out", str(folder / "signoff"), "--to", str(folder), *standin.REPLACED]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=EXTRACT_S)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"signoff extract of the stand-in's cells did not run: {error}") from None
+    paths = {name: folder / f"{name}.spice" for name in standin.REPLACED}
+    missing = [name for name, path in paths.items() if not path.is_file()]
+    if result.returncode != 0 or missing:
+        raise BenchError(f"signoff extract of {', '.join(missing) or 'the cells'} failed "
+                         f"(exit {result.returncode}): {(result.stdout + result.stderr)[-400:]}")
+    return paths
+
+
+def route_ohms(args, variant):
+    drawn = routes.read(args.routes, [node.upper() for node in RING])
+    sheet = routes.resistances(args.tech, variant)
+    return {node.lower(): routes.route_ohm(*figures, sheet) for node, figures in drawn.items()}
+
+
+def stand_in(netlist, cells, out, args, routes_variant="nominal"):
+    """Write the stand-in of netlist to out; returns its report."""
+    resistance = route_ohms(args, routes_variant) if routes_variant else None
+    text, report = standin.from_files(netlist, cells, args.schematic, resistance)
     pathlib.Path(out).write_text(text)
     return report
 
 
-def fastest(header, netlist, vdd, folder, title, solver):
+def fastest(header, netlist, vdd, folder, title, solver="sparse"):
     """MHz of code (0, 0) of one netlist in a session of its own."""
     folder.mkdir(parents=True, exist_ok=True)
     active = folder / "netlist.spice"
@@ -154,25 +175,54 @@ def fastest(header, netlist, vdd, folder, title, solver):
         return oscillator.Oscillator(session, vdd).measure(0, 0)
 
 
+def high_r(header, netlist, cells, vdd, folder, args):
+    """The fastest code with the stand-in's resistors at the kit's high variant.
+
+    signoff extracts the cells at the nominal variant at every corner. The
+    stages' resistors are scaled by the least ratio of a diffusion contact
+    (most of a stage's resistance lies in its contacts) and the routes are
+    counted at the high variant, which bounds the corner's cost from below.
+    """
+    path = folder / "standin_high_r.spice"
+    stand_in(netlist, cells, path, args, routes_variant="high")
+    ratio = routes.contact_ratio(args.tech, "high")
+    text = standin.scaled(path.read_text(), ("nand_stage_rc", "tg_stage_rc"), ratio)
+    path.write_text(text)
+    return fastest(header, path, vdd, folder / "high_r", "dco calrc bench, high R"), ratio
+
+
 def agree(header, netlist, vdd, folder, args):
-    standin_path = folder / "standin.spice"
-    stand_in(netlist, standin_path, args, with_routes=False)
-    flat = fastest(header, netlist, vdd, folder / "flat", "dco agree bench, flat", "sparse")
-    mine = fastest(header, standin_path, vdd, folder / "standin", "dco agree bench, stand-in",
-                   "sparse")
-    return {"flat_mhz": flat, "standin_mhz": mine, "diff_pct": (mine / flat - 1) * 100}
+    """The fastest code of the flat netlist, of the stand-in with C-only cells, and of
+    the stand-in with R and C cells whose resistors are shorted down to a thousandth."""
+    c_only = extract_cells(args, folder / "cells_c", "c")
+    with_r = extract_cells(args, folder / "cells_rc", "rc")
+    stand_in(netlist, c_only, folder / "standin_c.spice", args, routes_variant=None)
+    stand_in(netlist, with_r, folder / "standin_rc.spice", args, routes_variant=None)
+    small = folder / "standin_small_r.spice"
+    small.write_text(standin.scaled((folder / "standin_rc.spice").read_text(),
+                                    tuple(f"{name}_rc" for name in standin.REPLACED), SMALL_R))
+    flat = fastest(header, netlist, vdd, folder / "flat", "dco agree bench, flat")
+    mine = fastest(header, folder / "standin_c.spice", vdd, folder / "standin_c",
+                   "dco agree bench, stand-in, cells C only")
+    shorted = fastest(header, small, vdd, folder / "standin_small_r",
+                      "dco agree bench, stand-in, cells R and C, resistors shorted")
+    return {"flat_mhz": flat, "standin_mhz": mine, "diff_pct": (mine / flat - 1) * 100,
+            "small_r_mhz": shorted, "small_r_diff_pct": (shorted / mine - 1) * 100}
 
 
 def parse(argv):
     parser = argparse.ArgumentParser(prog="dco_bench.py", description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=list(BENCHES) + ["agree"])
-    parser.add_argument("--cells", help="folder of the stages' and coarse bank's extractions")
+    parser.add_argument("--config", default="signoff/dco.toml")
+    parser.add_argument("--build", help="the configuration's build folder ($build)")
+    parser.add_argument("--stagepex", default="rc", choices=("c", "rc"),
+                        help="how the configuration extracts the stages and coarse bank")
     parser.add_argument("--routes", help="ring routes written by dco_layout.py")
     parser.add_argument("--schematic", help="the dco's schematic netlist")
     parser.add_argument("--tech", help="the kit's Magic technology file (default: under PDK_ROOT)")
     args = parser.parse_args(argv)
     if args.bench in STANDIN:
-        missing = [f"--{key}" for key in ("cells", "routes", "schematic")
+        missing = [f"--{key}" for key in ("build", "routes", "schematic")
                    if not getattr(args, key)]
         if missing:
             parser.error(f"{args.bench} needs {' '.join(missing)}")
@@ -185,7 +235,10 @@ def parse(argv):
 
 
 def main(argv=None):
-    args = parse(sys.argv[1:] if argv is None else argv)
+    try:
+        args = parse(sys.argv[1:] if argv is None else argv)
+    except SystemExit as stop:
+        return stop.code if isinstance(stop.code, int) else 2
     name = args.bench
     lines = []
     try:
@@ -202,10 +255,16 @@ def main(argv=None):
                 print(f"{figure} = {value:.6g}")
             print(f"cpu_s = {end - start:.3f}")
             return 0
+        extra = {}
         if name in STANDIN:
-            report = stand_in(netlist, folder / "standin.spice", args)
+            flat = netlist
+            cells = extract_cells(args, folder / "cells", args.stagepex)
+            report = stand_in(flat, cells, folder / "standin.spice", args)
             lines = standin.describe(report)
             netlist = folder / "standin.spice"
+            if os.environ.get("SIGNOFF_RES", "").strip() == "high":
+                extra["fast_high_r_mhz"], extra["high_r_ratio"] = high_r(
+                    header, flat, cells, vdd, folder, args)
         active = folder / "netlist.spice"
         idle = oscillator.without_idle(netlist, active)
         deck = oscillator.deck(header, active, vdd, title=f"dco {name} bench",
@@ -222,6 +281,7 @@ def main(argv=None):
         print(f"dco_bench.py {name}: {error}", file=sys.stderr)
         return 1
 
+    figures.update(extra)
     for line in lines:
         print(f"* {line}")
     for figure, value in figures.items():

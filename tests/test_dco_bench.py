@@ -176,3 +176,13 @@ def test_missing_netlist_fails(tmp_path):
     assert run.returncode == 1
     assert "dco_bench.py coarse" in run.stderr
     assert "min_step_pct" not in run.stdout
+
+
+@pytest.mark.parametrize("argv", [
+    ["calrc"],
+    ["calrc", "--build", "build", "--routes", "build/gds/dco_routes.toml"],
+    ["agree", "--routes", "r.toml", "--schematic", "s.spice"],
+    ["calrc", "--build", "build", "--routes", "r", "--schematic", "s", "--stagepex", "rlc"],
+])
+def test_stand_in_bench_without_its_files_fails(argv):
+    assert dco_bench.main(argv) == 2

@@ -38,10 +38,10 @@ def capacitors(text):
 
 
 def built(flat="flat.spice", cell="cell.spice", name="inv2", placed=PLACED, routes=None,
-          folder=CASES):
+          folder=CASES, limit=1.0):
     flat = standin.read(pathlib.Path(folder) / flat, "dco")
     cells = {name: standin.read(pathlib.Path(folder) / cell, name)}
-    return standin.build(flat, cells, placed, routes)
+    return standin.build(flat, cells, placed, routes, shortfall_limit=limit)
 
 
 def edited(tmp_path, name, drop=(), replace=()):
@@ -152,6 +152,20 @@ def test_cell_capacitance_above_the_flat_is_clamped_and_reported():
     assert report.shortfalls[("net_k", "vdd")] == pytest.approx(0.15 * FF, rel=1e-9)
     assert "shortfall net_k-vdd: 0.150 fF more in the cells than in the flat netlist" \
         in standin.describe(report)
+
+
+@pytest.mark.parametrize("factor, fails", [(0.99, True), (1.01, False)])
+def test_shortfall_just_past_its_limit_fails(factor, fails):
+    # 0.15 fF lacking against 0.78 fF taken off, 19.2 %
+    placed = [("u1", "rcinv", ["in", "out", "vdd", "vss"])]
+    _, report = built("flat_pieces.spice", "pieces.spice", "rcinv", placed)
+    share = sum(report.shortfalls.values()) / report.taken_f
+    assert share == pytest.approx(0.15 / 0.78, rel=1e-6)
+    if fails:
+        with pytest.raises(StandinError, match="do not describe one layout"):
+            built("flat_pieces.spice", "pieces.spice", "rcinv", placed, limit=share * factor)
+    else:
+        built("flat_pieces.spice", "pieces.spice", "rcinv", placed, limit=share * factor)
 
 
 # ------------------------------------------------------------------------
@@ -319,3 +333,44 @@ def test_route_on_a_node_no_replaced_stage_drives():
 def test_route_that_is_no_resistance(ohm):
     with pytest.raises(StandinError, match=r"route n1: .* Ohm is no resistance"):
         built(name="tg_stage", placed=TG_PLACED, routes={"n1": ohm})
+
+
+# ------------------------------------------------------------------------
+# Alike nets told apart only by their capacitance to each other
+# ------------------------------------------------------------------------
+CHAIN = ["p1", "p2", "p3", "p4", "p5"]
+
+
+def chain_cell(order):
+    """A cell of five alike inner nets coupled in a chain p1-p2-p3-p4-p5."""
+    lines = [".subckt chain a vss"]
+    lines += [f"X{index} {net} a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35"
+              for index, net in enumerate(CHAIN)]
+    couplings = [f"C{index} {first} {second} {0.1 * (index + 1):g}f"
+                 for index, (first, second) in enumerate(zip(CHAIN, CHAIN[1:]))]
+    lines += [couplings[index] for index in order]
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def chain_flat(names, order):
+    """The same chain in a flat netlist under other names, lines in the given order."""
+    lines = [".subckt dco A VSS"]
+    lines += [f"X{index} {net} A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35"
+              for index, net in enumerate(reversed(names))]
+    couplings = [f"Cw{index} {first} {second} {0.1 * (index + 1):g}f"
+                 for index, (first, second) in enumerate(zip(names, names[1:]))]
+    lines += [couplings[index] for index in order]
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_alike_nets_coupled_only_to_each_other_keep_their_neighbours(tmp_path, order):
+    # No capacitor to a port tells the five nets apart, so the assignment
+    # by capacitance to mapped nets is blind; the swaps must find the chain.
+    names = ["q4", "q1", "q5", "q2", "q3"]
+    (tmp_path / "cell.spice").write_text(chain_cell(order))
+    (tmp_path / "flat.spice").write_text(chain_flat(names, order))
+    text, report = built(name="chain", placed=[("u1", "chain", ["a", "vss"])], folder=tmp_path)
+    mapping = report.matches[0].inner
+    assert [mapping[net] for net in CHAIN] == names
+    assert report.shortfalls == {}

@@ -97,26 +97,6 @@ LEVERS = [
 ]
 
 
-def edited(text, subckts, net, factor):
-    """The stand-in with the resistors of some subcircuits scaled."""
-    lines, inside, count = [], None, 0
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = words[1]
-        elif words and words[0].lower() == ".ends":
-            inside = None
-        elif inside in subckts and words and words[0][0] in "Rr":
-            nets = {standin.net_of(node.lower()) for node in words[1:3]}
-            if net is None or nets == {net}:
-                line = f"{words[0]} {words[1]} {words[2]} {float(words[3]) * factor:g}"
-                count += 1
-        lines.append(line)
-    if not count:
-        raise LeverError(f"no resistor of {net or 'any net'} in {', '.join(subckts)}")
-    return "\n".join(lines) + "\n"
-
-
 class LeverError(RuntimeError):
     pass
 
@@ -170,7 +150,8 @@ def build(name, size_changes, stage_changes, folder, cores, edit=None):
     text, report = standin.from_files(flat, {cell: cells[cell] for cell in standin.REPLACED},
                                       schematic, resistance)
     if edit:
-        text = edited(text, *edit)
+        subckts, net, factor = edit
+        text = standin.scaled(text, subckts, factor, net)
     path = folder / "standin.spice"
     path.write_text(text)
     (folder / "standin.txt").write_text("\n".join(standin.describe(report)) + "\n")

@@ -62,11 +62,18 @@ TERMINALS = {
 }
 MOS = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
 
-# Rounds of assignment of the nets that connect alike.
-ASSIGN_ROUNDS = 8
+# Rounds of assignment of the nets that connect alike, passes of pairwise
+# swaps after it, and the least drop (farad) that a swap must give.
+ASSIGN_ROUNDS  = 8
+SWAP_PASSES    = 20
+SWAP_TOLERANCE = 1e-21
 
-# A shortfall under this (fF) between a port pair is rounding.
+# A shortfall under this (fF) between a pair is listed only in the sum.
 SHORTFALL_NOTE_FF = 0.05
+
+# The cells' capacitance that the flat netlist lacks, as a share of what it
+# holds, above which the netlists do not describe one layout.
+SHORTFALL_LIMIT = 0.01
 
 SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
           "meg": 1e6, "g": 1e9, "t": 1e12, "a": 1e-18}
@@ -300,8 +307,10 @@ def _assign(groups, ports, settled, cell, flat, rounds=ASSIGN_ROUNDS):
     Each group's cell nets go to the flat nets whose capacitance to the nets
     already mapped differs least in sum (scipy's linear_sum_assignment), and
     the groups are assigned again with every other group's nets in place
-    until no net moves. Nets that no capacitor tells apart are equivalent,
-    and any of their assignments gives the same netlist.
+    until no net moves. That leaves out the capacitance between nets of one
+    group, so pairs within a group are then swapped wherever the whole
+    mapping's difference falls, until no swap helps. An edge unit of an
+    array and its inner neighbour differ only there.
     """
     from scipy.optimize import linear_sum_assignment
 
@@ -334,9 +343,67 @@ def _assign(groups, ports, settled, cell, flat, rounds=ASSIGN_ROUNDS):
                 mapping[nets[row]] = pool[column]
             image = {**ports, **settled, **mapping}
         if not moved:
-            return mapping
+            return _swapped(groups, {**ports, **settled}, mapping, mine, theirs, cell)
     raise StandinError(f"the inner nets of {cell.name} still moved after {rounds} rounds "
                        f"of assignment")
+
+
+def _term(net, image, images, mine, theirs):
+    """|cell capacitance - flat capacitance| of one net to every mapped net."""
+    want = defaultdict(float)
+    for other, value in mine[net].items():
+        if other in image:
+            want[image[other]] += value
+    own = image[net]
+    have = {other: value for other, value in theirs[own].items()
+            if other in images and other != own}
+    return sum(abs(want.get(key, 0.0) - have.get(key, 0.0)) for key in set(want) | set(have))
+
+
+def _difference(nets, image, mine, theirs):
+    """Sum over nets of |cell capacitance - flat capacitance| to every mapped net."""
+    images = set(image.values())
+    return sum(_term(net, image, images, mine, theirs) for net in nets)
+
+
+def _swapped(groups, fixed, mapping, mine, theirs, cell, passes=SWAP_PASSES):
+    """The mapping after swaps within groups that lower the difference.
+
+    Single swaps come first. Where none helps, two swaps at once are tried,
+    because two units of different bits that sit in each other's place can
+    each be worse off alone. Only the terms of the nets that a swap moves,
+    and of their neighbours, are summed again.
+    """
+    image = {**fixed, **mapping}
+    images = set(image.values())
+    nets = [net for group, _ in groups for net in group]
+    inside = set(nets)
+    touched = {net: {net} | {other for other in mine[net] if other in inside} for net in nets}
+    terms = {net: _term(net, image, images, mine, theirs) for net in nets}
+    pairs = [(group[i], group[j]) for group, _ in groups
+             for i in range(len(group)) for j in range(i + 1, len(group))]
+
+    def attempt(moves):
+        changed = set()
+        for a, b in moves:
+            image[a], image[b] = image[b], image[a]
+            changed |= touched[a] | touched[b]
+        fresh = {net: _term(net, image, images, mine, theirs) for net in changed}
+        if sum(fresh.values()) < sum(terms[net] for net in changed) - SWAP_TOLERANCE:
+            terms.update(fresh)
+            return True
+        for a, b in reversed(moves):
+            image[a], image[b] = image[b], image[a]
+        return False
+
+    for _ in range(passes):
+        if any([attempt([pair]) for pair in pairs]):
+            continue
+        if not any(attempt([first, second]) for index, first in enumerate(pairs)
+                   for second in pairs[index + 1:] if not set(first) & set(second)):
+            return {net: image[net] for net in mapping}
+    raise StandinError(f"swaps of the inner nets of {cell.name} still helped after {passes} "
+                       f"passes")
 
 
 @dataclass
@@ -448,7 +515,7 @@ def _format(value):
     return f"{value:.6g}"
 
 
-def build(flat, cells, placed, routes=None):
+def build(flat, cells, placed, routes=None, shortfall_limit=SHORTFALL_LIMIT):
     """The stand-in's text and a Report.
 
     flat: Subckt of the flat extraction. cells: {cell name: Subckt} of the
@@ -505,6 +572,12 @@ def build(flat, cells, placed, routes=None):
             values[element.name] -= part
             take -= part
 
+    missing = sum(shortfalls.values())
+    if missing > shortfall_limit * taken:
+        raise StandinError(f"the cells hold {missing * 1e15:.2f} fF that the flat netlist lacks, "
+                           f"over {shortfall_limit:.0%} of the {taken * 1e15:.2f} fF taken off; "
+                           f"the extractions do not describe one layout")
+
     driven = {}
     for found in matches:
         if found.cell in ("nand_stage", "tg_stage"):
@@ -554,7 +627,33 @@ def build(flat, cells, placed, routes=None):
     return "\n".join(lines) + "\n", Report(matches, taken, shortfalls, routes)
 
 
-def from_files(flat_path, cell_paths, schematic_path, routes=None, replaced=REPLACED):
+def scaled(text, subckts, factor, net=None):
+    """A stand-in's text with the resistors of some subcircuits times factor.
+
+    With net given, only resistors between two pieces of that net are
+    scaled. Fails where no resistor is found.
+    """
+    if not (factor > 0 and math.isfinite(factor)):
+        raise StandinError(f"resistor factor {factor!r} is not positive")
+    lines, inside, count = [], None, 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            inside = None
+        elif inside in subckts and words and words[0][0] in "Rr":
+            if net is None or {net_of(node.lower()) for node in words[1:3]} == {net}:
+                line = f"{words[0]} {words[1]} {words[2]} {_format(number(words[3], line) * factor)}"
+                count += 1
+        lines.append(line)
+    if not count:
+        raise StandinError(f"no resistor of {net or 'any net'} in {', '.join(subckts)}")
+    return "\n".join(lines) + "\n"
+
+
+def from_files(flat_path, cell_paths, schematic_path, routes=None, replaced=REPLACED,
+               shortfall_limit=SHORTFALL_LIMIT):
     """build() from the files that signoff and make write."""
     flat = read(flat_path, TOP)
     cells = {name: read(cell_paths[name], name) for name in replaced}
@@ -563,7 +662,7 @@ def from_files(flat_path, cell_paths, schematic_path, routes=None, replaced=REPL
     missing = set(cells) - {cell for _, cell, _ in placed}
     if missing:
         raise StandinError(f"{schematic_path}: no instance of {', '.join(sorted(missing))}")
-    return build(flat, cells, placed, routes)
+    return build(flat, cells, placed, routes, shortfall_limit)
 
 
 def describe(report):
@@ -573,6 +672,9 @@ def describe(report):
         out.append(f"{found.instance:<6} {found.cell:<12} {len(found.devices):3d} devices, "
                    f"{len(found.inner):3d} inner nets")
     out.append(f"cells' own capacitance taken off the flat netlist: {report.taken_f * 1e15:.2f} fF")
+    out.append(f"cells' capacitance that the flat netlist lacks: "
+               f"{sum(report.shortfalls.values()) * 1e15:.2f} fF over "
+               f"{len(report.shortfalls)} pairs")
     for pair, value in sorted(report.shortfalls.items()):
         if value * 1e15 >= SHORTFALL_NOTE_FF:
             out.append(f"shortfall {pair[0]}-{pair[1]}: {value * 1e15:.3f} fF more in the cells "

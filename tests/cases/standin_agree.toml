@@ -4,11 +4,9 @@
 # Test case of tests/test_standin_agreement.py: the dco configuration with
 # one more bench, run as
 #   signoff sim tests/cases/standin_agree.toml agree --corner ss_hot
-#       -D stagepex=c -D cells=FOLDER
-# where FOLDER holds the stages and coarse bank extracted C only.
 include = "signoff/dco.toml"
 
 [[bench]]
 name    = "agree"
-command = "python3 benches/dco_bench.py agree --cells $cells --routes $build/gds/dco_routes.toml --schematic $build/netlist/dco.spice"
+command = "python3 benches/dco_bench.py agree --build $build --routes $build/gds/dco_routes.toml --schematic $build/netlist/dco.spice"
 cell    = "dco"
