@@ -717,14 +717,17 @@ extraction exits with signal 11 on every cell that holds a varactor.
 ``blocks/dco/standin.py`` therefore builds the R+C stand-in from signoff's
 flat extraction. Each instance of a stage or a coarse bank is found in the
 flat netlist by mapping the cell's inner nets onto flat nets whose devices
-connect alike (the 31 bottom plates of one bank, which connect alike bit by
-bit, are told apart by their capacitors). The instance's devices are
-removed, the cell's own capacitance between its nets is taken off the flat
-capacitors between the nets that they reach, and the cell's R and C
-extraction takes their place, with one node of each inner net as a port so
-that the flat capacitors from inner nets to the top level stay. On the
-committed layout 2.97 fF of the cells' capacitance had no flat counterpart
-(mostly bottom plate to C[0] and to VSS), and it is kept.
+connect alike. The bottom plates of one bit connect alike, so they are
+assigned by their capacitance to the nets already mapped and then swapped
+in pairs wherever the difference between the cell's and the flat
+netlist's capacitance falls (*Design review*, section 6, finding G3). The
+instance's devices are removed, the cell's own capacitance between its
+nets is taken off the flat capacitors between the nets that they reach,
+and the cell's R and C extraction takes their place, with one node of each
+inner net as a port so that the flat capacitors from inner nets to the top
+level stay. On the committed layout 3.23 fF of the cells' 637.37 fF had no
+flat counterpart (mostly bottom plate to C[0] and to VSS), and it is kept.
+The stand-in fails where that share exceeds 1 %.
 
 Each ring node's top-level route is one resistor between the output of the
 stage that drives it and the rest of the node, so all of the node's wiring
@@ -732,8 +735,12 @@ and loads lie beyond it. ``blocks/dco/routes.py`` counts every met1 and
 met2 square of the top cell's own metal joined to the node (area over the
 0.26 um route width squared) and every via1 cut, all in series, with the
 nominal values of the kit's Magic technology file (0.125 Ohm a square,
-4.5 Ohm a cut). The layout script writes the counts beside the GDS. They
-are given below for the committed layout.
+4.5 Ohm a cut). That is the most the route can hold, since the resistance
+to a near load is less. Without the five route resistors the stand-in of
+commit fbb89ef ran at 190.00 MHz at ss_hot, C=0, F=0, against 189.01 MHz
+with them, so the routes cost 0.52 %. The
+layout script writes the counts beside the GDS. They are given below for
+the committed layout.
 
 ====  ============  ============  ==========  =========
 Node  met1 squares  met2 squares  via1 cuts   Ohm
@@ -746,41 +753,51 @@ N5    23.1          57.2          5           32.5
 ====  ============  ============  ==========  =========
 
 The cells' resistances are signoff's, at the nominal variant at every
-corner. The kit's high variant, which the ss_hot corner names, puts 1.44 to
-1.51 times the nominal value on a diffusion contact and 3.3 times on a
-via1. The stand-in does not scale them, so it reads high at ss_hot by a
-part of the resistors' cost (section 13.3 bounds it).
+corner, so cal_error_rc is judged at nominal resistance. The kit's high
+variant, which the ss_hot corner names, puts 1.44 to 1.51 times the
+nominal value on a diffusion contact and 3.3 times on a via1. At a corner
+of high resistance the bench therefore also prints the fastest code with
+the stage resistors times 1.436, the least of the contacts' ratios, and the
+routes at the high variant. That figure (fast_high_r_mhz) bounds the
+corner's cost from below.
 
-With the three cells extracted C only and no route resistors, the stand-in
-gave 199.64 MHz at ss_hot, C=0, F=0, against 200.34 MHz for the flat
-extraction, -0.35 % (``tests/test_standin_agreement.py``, which requires
-0.5 %, at commit ee63444). The plain composition of the first layout read
-6 % fast (*Design review*, section 5, finding F4).
+The bench has signoff extract the stages and the coarse bank from the
+layouts of its own build into its own run folder, so the stand-in always
+joins cells and a flat netlist of one layout. With the three cells
+extracted C only and no route resistors, the stand-in gave 199.55 MHz at
+ss_hot, C=0, F=0, against 200.34 MHz for the flat extraction, -0.40 %, and
+the stand-in from the R and C cells with every resistor times 0.001 gave
+199.54 MHz, -0.004 % from the C-only one (``tests/test_standin_agreement.py``,
+which requires 0.5 % and 0.05 %, at commit 6669df8). The plain composition
+of the first layout read 6 % fast (*Design review*, section 5, finding F4).
 
 KLU stopped with "timestep too small" at the first time step of the
 stand-in, and once on a flat candidate of section 13.3, where ngspice's
 default sparse solver ran. The stand-in's benches use that solver. On the
-flat netlist the two gave the same period to five digits.
+flat netlist the two gave the same period to five digits. The cells'
+resistors span 0.125 Ohm to about 9 GOhm (the p-well under VSS), which may
+be what stops KLU. That was not shown.
 
 13.2 Calibration on the stand-in
 --------------------------------
 
-The bench calrc builds the stand-in from the netlists that signoff
-extracted in the same run and runs the calibration routine on it. The
-figures of ``signoff run signoff/dco.toml`` at commit f360583 are given
-below.
+The bench calrc builds the stand-in and runs the calibration routine on
+it. The figures of ``signoff run signoff/dco.toml`` at commit 6669df8 are
+given below. The CPU time is the bench's own, without the extraction of
+the three cells, which signoff runs in a child process.
 
 =========  ===========  ==========  ==========  ======  =====  =======
 Corner     Code         Frequency   Error       End     Codes  CPU
 =========  ===========  ==========  ==========  ======  =====  =======
-tt         (5, 11)      199.91 MHz  -0.047 %    no      26     110 s
-ss_hot     (0, 0)       189.01 MHz  -5.496 %    fast    4      26 s
-ff_cold    (17, 28)     200.07 MHz  +0.034 %    no      39     153 s
+tt         (4, 24)      200.06 MHz  +0.030 %    no      26     120 s
+ss_hot     (0, 0)       188.92 MHz  -5.541 %    fast    4      39 s
+ff_cold    (17, 28)     200.09 MHz  +0.043 %    no      39     170 s
 =========  ===========  ==========  ==========  ======  =====  =======
 
 cal_error_rc is met at tt and ff_cold and missed at ss_hot, where the
-fastest code runs 5.7 % under the flat extraction's 200.3 MHz. It stays in
-signoff/pending with that figure.
+fastest code runs 5.7 % under the flat extraction's 200.3 MHz. With the
+resistors at the high variant it runs at 183.59 MHz. The row stays in
+signoff/pending with its figure.
 
 13.3 Levers
 -----------
@@ -868,8 +885,9 @@ ss_hot, because that needs a coarse unit of about 3.0 um (section 13.3),
 and k120, with a 2.88 um unit, already takes the dco to 8147 um2.
 
 The committed sizes are therefore kept. The fast end on the stand-in stays
-at 189.0 MHz at ss_hot and 183.6 MHz at the slow, cold crossing, 8.3 % and
-10.9 % under the 206 MHz target, and cal_error_rc at ss_hot reads -5.50 %.
+at 188.9 MHz at ss_hot and 183.6 MHz at the slow, cold crossing (section
+13.3, before the swaps of section 13.1: 189.0 MHz), 8.3 % and 10.9 % under
+the 206 MHz target, and cal_error_rc at ss_hot reads -5.54 %.
 Reaching it needs a floorplan that holds the larger units and stages in
 8000 um2. The middle band of the committed floorplan (the fine bank and
 the two stage rows) is about 38 um wide inside banks 61 um wide, so that is
@@ -878,3 +896,8 @@ coarse array, whose top plate sits on its node with its switch off (1.9 fF
 on N2 and N4, section 12.2), MOS units in place of the MIMs, and shared
 diffusion drawn in the stages, which the resistor bounds above cap at
 1.7 %.
+
+The fine bank's well drivers carry no resistance in either netlist,
+because the fine bank is extracted C only, and the LSB's driver has one
+contact on each side. The fine range at ss_hot may therefore read high.
+That was not run (*Design review*, section 6, finding G7).

@@ -313,3 +313,59 @@ architecture*, section 5, are listed below with their fixes and cover.
      - minor
      - The stand-in carries each ring route's resistance as a resistor computed from its drawn layers, length and vias.
      - The calrc bench. blocks/dco/routes.py counts each route's met1 and met2 squares and via1 cuts in series (11.6 to 53.2 Ohm on the committed layout), tested in tests/test_routes.py against hand figures.
+
+6. Review of the R+C stand-in
+=============================
+
+The stand-in, its bench calrc, the route resistors and the lever study
+(*Oscillator sizing*, section 13) were worked by one fresh reviewer given
+the requirements, the plan and a description of the change at commit
+5aaf661. The reviewer ran the stand-in at ss_hot with edited resistors and
+probed the net mapping and the route geometry, and did not run signoff or
+pytest. The findings are listed below with their fixes and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 9 27 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1 The stand-in takes nominal resistance at a corner of high resistance
+     - At ss_hot, C=0, F=0 the committed stand-in reads 189.01 MHz. The stage resistors times 1.47 give 184.88 MHz, the routes at the high variant 187.46 MHz, and both 183.40 MHz, so a layout at 198.5 MHz would meet cal_error_rc and run 2 to 3 % slower at the corner's own resistance.
+     - serious
+     - The row stays on signoff's extraction, which is at the nominal variant at every corner. At a corner of high resistance the calrc bench also prints fast_high_r_mhz, the fastest code with the stage resistors times the least high-to-nominal ratio of a diffusion contact (1.436) and the routes at the high variant, and the sizing report says that the row is judged at nominal resistance.
+     - fast_high_r_mhz in every signoff run: 183.59 MHz against 188.92 MHz (``signoff sim signoff/dco.toml calrc --corner ss_hot`` at commit 6669df8). The fast-end target is judged against both.
+   * - G2 The bench's cells are not tied to its run
+     - calrc read the cells from build/signoff/dco/netlists whatever the run's build folder or output folder, so ``signoff sim --out X`` paired a new flat netlist with old cells, and a candidate with redrawn contacts would have kept the old stage resistance.
+     - serious
+     - The bench has signoff extract the three cells from the layouts of its own build folder into its own run folder, as the configuration's stagepex asks.
+     - The calrc command of signoff/dco.toml, and tests/test_dco_bench.py, where a bench without its build folder, routes or schematic fails.
+   * - G3 Two pairs of bottom plates were crossed
+     - In XC2 two bit-3 and two bit-4 plates of the edge column and the next were mapped onto each other's places, because the assignment left out the capacitance between plates of one bit. Mapping by position gave 188.918 MHz against 189.007 MHz and removed the 0.077 fF shortfalls between plates that are not neighbours.
+     - minor
+     - After the assignment, pairs of alike nets are swapped, one pair or two at once, wherever the difference between the cell's and the flat netlist's capacitance falls, counting the capacitance within a group.
+     - tests/test_standin.py, a chain of five alike nets told apart only by their capacitance to each other, in both orders, which the assignment alone gets wrong. On the committed layout the stand-in reads 188.92 MHz at ss_hot and no shortfall lies between plates that are not neighbours.
+   * - G4 A shortfall of any size passed
+     - The report summed only shortfalls of 0.05 fF or more (2.97 fF where the whole was 3.30 fF). A flat netlist with its couplings lumped to ground would have left about 637 fF of the cells counted twice.
+     - moderate
+     - The stand-in fails where the cells' capacitance that the flat netlist lacks exceeds 1 % of the capacitance taken off, and prints the whole sum.
+     - tests/test_standin.py at 0.99 and 1.01 of a case's share. The committed layout lacks 3.23 fF over 159 pairs, 0.51 % of 637.37 fF.
+   * - G5 The agreement test held capacitance only
+     - Nothing checked where the flat capacitors attach to the R networks (an inner net's first piece, or its labelled node).
+     - moderate
+     - The agree bench also builds the stand-in from the R and C cells with every resistor times 0.001, which must give the C-only stand-in's figure within 0.05 %.
+     - tests/test_standin_agreement.py: 199.54 against 199.55 MHz (-0.004 %), and 199.55 against the flat extraction's 200.34 MHz (-0.40 %).
+   * - G6 A route's resistance is a bound
+     - 30 single via1 cuts hold 135 of the 196.6 Ohm of the five routes, and N2's 48.2 Ohm is put ahead of all of its loads, although NAND 3's gate lies about 12 Ohm from the driver. Removing every route resistor gives 190.00 MHz, so the routes cost 0.52 %.
+     - minor
+     - Kept as the most the route can hold, and named as a bound.
+     - *Oscillator sizing*, section 13.1.
+   * - G7 The fine bank's well drivers carry no resistance
+     - The LSB's well driver has one contact on a 0.42 and 0.84 um device, and the fine bank is extracted C only, so neither netlist holds its contact resistance and the fine range at ss_hot (1.52 at C=0) may read high.
+     - moderate
+     - Not fixed. A run with each driver's contact resistance in series with its well, through the overlap bench at ss_hot, is the test.
+     - Not covered. Named in *Oscillator sizing*, section 13.4.
+

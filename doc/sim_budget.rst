@@ -195,7 +195,9 @@ plan's edge, so the sweep must be built with the cost a code in view.
 The calrc bench as built costs more than counted. In ``signoff run
 signoff/dco.toml`` at commit f360583 it used 288 s of CPU time (4.8 CPU
 minutes against the 1.4 counted): 26 s at ss_hot (4 codes), 110 s at tt (26
-codes) and 153 s at ff_cold (39 codes). A code on the stand-in takes 3.9 to
+codes) and 153 s at ff_cold (39 codes). At commit 6669df8, which adds the
+high-resistance figure at ss_hot and the extraction of the cells in each
+run (a child process, not counted), it used 329 s. A code on the stand-in takes 3.9 to
 6.2 s against about 0.5 s on the flat netlist, because the coarse banks'
 R networks (3127 resistors a bank, most of them in VSS) and ngspice's default
 solver, which the stand-in needs (*Oscillator sizing*, section 12), slow
