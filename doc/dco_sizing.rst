@@ -898,6 +898,9 @@ diffusion drawn in the stages, which the resistor bounds above cap at
 1.7 %.
 
 The fine bank's well drivers carry no resistance in either netlist,
-because the fine bank is extracted C only, and the LSB's driver has one
-contact on each side. The fine range at ss_hot may therefore read high.
-That was not run (*Design review*, section 6, finding G7).
+because the fine bank is extracted C only, and the LSB's NMOS has one
+contact on each side. A probe at commit bf7a546 put each driver's contact
+resistance in series with its drain in signoff's flat netlist and ran the
+overlap bench's codes at ss_hot. The least fine range went from 1.4772 to
+1.4754, so the drivers' contacts do not matter (*Design review*, section 6,
+finding G7).
