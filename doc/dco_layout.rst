@@ -86,13 +86,18 @@ bits, VCTRL and both supplies. N1 needs no routing. A coarse bank's bit is
 reached anywhere along its met1 bus below the array, and the fine bank's
 N along the gate bus of its largest varactor.
 
+The script also counts each ring node's top-level met1 and met2 squares and
+via1 cuts, from the top cell's own metal joined to the node's bridge or
+stub, and writes them to ``build/gds/dco_routes.toml``. The R+C stand-in
+puts them in as one resistor a route (*Oscillator sizing*, section 13.1).
+
 4. Sign-off
 ===========
 
 signoff extracts the cell with C only, as ``signoff/dco.toml`` says next to
 the setting. Magic's resistance extraction exits with signal 11 on every
 cell that holds a varactor (dco and fine_bank), while the coarse bank and
-the stages extract R and C without fault.
+the stages are extracted with R and C.
 
 ``signoff run signoff/dco.toml`` at commit 6dc372a (the layout of section 1)
 gave the results below.
