@@ -178,8 +178,8 @@ def test_incomplete_allowance_fails(tmp_path, change):
 def test_extraction_reads_the_built_layouts(monkeypatch, capsys):
     calls = []
 
-    def extract(folder, cells, cores=1, config=None, build=True):
-        calls.append((tuple(cells), cores, build))
+    def extract(folder, cells, cores=1, config=None, build=True, parasitics=None):
+        calls.append((tuple(cells), cores, build, parasitics))
         folder = pathlib.Path(folder)
         paths = {}
         for cell in cells:
@@ -193,12 +193,12 @@ def test_extraction_reads_the_built_layouts(monkeypatch, capsys):
                                  "--cores", "2"])
     output = capsys.readouterr()
     assert code == 0, output.err
-    assert calls == [(("dco",) + wiring_measured.CELLS, 2, False)]
+    assert calls == [(("dco",) + wiring_measured.CELLS, 2, False, "c")]
     assert output.out.splitlines()[0].startswith("signoff extract signoff/dco.toml dco ")
 
 
 def test_failed_extraction_fails(monkeypatch, capsys):
-    def extract(folder, cells, cores=1, config=None, build=True):
+    def extract(folder, cells, cores=1, config=None, build=True, parasitics=None):
         raise wiring_measured.extracted.ExtractError("signoff extract failed for dco")
 
     monkeypatch.setattr(wiring_measured.extracted, "extract", extract)

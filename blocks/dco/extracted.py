@@ -109,15 +109,20 @@ def write_layouts(sizes_path, stage_sizes_path, folder):
         builder(sizes, name=name).write_gds(gds / f"{name}.gds")
 
 
-def extract(folder, cells=CELLS, cores=1, config=CONFIG, build=True):
+def extract(folder, cells=CELLS, cores=1, config=CONFIG, build=True, parasitics=None):
     """signoff extract of cells into folder; returns {cell: netlist path}.
 
     With build set, the configuration's layouts and schematics are read from
-    folder (its [vars] build), as for a candidate.
+    folder (its [vars] build), as for a candidate. parasitics, where given,
+    is how the dco configuration extracts the stages and the coarse bank (its
+    stagepex). The sizing's wiring factors find the bottom plates by their
+    net names, which an R and C extraction splits, so it asks for C only.
     """
     folder = pathlib.Path(folder).resolve()
     command = [SIGNOFF, "extract", config, *cells, "-j", str(cores),
                "--out", str(folder / "signoff"), "--to", str(folder / "extracted")]
+    if parasitics:
+        command += ["-D", f"stagepex={parasitics}"]
     if build:
         command[3 + len(cells):3 + len(cells)] = ["-D", f"build={folder}"]
     try:
@@ -132,7 +137,7 @@ def extract(folder, cells=CELLS, cores=1, config=CONFIG, build=True):
     return paths
 
 
-def build(sizes_path, stage_sizes_path, folder, cores=1):
+def build(sizes_path, stage_sizes_path, folder, cores=1, parasitics="c"):
     """Schematics, netlists, layouts and extracted cells of a candidate.
 
     Returns (schematic dco netlist, {cell: extracted netlist}).
@@ -145,7 +150,7 @@ def build(sizes_path, stage_sizes_path, folder, cores=1):
     for cell in CELLS + ("dco",):
         xschem(schematics, cell, netlists)
     write_layouts(sizes_path, stage_sizes_path, folder)
-    return netlists / "dco.spice", extract(folder, cores=cores)
+    return netlists / "dco.spice", extract(folder, cores=cores, parasitics=parasitics)
 
 
 # ------------------------------------------------------------------------

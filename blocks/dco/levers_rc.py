@@ -140,7 +140,7 @@ def build(name, size_changes, stage_changes, folder, cores, edit=None):
     sizes = write_sizes(SIZES, size_changes, folder / "sizes.toml", f"lever {name}")
     stage_sizes = write_sizes(STAGE_SIZES, stage_changes, folder / "stage_sizes.toml",
                               f"lever {name}")
-    schematic, cells = extracted.build(sizes, stage_sizes, folder, cores=cores)
+    schematic, cells = extracted.build(sizes, stage_sizes, folder, cores=cores, parasitics="rc")
     top = dco_layout.build(sizes, stage_sizes)
     top.write_gds(folder / "gds" / "dco.gds")
     flat = extracted.extract(folder, cells=("dco",), cores=cores)["dco"]

@@ -125,7 +125,7 @@ def read_extraction(path, cell):
 def extract(folder, cells, cores=1):
     """signoff extract of the built layouts; returns {cell: netlist path}."""
     try:
-        return extracted.extract(folder, tuple(cells), cores=cores, build=False)
+        return extracted.extract(folder, tuple(cells), cores=cores, build=False, parasitics="c")
     except extracted.ExtractError as error:
         raise MeasureError(str(error)) from None
 
@@ -287,7 +287,7 @@ def main(argv=None):
             wanted = ([] if args.dco else [TOP]) + ([] if args.cells else list(CELLS))
             paths = extract(folder, wanted, args.cores) if wanted else {}
             if wanted:
-                print(f"signoff extract {extracted.CONFIG} {' '.join(wanted)}")
+                print(f"signoff extract {extracted.CONFIG} {' '.join(wanted)} -D stagepex=c")
             top_path = args.dco or paths[TOP]
             cell_paths = {cell: pathlib.Path(args.cells) / f"{cell}.spice" if args.cells
                           else paths[cell] for cell in CELLS}
