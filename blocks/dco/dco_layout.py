@@ -44,16 +44,17 @@ BITS  = 5
 # ------------------------------------------------------------------------
 # Floorplan, um. Gaps hold the routes that pass between the cells.
 # ------------------------------------------------------------------------
-LEFT       = 3.6    # channel of the coarse bits between the banks, and the input ports
+LEFT       = 3.2    # channel of the coarse bits between the banks, and the input ports
 RIGHT      = 1.2
 BOTTOM     = 2.4    # coarse bits of the lower bank
 TOP        = 2.4    # coarse bits of the upper bank
-GAP_FINE   = 2.8    # fine bits out of the fine bank, N2 up from the lower bank
-GAP_ROW2   = 3.6    # N2 from the fine bank to the stages
-GAP_ROWS   = 3.6    # the ring's channel between the stage rows
-GAP_UPPER  = 2.4    # N4 down from the upper bank
+GAP_FINE   = 2.4    # fine bits out of the fine bank, N2 into the lower bank
+GAP_BESIDE = 2.0    # N1 and N2 between the fine bank and X2
+GAP_ROWS   = 2.8    # N1 and N3 between the two stage rows, EN and the supplies
+GAP_UPPER  = 2.0    # N4 up to the upper bank
 CELL_GAP   = 1.6    # between stages: n-well spacing, rounded up to tracks
-VARACTOR_RISE = 1.6  # VCTRL varactor's gate bus above X4's input pad
+WIDE_GAP   = 2.4    # between stages whose ports both leave into the gap
+VARACTOR_RISE = 0.0  # VCTRL varactor's gate bus above X3's output pad
 
 # A stage's channel rows sit this far above its port's middle, which keeps
 # all three rows 0.14 um clear of the rings' met1.
@@ -187,51 +188,44 @@ def cells(sizes, stage_sizes, layout):
 def floorplan(top, parts):
     """Place every cell; returns ({instance: Placed}, routing area)."""
     coarse, fine, nand, tg = parts["coarse"], parts["fine"], parts["nand"], parts["tg"]
-    bank = coarse.bbox()
+    buffer, varactor = parts["buffer"], parts["varactor"]
+    nand_width, tg_width = nand.bbox().width(), tg.bbox().width()
     placed = {}
 
-    y = BOTTOM
-    placed["XC2"] = Placed(top, coarse, "R0", LEFT, y, align="N")
+    placed["XC2"] = Placed(top, coarse, "R0", LEFT, BOTTOM, align="N")
     bank_box = placed["XC2"].box()
-    centre = placed["XC2"].pin("N").box.center().x
     y = bank_box.top + GAP_FINE
 
-    # fine bank centred on the coarse bank's top port, F ports on tracks
-    fine_width = fine.bbox().width()
-    placed["XF1"] = Placed(top, fine, "R0", centre - fine_width / 2, y, align="F[0]")
-    y = placed["XF1"].box().top + GAP_ROW2
-
-    # lower stage row: X1 mirrored so that its Y faces X2's A
-    tg_width, nand_width = tg.bbox().width(), nand.bbox().width()
-    x2 = centre - tg_width + 2.0
-    placed["X2"] = Placed(top, tg, "R0", x2, y, align="A", on_row=True)
-    x3 = placed["X2"].box().right + CELL_GAP
-    placed["X3"] = Placed(top, nand, "R0", x3, y, align="A", on_row=True)
-    x1 = placed["X2"].box().left - CELL_GAP - nand_width
-    placed["X1"] = Placed(top, nand, "MY", x1, y, align="A", leftwards=True,
+    # lower row: the fine bank, then X2 and X3 level with its top
+    placed["XF1"] = Placed(top, fine, "R0", bank_box.left, y, align="F[0]")
+    fine_box = placed["XF1"].box()
+    stage_y = fine_box.top - tg.bbox().height()
+    placed["X2"] = Placed(top, tg, "R0", fine_box.right + GAP_BESIDE, stage_y, align="A",
                           on_row=True)
-    y = max(placed[name].box().top for name in ("X1", "X2", "X3")) + GAP_ROWS
+    placed["X3"] = Placed(top, nand, "R0", placed["X2"].box().right + CELL_GAP, stage_y,
+                          align="A", on_row=True)
 
-    # upper stage row, mirrored: X5 above X1, then the buffer on N5, then X4
-    placed["X5"] = Placed(top, nand, "MY", placed["X1"].box().left, y, align="A",
+    # VCTRL varactor right of X3, its gate bus near the top beside X3's output pad
+    gate = varactor.find_pin("G").box.center().y - varactor.bbox().bottom
+    target = placed["X3"].column("Y", 1).y + VARACTOR_RISE
+    placed["XCV3"] = Placed(top, varactor, "R0", placed["X3"].box().right + CELL_GAP,
+                            target - gate)
+    y = max(placed[name].box().top for name in ("XF1", "X2", "X3", "XCV3")) + GAP_ROWS
+
+    # upper row from the right: X4 above X3's output, X1, X5 and the buffer
+    right = placed["X3"].box().right + CELL_GAP
+    placed["X4"] = Placed(top, tg, "MY", right - tg_width, y, align="A", leftwards=True,
                           on_row=True)
-    buffer = parts["buffer"]
+    placed["X1"] = Placed(top, nand, "R0", placed["X4"].box().left - WIDE_GAP - nand_width, y,
+                          align="A", leftwards=True, on_row=True)
+    placed["X5"] = Placed(top, nand, "MY", placed["X1"].box().left - WIDE_GAP - nand_width, y,
+                          align="A", leftwards=True, on_row=True)
     channel = placed["X5"].column("A", 0).y
-    placed["XB"] = Placed(top, buffer, "R0", placed["X5"].box().right + CELL_GAP,
+    placed["XB"] = Placed(top, buffer, "MY",
+                          placed["X5"].box().left - WIDE_GAP - buffer.bbox().width(),
                           channel - ROW_SHIFT - buffer.find_pin("A").box.center().y
                           + buffer.bbox().bottom,
-                          align="A")
-    placed["X4"] = Placed(top, tg, "MY", placed["XB"].box().right + CELL_GAP, y, align="A",
-                          on_row=True)
-    # VCTRL varactor mirrored, gate bus at the bottom, a short hop over its
-    # ring above the row of X4's input pad
-    varactor = parts["varactor"]
-    flip = kdb.DCplxTrans(1.0, 0, True, 0.0, 0.0)
-    gate = varactor.find_pin("G").box.transformed(flip).center().y
-    bottom = varactor.bbox().transformed(flip).bottom
-    target = placed["X4"].column("A", -1).y + VARACTOR_RISE
-    placed["XCV3"] = Placed(top, varactor, "MX", placed["X4"].box().right + CELL_GAP,
-                            target - gate + bottom)
+                          align="A", leftwards=True)
     y = max(item.box().top for item in placed.values()) + GAP_UPPER
 
     placed["XC4"] = Placed(top, coarse, "MX", LEFT, y, align="N")
@@ -282,31 +276,34 @@ def nets(top, placed, area):
     # Neighbours in a row join straight along their channels. Every other
     # stage port is brought out to its cell's edge along a channel row.
     low, middle, high = -1, 0, 1
-    n1 = bridge(top, (X["X1"], "Y"), (X["X2"], "A"), middle)
     n2 = bridge(top, (X["X2"], "Y"), (X["X3"], "A"), middle)
-    n5 = bridge(top, (X["X5"], "Y"), (X["XB"], "A"), low)
+    n5 = bridge(top, (X["X5"], "Y"), (X["X1"], "A"), middle)
+    n5_buffer = bridge(top, (X["X5"], "Y"), (X["XB"], "A"), low)
     pad = {
-        ("X1", "A"): X["X1"].stub(top, "A", "left", low),
-        ("X3", "Y"): X["X3"].stub(top, "Y", "left", high),
+        ("X2", "A"): X["X2"].stub(top, "A", "left", low),
+        ("X2", "Y"): X["X2"].stub(top, "Y", "left", high),
+        ("X3", "Y"): X["X3"].stub(top, "Y", "right", high),
+        ("X3", "B"): X["X3"].stub(top, "B", "right", low),
+        ("X1", "Y"): X["X1"].stub(top, "Y", "left", low),
+        ("X1", "B"): X["X1"].stub(top, "B", "right", middle),
         ("X5", "A"): X["X5"].stub(top, "A", "left", high),
+        ("X5", "B"): X["X5"].stub(top, "B", "right", high),
         ("X4", "A"): X["X4"].stub(top, "A", "left", low),
         ("X4", "Y"): X["X4"].stub(top, "Y", "right", high),
         ("XB", "Y"): X["XB"].stub(top, "Y", "right", low),
     }
-    for name in ("X1", "X3", "X5"):
-        pad[name, "B"] = X[name].stub(top, "B", "right", middle)
     # the top-level metal that each ring node's route starts from
-    seeds = {"N1": [n1], "N2": [n2], "N3": [pad["X3", "Y"]], "N4": [pad["X4", "Y"]],
-             "N5": [n5]}
+    seeds = {"N1": [pad["X1", "Y"]], "N2": [n2, pad["X2", "Y"]], "N3": [pad["X3", "Y"]],
+             "N4": [pad["X4", "Y"]], "N5": [n5, n5_buffer]}
 
     found = {
-        "N2": [n2, X["XC2"].pin("N"), fine_n],
+        "N1": [pad["X1", "Y"], pad["X2", "A"]],
+        "N2": [pad["X2", "Y"], X["XC2"].pin("N"), fine_n],
         "N3": [pad["X3", "Y"], pad["X4", "A"], X["XCV3"].pin("G")],
         "N4": [pad["X4", "Y"], pad["X5", "A"], X["XC4"].pin("N")],
-        "N5": [n5, pad["X1", "A"]],
     }
 
-    # ports: inputs on the left, by the cells that they reach; OUT and VCTRL on the right
+    # ports: inputs and OUT on the left, by the cells that they reach; VCTRL on the right
     ports = {}
     lower = X["XC2"].box()
     for index, bit in enumerate(reversed(coarse_bits)):
@@ -314,12 +311,11 @@ def nets(top, placed, area):
     fine_box = X["XF1"].box()
     for index, bit in enumerate(reversed(fine_bits)):
         ports[bit] = port_pad(top, area, "left", fine_box.bottom + 0.8 + PORT_PITCH * index)
-    row2 = X["X1"].box()
-    ports["EN"] = port_pad(top, area, "left", row2.center().y)
-    ports["VSS"] = port_pad(top, area, "left", row2.bottom + 0.8)
-    ports["VDD"] = port_pad(top, area, "left", row2.top - 0.8)
-    row1 = X["X4"].box()
-    ports["OUT"] = port_pad(top, area, "right", row1.top + 0.8)
+    upper = X["X5"].box()
+    ports["VSS"] = port_pad(top, area, "left", upper.bottom - 1.6)
+    ports["EN"] = port_pad(top, area, "left", upper.bottom + 0.8)
+    ports["OUT"] = port_pad(top, area, "left", X["XB"].column("Y", -1).y)
+    ports["VDD"] = port_pad(top, area, "left", upper.top - 0.8)
     ports["VCTRL"] = port_pad(top, area, "right", X["XCV3"].box().top + 0.8)
 
     found["EN"] = [pad[name, "B"] for name in ("X1", "X3", "X5")] + [ports["EN"]]

@@ -669,7 +669,8 @@ def main(argv=None):
         parser.error("--nominal-wiring goes with --check")
 
     with tempfile.TemporaryDirectory(prefix="size_") as scratch:
-        folder = args.keep or pathlib.Path(scratch)
+        # absolute, because ngspice runs inside the folder
+        folder = (args.keep or pathlib.Path(scratch)).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         measured, measured_at = None, None
         if args.measured_wiring:
