@@ -47,9 +47,19 @@ def test_every_routed_net_is_a_net_of_the_schematic(dco):
     netlist = wiring.read_netlist(SCHEMATIC)
     nets = {net for item in netlist.instances for net in item.nets}
     assert set(dco.routes) <= nets
-    # N1 is drawn straight along the channel of X1 and X2, not routed
-    assert "N1" not in dco.routes
-    assert {"N2", "N3", "N4", "N5", "VDD", "VSS", "OUT", "EN"} <= set(dco.routes)
+    # N5 is drawn straight along the channels of X5, X1 and the buffer, not routed
+    assert "N5" not in dco.routes
+    assert {"N1", "N2", "N3", "N4", "VDD", "VSS", "OUT", "EN"} <= set(dco.routes)
+
+
+def test_ring_nodes_are_labelled_in_the_top_cell(dco):
+    found = {}
+    for spec in (tech.MET1, tech.MET2):
+        for shape in dco.cell.shapes(dco.layer(tech.LABELS[spec])).each():
+            if shape.is_text():
+                found.setdefault(shape.text.string, []).append(spec)
+    for node in ("N1", "N2", "N3", "N4", "N5"):
+        assert len(found.get(node, [])) == 1, node
 
 
 def test_cells_keep_clear_of_each_other(dco):

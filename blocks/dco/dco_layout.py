@@ -5,16 +5,16 @@
 """The dco cell: five stages, both coarse banks, the fine bank, the VCTRL
 varactor and the output buffer, joined by nilgiri.route.
 
-The floorplan follows the one that the sizing's wiring allowance was worked
-on (wiring.py): the coarse bank of N2 at the bottom with the fine bank above
-it, two rows of stages, X1 X2 X3 below and X5 X4 above, both running
-towards the middle, and the coarse bank of N4 at the top, mirrored so that
-its top plate's port faces the stages too. The buffer sits left of X5 and
-the VCTRL varactor right of X4. Every cell that a routed port reaches is
+The coarse bank of N2 lies at the bottom and the coarse bank of N4 at the
+top, mirrored so that both top-plate ports face the middle. Between them the
+fine bank sits on the lower bank with X2, X3 and the VCTRL varactor beside
+it, so that N2 stays in the lower half, and X4, X1, X5 and the buffer form
+one row under the upper bank. Every cell that a routed port reaches is
 placed so that the port lies on a router track.
 
-The input ports are on the left side, OUT and VCTRL on the right. Every
-port is a met1 pad in the top cell, labelled with its schematic name.
+The inputs and OUT are on the left side, VCTRL on the right. Every port is
+a met1 pad in the top cell, labelled with its schematic name, and the ring
+nodes N1 to N5 carry labels on their drivers' metal.
 """
 
 import argparse
@@ -358,6 +358,12 @@ def build(sizes_path=bank_schematics.SIZES, stage_sizes_path=stages.SIZES):
     routed, ports, seeds = nets(top, placed, area)
     top.routes = route.route(top, routed, area)
     top.ring_routes = ring_routes(top, seeds)
+
+    # ring nodes labelled on their driver's metal, so benches can probe them
+    for node, terminals in seeds.items():
+        centre = terminals[0].box.center()
+        label = kdb.DText(node, kdb.DTrans(centre.x, centre.y))
+        top.cell.shapes(top.layer(tech.LABELS[terminals[0].layer])).insert(label)
     for name, terminal in ports.items():
         top.pin(name, terminal.layer, terminal.box)
     top.ports = ["OUT", "EN"] + [f"C[{bit}]" for bit in reversed(range(BITS))] \
