@@ -83,9 +83,11 @@ def min_overlap(at_fine0, at_fine31):
 def cal(ring):
     result = calibrate(ring.measure, oscillator.TARGET)
     found = ring.period(result.coarse, result.fine)
+    # the routine has timed both end codes, so these cost no simulation
     return {"error_pct": result.error_pct, "idd_ua": found.idd_ua, "mhz": result.mhz,
             "coarse": result.coarse, "fine": result.fine, "codes": result.count,
-            "at_end": int(result.at_end)}
+            "at_end": int(result.at_end), "fast_mhz": ring.measure(0, 0),
+            "slow_mhz": ring.measure(TOP, TOP)}
 
 
 def fine(ring):
@@ -115,9 +117,7 @@ def overlap(ring):
 
 
 def calrc(ring):
-    figures = cal(ring)
-    figures["fast_mhz"] = ring.measure(0, 0)
-    return figures
+    return cal(ring)
 
 
 BENCHES = {"cal": cal, "fine": fine, "coarse": coarse, "overlap": overlap, "calrc": calrc}

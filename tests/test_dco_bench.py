@@ -150,6 +150,14 @@ def test_cal_figures_at_and_off_the_end(fastest, at_end, inside):
         assert figures["error_pct"] == pytest.approx((fastest / 200 - 1) * 100)
 
 
+def test_cal_prints_both_end_codes_fast_first():
+    ring = TableRing(250.0)
+    figures = dco_bench.cal(ring)
+    assert figures["fast_mhz"] == pytest.approx(250.0)
+    assert figures["slow_mhz"] == pytest.approx(ring.table[(31, 31)])
+    assert figures["slow_mhz"] < 200 < figures["fast_mhz"]
+
+
 # ------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------

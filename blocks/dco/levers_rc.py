@@ -54,7 +54,8 @@ RING = ("N1", "N2", "N3", "N4", "N5")
 # and optionally an edit of the stand-in's resistors: (subcircuits, net or
 # None for every net, factor). An edit bounds what a layout change could
 # give; it draws nothing.
-# finger counts of the stage devices whose fingers are 1.96 um wide
+# finger counts and finger width of the stage devices at commit 5aaf661,
+# which the levers of that run scaled
 STAGES = {"nand.pmos_a": 3, "nand.nmos_a": 4, "nand.nmos_b": 4,
           "tg.pmos_inv": 3, "tg.nmos_inv": 2, "tg.pmos_pass": 3, "tg.nmos_pass": 3}
 FINGER = 1.96
