@@ -54,7 +54,7 @@ GAP_ROWS   = 2.8    # N1 and N3 between the two stage rows, EN and the supplies
 GAP_UPPER  = 2.0    # N4 up to the upper bank
 CELL_GAP   = 1.6    # between stages: n-well spacing, rounded up to tracks
 WIDE_GAP   = 2.4    # between stages whose ports both leave into the gap
-VARACTOR_RISE = 0.0  # VCTRL varactor's gate bus above X3's output pad
+VARACTOR_RISE = 1.0  # VCTRL varactor's gate bus above X4's input pad
 
 # A stage's channel rows sit this far above its port's middle, which keeps
 # all three rows 0.14 um clear of the rings' met1.
@@ -185,6 +185,11 @@ def cells(sizes, stage_sizes, layout):
     }
 
 
+def level(cell, channel):
+    """Bottom edge that puts a stage's middle channel row at channel."""
+    return channel - ROW_SHIFT - cell.find_pin("A").box.center().y + cell.bbox().bottom
+
+
 def floorplan(top, parts):
     """Place every cell; returns ({instance: Placed}, routing area)."""
     coarse, fine, nand, tg = parts["coarse"], parts["fine"], parts["nand"], parts["tg"]
@@ -202,30 +207,36 @@ def floorplan(top, parts):
     stage_y = fine_box.top - tg.bbox().height()
     placed["X2"] = Placed(top, tg, "R0", fine_box.right + GAP_BESIDE, stage_y, align="A",
                           on_row=True)
-    placed["X3"] = Placed(top, nand, "R0", placed["X2"].box().right + CELL_GAP, stage_y,
-                          align="A", on_row=True)
+    channel = placed["X2"].column("A", 0).y
+    placed["X3"] = Placed(top, nand, "R0", placed["X2"].box().right + CELL_GAP,
+                          level(nand, channel), align="A")
 
-    # VCTRL varactor right of X3, its gate bus near the top beside X3's output pad
-    gate = varactor.find_pin("G").box.center().y - varactor.bbox().bottom
-    target = placed["X3"].column("Y", 1).y + VARACTOR_RISE
-    placed["XCV3"] = Placed(top, varactor, "R0", placed["X3"].box().right + CELL_GAP,
-                            target - gate)
-    y = max(placed[name].box().top for name in ("XF1", "X2", "X3", "XCV3")) + GAP_ROWS
+    y = max(placed[name].box().top for name in ("XF1", "X2", "X3")) + GAP_ROWS
 
-    # upper row from the right: X4 above X3's output, X1, X5 and the buffer
-    right = placed["X3"].box().right + CELL_GAP
-    placed["X4"] = Placed(top, tg, "MY", right - tg_width, y, align="A", leftwards=True,
-                          on_row=True)
-    placed["X1"] = Placed(top, nand, "R0", placed["X4"].box().left - WIDE_GAP - nand_width, y,
-                          align="A", leftwards=True, on_row=True)
-    placed["X5"] = Placed(top, nand, "MY", placed["X1"].box().left - WIDE_GAP - nand_width, y,
-                          align="A", leftwards=True, on_row=True)
-    channel = placed["X5"].column("A", 0).y
+    # upper row from the right: the VCTRL varactor, X4, X1, X5 and the buffer
+    drop = min(level(cell, 0.0) for cell in (nand, tg))
+    channel = math.ceil((y - drop) / PITCH - 1e-9) * PITCH
+    right = bank_box.right - varactor.bbox().width() - CELL_GAP
+    placed["X4"] = Placed(top, tg, "MY", right - tg_width, level(tg, channel), align="A",
+                          leftwards=True)
+    placed["X1"] = Placed(top, nand, "R0", placed["X4"].box().left - WIDE_GAP - nand_width,
+                          level(nand, channel), align="A", leftwards=True)
+    placed["X5"] = Placed(top, nand, "MY", placed["X1"].box().left - WIDE_GAP - nand_width,
+                          level(nand, channel), align="A", leftwards=True)
     placed["XB"] = Placed(top, buffer, "MY",
                           placed["X5"].box().left - WIDE_GAP - buffer.bbox().width(),
                           channel - ROW_SHIFT - buffer.find_pin("A").box.center().y
                           + buffer.bbox().bottom,
                           align="A", leftwards=True)
+
+    # VCTRL varactor mirrored, gate bus at the bottom, a short hop over its
+    # ring above the row of X4's input pad
+    flip = kdb.DCplxTrans(1.0, 0, True, 0.0, 0.0)
+    gate = varactor.find_pin("G").box.transformed(flip).center().y
+    bottom = varactor.bbox().transformed(flip).bottom
+    target = placed["X4"].column("A", -1).y + VARACTOR_RISE
+    placed["XCV3"] = Placed(top, varactor, "MX", placed["X4"].box().right + CELL_GAP,
+                            target - gate + bottom)
     y = max(item.box().top for item in placed.values()) + GAP_UPPER
 
     placed["XC4"] = Placed(top, coarse, "MX", LEFT, y, align="N")

@@ -24,7 +24,7 @@ N 120 120 150 120 {lab=VSS}
 N 120 150 120 180 {lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -160 0 0 {name=MPA
 L=0.35
-W=7.35
+W=7.17
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -52,7 +52,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=MNA
 L=0.35
-W=9.8
+W=9.56
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,8 +66,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 120 0 0 {name=MNB
 L=0.35
-W=9.8
-nf=4
+W=19.12
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -24,7 +24,7 @@ N 360 40 390 40 {lab=VSS}
 N 360 70 360 100 {lab=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -120 0 0 {name=MPI
 L=0.35
-W=7.35
+W=7.17
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -38,7 +38,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 40 0 0 {name=MNI
 L=0.35
-W=4.9
+W=4.78
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -52,7 +52,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -120 0 0 {name=MPT
 L=0.35
-W=7.35
+W=7.17
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -66,7 +66,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 40 0 0 {name=MNT
 L=0.35
-W=7.35
+W=7.17
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
