@@ -68,8 +68,51 @@ def wider(factor, names=STAGES):
     return {name: {"w": round(finger * STAGES[name], 4)} for name in names}
 
 
+def drive(nand, tg, counts=None):
+    """Every stage device drawn in fingers of nand or tg um; counts overrides finger counts."""
+    counts = {**BALANCE, **(counts or {})}
+    return {name: {"w": round(round((nand if name.startswith("nand") else tg) / GRID) * GRID
+                              * count, 4), "nf": count}
+            for name, count in counts.items()}
+
+
+# finger counts of the stage-balance levers, whose sizes file has 2.45 um fingers
+BALANCE = {**STAGES}
+EN_DOUBLE = {"nand.nmos_b": 8}
+PASS_TWO = {"tg.pmos_pass": 2, "tg.nmos_pass": 2}
+
 LEVERS = [
     ("committed", "the committed sizes", {}, {}),
+
+    # stage balance, on the sizes of commit 0cbe54e
+    ("tg_3p0_nand_2p1", "TG fingers 3.0 um, NAND fingers 2.1 um", {}, drive(2.1, 3.0)),
+    ("tg_2p75_nand_2p25", "TG fingers 2.75 um, NAND fingers 2.25 um", {}, drive(2.25, 2.75)),
+    ("tg_2p75", "TG fingers 2.75 um", {}, drive(2.45, 2.75)),
+    ("tg_2p2_nand_2p95", "TG fingers 2.2 um, NAND fingers 2.95 um", {}, drive(2.95, 2.2)),
+    ("tg_2p2_nand_3p2", "TG fingers 2.2 um, NAND fingers 3.2 um", {}, drive(3.2, 2.2)),
+    ("tg_2p0_nand_3p45", "TG fingers 2.0 um, NAND fingers 3.45 um", {}, drive(3.45, 2.0)),
+    ("en_6", "NAND EN device in 6 fingers", {}, drive(2.45, 2.45, {"nand.nmos_b": 6})),
+    ("pass_1p5", "TG pass gates 1.5 times as wide", {},
+     drive(2.45, 2.45) | {"tg.pmos_pass": {"w": 11.025, "nf": 3},
+                          "tg.nmos_pass": {"w": 11.025, "nf": 3}}),
+    ("pass_2", "TG pass gates in 2 fingers", {}, drive(2.45, 2.45, PASS_TWO)),
+    ("en_8", "NAND EN device in 8 fingers", {}, drive(2.45, 2.45, EN_DOUBLE)),
+    ("en_6_pass_2", "NAND EN device in 6 fingers, TG pass gates in 2", {},
+     drive(2.45, 2.45, {"nand.nmos_b": 6, **PASS_TWO})),
+    ("en_8_pass_2", "NAND EN device in 8 fingers, TG pass gates in 2", {},
+     drive(2.45, 2.45, {**EN_DOUBLE, **PASS_TWO})),
+    ("en_8_f2p39", "NAND EN device in 8 fingers, every finger 2.39 um", {},
+     drive(2.39, 2.39, EN_DOUBLE)),
+    ("en_8_pass_2_f2p695", "as en_8_pass_2, every finger 2.695 um", {},
+     drive(2.695, 2.695, {**EN_DOUBLE, **PASS_TWO})),
+    ("en_8_pass_2_f2p55", "as en_8_pass_2, every finger 2.55 um", {},
+     drive(2.55, 2.55, {**EN_DOUBLE, **PASS_TWO})),
+    ("en_8_f2p39_pa_4", "as en_8_f2p39, NAND ring PMOS in 4 fingers", {},
+     drive(2.39, 2.39, {**EN_DOUBLE, "nand.pmos_a": 4})),
+    ("en_8_f2p39_ni_3", "as en_8_f2p39, TG inverter NMOS in 3 fingers", {},
+     drive(2.39, 2.39, {**EN_DOUBLE, "tg.nmos_inv": 3})),
+
+    # earlier levers, on the sizes of commit 5aaf661
     ("stages_1p25", "stage widths 1.25 times", {}, wider(1.25)),
     ("stages_1p25_banks", "stage widths 1.25 times, coarse unit 3.06 um, fine varactor 3.31 um, "
      "control varactor 17.64 um",
