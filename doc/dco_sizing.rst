@@ -36,27 +36,28 @@ MOSFETs are totals over their fingers, in um.
 ==================  ======================================  ===================
 Entry               Device                                  Size
 ==================  ======================================  ===================
-coarse.mim          cap_mim_m3_1 of one coarse unit         2.74 x 2.74 um
+coarse.mim          cap_mim_m3_1 of one coarse unit         3.2 x 3.2 um
 coarse.switch       nfet_01v8_lvt unit switch               W 0.42, L 0.35
-fine.varactor       cap_var_lvt of the fine LSB             W 2.65, L 0.18
+fine.varactor       cap_var_lvt of the fine LSB             W 2.95, L 0.18
 fine.nmos           well driver of the LSB, times 2^k       W 0.42, L 0.35
 fine.pmos           well driver of the LSB, times 2^k       W 0.84, L 0.35
-control.varactor    cap_var_lvt on N3                       W 14.12, L 0.18
+control.varactor    cap_var_lvt on N3                       W 15.64, L 0.18
 buffer              two inverters into 20 fF                0.42 / 0.84, 1.0 / 2.0
 ==================  ======================================  ===================
 
-The stage devices are listed in the next table. Every finger is 1.96 um
-wide, the width that ``stage_run.py`` chose for its finger counts with
-60 fF on every node. The counts were then raised about 1.5 times on the
-extracted cells (section 4).
+The stage devices are listed in the next table. ``stage_run.py`` chose a
+finger of 1.96 um for its finger counts with 60 fF on every node, and the
+counts were then raised about 1.5 times on the extracted cells (section 4).
+For the fast end on the R+C stand-in every finger became 2.39 um and the
+NAND's EN device took twice the fingers of its ring input (section 14).
 
 ============  ==========  =======  ============  ==========  =======
 NAND device   W (um)      nf       TG device     W (um)      nf
 ============  ==========  =======  ============  ==========  =======
-pmos_a        5.88        3        pmos_inv      5.88        3
-pmos_b (EN)   0.42        1        nmos_inv      3.92        2
-nmos_a        7.84        4        pmos_pass     5.88        3
-nmos_b (EN)   7.84        4        nmos_pass     5.88        3
+pmos_a        7.17        3        pmos_inv      7.17        3
+pmos_b (EN)   0.42        1        nmos_inv      4.78        2
+nmos_a        9.56        4        pmos_pass     7.17        3
+nmos_b (EN)   19.12       8        nmos_pass     7.17        3
 ============  ==========  =======  ============  ==========  =======
 
 Fine bit k has a varactor 2^k times the LSB's width and a well driver 2^k
@@ -121,6 +122,10 @@ wiring at nominal at every corner, as signoff will.
 
 3. Results
 ==========
+
+Sections 3 to 13 give the runs of the earlier design (coarse unit 2.74 um,
+fine varactor LSB 2.65 um, VCTRL varactor 14.12 um, stage fingers 1.96 um,
+EN device as its ring input). Section 14 gives the present one.
 
 The run ``python3 blocks/dco/size.py`` on the tree of commit c020951 wrote
 the committed sizes (commit a3533f8) and the figures of the column *scaled

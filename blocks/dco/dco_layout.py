@@ -53,7 +53,6 @@ GAP_BESIDE = 2.0    # N1 and N2 between the fine bank and X2
 GAP_ROWS   = 2.8    # N1 and N3 between the two stage rows, EN and the supplies
 GAP_UPPER  = 2.0    # N4 up to the upper bank
 CELL_GAP   = 1.6    # between stages: n-well spacing, rounded up to tracks
-WIDE_GAP   = 2.4    # between stages whose ports both leave into the gap
 VARACTOR_RISE = 1.0  # VCTRL varactor's gate bus above X4's input pad
 
 # A stage's channel rows sit this far above its port's middle, which keeps
@@ -219,12 +218,12 @@ def floorplan(top, parts):
     right = bank_box.right - varactor.bbox().width() - CELL_GAP
     placed["X4"] = Placed(top, tg, "MY", right - tg_width, level(tg, channel), align="A",
                           leftwards=True)
-    placed["X1"] = Placed(top, nand, "R0", placed["X4"].box().left - WIDE_GAP - nand_width,
+    placed["X1"] = Placed(top, nand, "R0", placed["X4"].box().left - CELL_GAP - nand_width,
                           level(nand, channel), align="A", leftwards=True)
-    placed["X5"] = Placed(top, nand, "MY", placed["X1"].box().left - WIDE_GAP - nand_width,
+    placed["X5"] = Placed(top, nand, "MY", placed["X1"].box().left - CELL_GAP - nand_width,
                           level(nand, channel), align="A", leftwards=True)
     placed["XB"] = Placed(top, buffer, "MY",
-                          placed["X5"].box().left - WIDE_GAP - buffer.bbox().width(),
+                          placed["X5"].box().left - CELL_GAP - buffer.bbox().width(),
                           channel - ROW_SHIFT - buffer.find_pin("A").box.center().y
                           + buffer.bbox().bottom,
                           align="A", leftwards=True)
