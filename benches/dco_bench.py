@@ -169,7 +169,7 @@ def fastest(header, netlist, vdd, folder, title, solver="sparse"):
     """MHz of code (0, 0) of one netlist in a session of its own."""
     folder.mkdir(parents=True, exist_ok=True)
     active = folder / "netlist.spice"
-    oscillator.without_idle(netlist, active)
+    oscillator.active_copy(netlist, active, join=not oscillator.mismatch_on(header))
     deck = oscillator.deck(header, active, vdd, title=title, solver=solver)
     with spice.Session(deck, folder) as session:
         return oscillator.Oscillator(session, vdd).measure(0, 0)
@@ -266,7 +266,8 @@ def main(argv=None):
                 extra["fast_high_r_mhz"], extra["high_r_ratio"] = high_r(
                     header, flat, cells, vdd, folder, args)
         active = folder / "netlist.spice"
-        idle = oscillator.without_idle(netlist, active)
+        idle, joined = oscillator.active_copy(netlist, active,
+                                              join=not oscillator.mismatch_on(header))
         deck = oscillator.deck(header, active, vdd, title=f"dco {name} bench",
                                solver="sparse" if name in STANDIN else "klu")
         with spice.Session(deck, folder) as session:
@@ -287,6 +288,7 @@ def main(argv=None):
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
     print(f"idle_devices = {idle}")
+    print(f"joined_devices = {joined}")
     print(f"measured_codes = {count}")
     print(f"window_retries = {retries}")
     print(f"load_cpu_s = {loaded - start:.3f}")

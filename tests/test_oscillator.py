@@ -204,3 +204,86 @@ def test_idle_filter_refuses_a_leading_continuation(tmp_path):
 def test_idle_filter_refuses_a_missing_netlist(tmp_path):
     with pytest.raises(oscillator.MeasureError, match="cannot read"):
         oscillator.without_idle(tmp_path / "none.spice", tmp_path / "out.spice")
+
+
+# ------------------------------------------------------------------------
+# Joined fingers
+# ------------------------------------------------------------------------
+FINGERS = """\
+.subckt stage A Y VDD VSS
+XN0 Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=0.33 pd=2.67 as=0.68 ps=5.35 w=2.39 l=0.35
+XN1 VSS A Y VSS sky130_fd_pr__nfet_01v8_lvt ad=0.68 pd=5.35 as=0.33 ps=2.67 w=2.39 l=0.35
+XN2 Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=0.33 pd=2.67 as=0.33 ps=2.67 w=2.39 l=0.35
+XN3 VSS A Y VSS sky130_fd_pr__nfet_01v8_lvt ad=0.33 pd=2.67 as=0.33 ps=2.67 w=2.39 l=0.35 m=2
+XP0 Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=0.33 pd=2.67 as=0.33 ps=2.67 w=2.39 l=0.35
+XV0 Y W VSS sky130_fd_pr__cap_var_lvt w=2.95 l=0.18
+XV1 Y W VSS sky130_fd_pr__cap_var_lvt w=2.95 l=0.18 m=1.5
+XV2 Y W VSS sky130_fd_pr__cap_var_lvt w=2.95 l=0.18
+XC0 Y P0 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+XC1 Y P1 sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1
+XS0 Y VSS own_cell
+XS1 Y VSS own_cell
+C1 Y VSS 1f
+.ends
+.subckt other Y VSS
+XV3 Y W VSS sky130_fd_pr__cap_var_lvt w=2.95 l=0.18
+.ends
+"""
+
+
+def joined(text):
+    kept, removed = oscillator.merge_parallel(text.splitlines())
+    return {line.split()[0]: line for line in kept if line and line[0] in "XC"}, removed
+
+
+def test_fingers_either_way_round_join_with_their_multipliers_summed():
+    lines, removed = joined(FINGERS)
+    # XN0 and XN1 are one edge finger turned round; XN2 and XN3 (m=2) inner ones
+    assert lines["XN0"].endswith(" m=2")
+    assert "XN1" not in lines
+    assert lines["XN2"].endswith(" m=3") and lines["XN2"].count("m=") == 1
+    assert "XN3" not in lines
+    assert "m=" not in lines["XP0"]
+    # XV1 has a multiplier that is no whole number and stays on its own
+    assert lines["XV0"].endswith(" m=2") and "XV2" not in lines
+    assert lines["XV1"].endswith("m=1.5")
+    assert removed == 3
+
+
+def test_unlike_devices_and_own_subcircuits_stay_apart():
+    lines, _ = joined(FINGERS)
+    # plates on different nets, own cells, primitives and other subcircuits
+    for name in ("XC0", "XC1", "XS0", "XS1", "C1", "XV3"):
+        assert name in lines and "m=" not in lines[name], name
+
+
+def test_a_repeated_parameter_is_left_alone():
+    text = ("XA Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 w=2 l=0.35\n"
+            "XB Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 w=2 l=0.35\n")
+    kept, removed = oscillator.merge_parallel(text.splitlines())
+    assert removed == 0 and len(kept) == 2
+
+
+@pytest.mark.parametrize("text, expected", [
+    (".param MC_MM_SWITCH=0\n", False),
+    (".param mc_mm_switch = 1\n", True),
+    ("* no switch here\n", True),
+    (".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n", True),
+])
+def test_joining_waits_for_mismatch_off(tmp_path, text, expected):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    assert oscillator.mismatch_on(header) is expected
+
+
+def test_mismatch_check_refuses_a_missing_header(tmp_path):
+    with pytest.raises(oscillator.MeasureError, match="cannot read"):
+        oscillator.mismatch_on(tmp_path / "none.spice")
+
+
+def test_active_copy_joins_only_when_asked(tmp_path):
+    source = tmp_path / "in.spice"
+    source.write_text(FINGERS)
+    assert oscillator.active_copy(source, tmp_path / "plain.spice", join=False) == (0, 0)
+    assert oscillator.active_copy(source, tmp_path / "joined.spice") == (0, 3)
+    assert "m=3" in (tmp_path / "joined.spice").read_text()

@@ -207,7 +207,7 @@ def job(kind, netlist, header, vdd, codes, folder, solver):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     active = folder / "netlist.spice"
-    oscillator.without_idle(netlist, active)
+    oscillator.active_copy(netlist, active, join=not oscillator.mismatch_on(header))
     deck = oscillator.deck(header, active, vdd, title=f"lever {kind}", solver=solver)
     start = time.process_time()
     with spice.Session(deck, folder) as session:

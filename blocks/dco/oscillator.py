@@ -5,6 +5,7 @@
 
 import math
 import pathlib
+import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -171,6 +172,115 @@ def without_idle(netlist, out):
         kept.append(line)
     pathlib.Path(out).write_text("\n".join(kept) + "\n")
     return dropped
+
+
+# ------------------------------------------------------------------------
+# Parallel fingers
+# ------------------------------------------------------------------------
+# Source and drain parameters that trade places when a FET is turned round
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "sa": "sb", "sb": "sa"}
+MULTIPLIER = "m"
+
+
+def _device(tokens):
+    """(model, nets, {parameter: value}) of a kit device line, else None."""
+    nets = _nets(tokens)
+    if tokens[0][0].upper() != "X" or nets is None:
+        return None
+    model = tokens[len(nets) + 1].lower()
+    params = {}
+    for token in tokens[len(nets) + 2:]:
+        name, equals, value = token.partition("=")
+        if not equals or not name or not value or name.lower() in params:
+            return None
+        params[name.lower()] = value.lower()
+    return model, nets, params
+
+
+def _key(scope, model, nets, params):
+    """What two kit devices must share to act as one with their multipliers summed."""
+    rest = {name: value for name, value in params.items() if name != MULTIPLIER}
+    nets = [net.lower() for net in nets]
+    if "fet" in model and len(nets) == 4:
+        turned = {SWAPPED.get(name, name): value for name, value in rest.items()}
+        drain = (nets[0], sorted((n, v) for n, v in rest.items() if n in ("ad", "pd", "sa")))
+        source = (nets[2], sorted((n, v) for n, v in turned.items() if n in ("ad", "pd", "sa")))
+        if source < drain:
+            nets, rest = [nets[2], nets[1], nets[0], nets[3]], turned
+    return scope, model, tuple(nets), tuple(sorted(rest.items()))
+
+
+def merge_parallel(lines):
+    """Lines with every group of alike kit devices on the same nets as one.
+
+    The extraction lists each finger of a stage device and each varactor
+    finger as its own instance. Fingers with the same model, terminals and
+    parameters (a FET either way round) carry the same current and charge,
+    so one instance with the multiplier summed simulates them exactly, and
+    the varactor models dominate the CPU time. A device whose multiplier
+    is not a whole number is left alone. Returns (lines, instances removed).
+    """
+    groups, order, scope = {}, [], None
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            scope = tokens[1].lower() if len(tokens) > 1 else ""
+        elif tokens and tokens[0].lower() == ".ends":
+            scope = None
+        device = _device(tokens) if tokens and tokens[0][0] not in "*." else None
+        multiplier = device and device[2].get(MULTIPLIER, "1")
+        if not device or not multiplier.isdigit():
+            order.append((index, None))
+            continue
+        key = _key(scope, *device)
+        if key not in groups:
+            groups[key] = [index, 0]
+            order.append((index, key))
+        groups[key][1] += int(multiplier)
+    kept, removed = [], 0
+    for index, key in order:
+        line = lines[index]
+        if key is None:
+            kept.append(line)
+            continue
+        first, count = groups[key]
+        if index != first:
+            removed += 1
+            continue
+        tokens = [token for token in line.split()
+                  if token.partition("=")[0].lower() != MULTIPLIER]
+        kept.append(" ".join(tokens) + (f" m={count}" if count != 1 else ""))
+    return kept, len(lines) - len(kept)
+
+
+MISMATCH = re.compile(r"^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)", re.I | re.M)
+
+
+def mismatch_on(header):
+    """True unless the model header switches the kit's mismatch off.
+
+    Joined fingers would share one mismatch draw where the fingers each
+    have their own, so a header that does not say is taken as a sample.
+    """
+    try:
+        found = MISMATCH.findall(pathlib.Path(header).read_text())
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read the model header {header}: {error}") from None
+    return not found or any(value.strip("'\"{}") != "0" for value in found)
+
+
+def active_copy(netlist, out, join=True):
+    """Copy netlist to out for simulation: idle devices dropped, alike fingers joined.
+
+    Returns (idle devices dropped, instances joined into others).
+    """
+    dropped = without_idle(netlist, out)
+    if not join:
+        return dropped, 0
+    lines = pathlib.Path(out).read_text().splitlines()
+    kept, removed = merge_parallel(lines)
+    pathlib.Path(out).write_text("\n".join(kept) + "\n")
+    return dropped, removed
 
 
 # ------------------------------------------------------------------------
