@@ -909,3 +909,161 @@ resistance in series with its drain in signoff's flat netlist and ran the
 overlap bench's codes at ss_hot. The least fine range went from 1.4772 to
 1.4754, so the drivers' contacts do not matter (*Design review*, section 6,
 finding G7).
+
+14. Layout with the fast end in hand
+====================================
+
+14.1 Floorplan and sizes
+------------------------
+
+The floorplan of *Oscillator layout*, section 1, puts X2 and X3 beside the
+fine bank and the other stages in one row, which frees about 15 um of the
+oscillator's height. The stages were then widened 1.25 times (fingers of
+2.45 um), as the lever stages_1p25_banks of section 13.3 suggested, and
+``python3 blocks/dco/size.py`` refined the banks for them with the
+allowance of section 2: coarse unit 3.2 um, fine varactor LSB 2.95 um and
+VCTRL varactor 15.64 um, in four passes (schematic's slowest code at
+ff_cold 196.0 MHz, overlap 1.447 at C=0, gain 5.47 MHz/V).
+
+``size.py --measured-wiring`` was then run on each layout that followed,
+and met its three targets in its first pass each time, so the sizes did
+not change. The wiring that it measured is given in the next table, in fF,
+beside the allowance of the new cells' outlines.
+
+=====  ==========  ============  ============  ============
+Node   Allowance   Measured,     Measured,     Measured,
+                   4eaddaf       4dfad24       16f43d2
+=====  ==========  ============  ============  ============
+N1     1.5         2.99          4.38          3.25
+N2     9.5         6.90          8.16          7.54
+N3     3.6         5.41          6.05          6.07
+N4     4.1         6.69          6.52          6.51
+N5     5.8         5.25          5.68          5.37
+Total  24.5        27.24         30.79         28.74
+=====  ==========  ============  ============  ============
+
+N1 crosses between the stage rows in the new floorplan and carries twice
+the wiring of the earlier one (1.39 fF), and N4 runs from the right end of
+the upper row to the upper bank's port and to X5. The layout of 4dfad24
+moved the VCTRL varactor into the upper row, which pushed X1 2.4 um away
+from X2. Closing the upper row's gaps to the n-well spacing at 16f43d2 took
+1.1 fF from N1 and lifted the fastest code on the stand-in from 204.5 to
+206.0 MHz at ss_hot (section 14.2).
+
+14.2 Stage drive
+----------------
+
+With 2.45 um fingers the stand-in's fastest code ran at 202.7 MHz at ss_hot
+and 200.9 MHz at the slow, cold crossing, with 247.5 uA at tt, under the
+206 MHz target and close to the 250 uA limit. The levers below therefore
+move drive between the devices at about the same current. Each was drawn
+whole and measured on the stand-in by ``levers_rc.run`` (the levers of
+``blocks/dco/levers_rc.py``) with the sizes of commit 0cbe54e and the
+model headers that ``signoff sim signoff/dco.toml cal`` wrote at commit
+4eaddaf. The floorplan was that of the working tree before commit 4dfad24,
+with the VCTRL varactor right of X3.
+
+Every lever also moves the current and the schematic's slowest code, so
+each is compared at the same two. The last column moves the lever's
+figures to 246 uA at tt and 197 MHz for the schematic's slowest code at
+ff_cold, with the slopes of section 13.3: the stage width moves the
+current in proportion and ln f by 0.480 (fast end) and 0.717 (slow end)
+times its log, and the coarse unit's area moves them by -0.081 and -0.485
+times its log. The committed row of the table is the lever run of commit
+4eaddaf.
+
+===================  =========  =========  ========  =========  =====  =======  =========
+Lever                Stand-in   Stand-in   Flat      Schematic  Fine   Current  Fast end
+                     ss_hot     ss_cold    ss_hot    ff_cold    range  at tt    at 246 uA,
+                     (MHz)      (MHz)      (MHz)     (MHz)             (uA)     197 MHz
+===================  =========  =========  ========  =========  =====  =======  =========
+2.45 um fingers      202.7      200.9      215.2     196.0      1.54   247.5    202.4
+tg_3p0_nand_2p1      209.4      211.0      226.7     215.6      1.64   277.3    197.6
+tg_2p75_nand_2p25    206.2      205.9      222.6     207.6      1.60   262.6    199.6
+tg_2p75              208.7      208.6      224.6     210.1      1.60   269.2    199.9
+tg_2p2_nand_2p95     193.7      188.4      208.5     187.6      1.48   239.3    197.2
+tg_2p2_nand_3p2      195.2      189.5      209.3     189.5      1.48   244.7    196.8
+tg_2p0_nand_3p45     186.8      179.0      200.5     179.8      1.43   233.8    193.2
+en_6                 207.2      204.3      220.0     198.9      1.55   250.0    205.7
+pass_1p5             206.7      208.0      220.0     212.2      1.64   274.8    196.1
+pass_2               190.2      185.0      201.9     174.7      1.41   217.2    203.0
+en_8                 209.2      205.6      222.2     200.4      1.55   251.3    207.1
+en_6_pass_2          194.2      187.8      206.1     177.1      1.41   220.2    205.7
+en_8_pass_2          196.5      189.4      208.4     178.4      1.42   221.3    207.5
+en_8_f2p39           206.8      202.5      219.3     196.7      1.53   245.5    206.9
+en_8_pass_2_f2p695   202.5      196.5      218.3     191.3      1.47   242.7    204.5
+en_8_pass_2_f2p55    200.4      194.1      213.1     183.8      1.44   229.6    207.9
+en_8_f2p39_pa_4      208.2      204.1      221.2     200.3      1.57   255.4    204.8
+en_8_f2p39_ni_3      211.2      205.5      225.2     203.4      1.49   259.0    206.2
+===================  =========  =========  ========  =========  =====  =======  =========
+
+Moving width between the NAND and the TG stages does not help: every such
+lever lands under the committed row at the same current and slow end,
+because the TG stages drive the bank nodes and move the slow end with the
+fast end. The NAND's EN device does help. Its gate is EN, so more of it
+loads no ring node, and it lowers the resistance of the NAND's series
+pull-down. Twice the fingers of the ring input (en_8) gives the most of
+the levers that hold both ends, and the TG pass gates in two fingers add
+about as much in the projection as the fit's error. en_8_f2p39 meets the
+current and the slow end as drawn, without the projection, and is the
+committed design.
+
+14.3 End codes
+--------------
+
+The next table gives the end codes of the committed design, in MHz, on
+the flat C-only extraction (the cal bench) and on the R+C stand-in (the
+calrc bench), from ``signoff run signoff/dco.toml`` at commit 16f43d2. The
+cal and calrc benches print the frequencies of C=0 F=0 and C=31 F=31,
+which the calibration routine times before it searches. The slow, cold
+crossing (ss, 1.14 V, -40 C, high R and C) on the stand-in is
+``signoff sim signoff/dco.toml calrc --corner ss_hot --at temp=-40`` at
+the same commit. The schematic's slowest code at ff_cold is the lever run
+of en_8_f2p39 (196.7 MHz, the same as ``size.py``'s check).
+
+=========  ==========  ==========  ==========  ==========  ==================
+Corner     Flat        Flat        Stand-in    Stand-in    Stand-in, fastest,
+           fastest     slowest     fastest     slowest     high-variant R
+=========  ==========  ==========  ==========  ==========  ==================
+tt         299.33      116.70      276.22      109.57
+ss_hot     218.54      83.53       206.05      79.95       199.20
+ff_cold    421.40      175.85      376.85      160.82
+ss_cold    217.25      65.05       201.82      61.31       193.96
+=========  ==========  ==========  ==========  ==========  ==================
+
+The calibration met cal_error at every corner on both netlists: on the
+flat extraction at (8, 23), (1, 18), (26, 3) and (1, 2) at the cold
+crossing, and on the stand-in at (6, 21), (0, 12), (20, 12) and (0, 3),
+every error within 0.11 %.
+
+14.4 Monte Carlo at ss_hot
+--------------------------
+
+In the 40 samples of cal_error_mc in the same run, the fastest code on the
+flat extraction ran between 216.41 MHz (sample 12) and 219.66 MHz, so the
+least margin over 200 MHz is 8.2 %, and no sample stopped at an end code.
+The worst calibration error was +0.312 % (sample 32). The samples were not
+run on the stand-in. Scaled by the stand-in's ratio to the flat netlist at
+ss_hot (206.05 / 218.54), the least sample would run at 204.0 MHz, 2.0 %
+above 200 MHz; that is an estimate, not a run.
+
+14.5 Targets
+------------
+
+cal_error_rc, cal_error_cold and cal_error_mc are met, and their rows left
+signoff/pending. The design's own target of 206 MHz on the stand-in (3 %
+in hand) is met at ss_hot, by 0.05 MHz, and missed at the slow, cold
+crossing, where the stand-in's fastest code runs at 201.8 MHz, 2.0 % in
+hand. With the resistors at the kit's high variant the bounds are
+199.2 MHz at ss_hot and 194.0 MHz at the crossing, so at a high-resistance
+corner the calibration would stop at the fast end, 0.4 % and 3.0 % short
+of 200 MHz. signoff extracts at nominal resistance, so no row judges that.
+
+The attempts on the fast end are those of section 13.3 (k120, k125 and
+stages_1p25_banks), the floorplan of this section, the levers of
+section 14.2, and the two layouts of section 14.1. The levers that remain
+are those that section 13.4 names and that were not tried: the spare coarse
+unit's top plate off the node (about 2 fF on N2 and on N4), MOS units and
+shared diffusion in the stages, and less bottom-plate wiring in the coarse
+unit, whose off units are 130 fF of the 624 fF that the ring carries at
+C=0, F=0 (``load_table.py`` at commit 0cbe54e, ss_hot, with 2.45 um fingers).

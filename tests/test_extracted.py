@@ -2,6 +2,7 @@
 # test_extracted.py  candidate cells joined under the schematic top level
 # ------------------------------------------------------------------------
 import pathlib
+import shutil
 import sys
 
 import pytest
@@ -117,3 +118,17 @@ def test_stage_schematic_without_a_device_fails():
     text = (ROOT / "blocks" / "dco" / "tg_stage.sch").read_text().replace("name=MPT", "name=MPX")
     with pytest.raises(extracted.ExtractError, match="MPT"):
         extracted.stage_schematic(text, "tg_stage", stages.load_sizes())
+
+
+def test_stage_schematics_follow_the_sizes_file(tmp_path):
+    for cell in extracted.STAGE_DEVICES:
+        shutil.copy(extracted.HERE / f"{cell}.sch", tmp_path)
+    sizes = tmp_path / "stage_sizes.toml"
+    sizes.write_text(extracted.stages.SIZES.read_text().replace("w = 19.12", "w = 21.0"))
+    extracted.write_stage_schematics(sizes, tmp_path)
+    assert "W=21\n" in (tmp_path / "nand_stage.sch").read_text()
+
+
+def test_stage_schematic_rewrite_without_its_sizes_fails(tmp_path, capsys):
+    assert extracted.main(["--stage-sizes", str(tmp_path / "none.toml")]) == 1
+    assert "cannot read stage sizes" in capsys.readouterr().err

@@ -30,15 +30,28 @@ def test_stage_multiples_keep_the_finger(tmp_path, multiple, counts):
     assert sizes["nand"]["pmos_b"] == (0.42, 0.35, 1)
 
 
-def test_kept_multiple_is_the_committed_stages(tmp_path):
+# the stages of the study: 1.96 um fingers, before the wider fingers and
+# the doubled EN device of the fast-end work (Oscillator sizing, section 14)
+STUDY = {"nand": {"pmos_a": 3, "nmos_a": 4, "nmos_b": 4},
+         "tg": {"pmos_inv": 3, "nmos_inv": 2, "pmos_pass": 3, "nmos_pass": 3}}
+
+
+def study_stages():
+    found = {group: {device: (round(1.96 * count, 6), 0.35, count)
+                     for device, count in devices.items()} for group, devices in STUDY.items()}
+    found["nand"]["pmos_b"] = (0.42, 0.35, 1)
+    return found
+
+
+def test_kept_multiple_is_the_study_stages(tmp_path):
     path = levers.stage_file(1.5, tmp_path)
-    assert stages.load_sizes(path) == stages.load_sizes()
+    assert stages.load_sizes(path) == study_stages()
 
 
-def test_kept_arrangement_is_the_committed_stages(tmp_path):
+def test_kept_arrangement_is_the_study_stages(tmp_path):
     name, counts = levers.ARRANGEMENTS[0]
     assert name == "kept"
-    assert stages.load_sizes(levers.arrangement_file(name, counts, tmp_path)) == stages.load_sizes()
+    assert stages.load_sizes(levers.arrangement_file(name, counts, tmp_path)) == study_stages()
 
 
 def test_lever_sizes_change_only_what_they_name():

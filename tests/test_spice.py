@@ -446,7 +446,8 @@ def test_ring_holds_a_mismatch_sample(ring):
 def test_ring_runs_in_its_range(ring):
     slow = measure(ring, 31, 31)
     fast = measure(ring, 0, 0)
-    assert 100 < slow.mhz < fast.mhz < 450
+    # the schematic at tt runs from about 117 to 463 MHz
+    assert 100 < slow.mhz < fast.mhz < 520
     assert slow.idd_ua > 0 and fast.idd_ua > 0
     assert slow.start_s > ENABLE + expected_s(31, 31) / 2
 

@@ -2,7 +2,7 @@
 # test_stage_run.py  stage run and stage bench on good and bad input
 # ------------------------------------------------------------------------
 import importlib.util
-import tomllib
+import re
 from pathlib import Path
 
 import pytest
@@ -90,11 +90,12 @@ def test_unfilled_size_fails():
 # Bench at the recorded sizes
 # ------------------------------------------------------------------------
 def test_bench_at_recorded_finger_width(tmp_path):
-    # stage_sizes.toml keeps stage_run's finger width with more fingers, so
-    # the bench runs at stage_run's own finger counts
-    with open(ROOT / "blocks" / "dco" / "stage_sizes.toml", "rb") as handle:
-        recorded = tomllib.load(handle)
-    finger = recorded["nand"]["pmos_a"]["w"] / recorded["nand"]["pmos_a"]["nf"]
+    # stage_sizes.toml records the finger width that stage_run chose, which
+    # the bench runs at its own finger counts
+    text = (ROOT / "blocks" / "dco" / "stage_sizes.toml").read_text()
+    found = re.search(r"stage_run\.py chose ([\d.]+) um", text)
+    assert found, "stage_sizes.toml does not record stage_run's finger width"
+    finger = float(found.group(1))
     assert finger in stage_run.FINGER_WIDTHS
     sizes = {name: plan if isinstance(plan, tuple) else (round(finger * plan, 6), plan)
              for name, plan in stage_run.FINGERS.items()}

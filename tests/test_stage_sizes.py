@@ -142,8 +142,8 @@ def test_netlist_matches_sizes(cell):
 # ------------------------------------------------------------------------
 GARBLED_SIZES = {
     "missing":  lambda text: re.sub(r"^nand\.nmos_b .*\n", "", text, flags=re.M),
-    "string":   lambda text: text.replace("w = 3.92", 'w = "3.92"'),
-    "no_nf":    lambda text: text.replace("w = 3.92, l = 0.35, nf = 2", "w = 3.92, l = 0.35"),
+    "string":   lambda text: re.sub(r"w = ([\d.]+)", r'w = "\1"', text, count=1),
+    "no_nf":    lambda text: re.sub(r", nf = \d+\}", "}", text, count=1),
     "zero_nf":  lambda text: text.replace("nf = 3}", "nf = 0}", 1),
     "syntax":   lambda text: text.replace("tg.pmos_pass = {", "tg.pmos_pass = {{"),
     "extra":    lambda text: text + "tg.nmos_spare = {w = 0.42, l = 0.35, nf = 1}\n",
@@ -163,7 +163,10 @@ def test_garbled_sizes_fail(tmp_path, kind):
 
 def test_changed_size_fails(tmp_path):
     path = tmp_path / "stage_sizes.toml"
-    path.write_text(SIZES.read_text().replace("w = 5.88, l = 0.35, nf = 3", "w = 5.04, l = 0.35, nf = 3", 1))
+    # nand.pmos_a half a micrometre wider than its schematic
+    path.write_text(re.sub(r"^(nand\.pmos_a\s*= \{w = )([\d.]+)",
+                           lambda found: f"{found.group(1)}{float(found.group(2)) + 0.5:g}",
+                           SIZES.read_text(), count=1, flags=re.M))
     devices = schematic_devices(DCO / "nand_stage.sch")
     assert mismatches("nand_stage", devices, read_sizes(path))
 
@@ -171,10 +174,11 @@ def test_changed_size_fails(tmp_path):
 def test_garbled_schematic_fails(tmp_path):
     text = (DCO / "tg_stage.sch").read_text()
     path = tmp_path / "tg_stage.sch"
-    path.write_text(text.replace("W=3.92", "W=3.92u"))
+    width = re.search(r"^W=([\d.]+)$", text, flags=re.M).group(1)
+    path.write_text(text.replace(f"W={width}\n", f"W={width}u\n", 1))
     with pytest.raises(ValueError):
         schematic_devices(path)
-    path.write_text(re.sub(r"^W=3\.92\n", "", text, flags=re.M))
+    path.write_text(re.sub(rf"^W={re.escape(width)}\n", "", text, count=1, flags=re.M))
     with pytest.raises(ValueError):
         schematic_devices(path)
 

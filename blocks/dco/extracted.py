@@ -17,6 +17,7 @@ hand model at the corner's variant (coarse_unit.py), every other by the
 bound of wiring.py.
 """
 
+import argparse
 import os
 import pathlib
 import re
@@ -65,6 +66,14 @@ def stage_schematic(text, cell, sizes):
         if count != 1:
             raise ExtractError(f"{cell}.sch: device {name} has no W and nf lines to set")
     return text
+
+
+def write_stage_schematics(stage_sizes_path, folder=HERE):
+    """Rewrite the W and nf of the stage schematics in folder from a stage sizes file."""
+    sizes = stages.load_sizes(stage_sizes_path)
+    for cell in STAGE_DEVICES:
+        path = pathlib.Path(folder) / f"{cell}.sch"
+        path.write_text(stage_schematic(path.read_text(), cell, sizes))
 
 
 def write_schematics(sizes_path, stage_sizes_path, folder):
@@ -217,3 +226,20 @@ def joined(schematic_path, extracted, out, factor=1.0, factors=None):
     out.write_text(f"* dco with extracted cells (wiring x {factor:g} outside the coarse "
                    f"plates), joined by blocks/dco/extracted.py\n" + text)
     return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Rewrite the stage schematics' sizes "
+                                                 "from stage_sizes.toml.")
+    parser.add_argument("--stage-sizes", default=str(stages.SIZES))
+    args = parser.parse_args(argv)
+    try:
+        write_stage_schematics(args.stage_sizes)
+    except (ExtractError, stages.LayoutError, OSError) as error:
+        print(f"extracted.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

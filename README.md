@@ -80,10 +80,13 @@ six cores:
     python3 blocks/dco/wiring.py --measure                # wiring per um of the routed samples
 
 After a new sizes.toml, run blocks/dco/bank_schematics.py and
-blocks/dco/dco_schematic.py and commit their schematics with it
+blocks/dco/dco_schematic.py, and after a new stage_sizes.toml
+blocks/dco/extracted.py, and commit their schematics with it
 (doc/dco_sizing.rst gives the method and the figures). The check fails
-today, because no code reaches 200 MHz at ss_hot with the wiring scaled to
-the high-capacitance corner (doc/dco_sizing.rst, section 5).
+today on the sizing's own targets: with the wiring scaled to the
+high-capacitance corner the fastest code at ss_hot runs 0.2 % under
+200 MHz, and the fine range at the slow, cold crossing is 1.06 coarse steps
+(doc/dco_sizing.rst, section 14).
 
 The coarseunit bench gives one coarse unit's capacitance on and off, which
 tests/test_coarse_unit.py compares with the hand calculation of
@@ -97,7 +100,9 @@ coarse_monotonic_mc, fine_step, fine_overlap, supply_current and area. Their
 benches are the command benches of benches/dco_bench.py (cal, fine, coarse,
 overlap). Each runs the calibration routine of blocks/dco/calibrate.py or a
 code sweep on one ngspice session, measures at OUT and prints its CPU time a
-code. Where 200 MHz lies beyond the fastest or the slowest code, the
+code. Outside Monte Carlo runs a bench simulates a copy of the netlist with
+alike kit fingers on the same nets joined into one instance
+(blocks/dco/oscillator.py, doc/sim_budget.rst). Where 200 MHz lies beyond the fastest or the slowest code, the
 calibration returns that end code with its error, and the cal bench prints
 `at_end` as 1; the row judges the error. The calibration still fails where a
 code runs the wrong way or its input is garbled. tests/test_cal_schematic.py
