@@ -145,72 +145,110 @@ one part in 10^5 (C=0 F=0 at tt 275.179 against 275.181 MHz), the coarse
 step 1.56245 against 1.56273 %, the fine step 0.271901 against 0.27186 %
 and the overlap 1.47711 against 1.47716.
 
+Joined fingers
+--------------
+
+The extraction lists every finger of a stage device and every varactor
+finger as its own kit instance, and the varactor models take most of a
+step's CPU time. The benches therefore simulate a copy of the netlist
+(``oscillator.active_copy``) in which kit devices of the same model,
+terminals and parameters, a FET either way round, are one instance with
+their multipliers summed. That is exact for the nominal models. In a Monte
+Carlo sample each finger draws its own mismatch and a joined instance
+would share one draw, so the copy is joined only where the model header
+sets MC_MM_SWITCH to 0, and the samples keep every finger. On the
+oscillator of commit 16f43d2 the copy joins 59 of the flat netlist's
+instances (the fine varactor's 31 fingers into 5, the VCTRL varactor's 4
+into 1, and stage fingers) and 33 of the stand-in's. The benches print the
+count as joined_devices.
+
+The table gives ``benches/cpu_report.py`` for ``signoff run
+signoff/dco.toml`` at commit 16f43d2, before the change, and at commit
+23618ac, after it, on the same layout. Every figure that the nominal runs
+printed agreed within one part in 10^5 (C=0 F=0 at ss_hot 218.536 against
+218.538 MHz), except the least coarse step at ss_hot, 1.75734 against
+1.75702 %, a change of 3e-4 points. tests/test_joined_fingers.py holds the
+schematic's end codes within 2 parts in 10^5 with and without joining.
+
+=========  ========  ======  ==================  ==================
+Bench      Corner    Codes   16f43d2, a code     23618ac, a code
+                             and in all          and in all
+=========  ========  ======  ==================  ==================
+cal        tt        25      0.567 s, 14.9 s     0.261 s, 7.2 s
+cal        ss_hot    20      0.652 s, 13.7 s     0.315 s, 6.9 s
+cal        ff_cold   32      0.540 s, 18.0 s     0.247 s, 8.5 s
+cal        ss -40 C  24      0.769 s, 19.2 s     0.336 s, 8.6 s
+cal        40 runs   20.3    577 s               560 s
+fine       tt        49      0.595 s, 29.9 s     0.260 s, 13.4 s
+coarse     tt        32      0.627 s, 20.8 s     0.285 s, 9.7 s
+coarse     ss_hot    32      0.839 s, 27.8 s     0.375 s, 12.6 s
+coarse     ff_cold   32      0.466 s, 15.6 s     0.213 s, 7.4 s
+coarse     40 runs   32      866 s               854 s
+overlap    tt        64      0.672 s, 44.0 s     0.298 s, 19.7 s
+overlap    ss_hot    64      0.887 s, 57.6 s     0.403 s, 26.4 s
+overlap    ff_cold   64      0.517 s, 33.8 s     0.231 s, 15.4 s
+calrc      tt        25      4.366 s, 112.5 s    3.418 s, 88.7 s
+calrc      ss_hot    20      5.442 s, 120.0 s    4.004 s, 88.9 s
+calrc      ff_cold   33      4.121 s, 139.5 s    3.291 s, 111.7 s
+=========  ========  ======  ==================  ==================
+
+The command benches used 2111 s at 16f43d2 and 1839 s at 23618ac, of which
+the two Monte Carlo rows took 1444 and 1414 s. The whole run at 23618ac
+took 31.5 minutes of user and 0.4 of system time and 5.2 minutes of wall
+time on this machine's 8 cores. The stages at 16f43d2 are larger than at
+0aa0ad1 (section 2), and a nominal code costs about a fifth more there
+before the joining.
+
 3. Recount of the budget
 ========================
 
 The budget of the plan (the architecture, section 7.2) is recounted below
-from the run at commit 0aa0ad1 in section 2. A code costs about 0.47 s at
-tt, 0.61 s at ss_hot and 0.38 s at ff_cold (the means over the benches),
-0.49 s on average over the three corners, and 0.543 s in a Monte Carlo run
-at tt. A run loads its session in about 2 s (the cal bench's 40 runs took
-9.6 s each for 15.4 codes). The code counts of the benches not built yet
-are the plan's, each run with its load, and the jitter run is counted at 54
-ms a simulated ns as before, since a jitter run has no crossings to halt at.
-The calrc bench is counted as the cal bench at three corners on a netlist
-about twice the size (*Design review*, section 5, finding F8).
+from the run at commit 23618ac, with the rows cal_error_cold, cal_error_mc
+and cal_error_rc and the layout of *Oscillator layout*, section 1. A
+nominal code costs 0.307 s on average over the cal, fine, coarse and
+overlap benches at the three corners, and a code of a Monte Carlo run
+0.67 s plus about 0.7 s to load the run's session. The benches not built
+yet are counted at those costs with the plan's code counts, the jitter
+run as before (0.9 CPU minutes).
 
 ==============================================  =====================  ===========  =========
 Rows                                            Runs x codes           Source       CPU min
 ==============================================  =====================  ===========  =========
-cal at 3 corners, fine at tt                    83 + 54                measured     1.1
-cal_error_cold                                  1 x 4                  measured     0.1
-cal_error_mc, 40 Monte Carlo runs               40 x 15.4              measured     6.4
-coarse at 3 corners and 40 Monte Carlo          43 x 32                measured     12.4
-overlap at 3 corners                            3 x 64                 measured     1.6
-sweep at 3 corners                              3 x 1050               counted      25.8
-stage, kvco, supply at 3 corners                3 x 58                 counted      1.5
+cal at 3 corners, fine at tt                    77 + 49                measured     0.6
+cal_error_cold                                  1 x 24                 measured     0.1
+cal_error_mc, 40 Monte Carlo runs               40 x 20.3              measured     9.3
+coarse at 3 corners and 40 Monte Carlo          43 x 32                measured     14.7
+overlap at 3 corners                            3 x 64                 measured     1.0
+cal_error_rc on the stand-in at 3 corners       78                     measured     4.8
+sweep at 3 corners                              3 x 1050               counted      16.1
+stage, kvco, supply at 3 corners                3 x 58                 counted      0.9
 jitter at tt                                    1 x 1 us               counted      0.9
-residual, 200 Monte Carlo runs                  200 x 6                counted      17.5
-cal_error_rc on the stand-in at 3 corners       83                     counted      1.4
-total                                                                               68.7
+residual, 200 Monte Carlo runs                  200 x 6                counted      15.9
+total                                                                               64.3
 ==============================================  =====================  ===========  =========
 
-The rest of CI was measured too. pytest took 3.0 CPU minutes (commit
-b7fad68, 177 s user and 5 s system), once the schematic's cal run in pytest
-left out the Monte Carlo row, which had taken it to 10.9. The primitives run
-took 0.3, and the layout checks and extraction of the dco run about 0.3. The
-faults that the specification names will each run one row on a faulted
-layout, at most the coarse bench at three corners (51 s), so about 3 minutes
-in all. The whole is about 75.3 CPU minutes, 37.7 minutes on 2 cores, inside
-the plan's 45. The new rows add 7.9 CPU minutes. The rows that the count
-before them held come to 60.8 CPU minutes against 75.3, though each run's
-load is now counted too.
+The rest of CI was measured at the same commit. pytest took 3.4 CPU
+minutes (194.6 s user and 7.8 s system, 1189 passed, 5 xfailed), and the
+dco run's checks and extractions outside its benches about 1.2. The
+primitives run is counted at 0.3 as before, and the faults that the
+specification names at about 3 minutes, each one row on a faulted layout,
+at most the coarse bench at three corners (30 s at 23618ac). The whole is
+about 72 CPU minutes, 36 minutes on 2 cores, inside the plan's 45. The CI
+run of commit 121b460 on a clean clone once used 22 % more CPU time in its
+command benches than a run on this machine of the same benches; at that
+cost the whole is 44 minutes on 2 cores.
 
-The CPU time a code varies between runs on this machine. The CI run of
-commit 121b460 on a clean clone used 1579 s in its command benches, 22 %
-more than the run of section 2, whose benches are the same. At that cost
-the whole comes to about 90 CPU minutes, 45 minutes on 2 cores, at the
-plan's edge, so the sweep must be built with the cost a code in view.
+The Monte Carlo rows, measured and counted, are 40 of the 64 minutes,
+because a sample keeps every finger. The sweep is the largest nominal item
+and gains most from the joining (26 minutes at the earlier cost a code).
+If the count must fall further, the Monte Carlo samples are where to look.
 
-The calrc bench as built costs more than counted. In ``signoff run
-signoff/dco.toml`` at commit f360583 it used 288 s of CPU time (4.8 CPU
-minutes against the 1.4 counted): 26 s at ss_hot (4 codes), 110 s at tt (26
-codes) and 153 s at ff_cold (39 codes). At commit 6669df8, which adds the
-high-resistance figure at ss_hot and the extraction of the cells in each
-run (a child process, not counted), it used 329 s. A code on the stand-in takes 3.9 to
-6.2 s against about 0.5 s on the flat netlist, because the coarse banks'
-R networks (3127 resistors a bank, most of them in VSS) and ngspice's default
-solver, which the stand-in needs (*Oscillator sizing*, section 12), slow
-every step. The command benches of that run used 1870 s in all. The whole
-comes to about 79 CPU minutes, 40 minutes on 2 cores, or about 48 minutes at
-the CI run's cost above, over the plan's 45. The recount with the new
-netlist is the next issue's task.
-
-The sweep remains the largest item, and the residual Monte Carlo the
-second, about a quarter of it the loading of 200 sessions. If either must
-be cut, the coarse Monte Carlo's codes could be stepped inside one
-transient, as the issue that added the new rows suggested, saving a start
-and an operating point a code.
+The count before this one (commit 6669df8) came to about 79 CPU minutes,
+40 minutes on 2 cores, with calrc at 329 s. A code on the stand-in costs 3.3
+to 4.0 s against about 0.3 s on the flat netlist, because of the coarse
+banks' R networks (2732 resistors a bank, most of them on VSS) and
+ngspice's default solver, which the stand-in needs (*Oscillator sizing*,
+section 13.1).
 
 4. Runs outside CI
 ==================
