@@ -21,7 +21,9 @@ lower bank inside the lower half. The upper row holds, from the right, the
 VCTRL varactor, X4, X1, X5 and the buffer, under the upper bank. X4 lies
 above X3, so N3 rises straight from X3 to X4 and the varactor, and N4
 leaves X4 upwards to the upper bank and X5. X1 lies above X2, and N1 is
-the one ring node that crosses between the rows. N5 joins X5 to X1 and to
+the one ring node that crosses between the rows. The stages of the upper
+row stand at the n-well spacing (1.6 um), which keeps X1 close above X2
+(*Oscillator sizing*, section 14.1). N5 joins X5 to X1 and to
 the buffer along their channels.
 
 The earlier floorplan (commit 6dc372a) stacked the fine bank and two stage
@@ -35,7 +37,7 @@ hold their NMOS in a p-tap ring and their PMOS in an n-tap ring, the banks
 carry their own rings, and the VCTRL varactor is enclosed in a p-tap ring
 on VSS. ``make`` writes ``build/gds/dco.gds``, and the script prints the
 outline and the place of every cell. The next table gives them as printed
-at commit 4dfad24, in um from the lower left corner of the outline.
+at commit 16f43d2, in um from the lower left corner of the outline.
 
 =========  ===============  ========  ========  ========  ========
 Instance   Cell             Left      Bottom    Width     Height
@@ -44,9 +46,9 @@ XC2        coarse_bank      3.53      2.40      65.75     34.39
 XF1        fine_bank        3.69      39.19     37.83     17.77
 X2         tg_stage         43.67     45.63     8.04      11.32
 X3         nand_stage       53.67     45.63     10.79     11.32
-XB         out_buffer       20.35     61.48     4.38      9.52
-X5         nand_stage       27.14     60.04     10.79     11.32
-X1         nand_stage       40.47     60.04     10.79     11.32
+XB         out_buffer       22.75     61.48     4.38      9.52
+X5         nand_stage       28.74     60.04     10.79     11.32
+X1         nand_stage       41.27     60.04     10.79     11.32
 X4         tg_stage         53.89     60.04     8.04      11.32
 XCV3       vctrl_varactor   63.53     65.24     5.52      6.10
 XC4        coarse_bank      3.53      73.36     65.75     34.39
@@ -110,7 +112,7 @@ the setting. Magic's resistance extraction exits with signal 11 on every
 cell that holds a varactor (dco and fine_bank), while the coarse bank and
 the stages are extracted with R and C.
 
-``signoff run signoff/dco.toml`` at commit 6dc372a (the layout of section 1)
+``signoff run signoff/dco.toml`` at commit 23618ac (the layout of section 1)
 gave the results below.
 
 =======  ====================================================================
@@ -121,8 +123,11 @@ drc      clean apart from licon.16 on the varactors' gate areas, which the
          4 of the VCTRL varactor)
 lvs      dco and its four cells match their schematics
 pex      every cell extracted
-spec     every binding row that has a bench is met (*Oscillator sizing*)
+spec     every binding row that has a bench is met, cal_error_cold,
+         cal_error_mc and cal_error_rc included (*Oscillator sizing*,
+         section 14), and the area row reads 7576.8 um2
 =======  ====================================================================
 
 The top-level wiring that the layout draws on each ring node is compared
-with the sizing's allowance in *Oscillator wiring allowance*, section 7.
+with the sizing's allowance in *Oscillator sizing*, section 14.1, and for
+the earlier layout in *Oscillator wiring allowance*, section 7.
