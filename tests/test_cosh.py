@@ -23,6 +23,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+from conftest import kit_header  # noqa: E402
 from nilgiri import spice  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "cosh_ring.spice"
@@ -40,15 +41,9 @@ OTHER_ERROR = "BBAD bad 0 V=acosh(v(vdd)-0.7)\nRBAD bad 0 1k\n"
 
 @pytest.fixture(scope="module")
 def header(tmp_path_factory):
-    pdk_root = os.environ.get("PDK_ROOT")
-    library = pathlib.Path(pdk_root or "", "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not pdk_root or not library.is_file():
-        pytest.fail(f"no SKY130 model library under PDK_ROOT = {pdk_root!r}")
     if not CASE.is_file():
         pytest.fail(f"no {CASE}")
-    path = tmp_path_factory.mktemp("fs") / "header.spice"
-    path.write_text(f"* fs\n.lib {library} fs\n.temp 27\n.param vdd={VDD}\n")
-    return path
+    return kit_header(tmp_path_factory.mktemp("fs"), "fs", VDD)
 
 
 # Each case runs in a process of its own: a later session in one process

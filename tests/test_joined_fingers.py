@@ -11,6 +11,7 @@ import subprocess
 import sys
 
 import pytest
+from conftest import kit_header
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "netlist" / "dco.spice"
@@ -35,15 +36,9 @@ print(json.dumps([counts, found]))
 
 @pytest.fixture(scope="module")
 def header(tmp_path_factory):
-    pdk_root = os.environ.get("PDK_ROOT")
-    library = pathlib.Path(pdk_root or "", "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not pdk_root or not library.is_file():
-        pytest.fail(f"no SKY130 model library under PDK_ROOT = {pdk_root!r}")
     if not NETLIST.is_file():
         pytest.fail(f"no {NETLIST}; run make first")
-    path = tmp_path_factory.mktemp("tt") / "header.spice"
-    path.write_text(f"* tt\n.lib {library} tt\n.temp 27\n.param vdd={VDD}\n")
-    return path
+    return kit_header(tmp_path_factory.mktemp("tt"), "tt", VDD)
 
 
 def periods(header, folder, join):
