@@ -446,8 +446,9 @@ def test_ring_holds_a_mismatch_sample(ring):
 def test_ring_runs_in_its_range(ring):
     slow = measure(ring, 31, 31)
     fast = measure(ring, 0, 0)
-    # the schematic at tt runs from about 117 to 463 MHz
-    assert 100 < slow.mhz < fast.mhz < 520
+    # this sample of the schematic at tt runs from 133.3 to 463.1 MHz
+    assert 125 < slow.mhz < 142
+    assert 435 < fast.mhz < 490
     assert slow.idd_ua > 0 and fast.idd_ua > 0
     assert slow.start_s > ENABLE + expected_s(31, 31) / 2
 

@@ -7,8 +7,8 @@ varactor and the output buffer, joined by nilgiri.route.
 
 The coarse bank of N2 lies at the bottom and the coarse bank of N4 at the
 top, mirrored so that both top-plate ports face the middle. Between them the
-fine bank sits on the lower bank with X2, X3 and the VCTRL varactor beside
-it, so that N2 stays in the lower half, and X4, X1, X5 and the buffer form
+fine bank sits on the lower bank with X2 and X3 beside it, so that N2 stays
+in the lower half, and the VCTRL varactor, X4, X1, X5 and the buffer form
 one row under the upper bank. Every cell that a routed port reaches is
 placed so that the port lies on a router track.
 
@@ -213,6 +213,7 @@ def floorplan(top, parts):
     y = max(placed[name].box().top for name in ("XF1", "X2", "X3")) + GAP_ROWS
 
     # upper row from the right: the VCTRL varactor, X4, X1, X5 and the buffer
+    # the cell that reaches furthest below its channel sets the row
     drop = min(level(cell, 0.0) for cell in (nand, tg))
     channel = math.ceil((y - drop) / PITCH - 1e-9) * PITCH
     right = bank_box.right - varactor.bbox().width() - CELL_GAP

@@ -69,21 +69,19 @@ def stage_schematic(text, cell, sizes):
 
 
 def write_stage_schematics(stage_sizes_path, folder=HERE):
-    """Rewrite the W and nf of the stage schematics in folder from a stage sizes file."""
+    """The stage schematics of this folder with the W and nf of a sizes file, into folder."""
     sizes = stages.load_sizes(stage_sizes_path)
     for cell in STAGE_DEVICES:
-        path = pathlib.Path(folder) / f"{cell}.sch"
-        path.write_text(stage_schematic(path.read_text(), cell, sizes))
+        text = (HERE / f"{cell}.sch").read_text()
+        (pathlib.Path(folder) / f"{cell}.sch").write_text(stage_schematic(text, cell, sizes))
 
 
 def write_schematics(sizes_path, stage_sizes_path, folder):
     """Stage, bank and oscillator schematics of a candidate into folder."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sizes = stages.load_sizes(stage_sizes_path)
+    write_stage_schematics(stage_sizes_path, folder)
     for cell in STAGE_DEVICES:
-        text = (HERE / f"{cell}.sch").read_text()
-        (folder / f"{cell}.sch").write_text(stage_schematic(text, cell, sizes))
         shutil.copy(HERE / f"{cell}.sym", folder)
     bank_schematics.write_all(sizes_path, folder)
     dco_schematic.write(sizes_path, folder, symbols=folder)

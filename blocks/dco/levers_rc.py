@@ -70,14 +70,12 @@ def wider(factor, names=STAGES):
 
 def drive(nand, tg, counts=None):
     """Every stage device drawn in fingers of nand or tg um; counts overrides finger counts."""
-    counts = {**BALANCE, **(counts or {})}
+    counts = {**STAGES, **(counts or {})}
     return {name: {"w": round(round((nand if name.startswith("nand") else tg) / GRID) * GRID
                               * count, 4), "nf": count}
             for name, count in counts.items()}
 
 
-# finger counts of the stage-balance levers, whose sizes file has 2.45 um fingers
-BALANCE = {**STAGES}
 EN_DOUBLE = {"nand.nmos_b": 8}
 PASS_TWO = {"tg.pmos_pass": 2, "tg.nmos_pass": 2}
 
