@@ -57,7 +57,7 @@ with the fix now in the plan.
      - With one switch per bit the extracted steps run from 0.70 to 1.62 units, and at code 15 to 16 the overlap ratio falls to 0.93 at tt and about 0.53 at ss_hot.
      - serious
      - Every unit has its own switch and an identical stub of wire.
-     - In part. Every unit of coarse_bank has its own switch, and tests/test_caparray.py checks that the five bit unit cells differ only in their gate via. The caparray bench puts the extracted MSB within 0.54 % of 16 LSB at three corners with the other bits closed. With them open, floating bottom plates make it about 2 % low (*Common-centroid capacitor array*, section 4). The coarse_monotonic and fine_overlap rows on the extracted oscillator will cover the rest.
+     - In part. Every unit of coarse_bank has its own switch, and tests/test_caparray.py checks that the five bit unit cells differ only in their gate via. The caparray bench puts the extracted MSB within 0.65 % of 16 LSB at three corners with the other bits closed, and with them open floating bottom plates make it 2.05 to 3.01 % low (clean-clone CI run of f852e51; *Common-centroid capacitor array*, sections 3 and 4). The coarse_monotonic and fine_overlap rows on the extracted oscillator will cover the rest.
    * - R6 Planted layout fault crashed the monotonicity bench
      - With bits 3 and 4 crossed the bench timed the inner net N5, which signoff does not probe on a faulted layout. The bench stopped with an error, which is not a catch.
      - serious

@@ -82,11 +82,14 @@ six cores:
 After a new sizes.toml, run blocks/dco/bank_schematics.py and
 blocks/dco/dco_schematic.py, and after a new stage_sizes.toml
 blocks/dco/extracted.py, and commit their schematics with it
-(doc/dco_sizing.rst gives the method and the figures). The check fails
-today on the sizing's own targets: with the wiring scaled to the
-high-capacitance corner the fastest code at ss_hot runs 0.2 % under
-200 MHz, and the fine range at the slow, cold crossing is 1.06 coarse steps
-(doc/dco_sizing.rst, section 14).
+(*Oscillator sizing* gives the method and the figures). The check fails
+today. On the sizing's own target, with the wiring scaled to the
+high-capacitance corner, the fastest code at ss_hot runs 0.2 % under
+200 MHz. On the specification, the fine range at the slow, cold crossing
+(ss, 1.14 V, -40 C, high capacitance) is 1.06 coarse steps, under the 1.2
+of the row fine_overlap, which holds at every corner. signoff's runs in CI
+do not simulate that crossing; the row nilgiri:run:crossings in
+signoff/pending carries the miss (*Oscillator sizing*, section 14).
 
 The coarseunit bench gives one coarse unit's capacitance on and off, which
 tests/test_coarse_unit.py compares with the hand calculation of
