@@ -107,11 +107,12 @@ floating plates beside it see that coupling go to ground, and their series
 capacitance rises. The LSB sits in the middle of the core with four open
 neighbours and 0.305 fF of such coupling, while the MSB units, which never
 share an edge and border dummies at the core's edge, average 3.25 open
-neighbours and 0.242 fF. The open ratio is therefore low, by 2.05 to
-3.01 % in the table. On an earlier generator, with the MSB in clusters and
-the bit lines under the plates, deleting the couplings between bottom
-plates from the extracted netlist took the open ratio at tt from -4.2 % to
--1.0 %; that test has not been repeated on the present layout.
+neighbours and 0.242 fF. This is the likely cause of the open ratio's
+shortfall of 2.05 to 3.01 % in the table. On an earlier generator, with
+the MSB in clusters and the bit lines under the plates, deleting the
+couplings between bottom plates from the extracted netlist took the open
+ratio at tt from -4.2 % to -1.0 %; that test has not been repeated on the
+present layout.
 
 The interaction is a property of the placement and of the codes around a
 step, so it is judged where it matters, in the oscillator's coarse steps

@@ -89,7 +89,9 @@ high-capacitance corner, the fastest code at ss_hot runs 0.2 % under
 (ss, 1.14 V, -40 C, high capacitance) is 1.06 coarse steps, under the 1.2
 of the row fine_overlap, which holds at every corner. signoff's runs in CI
 do not simulate that crossing; the row nilgiri:run:crossings in
-signoff/pending carries the miss (*Oscillator sizing*, section 14).
+signoff/pending carries the miss. Both figures are in the head of
+blocks/dco/sizes.toml; *Oscillator sizing*, section 14, describes the
+present design.
 
 The coarseunit bench gives one coarse unit's capacitance on and off, which
 tests/test_coarse_unit.py compares with the hand calculation of
